@@ -1,0 +1,190 @@
+namespace eval terbik {
+    variable kit ihp-sg13g2
+
+    # name process vdd temp res, as in signoff/bbics.limits.toml
+    variable corners {
+        tt      {process tt vdd 1.2  temp 27  res typ}
+        tt_cold {process tt vdd 1.2  temp -40 res typ}
+        tt_hot  {process tt vdd 1.2  temp 125 res typ}
+        ss_cold {process ss vdd 1.08 temp -40 res wcs}
+        ss_hot  {process ss vdd 1.08 temp 125 res wcs}
+        ff_cold {process ff vdd 1.32 temp -40 res bcs}
+        ff_hot  {process ff vdd 1.32 temp 125 res bcs}
+    }
+
+    variable seed 20261222
+
+    # front end, latch inverters A (drives OUT) and B (drives OUTB) and
+    # their dummies, reset devices and the reset inverter
+    variable devices {mn2 mp2 mn1 mp0 mna mpa mnb mpb mnd mpd mn0 mp1 mnr mpr}
+}
+
+proc terbik::fail {message} {
+    return -code error -errorcode TERBIK $message
+}
+
+proc terbik::corner {name} {
+    variable corners
+    if {![dict exists $corners $name]} {
+        fail "unknown corner '$name' (known: [join [dict keys $corners] {, }])"
+    }
+    return [dict get $corners $name]
+}
+
+proc terbik::check_kit {name} {
+    variable kit
+    if {$name ne $kit} {
+        fail "kit '$name' is not supported; Terbik designs on $kit only"
+    }
+}
+
+proc terbik::pdk_dir {} {
+    variable kit
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        fail "PDK_ROOT is not set"
+    }
+    set dir [file join $::env(PDK_ROOT) $kit]
+    if {![file isdirectory $dir]} {
+        fail "kit $kit not found under PDK_ROOT ($dir)"
+    }
+    return $dir
+}
+
+proc terbik::model_dir {} {
+    return [file join [pdk_dir] libs.tech ngspice models]
+}
+
+proc terbik::model_lines {corner} {
+    set parameters [corner $corner]
+    set models [model_dir]
+    set lines [list]
+    lappend lines ".lib $models/cornerMOSlv.lib mos_[dict get $parameters process]"
+    lappend lines ".lib $models/cornerRES.lib res_[dict get $parameters res]"
+    lappend lines ".temp [dict get $parameters temp]"
+    return [join $lines \n]
+}
+
+# ngspice loads the compiled PSP and R3 models from .spiceinit, so every
+# run folder gets its own copy with one thread and the fixed seed.
+proc terbik::write_spiceinit {dir {seed ""}} {
+    variable seed
+    set osdi [file join [pdk_dir] libs.tech ngspice osdi]
+    set lines [list "set num_threads=1" "set rndseed=[expr {$seed eq {} ? $terbik::seed : $seed}]"]
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+        lappend lines "osdi '$osdi/$model.osdi'"
+    }
+    write_file [file join $dir .spiceinit] [join $lines \n]\n
+}
+
+proc terbik::ngspice {deck} {
+    set dir [file dirname [file normalize $deck]]
+    if {![file exists $deck]} {
+        fail "deck $deck not found"
+    }
+    if {[auto_execok ngspice] eq ""} {
+        fail "ngspice not found on PATH"
+    }
+    if {![file exists [file join $dir .spiceinit]]} {
+        write_spiceinit $dir
+    }
+    set ::env(OMP_NUM_THREADS) 1
+    set here [pwd]
+    cd $dir
+    set status [catch {exec ngspice -b [file tail $deck] 2>@1} output]
+    cd $here
+    write_file [file join $dir [file rootname [file tail $deck]].out] $output\n
+    if {$status} {
+        fail "ngspice failed on $deck: [lindex [split [string trim $output] \n] end]"
+    }
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*error\M|fatal|could not find a valid modelname|no such (vector|device)} $line]} {
+            fail "ngspice reported an error on $deck: [string trim $line]"
+        }
+    }
+    return $output
+}
+
+# "name = number" lines, as ngspice prints meas and echo results
+proc terbik::read_figures {text names} {
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)} $line -> name value]} {
+            if {$name ni $names} continue
+            if {![string is double -strict $value]} {
+                fail "figure $name is not a number: '$value'"
+            }
+            dict set found $name $value
+        }
+    }
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            fail "figure $name is missing from the simulator output"
+        }
+    }
+    return $found
+}
+
+proc terbik::read_file {path} {
+    if {![file exists $path]} {
+        fail "$path not found"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# write beside the target and rename, so a failed run never leaves half a file
+proc terbik::write_file {path text} {
+    file mkdir [file dirname $path]
+    set temporary $path.tmp[pid]
+    set channel [open $temporary w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $temporary $path
+}
+
+# design/bbics.tcl holds "set NAME VALUE" lines only; it is read in a safe
+# interpreter so that a damaged file cannot run anything.
+proc terbik::read_design {path} {
+    set text [read_file $path]
+    set child [interp create -safe]
+    set status [catch {$child eval $text} message]
+    if {$status} {
+        interp delete $child
+        fail "cannot read $path: $message"
+    }
+    if {![$child eval {info exists sizes}]} {
+        interp delete $child
+        fail "$path sets no sizes"
+    }
+    set design [dict create]
+    foreach name [$child eval {info globals}] {
+        if {[$child eval [list array exists $name]] || $name in {tcl_version tcl_patchLevel tcl_interactive}} continue
+        dict set design $name [$child eval [list set $name]]
+    }
+    interp delete $child
+    check_sizes [dict get $design sizes] $path
+    return $design
+}
+
+proc terbik::check_sizes {sizes source} {
+    variable devices
+    foreach device $devices {
+        if {![dict exists $sizes $device]} {
+            fail "$source has no size for $device"
+        }
+        foreach key {w l nf} {
+            if {![dict exists $sizes $device $key]} {
+                fail "$source: $device has no $key"
+            }
+            set value [dict get $sizes $device $key]
+            if {![string is double -strict $value] || $value <= 0} {
+                fail "$source: $device $key is '$value', not a positive number"
+            }
+        }
+        if {[dict get $sizes $device l] < 0.13 || [dict get $sizes $device w] < 0.15} {
+            fail "$source: $device is below the kit's minimum of W 0.15 um, L 0.13 um"
+        }
+    }
+}
