@@ -188,3 +188,15 @@ proc terbik::check_sizes {sizes source} {
         }
     }
 }
+
+# the one place where the schematic and layout writers read a device's size
+proc terbik::device_size {sizes device} {
+    if {![dict exists $sizes $device]} {
+        fail "no size for $device"
+    }
+    return [dict get $sizes $device]
+}
+
+proc terbik::micron {value} {
+    return [format %.3fu $value]
+}

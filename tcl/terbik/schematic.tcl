@@ -1,0 +1,308 @@
+namespace eval terbik::schematic {
+    variable version {v {xschem version=3.4.7 file_version=1.2}}
+
+    # cell: ports, then instance name, device, size key and d g s b
+    variable cells {
+        bbics_fe {
+            ports {VDD VSS PW NW OUT OUTB}
+            devices {
+                MN2 nmos mn2 {PW VDD VSS PW}
+                MN1 nmos mn1 {OUTB PW VSS PW}
+                MP2 pmos mp2 {NW VSS VDD NW}
+                MP0 pmos mp0 {OUT NW VDD NW}
+            }
+        }
+        bbics_latch {
+            ports {VDD VSS PW RST OUT OUTB}
+            devices {
+                MND1 nmos mnd {PW PW PW PW}
+                MNA1 nmos mna {OUT OUTB VSS PW}
+                MNB1 nmos mnb {OUTB OUT VSS PW}
+                MNB2 nmos mnb {OUTB OUT VSS PW}
+                MNA2 nmos mna {OUT OUTB VSS PW}
+                MND2 nmos mnd {PW PW PW PW}
+                MPD1 pmos mpd {VDD VDD VDD VDD}
+                MPA1 pmos mpa {OUT OUTB VDD VDD}
+                MPB1 pmos mpb {OUTB OUT VDD VDD}
+                MPB2 pmos mpb {OUTB OUT VDD VDD}
+                MPA2 pmos mpa {OUT OUTB VDD VDD}
+                MPD2 pmos mpd {VDD VDD VDD VDD}
+                MN0 nmos mn0 {OUT RST VSS PW}
+                MP1 pmos mp1 {OUTB RSTB VDD VDD}
+                MNR nmos mnr {RSTB RST VSS PW}
+                MPR pmos mpr {RSTB RST VDD VDD}
+            }
+        }
+        bbics {
+            ports {VDD VSS PW NW RST OUT OUTB}
+            instances {
+                x1 bbics_fe {VDD VSS PW NW OUT OUTB}
+                x2 bbics_latch {VDD VSS PW RST OUT OUTB}
+            }
+        }
+    }
+    variable benches {pulse static}
+}
+
+proc terbik::schematic::main {arguments} {
+    set design_file [file join $terbik::root design bbics.tcl]
+    set netlist_only 0
+    foreach argument $arguments {
+        switch -- $argument {
+            --netlist-only { set netlist_only 1 }
+            default { terbik::fail "unknown option '$argument'" }
+        }
+    }
+    set sizes [dict get [terbik::read_design $design_file] sizes]
+    set sheets [file join $terbik::root xschem]
+    if {!$netlist_only} {
+        write_all $sizes $sheets
+    }
+    netlist_all $sheets
+}
+
+proc terbik::schematic::write_all {sizes sheets} {
+    variable cells
+    variable benches
+    set files [dict create]
+    dict for {cell body} $cells {
+        dict set files $cell.sym [symbol $cell [dict get $body ports]]
+        dict set files $cell.sch [cell_sheet $cell $body $sizes]
+    }
+    foreach bench $benches {
+        dict set files $bench.sch [bench_sheet $bench]
+    }
+    dict for {name text} $files {
+        terbik::write_file [file join $sheets $name] $text
+    }
+    puts "schematics and symbols written to [file join $sheets]"
+}
+
+proc terbik::schematic::header {{kind {}}} {
+    variable version
+    return [join [list $version "G {}" "K {$kind}" "V {}" "S {}" "E {}"] \n]
+}
+
+# pins down the left side, 20 units apart
+proc terbik::schematic::pin_place {index} {
+    return [list -80 [expr {-10 * 0 + 20 * $index - 60}]]
+}
+
+proc terbik::schematic::symbol {cell ports} {
+    set height [expr {20 * [llength $ports] + 20}]
+    set kind "type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\""
+    set lines [list [header $kind]]
+    lappend lines "L 4 -60 -80 60 -80 {}" "L 4 60 -80 60 [expr {$height - 80}] {}" \
+        "L 4 60 [expr {$height - 80}] -60 [expr {$height - 80}] {}" "L 4 -60 [expr {$height - 80}] -60 -80 {}"
+    set index 0
+    foreach port $ports {
+        lassign [pin_place $index] x y
+        lappend lines "L 7 $x $y -60 $y {}"
+        lappend lines "B 5 [expr {$x - 2.5}] [expr {$y - 2.5}] [expr {$x + 2.5}] [expr {$y + 2.5}] {name=$port dir=inout}"
+        lappend lines "T {$port} -55 [expr {$y - 6}] 0 0 0.2 0.2 {}"
+        incr index
+    }
+    lappend lines "T {@symname} -55 -100 0 0 0.3 0.3 {}" "T {@name} -55 [expr {$height - 75}] 0 0 0.2 0.2 {}"
+    return [join $lines \n]\n
+}
+
+proc terbik::schematic::label {x y net} {
+    variable label_count
+    incr label_count
+    return "C {lab_pin.sym} $x $y 0 0 {name=l$label_count sig_type=std_logic lab=$net}"
+}
+
+proc terbik::schematic::ports {names} {
+    set lines [list]
+    set y -400
+    foreach name $names {
+        lappend lines "C {iopin.sym} -300 $y 0 0 {name=p_$name lab=$name}"
+        incr y 20
+    }
+    return $lines
+}
+
+proc terbik::schematic::cell_sheet {cell body sizes} {
+    variable label_count 0
+    set lines [list [header]]
+    lappend lines {*}[ports [dict get $body ports]]
+    set index 0
+    if {[dict exists $body devices]} {
+        foreach {name kind size_key nets} [dict get $body devices] {
+            set x [expr {200 * ($index % 6)}]
+            set y [expr {250 * ($index / 6)}]
+            set size [terbik::device_size $sizes $size_key]
+            set model sg13_lv_$kind
+            set w [terbik::micron [dict get $size w]]
+            set l [terbik::micron [dict get $size l]]
+            set ng [dict get $size nf]
+            lappend lines "C {sg13g2_pr/$model.sym} $x $y 0 0 {name=$name l=$l w=$w ng=$ng m=1 model=$model spiceprefix=X}"
+            lassign $nets drain gate source body
+            if {$kind eq "pmos"} {
+                lassign [list $source $drain] drain source
+            }
+            # symbol pins: top (x+20,y-30), gate (x-20,y), bottom (x+20,y+30), body (x+20,y)
+            lappend lines [label [expr {$x + 20}] [expr {$y - 30}] $drain]
+            lappend lines [label [expr {$x - 20}] $y $gate]
+            lappend lines [label [expr {$x + 20}] [expr {$y + 30}] $source]
+            lappend lines [label [expr {$x + 20}] $y $body]
+            incr index
+        }
+    }
+    if {[dict exists $body instances]} {
+        foreach {name child nets} [dict get $body instances] {
+            set x [expr {400 * $index}]
+            lappend lines "C {$child.sym} $x 0 0 0 {name=$name}"
+            set pin 0
+            foreach net $nets {
+                lassign [pin_place $pin] px py
+                lappend lines [label [expr {$x + $px}] $py $net]
+                incr pin
+            }
+            incr index
+        }
+    }
+    return [join $lines \n]\n
+}
+
+proc terbik::schematic::bench_sheet {bench} {
+    variable label_count 0
+    variable cells
+    set lines [list [header]]
+    lappend lines "C {bbics.sym} 0 0 0 0 {name=xdut}"
+    set pin 0
+    foreach net [dict get $cells bbics ports] {
+        lassign [pin_place $pin] px py
+        lappend lines [label $px $py $net]
+        incr pin
+    }
+    set parts {
+        vdd  vsource {VDD 0}  {value="\{vdd\}"}
+        vss  vsource {VSS 0}  {value=0}
+        vrst vsource {RST 0}  {value="pulse(\{vdd\} 0 20n 100p 100p 1 2)"}
+        ipw  isource {VDD PW} {value="pulse(0 \{ipw\} 100n 100p 100p 60n 1)"}
+        inw  isource {NW VSS} {value="pulse(0 \{inw\} 100n 100p 100p 60n 1)"}
+        cpw  capa    {PW 0}   {value=1p m=1}
+        cnw  capa    {NW 0}   {value=0.2p m=1}
+        cout capa    {OUT 0}  {value=10f m=1}
+    }
+    set index 0
+    foreach {name symbol nets attributes} $parts {
+        set x [expr {300 + 150 * $index}]
+        lappend lines "C {$symbol.sym} $x 300 0 0 {name=$name $attributes}"
+        lappend lines [label $x 270 [lindex $nets 0]]
+        lappend lines [label $x 330 [lindex $nets 1]]
+        incr index
+    }
+    set code [string map {\\ \\\\ \" \\\" \{ \\\{ \} \\\}} [control_$bench]]
+    lappend lines "C {code_shown.sym} 0 500 0 0 {name=control only_toplevel=false value=\"$code\"}"
+    return [join $lines \n]\n
+}
+
+# The delay is read off a time axis in ns from the onset, so that a pulse
+# that never sets the flag leaves only its own figure missing.
+# The pulses run one after another in one ngspice run, so that one
+# mismatch sample serves every figure. RST is released at 20 ns and every
+# pulse starts at 100 ns and lasts 60 ns.
+proc terbik::schematic::control_pulse {} {
+    return {.param ipw=0 inw=0
+.control
+alterparam ipw=200u
+reset
+tran 1n 265n
+meas tran out_pw200_v find v(out) at=260n
+alterparam ipw=0
+alterparam inw=200u
+reset
+tran 1n 265n
+meas tran out_nw200_v find v(out) at=260n
+alterparam inw=0
+alterparam ipw=20u
+reset
+tran 1n 360n
+meas tran peak_pw20_v max v(out) from=100n to=360n
+alterparam ipw=0
+alterparam inw=20u
+reset
+tran 1n 360n
+meas tran peak_nw20_v max v(out) from=100n to=360n
+alterparam inw=0
+reset
+tran 1n 520.2n
+meas tran peak_reset_v max v(out) from=20.2n to=520.2n
+alterparam ipw=60u
+reset
+tran 1n 265n
+meas tran out_pw60_v find v(out) at=260n
+alterparam ipw=0
+alterparam inw=60u
+reset
+tran 1n 265n
+meas tran out_nw60_v find v(out) at=260n
+alterparam inw=0
+alterparam ipw=1m
+reset
+tran 0.1n 170n
+let since_onset_ns = time * 1e9 - 100
+meas tran t_pw1m_ns find since_onset_ns when v(out)=0.9 rise=1 from=100n
+alterparam ipw=0
+alterparam inw=1m
+reset
+tran 0.1n 170n
+let since_onset_ns = time * 1e9 - 100
+meas tran t_nw1m_ns find since_onset_ns when v(out)=0.9 rise=1 from=100n
+.endc}
+}
+
+proc terbik::schematic::control_static {} {
+    return {.param ipw=0 inw=0
+.control
+tran 1n 500n
+meas tran idd_a avg i(vdd) from=400n to=500n
+let idd_ua = -idd_a * 1e6
+print idd_ua
+.endc}
+}
+
+proc terbik::schematic::xschem_run {sheet netlist_dir top_is_subckt} {
+    if {[auto_execok xschem] eq ""} {
+        terbik::fail "xschem not found on PATH"
+    }
+    set rcfile [file join [terbik::pdk_dir] libs.tech xschem xschemrc]
+    set home [file join $terbik::root build xschem_home]
+    file mkdir [file join $home .xschem] $netlist_dir
+    set library [file dirname $sheet]
+    set script "set top_is_subckt $top_is_subckt; set undo_type memory; append XSCHEM_LIBRARY_PATH :$library"
+    set ::env(PDK) ihp-sg13g2
+    set saved_home $::env(HOME)
+    set ::env(HOME) $home
+    set status [catch {exec xschem --rcfile $rcfile -n -s -q -x -o $netlist_dir --tcl $script $sheet 2>@1} output]
+    set ::env(HOME) $saved_home
+    set netlist [file join $netlist_dir [file rootname [file tail $sheet]].spice]
+    if {$status || ![file exists $netlist]} {
+        terbik::fail "xschem did not netlist $sheet: [string trim $output]"
+    }
+    return $netlist
+}
+
+proc terbik::schematic::netlist_all {sheets} {
+    variable cells
+    variable benches
+    set build [file join $terbik::root build netlist]
+    set scratch [file join $terbik::root build xschem_out]
+    file delete -force $scratch
+    foreach cell [dict keys $cells] {
+        set made [xschem_run [file join $sheets $cell.sch] $scratch 1]
+        terbik::write_file [file join $build $cell.spice] [tidy [terbik::read_file $made]]
+    }
+    foreach bench $benches {
+        set made [xschem_run [file join $sheets $bench.sch] $scratch 0]
+        terbik::write_file [file join $terbik::root benches $bench.spice] [tidy [terbik::read_file $made]]
+    }
+    puts "netlists written to $build and [file join $terbik::root benches]"
+}
+
+# the title line carries the sheet's absolute path, which would differ on every clone
+proc terbik::schematic::tidy {text} {
+    return [string map [list "$terbik::root/" ""] $text]
+}
