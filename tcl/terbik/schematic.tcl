@@ -45,20 +45,29 @@ namespace eval terbik::schematic {
 }
 
 proc terbik::schematic::main {arguments} {
-    set design_file [file join $terbik::root design bbics.tcl]
+    set options [dict create \
+        --design [file join $terbik::root design bbics.tcl] \
+        --sheets [file join $terbik::root xschem] \
+        --netlists [file join $terbik::root build netlist] \
+        --benches [file join $terbik::root benches]]
     set netlist_only 0
-    foreach argument $arguments {
-        switch -- $argument {
-            --netlist-only { set netlist_only 1 }
-            default { terbik::fail "unknown option '$argument'" }
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments option]
+        if {$option eq "--netlist-only"} {
+            set netlist_only 1
+        } elseif {[dict exists $options $option] && [llength $arguments]} {
+            set arguments [lassign $arguments value]
+            dict set options $option $value
+        } else {
+            terbik::fail "unknown option or missing value '$option'"
         }
     }
-    set sizes [dict get [terbik::read_design $design_file] sizes]
-    set sheets [file join $terbik::root xschem]
+    set sheets [dict get $options --sheets]
     if {!$netlist_only} {
+        set sizes [dict get [terbik::read_design [dict get $options --design]] sizes]
         write_all $sizes $sheets
     }
-    netlist_all $sheets
+    netlist_all $sheets [dict get $options --netlists] [dict get $options --benches]
 }
 
 proc terbik::schematic::write_all {sizes sheets} {
@@ -273,11 +282,13 @@ proc terbik::schematic::xschem_run {sheet netlist_dir top_is_subckt} {
     file mkdir [file join $home .xschem] $netlist_dir
     set library [file dirname $sheet]
     set script "set top_is_subckt $top_is_subckt; set undo_type memory; append XSCHEM_LIBRARY_PATH :$library"
+    # xschem exits without a netlist where HOME has no .xschem, so it gets a home of its own
+    set saved [array get ::env]
     set ::env(PDK) ihp-sg13g2
-    set saved_home $::env(HOME)
     set ::env(HOME) $home
     set status [catch {exec xschem --rcfile $rcfile -n -s -q -x -o $netlist_dir --tcl $script $sheet 2>@1} output]
-    set ::env(HOME) $saved_home
+    array unset ::env
+    array set ::env $saved
     set netlist [file join $netlist_dir [file rootname [file tail $sheet]].spice]
     if {$status || ![file exists $netlist]} {
         terbik::fail "xschem did not netlist $sheet: [string trim $output]"
@@ -285,21 +296,22 @@ proc terbik::schematic::xschem_run {sheet netlist_dir top_is_subckt} {
     return $netlist
 }
 
-proc terbik::schematic::netlist_all {sheets} {
+proc terbik::schematic::netlist_all {sheets netlists benches_dir} {
     variable cells
     variable benches
-    set build [file join $terbik::root build netlist]
     set scratch [file join $terbik::root build xschem_out]
     file delete -force $scratch
+    set made [dict create]
     foreach cell [dict keys $cells] {
-        set made [xschem_run [file join $sheets $cell.sch] $scratch 1]
-        terbik::write_file [file join $build $cell.spice] [tidy [terbik::read_file $made]]
+        dict set made [file join $netlists $cell.spice] [xschem_run [file join $sheets $cell.sch] $scratch 1]
     }
     foreach bench $benches {
-        set made [xschem_run [file join $sheets $bench.sch] $scratch 0]
-        terbik::write_file [file join $terbik::root benches $bench.spice] [tidy [terbik::read_file $made]]
+        dict set made [file join $benches_dir $bench.spice] [xschem_run [file join $sheets $bench.sch] $scratch 0]
     }
-    puts "netlists written to $build and [file join $terbik::root benches]"
+    dict for {target source} $made {
+        terbik::write_file $target [tidy [terbik::read_file $source]]
+    }
+    puts "netlists written to $netlists and $benches_dir"
 }
 
 # the title line carries the sheet's absolute path, which would differ on every clone

@@ -1,0 +1,4 @@
+package require tcltest
+namespace import tcltest::*
+configure -testdir [file dirname [file normalize [info script]]] -singleproc 1 {*}$argv
+runAllTests

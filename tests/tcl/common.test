@@ -1,0 +1,84 @@
+package require tcltest
+namespace import tcltest::*
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $root tcl]
+package require terbik
+file mkdir [file join $root build tests]
+configure -tmpdir [file join $root build tests]
+
+proc fails {script pattern} {
+    if {![catch {uplevel 1 $script} message options]} {
+        return "no error"
+    }
+    if {[dict get $options -errorcode] ne "TERBIK"} {
+        return "unexpected error: $message"
+    }
+    if {![string match $pattern $message]} {
+        return "message '$message'"
+    }
+    return ok
+}
+
+test corner-known {the typical corner} -body {
+    dict get [terbik::corner ss_hot] vdd
+} -result 1.08
+
+test corner-unknown {an unknown corner fails} -body {
+    fails {terbik::corner tt_warm} "unknown corner 'tt_warm'*"
+} -result ok
+
+test kit-wrong {a kit other than the project's fails} -body {
+    fails {terbik::check_kit nokit} "kit 'nokit' is not supported*"
+} -result ok
+
+test kit-right {the project's kit passes} -body {
+    terbik::check_kit ihp-sg13g2
+} -result {}
+
+test figures-read {figures as ngspice prints them} -body {
+    terbik::read_figures "out_pw200_v         =  1.199997e+00\npeak_pw20_v = 6.4e-05 at= 1.0e-07\n" {out_pw200_v peak_pw20_v}
+} -result {out_pw200_v 1.199997e+00 peak_pw20_v 6.4e-05}
+
+test figures-missing {a figure absent from the output fails} -body {
+    fails {terbik::read_figures "out_pw200_v = 1.2\n" {out_pw200_v t_pw1m_ns}} "figure t_pw1m_ns is missing*"
+} -result ok
+
+test figures-garbled {a figure that is no number fails} -body {
+    fails {terbik::read_figures "t_pw1m_ns = 1.6.2e-9\n" {t_pw1m_ns}} "figure t_pw1m_ns is not a number*"
+} -result ok
+
+test figures-empty {empty simulator output fails} -body {
+    fails {terbik::read_figures "" {idd_ua}} "figure idd_ua is missing*"
+} -result ok
+
+test design-missing {a missing sizes file fails} -body {
+    fails {terbik::read_design [file join [temporaryDirectory] none.tcl]} "*none.tcl not found"
+} -result ok
+
+test design-garbled {a garbled sizes file fails} -setup {
+    set path [makeFile "set sizes \{mn2 \{w 0.3 l" garbled.tcl]
+} -body {
+    fails {terbik::read_design $path} "cannot read *garbled.tcl*"
+} -cleanup {
+    removeFile garbled.tcl
+} -result ok
+
+test design-below-minimum {a width under the kit's minimum fails} -setup {
+    set text [terbik::read_file [file join $root design bbics.tcl]]
+    regsub {mn2 \{w [0-9.]+} $text "mn2 \{w 0.10" text
+    set path [makeFile $text narrow.tcl]
+} -body {
+    fails {terbik::read_design $path} "*mn2 is below the kit's minimum*"
+} -cleanup {
+    removeFile narrow.tcl
+} -result ok
+
+test design-unsafe {a sizes file cannot run commands} -setup {
+    set path [makeFile "exec touch [file join [temporaryDirectory] ran]\nset sizes {}" unsafe.tcl]
+} -body {
+    list [fails {terbik::read_design $path} "cannot read*"] [file exists [file join [temporaryDirectory] ran]]
+} -cleanup {
+    removeFile unsafe.tcl
+} -result {ok 0}
+
+cleanupTests

@@ -1,0 +1,109 @@
+package require tcltest
+namespace import tcltest::*
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $root tcl]
+package require terbik
+file mkdir [file join $root build tests]
+configure -tmpdir [file join $root build tests]
+source [file join $root tcl terbik schematic.tcl]
+
+proc fails {script pattern} {
+    if {![catch {uplevel 1 $script} message options]} {
+        return "no error"
+    }
+    if {[dict get $options -errorcode] ne "TERBIK"} {
+        return "unexpected error: $message"
+    }
+    if {![string match $pattern $message]} {
+        return "message '$message'"
+    }
+    return ok
+}
+
+proc scratch {name} {
+    set dir [file join [temporaryDirectory] $name]
+    file delete -force $dir
+    file mkdir $dir/sheets $dir/netlists $dir/benches
+    return $dir
+}
+
+proc run_writer {dir design} {
+    terbik::schematic::main [list --design $design --sheets $dir/sheets \
+        --netlists $dir/netlists --benches $dir/benches]
+}
+
+test writer-missing-design {a missing sizes file fails and writes nothing} -setup {
+    set dir [scratch missing]
+} -body {
+    list [fails {run_writer $dir $dir/none.tcl} "*none.tcl not found"] [glob -nocomplain $dir/sheets/* $dir/benches/*]
+} -result {ok {}}
+
+test writer-garbled-design {a garbled sizes file fails and writes nothing} -setup {
+    set dir [scratch garbled]
+    set design [makeFile "set sizes \{mn2 \{w 0.3 l 0.5 nf 1\}\}" garbled.tcl]
+} -body {
+    list [fails {run_writer $dir $design} "*has no size for mp2"] [glob -nocomplain $dir/sheets/* $dir/benches/*]
+} -cleanup {
+    removeFile garbled.tcl
+} -result {ok {}}
+
+test writer-option {an unknown option fails} -body {
+    fails {terbik::schematic::main {--sheet x}} "unknown option*"
+} -result ok
+
+set dir [scratch written]
+run_writer $dir [file join $root design bbics.tcl]
+set fe [terbik::read_file $dir/netlists/bbics_fe.spice]
+set latch [terbik::read_file $dir/netlists/bbics_latch.spice]
+set pulse [terbik::read_file $dir/benches/pulse.spice]
+
+proc devices {text} {
+    lmap line [split $text \n] {
+        if {![regexp {^[A-Za-z]} $line] || [string match .* $line]} continue
+        set line
+    }
+}
+
+test netlist-kit-devices {cells hold only kit transistors} -body {
+    lsort -unique [lmap line [devices $fe$latch] {lindex $line 5}]
+} -result {sg13_lv_nmos sg13_lv_pmos}
+
+test netlist-nmos-body {every NMOS body is PW} -body {
+    lsort -unique [lmap line [devices $fe$latch] {
+        if {[lindex $line 5] ne "sg13_lv_nmos"} continue
+        lindex $line 4
+    }]
+} -result PW
+
+test netlist-front-end {sense devices tie the wells to the rails} -body {
+    lmap line [devices $fe] {lrange $line 0 4}
+} -result {{XMN2 PW VDD VSS PW} {XMN1 OUTB PW VSS PW} {XMP2 NW VSS VDD NW} {XMP0 OUT NW VDD NW}}
+
+test bench-loads {the pulse bench loads PW, NW and OUT} -body {
+    lsort [lmap line [split $pulse \n] {
+        if {![string match c* $line]} continue
+        lrange $line 1 3
+    }]
+} -result {{NW 0 0.2p} {OUT 0 10f} {PW 0 1p}}
+
+test bench-current-sense {P-well pulses flow from VDD into PW, N-well pulses from NW to VSS} -body {
+    lmap line [split $pulse \n] {
+        if {![regexp {^i(pw|nw) } $line]} continue
+        lrange $line 0 2
+    }
+} -result {{ipw VDD PW} {inw NW VSS}}
+
+test bench-figures {the pulse bench measures every figure of its rows} -body {
+    set missing {}
+    foreach figure {out_pw200_v out_nw200_v peak_pw20_v peak_nw20_v peak_reset_v t_pw1m_ns t_nw1m_ns out_pw60_v out_nw60_v} {
+        if {![regexp "meas tran $figure " $pulse]} {
+            lappend missing $figure
+        }
+    }
+    set missing
+} -result {}
+
+foreach name {missing garbled written} {
+    file delete -force [file join [temporaryDirectory] $name]
+}
+cleanupTests

@@ -1,0 +1,42 @@
+# Terbik
+
+Terbik sizes, draws and signs off a bulk built-in current sensor (BBICS) for a region guarded against laser fault injection on IHP SG13G2, using the 1.2 V devices sg13_lv_nmos, sg13_lv_pmos and rhigh. The sensor ties every NMOS body of the guarded region to the P-well sense net `PW` and every PMOS body to the N-well sense net `NW`. A photocurrent raises `PW` (or lowers `NW`) across a triode sense device until a pull device flips a latch, which holds the flag `OUT` until `RST` is asserted.
+
+## Set-up
+
+On a fresh machine two commands do all the set-up, from the root of a clone:
+
+    make          # sizes the sensor, writes schematics, netlists and layouts, and signs them off
+    make test     # Tcl tests and the independent Python checks; ends with "tests: N passed, N failed"
+
+`make` ends with the verdict of `signoff run signoff/bbics.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints.
+
+## Tools
+
+| tool | version found | used for |
+|---|---|---|
+| Tcl (tclsh, tcltest) | 8.6.16 | the tool and its tests |
+| ngspice | 45 | process extraction, sizing and every bench |
+| xschem | 3.4.7 | schematics, symbols and testbenches, and their netlists |
+| Magic | 8.3.629 | layout, through the PDK's device generators |
+| KLayout | 0.30.8 | the PDK's DRC deck, run by `signoff` |
+| signoff | as installed on the machine | the project's sign-off: DRC, LVS, extraction and every row of the specification |
+| Python with NumPy and pytest | 3.11 | independent checks only |
+
+The PDK is read from `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to /opt/pdk). No PDK file is copied into the repository.
+
+## Commands
+
+| command | does |
+|---|---|
+| `bin/terbik process` | extracts V_T, k' and the body-effect slope of single devices at every corner into `design/process.tcl` |
+| `bin/terbik size` | sizes the sensor from the hand model into `design/bbics.tcl` |
+| `bin/terbik schematic` | writes the xschem schematics, symbols and testbenches, and netlists them into `build/netlist` and `benches` |
+| `bin/terbik layout` | writes the Magic scripts in `layout` and runs them into `build/gds` |
+| `bin/terbik check` | runs `signoff run` on `signoff/bbics.toml`, whole or with `--only` |
+
+Files under `design`, `xschem`, `benches` and `layout` are written by these commands and are committed. Each says in its first line which command made it, except the xschem files, whose first line is xschem's own version line. GDS, waveforms, extraction output and logs stay in `build` and are never committed.
+
+## Documents
+
+The design review table is in `doc/design_review.rst`.
