@@ -1,0 +1,27 @@
+* detection of 200 uA pulses with a substrate path from PW to outside VSS taps
+.lib cornerMOSlv.lib mos_@PROCESS@
+.temp @TEMP@
+.param vdd=@VDD@ ipw=0 rsub=1g
+.include ../../netlist/bbics.spice
+xdut VDD VSS PW NW RST OUT OUTB bbics
+vdd VDD 0 {vdd}
+vss VSS 0 0
+vrst RST 0 pulse({vdd} 0 20n 100p 100p 1 2)
+ipw VDD PW pulse(0 {ipw} 100n 100p 100p 60n 1)
+rsub PW VSS {rsub}
+cpw PW 0 1p
+cnw NW 0 0.2p
+cout OUT 0 10f
+.control
+foreach shunt 1g 10k 5k 3k
+  foreach amplitude 63u 100u 150u 200u 250u 300u 400u
+    alterparam rsub = $shunt
+    alterparam ipw = $amplitude
+    reset
+    tran 1n 265n
+    meas tran flag find v(out) at=260n
+    echo "rsub=$shunt ipw=$amplitude out=$&flag"
+  end
+end
+.endc
+.end

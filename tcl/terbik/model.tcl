@@ -1,0 +1,163 @@
+namespace eval ::terbik::model {
+    variable pulse_ns 60.0
+    variable loads {pw 1.0 nw 0.2}
+
+    # per well: device type, sense device, switch device, latch unit that
+    # holds the node the switch pulls, and the type of that unit
+    variable wells {
+        pw {type nmos sense mn2 switch mn1 hold mpb hold_type pmos}
+        nw {type pmos sense mp2 switch mp0 hold mna hold_type nmos}
+    }
+
+    # latch inverters A and B are each two units in parallel
+    variable units 2
+
+    variable keys {vt0 body k_sat k_lin k_on}
+}
+
+# design/process.tcl, read in a safe interpreter like design/bbics.tcl
+proc ::terbik::model::read_process {path} {
+    variable keys
+    if {![file exists $path]} {
+        terbik::fail "$path not found (run terbik process)"
+    }
+    set text [terbik::read_file $path]
+    set child [interp create -safe]
+    set status [catch {$child eval $text} message]
+    if {$status} {
+        interp delete $child
+        terbik::fail "cannot read $path: $message"
+    }
+    set process [dict create]
+    foreach name [dict keys $terbik::corners] {
+        if {![$child eval [list info exists $name]]} {
+            interp delete $child
+            terbik::fail "$path has no corner $name"
+        }
+        dict set process $name [$child eval [list set $name]]
+    }
+    interp delete $child
+
+    dict for {name parameters} $process {
+        foreach key {vdd temp} {
+            if {![dict exists $parameters $key] || ![string is double -strict [dict get $parameters $key]]} {
+                terbik::fail "$path: corner $name has no number for $key"
+            }
+        }
+        foreach type {nmos pmos} {
+            foreach key $keys {
+                if {![dict exists $parameters $type $key]} {
+                    terbik::fail "$path: corner $name has no $type $key"
+                }
+                set value [dict get $parameters $type $key]
+                if {![string is double -strict $value] || ($key ne "body" && $value <= 0)} {
+                    terbik::fail "$path: corner $name $type $key is '$value'"
+                }
+            }
+        }
+    }
+    return $process
+}
+
+proc ::terbik::model::ratio {sizes device} {
+    if {![dict exists $sizes $device w] || ![dict exists $sizes $device l]} {
+        terbik::fail "no size for $device"
+    }
+    return [expr {double([dict get $sizes $device w]) / [dict get $sizes $device l]}]
+}
+
+# V_T at a forward source-body bias, as a magnitude
+proc ::terbik::model::threshold {parameters bias} {
+    return [expr {[dict get $parameters vt0] - [dict get $parameters body] * $bias}]
+}
+
+# saturation current of one latch inverter holding its output, uA
+proc ::terbik::model::holding_current {process sizes well} {
+    variable wells
+    variable units
+    set hold [dict get $wells $well hold]
+    set parameters [dict get $process [dict get $wells $well hold_type]]
+    set vdd [dict get $process vdd]
+    set overdrive [expr {$vdd - [dict get $parameters vt0]}]
+    if {$overdrive <= 0} {
+        terbik::fail "$hold is off at VDD = $vdd V"
+    }
+    return [expr {[dict get $parameters k_on] / 2.0 * $units * [ratio $sizes $hold] * $overdrive ** 2}]
+}
+
+# The switch and the sense device share the well as body, so both
+# thresholds drop with the trip voltage. With a linear body effect the
+# fixed point V = V_T0 - body V + dV has the closed form below.
+proc ::terbik::model::trip {process sizes well} {
+    variable wells
+    set parameters [dict get $process [dict get $wells $well type]]
+    set switch [dict get $wells $well switch]
+    set hold_ua [holding_current $process $sizes $well]
+    set overdrive [expr {sqrt(2.0 * $hold_ua / ([dict get $parameters k_sat] * [ratio $sizes $switch]))}]
+    set vtrip [expr {([dict get $parameters vt0] + $overdrive) / (1.0 + [dict get $parameters body])}]
+    return [dict create vtrip $vtrip overdrive $overdrive \
+        vt_switch [threshold $parameters $vtrip] ihold_ua $hold_ua]
+}
+
+# Current of the sense device in triode at V_DS = V, with its body on the
+# well, and the incremental conductance that the well node sees. The
+# zero-drain-voltage on-resistance is not used, because at the trip the
+# device is close to saturation.
+proc ::terbik::model::sense {process sizes well voltage} {
+    variable wells
+    set parameters [dict get $process [dict get $wells $well type]]
+    set device [dict get $wells $well sense]
+    set vdd [dict get $process vdd]
+    set scale [expr {[dict get $parameters k_lin] * [ratio $sizes $device]}]
+    set vt [threshold $parameters $voltage]
+    set edge [expr {$vdd - $vt}]
+    if {$voltage >= $edge} {
+        terbik::fail [format "%s leaves triode at %.3f V (VDD - V_T = %.3f V)" $device $voltage $edge]
+    }
+    set current [expr {$scale * ($edge * $voltage - $voltage ** 2 / 2.0)}]
+    set conductance [expr {$scale * ($edge + [dict get $parameters body] * $voltage - $voltage)}]
+    if {$conductance <= 0} {
+        terbik::fail [format "%s has no positive conductance at %.3f V" $device $voltage]
+    }
+    return [list $current $conductance]
+}
+
+# threshold current of one well, uA; the load is in pF
+proc ::terbik::model::well {process sizes well {load ""}} {
+    variable wells
+    variable loads
+    variable pulse_ns
+    if {![dict exists $wells $well]} {
+        terbik::fail "unknown well '$well' (known: [join [dict keys $wells] {, }])"
+    }
+    if {$load eq ""} {
+        set load [dict get $loads $well]
+    }
+    if {![string is double -strict $load] || $load <= 0} {
+        terbik::fail "load of $well is '$load', not a positive capacitance in pF"
+    }
+    set result [trip $process $sizes $well]
+    set vtrip [dict get $result vtrip]
+    lassign [sense $process $sizes $well $vtrip] current_ua conductance
+
+    # uA/V to kOhm, and kOhm times pF gives ns
+    set r_kohm [expr {1e3 / $conductance}]
+    set tau_ns [expr {$r_kohm * $load}]
+    set settle [expr {1.0 - exp(-$pulse_ns / $tau_ns)}]
+
+    dict set result vt_sense [threshold [dict get $process [dict get $wells $well type]] $vtrip]
+    dict set result isense_ua $current_ua
+    dict set result r_kohm $r_kohm
+    dict set result tau_ns $tau_ns
+    dict set result settle $settle
+    dict set result ith_ua [expr {$current_ua / $settle}]
+    return $result
+}
+
+proc ::terbik::model::pwell {process sizes {load ""}} {
+    return [well $process $sizes pw $load]
+}
+
+proc ::terbik::model::nwell {process sizes {load ""}} {
+    return [well $process $sizes nw $load]
+}

@@ -1,0 +1,214 @@
+source [file join $terbik::here model.tcl]
+
+namespace eval ::terbik::size {
+    variable default_target 63.0
+    variable typical tt
+
+    # kit limits and drawing grid, um
+    variable min_width 0.15
+    variable min_length 0.13
+    variable grid 0.005
+    variable max_finger 5.0
+
+    variable length 0.5
+
+    # Overdrive of Mn1 and Mp0 at the trip, at tt. It sits inside the window
+    # of the saturation fit in process.tcl, where the square law holds.
+    variable overdrive 0.25
+
+    # Latch units are at minimum width to keep the holding current that Mn1
+    # and Mp0 must overcome small. Even so, the two NMOS units of inverter A
+    # hold OUT with about 70 uA, which makes Mp0 the largest device. The
+    # last four entries are the reset path.
+    variable fixed {
+        mna {w 0.15 l 0.5 nf 1}
+        mpa {w 0.15 l 0.5 nf 1}
+        mnb {w 0.15 l 0.5 nf 1}
+        mpb {w 0.15 l 0.5 nf 1}
+        mnd {w 0.15 l 0.5 nf 1}
+        mpd {w 0.15 l 0.5 nf 1}
+        mn0 {w 0.50 l 0.13 nf 1}
+        mp1 {w 1.00 l 0.13 nf 1}
+        mnr {w 0.30 l 0.13 nf 1}
+        mpr {w 0.60 l 0.13 nf 1}
+    }
+
+    # the hand threshold of the rounded sizes must stay this close to the target
+    variable tolerance 0.01
+}
+
+proc ::terbik::size::usage {} {
+    return "usage: terbik size ?--target UA? ?--design DIR?"
+}
+
+proc ::terbik::size::main {argv} {
+    variable default_target
+    variable typical
+    variable tolerance
+    set target $default_target
+    set design [file join $terbik::root design]
+
+    # options
+    while {[llength $argv]} {
+        set argv [lassign $argv option]
+        switch -- $option {
+            --target - --design {
+                if {![llength $argv]} {
+                    terbik::fail "$option needs a value\n[usage]"
+                }
+                set argv [lassign $argv value]
+                if {$option eq "--target"} {
+                    set target [check_target $value]
+                } else {
+                    set design [file normalize $value]
+                }
+            }
+            default {
+                terbik::fail "unknown option '$option'\n[usage]"
+            }
+        }
+    }
+    if {![file isdirectory $design]} {
+        terbik::fail "design folder $design not found"
+    }
+    set process [terbik::model::read_process [file join $design process.tcl]]
+
+    # Sizes come from the hand model alone. The bisection on the schematic
+    # will correct the widths of Mn2 and Mp2 between this step and the checks.
+    set sizes [hand_sizes [dict get $process $typical] $target]
+
+    # checks
+    terbik::check_sizes $sizes "sizing"
+    set table [corner_table $process $sizes]
+    foreach well {pw nw} {
+        set ith [dict get $table $typical $well ith_ua]
+        if {abs($ith / $target - 1.0) > $tolerance} {
+            terbik::fail [format "hand threshold of %s at %s is %.1f uA after rounding, target %.1f uA" \
+                $well $typical $ith $target]
+        }
+    }
+
+    set path [file join $design bbics.tcl]
+    terbik::write_file $path [design_text $sizes $target]
+    puts [format_table $table]
+    puts "wrote $path"
+}
+
+proc ::terbik::size::check_target {value} {
+    if {![string is double -strict $value] || !($value > 0 && $value < Inf)} {
+        terbik::fail "target '$value' is not a positive current in uA"
+    }
+    return [expr {double($value)}]
+}
+
+proc ::terbik::size::hand_sizes {process target} {
+    variable fixed
+    variable overdrive
+    variable length
+    set sizes $fixed
+
+    # Mn1 and Mp0 from the holding current of the latch
+    foreach {well device type} {pw mn1 nmos nw mp0 pmos} {
+        set hold [terbik::model::holding_current $process $sizes $well]
+        set k [dict get $process $type k_sat]
+        dict set sizes $device [device_size [expr {2.0 * $hold / ($k * $overdrive ** 2)}]]
+    }
+
+    # Mn2 and Mp2 for the target threshold
+    foreach {well device} {pw mn2 nw mp2} {
+        dict set sizes $device [device_size [sense_ratio $process $sizes $well $device $target] 1]
+    }
+    return $sizes
+}
+
+# The threshold grows monotonically with W/L of the sense device, from the
+# charge floor C V_trip / 60 ns upwards, so a bisection on its logarithm is safe.
+proc ::terbik::size::sense_ratio {process sizes well device target} {
+    variable length
+    set low 1e-3
+    set high 1e3
+    foreach end {low high} {
+        dict set sizes $device [list w [expr {[set $end] * $length}] l $length nf 1]
+        set reach($end) [dict get [terbik::model::well $process $sizes $well] ith_ua]
+    }
+    if {$target <= $reach(low) || $target >= $reach(high)} {
+        terbik::fail [format "target %.3g uA is out of reach for %s (%.3g uA to %.3g uA)" \
+            $target $device $reach(low) $reach(high)]
+    }
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        dict set sizes $device [list w [expr {$middle * $length}] l $length nf 1]
+        if {[dict get [terbik::model::well $process $sizes $well] ith_ua] < $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {sqrt($low * $high)}]
+}
+
+proc ::terbik::size::snap {value} {
+    variable grid
+    return [expr {round($value / $grid) * $grid}]
+}
+
+# W and L for a ratio at the standard length, lengthened below minimum
+# width. With trim set, the length absorbs the rounding of the width, which
+# alone would move a narrow sense device by more than 1%.
+proc ::terbik::size::device_size {ratio {trim 0}} {
+    variable min_width
+    variable min_length
+    variable length
+    variable max_finger
+    set width [expr {max($ratio * $length, $min_width)}]
+    set fingers [expr {max(1, int(ceil($width / $max_finger - 1e-9)))}]
+    set finger [expr {max($min_width, [snap [expr {$width / $fingers}]])}]
+    set width [expr {$fingers * $finger}]
+    set channel $length
+    if {$trim || $ratio * $length < $min_width} {
+        set channel [expr {max($min_length, [snap [expr {$width / $ratio}]])}]
+    }
+    return [list w [format %.3f $width] l [format %.3f $channel] nf $fingers]
+}
+
+proc ::terbik::size::corner_table {process sizes} {
+    set table [dict create]
+    foreach name [dict keys $terbik::corners] {
+        foreach well {pw nw} {
+            if {[catch {terbik::model::well [dict get $process $name] $sizes $well} result options]} {
+                if {[dict get $options -errorcode] ne "TERBIK"} {
+                    return -options $options $result
+                }
+                terbik::fail "at $name: $result"
+            }
+            dict set table $name $well $result
+        }
+    }
+    return $table
+}
+
+proc ::terbik::size::format_table {table} {
+    set lines [list [format "%-8s %9s %9s %9s %9s" corner "vtrip_pw" "ith_pw" "vtrip_nw" "ith_nw"]]
+    lappend lines [format "%-8s %9s %9s %9s %9s" "" V uA V uA]
+    dict for {name row} $table {
+        lappend lines [format "%-8s %9.3f %9.1f %9.3f %9.1f" $name \
+            [dict get $row pw vtrip] [dict get $row pw ith_ua] \
+            [dict get $row nw vtrip] [dict get $row nw ith_ua]]
+    }
+    return [join $lines \n]
+}
+
+proc ::terbik::size::design_text {sizes target} {
+    set command "bin/terbik size --target [format %g $target]"
+    set lines [list "# generated by `terbik size`; remake with: $command"]
+    lappend lines "set target_ua [format %.1f $target]"
+    lappend lines "set sizes \{"
+    foreach device $terbik::devices {
+        dict with sizes $device {
+            lappend lines [format "    %s {w %s l %s nf %d}" $device \
+                [format %.3f $w] [format %.3f $l] $nf]
+        }
+    }
+    lappend lines "\}"
+    return [join $lines \n]\n
+}
