@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds every finding against the plan of the sensor and its read path, with the case that showed it, the change made and the test or run that covers it. Findings R1 to R10 come from the review of the plan before any design work. Findings S1 and S2 come from a second review of the plan and the specification, and the run given beside each was made here to test the case.
+The table holds every finding against the plan of the sensor and its read path, with the case that showed it, the change made and the test or run that covers it. Findings R1 to R10 come from the review of the plan before any design work. Findings S1 and S2 were raised against the first sizing, and each names the run that gave its figures.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The table holds every finding against the plan of the sensor and its read path, 
      - The hand model took the on-resistance of Mn2 at zero drain voltage and zero-bias thresholds. At tt the latch trips at PW = 0.49 V to 0.56 V, where Mn2 carries 108 uA to 116 uA, while V_trip / R_on gives 142 uA to 186 uA. That error of 32% to 62% does not depend on the width, so the prediction rows could never pass.
      - high
      - The hand model uses the triode current at V_DS = V_trip, thresholds at a body bias of V_trip and the settling of a 60 ns pulse.
-     - Tcl test of the hand model against a DC sweep of Mn2 at W/L = 0.5/0.5 with its body on PW (tests/tcl/model.test), which also shows that the zero-drain shortcut misses. Rows prediction_pw and prediction_nw wait for the bisection of the sizing issue.
+     - Test model-2.1 in tests/tcl/model.test compares the hand current of Mn2 at W/L = 0.5/0.5 and PW = 0.5 V with a DC sweep with its body on PW, and shows that the zero-drain shortcut misses. Two tests there stay listed as known bugs: the hand conductance of Mn2 at PW = 0.5 V is about 40% above the sweep (model-2.2), and the hand trip voltage of the N-well is about 30 mV high (model-6.2). Rows prediction_pw and prediction_nw need the bisection on the netlist, which is not built yet.
    * - R2
      - A stronger read transistor in the bit branch moves the trip point to about 9.6 kOhm, which leaves the high-resistance state 2.2 sigma of margin, so read_ap_mc fails with a probability of 39% to 85%.
      - high
@@ -26,39 +26,49 @@ The table holds every finding against the plan of the sensor and its read path, 
      - Multiplying the width of Mn2 by simulated over target threshold squares the error each round. The bisection had no bracket check and a failed simulation counted as unflagged.
      - high
      - Width times target over simulated threshold, longer L below the minimum width, both ends of the bisection checked first, and a failed run never counted as unflagged.
-     - Not built yet. The sizing issue adds the tests with a first guess 30% high and 30% low, an unbracketed range and a crashing run.
+     - Not built yet. The sizing is from the hand model alone, with no refinement on the netlist and no bisection, so the tests with a first guess 30% high and 30% low, an unbracketed range and a crashing run do not exist.
    * - R4
      - A fault that edits the generated sizes file is undone by the sizing in the CI build. Untargeted fault builds pushed CI to about 65 minutes on 2 cores.
      - medium
      - Both writers read a device's size through one procedure (terbik::device_size), where a fault patch can plant a wrong width. A fault's build remakes only the cells that its patch touches and never sizes.
-     - The faults come with the sizing issue. CI time is reported in the closing note of each landing.
+     - Not built yet. The schematic and layout writers read sizes through terbik::device_size, but no fault is planted (pending rows ``terbik:fault:*``), and the CI time on 2 cores is not measured yet.
    * - R5
      - The rule tau_pw < 6 ns cannot hold at 63 uA with the 1 pF bench load, because tau = C V_trip / I_th is 6.3 ns to 8.8 ns.
      - medium
      - The rule is dropped, and the settling factor of a 60 ns pulse enters the predicted threshold.
-     - The hand model (tests/tcl/model.test). The comparison of a 600 ns bisection with a 60 ns one waits for the sizing issue.
+     - Test model-1.1 in tests/tcl/model.test checks the settling term against a hand calculation at 10 pF. The comparison of a 600 ns bisection with a 60 ns one is not built yet.
    * - R6
      - The source junctions on PW and NW forward-bias as the wells move. Their forward voltage falls by about 2 mV/K against about 1 mV/K for the trip voltage, so the headroom is smallest at ss_hot, and the 1 pF bench load hides the guarded region's junctions.
      - medium
      - The junction current at V_trip must stay below 10% of the threshold at every corner, with the extracted source area of bbics_guard8, and the detection, quiet and delay rows are repeated on the extracted central block.
-     - Not built yet. The guarded-region issue adds the headroom report and the rows on bench pulse_block.
+     - Not built yet. The hand model has no junction term, and bench pulse_block and bbics_guard8 do not exist.
    * - R7
      - The rule LU.b wants a P-well tie within 20 um of every N+ active, so a tapless flip-flop or a latch without a tap fails DRC alone.
      - medium
      - The latch carries its own PW tap and VDD N-well tap. The flip-flop and guard8 are checked only inside bbics_guard8.
-     - DRC of bbics_latch by signoff.
+     - DRC of bbics_latch by signoff on the layout from ``terbik layout``. The flip-flop, guard8 and bbics_guard8 are not drawn yet.
    * - R8
      - The VSS taps of other blocks reach PW through the substrate with a few kOhm, in parallel with Mn2 (about 6.5 kOhm), which can raise the threshold in silicon 2 to 3.5 times. Extraction does not see that path.
      - high
      - The datasheet will give the threshold against a resistor from PW to VSS, from 1 kOhm to open, and the smallest value that keeps both detection rows.
-     - Pending row terbik:study:substrate_shunt until the characterisation run of the sizing issue. See also S2.
+     - Bench deck substrate_shunt gives the threshold against the resistor on the schematic netlist (see S2). The datasheet is not written, and pending row terbik:study:substrate_shunt stays.
    * - R9
      - The 60 uA stretch rows cannot pass with a target of 63 uA at tt.
      - low
      - A separate stretch sizing near 35 uA with a spread below 3:1, each attempt recorded.
-     - Rows detect60_pw and detect60_nw, printed as stretch rows. The attempt comes with the sizing issue.
+     - Rows detect60_pw and detect60_nw are printed as stretch rows by bench pulse. The stretch sizing is not built yet.
    * - R10
      - At a 2 um step the map grid over the guarded region and its margin holds 560 to 750 spots, not 400.
      - low
      - The step is chosen to keep at most 400 spots, and 100 in CI.
-     - Not built yet. The laser map issue adds a test on the spot count.
+     - Not built yet. The laser map and its test on the spot count do not exist.
+   * - S1
+     - The sizing took only a target current and judged the sensor with the bench loads of 1 pF on PW and 0.2 pF on NW, not with the region it guards. With 30 pF on PW, a 60 ns P-well pulse sets the flag only above 247 uA at tt, 276 uA at ff_cold and 205 uA at ss_hot, so a 200 uA pulse is missed. No width of Mn2 helps, because charging 30 pF to V_trip (0.418 V at tt) within 60 ns alone takes 209 uA. A 200 uA pulse still sets the flag on at most 23.3 pF at tt, 19.2 pF at ff_cold and 29.2 pF at ss_hot, and the other four corners allow more.
+     - high
+     - ``terbik size`` takes the loads of the region with ``--pw-load`` and ``--nw-load`` (1 pF and 0.2 pF by default), sizes Mn2 and Mp2 and the corner table against them, and writes them into design/bbics.tcl as ``loads_pf``. A load on which the hand model cannot reach the target is refused with the charge floor C V_trip / 60 ns of the well and a request for a smaller region per sensor, as in the sensor grid. At 63 uA and tt that limit is 7.43 pF on PW, since the hand model linearises Mn2 and its own floor lies about 20% above the charge floor. The bench loads and the central block are still built around the fixed loads and not the given region (issue 4, pending row terbik:cell:bbics_guard8).
+     - Tests size-3.1 to size-4.6 in tests/tcl/size.test cover the refusal at 30 pF with the floor named and bbics.tcl unchanged, loads 2% past and 2% inside the limit, 1.5 pF and bad values. The figures come from ``benches/review/run tt ff_cold ss_hot``, deck region_load, on the schematic netlist with the sizes of design/bbics.tcl made by the hand model (``bin/terbik size --target 63``), and from ``benches/review/run tt_cold tt_hot ss_cold ff_hot`` for the other corners. At 30 pF and tt the hand model gives 287 uA against the simulated 247 uA.
+   * - S2
+     - The VSS taps of other blocks reach PW through the substrate, and that path takes V_trip / R beside Mn2. With 3 kOhm from PW to VSS, the threshold of a 60 ns P-well pulse rises from 61.8 uA to 201 uA at tt, from 99.3 uA to 244 uA at ff_cold and from 31.4 uA to 154 uA at ss_hot. A 200 uA pulse sets the flag only with at least 3.02 kOhm at tt, 4.30 kOhm at ff_cold and 2.19 kOhm at ss_hot, and the other four corners need less. The threshold of terbik::model::pwell at tt on the same sizes plus V_trip / 3 kOhm gives 202.5 uA, within 0.7% of the simulation.
+     - high (in silicon)
+     - Open. An isolated P-well under the guarded region removes the path, which is a design change. Until then the detection is measured against the resistor from PW to VSS.
+     - ``benches/review/run tt ff_cold ss_hot``, deck substrate_shunt, on the schematic netlist with the sizes of design/bbics.tcl made by the hand model, with the resistor at 1, 2, 3, 5, 10 and 20 kOhm and open, and ``benches/review/run tt_cold tt_hot ss_cold ff_hot`` for the other corners. Pending rows terbik:study:substrate_shunt and one for the isolated P-well.

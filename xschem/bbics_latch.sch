@@ -40,12 +40,12 @@ C {lab_pin.sym} 1020 -30 0 0 {name=l21 sig_type=std_logic lab=PW}
 C {lab_pin.sym} 980 0 0 0 {name=l22 sig_type=std_logic lab=PW}
 C {lab_pin.sym} 1020 30 0 0 {name=l23 sig_type=std_logic lab=PW}
 C {lab_pin.sym} 1020 0 0 0 {name=l24 sig_type=std_logic lab=PW}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=MPD1 l=0.500u w=0.150u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=MPD1 l=0.500u w=0.600u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 220 0 0 {name=l25 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 250 0 0 {name=l26 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 280 0 0 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 250 0 0 {name=l28 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 250 0 0 {name=MPA1 l=0.500u w=0.150u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 250 0 0 {name=MPA1 l=0.500u w=0.600u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 220 0 0 {name=l29 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 180 250 0 0 {name=l30 sig_type=std_logic lab=OUTB}
 C {lab_pin.sym} 220 280 0 0 {name=l31 sig_type=std_logic lab=OUT}
@@ -60,12 +60,12 @@ C {lab_pin.sym} 620 220 0 0 {name=l37 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 580 250 0 0 {name=l38 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 620 280 0 0 {name=l39 sig_type=std_logic lab=OUTB}
 C {lab_pin.sym} 620 250 0 0 {name=l40 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 250 0 0 {name=MPA2 l=0.500u w=0.150u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 250 0 0 {name=MPA2 l=0.500u w=0.600u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 220 0 0 {name=l41 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 780 250 0 0 {name=l42 sig_type=std_logic lab=OUTB}
 C {lab_pin.sym} 820 280 0 0 {name=l43 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 820 250 0 0 {name=l44 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 250 0 0 {name=MPD2 l=0.500u w=0.150u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 250 0 0 {name=MPD2 l=0.500u w=0.600u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 220 0 0 {name=l45 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 250 0 0 {name=l46 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 280 0 0 {name=l47 sig_type=std_logic lab=VDD}

@@ -8,6 +8,7 @@ namespace eval ::terbik::size {
     variable min_width 0.15
     variable min_length 0.13
     variable grid 0.005
+    variable length_grid 0.01
     variable max_finger 5.0
 
     variable length 0.5
@@ -16,17 +17,20 @@ namespace eval ::terbik::size {
     # of the saturation fit in process.tcl, where the square law holds.
     variable overdrive 0.25
 
-    # Latch units are at minimum width to keep the holding current that Mn1
-    # and Mp0 must overcome small. Even so, the two NMOS units of inverter A
-    # hold OUT with about 70 uA, which makes Mp0 the largest device. The
-    # last four entries are the reset path.
+    # The units that hold OUTB high (mpb) and OUT low (mna) are at minimum
+    # width to keep small the current that Mn1 and Mp0 must overcome. Even
+    # so, the two units of mna hold OUT with about 70 uA, which makes Mp0 the
+    # largest device. mpa only pulls OUT up after a P-well trip and sets no
+    # threshold, so it is four times wider to keep delay_pw inside 5 ns at
+    # ss_hot against the drain capacitance of Mp0. The dummies take the width
+    # of the A units beside them. The last four entries are the reset path.
     variable fixed {
         mna {w 0.15 l 0.5 nf 1}
-        mpa {w 0.15 l 0.5 nf 1}
+        mpa {w 0.60 l 0.5 nf 1}
         mnb {w 0.15 l 0.5 nf 1}
         mpb {w 0.15 l 0.5 nf 1}
         mnd {w 0.15 l 0.5 nf 1}
-        mpd {w 0.15 l 0.5 nf 1}
+        mpd {w 0.60 l 0.5 nf 1}
         mn0 {w 0.50 l 0.13 nf 1}
         mp1 {w 1.00 l 0.13 nf 1}
         mnr {w 0.30 l 0.13 nf 1}
@@ -38,7 +42,7 @@ namespace eval ::terbik::size {
 }
 
 proc ::terbik::size::usage {} {
-    return "usage: terbik size ?--target UA? ?--design DIR?"
+    return "usage: terbik size ?--target UA? ?--pw-load PF? ?--nw-load PF? ?--design DIR?"
 }
 
 proc ::terbik::size::main {argv} {
@@ -46,21 +50,28 @@ proc ::terbik::size::main {argv} {
     variable typical
     variable tolerance
     set target $default_target
+    set loads $terbik::model::loads
     set design [file join $terbik::root design]
 
     # options
     while {[llength $argv]} {
         set argv [lassign $argv option]
         switch -- $option {
-            --target - --design {
+            --target - --pw-load - --nw-load - --design {
                 if {![llength $argv]} {
                     terbik::fail "$option needs a value\n[usage]"
                 }
                 set argv [lassign $argv value]
-                if {$option eq "--target"} {
-                    set target [check_target $value]
-                } else {
-                    set design [file normalize $value]
+                switch -- $option {
+                    --target {
+                        set target [check_target $value]
+                    }
+                    --pw-load - --nw-load {
+                        dict set loads [string range $option 2 3] [check_load $option $value]
+                    }
+                    --design {
+                        set design [file normalize $value]
+                    }
                 }
             }
             default {
@@ -75,11 +86,11 @@ proc ::terbik::size::main {argv} {
 
     # Sizes come from the hand model alone. The bisection on the schematic
     # will correct the widths of Mn2 and Mp2 between this step and the checks.
-    set sizes [hand_sizes [dict get $process $typical] $target]
+    set sizes [hand_sizes [dict get $process $typical] $target $loads]
 
     # checks
     terbik::check_sizes $sizes "sizing"
-    set table [corner_table $process $sizes]
+    set table [corner_table $process $sizes $loads]
     foreach well {pw nw} {
         set ith [dict get $table $typical $well ith_ua]
         if {abs($ith / $target - 1.0) > $tolerance} {
@@ -89,7 +100,8 @@ proc ::terbik::size::main {argv} {
     }
 
     set path [file join $design bbics.tcl]
-    terbik::write_file $path [design_text $sizes $target]
+    terbik::write_file $path [design_text $sizes $target $loads]
+    puts [format "loads %g pF on PW, %g pF on NW" [dict get $loads pw] [dict get $loads nw]]
     puts [format_table $table]
     puts "wrote $path"
 }
@@ -101,11 +113,21 @@ proc ::terbik::size::check_target {value} {
     return [expr {double($value)}]
 }
 
-proc ::terbik::size::hand_sizes {process target} {
+proc ::terbik::size::check_load {option value} {
+    if {![string is double -strict $value] || !($value > 0 && $value < Inf)} {
+        terbik::fail "$option '$value' is not a positive capacitance in pF"
+    }
+    return [expr {double($value)}]
+}
+
+proc ::terbik::size::hand_sizes {process target {loads ""}} {
     variable fixed
     variable overdrive
     variable length
     set sizes $fixed
+    if {$loads eq ""} {
+        set loads $terbik::model::loads
+    }
 
     # Mn1 and Mp0 from the holding current of the latch
     foreach {well device type} {pw mn1 nmos nw mp0 pmos} {
@@ -116,29 +138,41 @@ proc ::terbik::size::hand_sizes {process target} {
 
     # Mn2 and Mp2 for the target threshold
     foreach {well device} {pw mn2 nw mp2} {
-        dict set sizes $device [device_size [sense_ratio $process $sizes $well $device $target] 1]
+        dict set sizes $device [device_size [sense_ratio $process $sizes $well $device $target [dict get $loads $well]] 1]
     }
     return $sizes
 }
 
 # The threshold grows monotonically with W/L of the sense device, from the
 # charge floor C V_trip / 60 ns upwards, so a bisection on its logarithm is safe.
-proc ::terbik::size::sense_ratio {process sizes well device target} {
+# The hand model linearises the sense device at the trip, so its own floor
+# C (I / g) / 60 ns lies about 20% above the charge floor at tt.
+proc ::terbik::size::sense_ratio {process sizes well device target load} {
     variable length
     set low 1e-3
     set high 1e3
     foreach end {low high} {
         dict set sizes $device [list w [expr {[set $end] * $length}] l $length nf 1]
-        set reach($end) [dict get [terbik::model::well $process $sizes $well] ith_ua]
+        set reach($end) [terbik::model::well $process $sizes $well $load]
     }
-    if {$target <= $reach(low) || $target >= $reach(high)} {
+    set lowest [dict get $reach(low) ith_ua]
+    set highest [dict get $reach(high) ith_ua]
+    if {$target <= $lowest} {
+        set floor [expr {1e3 * $load * [dict get $reach(low) vtrip] / $terbik::model::pulse_ns}]
+        set name [string toupper $well]
+        terbik::fail [format "target %.3g uA is out of reach for %s with %g pF on %s.\
+            The charge floor C V_trip / %g ns of %s is %.3g uA, and the hand model reaches no lower than %.3g uA.\
+            A smaller region per sensor is needed (sensor grid)." \
+            $target $device $load $name $terbik::model::pulse_ns $name $floor $lowest]
+    }
+    if {$target >= $highest} {
         terbik::fail [format "target %.3g uA is out of reach for %s (%.3g uA to %.3g uA)" \
-            $target $device $reach(low) $reach(high)]
+            $target $device $lowest $highest]
     }
     for {set step 0} {$step < 60} {incr step} {
         set middle [expr {sqrt($low * $high)}]
         dict set sizes $device [list w [expr {$middle * $length}] l $length nf 1]
-        if {[dict get [terbik::model::well $process $sizes $well] ith_ua] < $target} {
+        if {[dict get [terbik::model::well $process $sizes $well $load] ith_ua] < $target} {
             set low $middle
         } else {
             set high $middle
@@ -153,29 +187,49 @@ proc ::terbik::size::snap {value} {
 }
 
 # W and L for a ratio at the standard length, lengthened below minimum
-# width. With trim set, the length absorbs the rounding of the width, which
-# alone would move a narrow sense device by more than 1%.
+# width. Lengths sit on a 10 nm grid, because Magic's device generator
+# centres the gate and would round a 5 nm step. With trim set, the width
+# and length pair closest to the ratio is taken, since the rounding of the
+# width alone would move a narrow sense device by more than 1%.
 proc ::terbik::size::device_size {ratio {trim 0}} {
     variable min_width
     variable min_length
     variable length
     variable max_finger
+    variable length_grid
     set width [expr {max($ratio * $length, $min_width)}]
     set fingers [expr {max(1, int(ceil($width / $max_finger - 1e-9)))}]
     set finger [expr {max($min_width, [snap [expr {$width / $fingers}]])}]
     set width [expr {$fingers * $finger}]
     set channel $length
-    if {$trim || $ratio * $length < $min_width} {
-        set channel [expr {max($min_length, [snap [expr {$width / $ratio}]])}]
+    if {$ratio * $length < $min_width} {
+        set channel [expr {max($min_length, round($width / $ratio / $length_grid) * $length_grid)}]
+    } elseif {$trim && $fingers == 1} {
+        # nearest length to the standard one whose pair is within 0.2%
+        set best Inf
+        set start [expr {round($length / $length_grid)}]
+        foreach step {0 -1 1 -2 2 -3 3 -4 4 -5 5 -6 6 -7 7 -8 8 -9 9 -10 10} {
+            set trial [expr {($start + $step) * $length_grid}]
+            set trial_width [expr {max($min_width, [snap [expr {$ratio * $trial}]])}]
+            set error [expr {abs($trial_width / $trial / $ratio - 1.0)}]
+            if {$trial >= $min_length && $error < $best - 1e-12} {
+                set best $error
+                set width $trial_width
+                set channel $trial
+            }
+            if {$best < 0.002} {
+                break
+            }
+        }
     }
     return [list w [format %.3f $width] l [format %.3f $channel] nf $fingers]
 }
 
-proc ::terbik::size::corner_table {process sizes} {
+proc ::terbik::size::corner_table {process sizes loads} {
     set table [dict create]
     foreach name [dict keys $terbik::corners] {
         foreach well {pw nw} {
-            if {[catch {terbik::model::well [dict get $process $name] $sizes $well} result options]} {
+            if {[catch {terbik::model::well [dict get $process $name] $sizes $well [dict get $loads $well]} result options]} {
                 if {[dict get $options -errorcode] ne "TERBIK"} {
                     return -options $options $result
                 }
@@ -198,10 +252,16 @@ proc ::terbik::size::format_table {table} {
     return [join $lines \n]
 }
 
-proc ::terbik::size::design_text {sizes target} {
+proc ::terbik::size::design_text {sizes target loads} {
     set command "bin/terbik size --target [format %g $target]"
+    foreach well {pw nw} {
+        if {[dict get $loads $well] != [dict get $terbik::model::loads $well]} {
+            append command " --$well-load [format %g [dict get $loads $well]]"
+        }
+    }
     set lines [list "# generated by `terbik size`; remake with: $command"]
     lappend lines "set target_ua [format %.1f $target]"
+    lappend lines "set loads_pf {pw [format %g [dict get $loads pw]] nw [format %g [dict get $loads nw]]}"
     lappend lines "set sizes \{"
     foreach device $terbik::devices {
         dict with sizes $device {

@@ -203,6 +203,8 @@ proc trip_deck {sizes well} {
         lappend lines "xmnb$copy outb out 0 body $unit(mnb)" "xmpb$copy outb out vdd vdd $unit(mpb)"
     }
     set measure [expr {$well eq "pw" ? "v(well)" : "1.2 - v(well)"}]
+    # a few fF on the latch nodes keep ngspice from stalling as it flips
+    lappend lines "cout out 0 2f" "coutb outb 0 2f"
     lappend lines ".ic v(out)=0 v(outb)=1.2" ".control" "tran 10n 21u" \
         "let trip = $measure" "meas tran vtrip find trip when v(out)=0.6 cross=1" ".endc" ".end"
     return [join $lines \n]\n
