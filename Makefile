@@ -19,7 +19,7 @@ layouts: size
 signoff:
 	signoff run signoff/bbics.toml
 
-test:
+test: netlists
 	tests/run
 
 # one-off device extraction behind design/process.tcl
