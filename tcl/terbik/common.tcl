@@ -67,7 +67,6 @@ proc terbik::model_lines {corner} {
 # ngspice loads the compiled PSP and R3 models from .spiceinit, so every
 # run folder gets its own copy with one thread and the fixed seed.
 proc terbik::write_spiceinit {dir {seed ""}} {
-    variable seed
     set osdi [file join [pdk_dir] libs.tech ngspice osdi]
     set lines [list "set num_threads=1" "set rndseed=[expr {$seed eq {} ? $terbik::seed : $seed}]"]
     foreach model {psp103 psp103_nqs r3_cmc mosvar} {

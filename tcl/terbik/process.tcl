@@ -144,7 +144,7 @@ proc ::terbik::process::extract {name dir} {
     variable unit_width
     file delete -force $dir
     file mkdir $dir
-    spiceinit $dir
+    terbik::write_spiceinit $dir
     set deck [file join $dir process.sp]
     terbik::write_file $deck [deck $name]
     terbik::read_figures [terbik::ngspice $deck] extraction_done
@@ -178,17 +178,6 @@ proc ::terbik::process::extract {name dir} {
             k_on [format %.2f [expr {$k_on * 1e6}]]]
     }
     return $parameters
-}
-
-# terbik::write_spiceinit fails (its seed argument clashes with the
-# namespace variable), so the same file is written here until it is mended.
-proc ::terbik::process::spiceinit {dir} {
-    set osdi [file join [terbik::pdk_dir] libs.tech ngspice osdi]
-    set lines [list "set num_threads=1" "set rndseed=$terbik::seed"]
-    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
-        lappend lines "osdi '$osdi/$model.osdi'"
-    }
-    terbik::write_file [file join $dir .spiceinit] [join $lines \n]\n
 }
 
 proc ::terbik::process::ratio {{w ""}} {

@@ -64,13 +64,29 @@ proc terbik::schematic::main {arguments} {
     }
     set sheets [dict get $options --sheets]
     if {!$netlist_only} {
-        set sizes [dict get [terbik::read_design [dict get $options --design]] sizes]
-        write_all $sizes $sheets
+        set design [terbik::read_design [dict get $options --design]]
+        write_all [dict get $design sizes] $sheets [loads $design]
     }
     netlist_all $sheets [dict get $options --netlists] [dict get $options --benches]
 }
 
-proc terbik::schematic::write_all {sizes sheets} {
+# The benches load the wells with the capacitance the sensor was sized for,
+# the specification's 1 pF and 0.2 pF unless the region gave others.
+proc terbik::schematic::loads {design} {
+    set loads {pw 1 nw 0.2}
+    if {[dict exists $design loads_pf]} {
+        set given [dict get $design loads_pf]
+        foreach well {pw nw} {
+            if {[catch {dict get $given $well} value] || ![string is double -strict $value] || $value <= 0} {
+                terbik::fail "loads_pf in the design has no positive load for $well"
+            }
+            dict set loads $well $value
+        }
+    }
+    return $loads
+}
+
+proc terbik::schematic::write_all {sizes sheets {loads {pw 1 nw 0.2}}} {
     variable cells
     variable benches
     set files [dict create]
@@ -79,7 +95,7 @@ proc terbik::schematic::write_all {sizes sheets} {
         dict set files $cell.sch [cell_sheet $cell $body $sizes]
     }
     foreach bench $benches {
-        dict set files $bench.sch [bench_sheet $bench]
+        dict set files $bench.sch [bench_sheet $bench $loads]
     }
     dict for {name text} $files {
         terbik::write_file [file join $sheets $name] $text
@@ -174,7 +190,7 @@ proc terbik::schematic::cell_sheet {cell body sizes} {
     return [join $lines \n]\n
 }
 
-proc terbik::schematic::bench_sheet {bench} {
+proc terbik::schematic::bench_sheet {bench {loads {pw 1 nw 0.2}}} {
     variable label_count 0
     variable cells
     set lines [list [header]]
@@ -191,10 +207,11 @@ proc terbik::schematic::bench_sheet {bench} {
         vrst vsource {RST 0}  {value="pulse(\{vdd\} 0 20n 100p 100p 1 2)"}
         ipw  isource {VDD PW} {value="pulse(0 \{ipw\} 100n 100p 100p 60n 1)"}
         inw  isource {NW VSS} {value="pulse(0 \{inw\} 100n 100p 100p 60n 1)"}
-        cpw  capa    {PW 0}   {value=1p m=1}
-        cnw  capa    {NW 0}   {value=0.2p m=1}
+        cpw  capa    {PW 0}   {value=@PWp m=1}
+        cnw  capa    {NW 0}   {value=@NWp m=1}
         cout capa    {OUT 0}  {value=10f m=1}
     }
+    set parts [string map [list @PW [dict get $loads pw] @NW [dict get $loads nw]] $parts]
     set index 0
     foreach {name symbol nets attributes} $parts {
         set x [expr {300 + 150 * $index}]

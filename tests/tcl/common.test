@@ -81,4 +81,17 @@ test design-unsafe {a sizes file cannot run commands} -setup {
     removeFile unsafe.tcl
 } -result {ok 0}
 
+test spiceinit-seed {each run folder gets one thread and the fixed seed, or the one given} -body {
+    set dir [file join [temporaryDirectory] spiceinit]
+    file delete -force $dir
+    file mkdir $dir
+    terbik::write_spiceinit $dir
+    set fixed [terbik::read_file [file join $dir .spiceinit]]
+    terbik::write_spiceinit $dir 7
+    set given [terbik::read_file [file join $dir .spiceinit]]
+    file delete -force $dir
+    list [regexp {set num_threads=1\n} $fixed] [regexp "set rndseed=$terbik::seed\n" $fixed] \
+        [regexp {set rndseed=7\n} $given] [regexp {osdi '[^']*/psp103.osdi'} $fixed]
+} -result {1 1 1 1}
+
 cleanupTests

@@ -28,7 +28,7 @@ proc run_dir {name} {
     set dir [file join [temporaryDirectory] $name]
     file delete -force $dir
     file mkdir $dir
-    terbik::process::spiceinit $dir
+    terbik::write_spiceinit $dir
     return $dir
 }
 

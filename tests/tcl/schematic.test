@@ -51,6 +51,21 @@ test writer-option {an unknown option fails} -body {
     fails {terbik::schematic::main {--sheet x}} "unknown option*"
 } -result ok
 
+test writer-loads {the loads the sensor was sized for reach the pulse bench} -body {
+    set text [terbik::schematic::bench_sheet pulse {pw 1.5 nw 0.3}]
+    list [regexp {name=cpw value=1.5p } $text] [regexp {name=cnw value=0.3p } $text]
+} -result {1 1}
+
+test writer-loads-default {a design without loads gets the specification's 1 pF and 0.2 pF} -body {
+    terbik::schematic::loads {sizes {}}
+} -result {pw 1 nw 0.2}
+
+test writer-loads-bad {a load that is no positive number fails} -body {
+    list [fails {terbik::schematic::loads {loads_pf {pw 0 nw 0.2}}} "*no positive load for pw"] \
+        [fails {terbik::schematic::loads {loads_pf {pw 1 nw abc}}} "*no positive load for nw"] \
+        [fails {terbik::schematic::loads {loads_pf {pw 1}}} "*no positive load for nw"]
+} -result {ok ok ok}
+
 set dir [scratch written]
 run_writer $dir [file join $root design bbics.tcl]
 set fe [terbik::read_file $dir/netlists/bbics_fe.spice]
