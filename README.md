@@ -30,12 +30,19 @@ The PDK is read from `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to /opt/pdk). N
 | command | does |
 |---|---|
 | `bin/terbik process` | extracts V_T, k' and the body-effect slope of single devices at every corner into `design/process.tcl` |
-| `bin/terbik size` | sizes the sensor from the hand model into `design/bbics.tcl` |
+| `bin/terbik size` | sizes the sensor from the hand model into `design/bbics.tcl`; `--target UA` sets the threshold (63 uA by default), `--pw-load PF` and `--nw-load PF` the well capacitance of the guarded region (1 pF and 0.2 pF by default) |
 | `bin/terbik schematic` | writes the xschem schematics, symbols and testbenches, and netlists them into `build/netlist` and `benches` |
 | `bin/terbik layout` | writes the Magic scripts in `layout` and runs them into `build/gds` |
 | `bin/terbik check` | runs `signoff run` on `signoff/bbics.toml`, whole or with `--only` |
+| `benches/review/run CORNER...` | the threshold against a large P-well load and against a resistor from PW to VSS, on the schematic netlist (design review S1 and S2) |
 
 Files under `design`, `xschem`, `benches` and `layout` are written by these commands and are committed. Each says in its first line which command made it, except the xschem files, whose first line is xschem's own version line. GDS, waveforms, extraction output and logs stay in `build` and are never committed.
+
+## Layout
+
+Each cell is drawn by Magic from `layout/CELL.tcl`, which `terbik layout` writes from the sizes in `design/bbics.tcl`. Every transistor comes from the PDK's device generator (`sg13g2::sg13_lv_nmos_draw` and `sg13g2::sg13_lv_pmos_draw`) without its Metal2 vias, in a cell of its own. The NMOS row has its gates up and the PMOS row its gates down, into a channel between them. Every contact has a Metal1 stub to a horizontal Metal2 track of its net, and a Metal3 spine over the full height joins the tracks of a net and carries its port label. The top cell bbics places bbics_fe and bbics_latch side by side and joins their equal ports with Metal4 bars.
+
+The latch units are drawn dummy, A, B, B, A, dummy in both wells, with the dummies tied to the body of their well. There is no VSS substrate tap anywhere, because the substrate is `PW`. The front end has a `PW` tap and an N-well tap on `NW`, and the latch has its own `PW` tap and an N-well tap on VDD.
 
 ## Documents
 
