@@ -1,7 +1,7 @@
 TERBIK := bin/terbik
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all build size netlists layouts signoff test process clean
+.PHONY: all build size netlists layouts signoff test process characterise stretch clean
 
 all: build signoff
 
@@ -21,6 +21,23 @@ signoff:
 
 test: netlists
 	tests/run
+
+# thresholds over corners, substrate resistor and pulse length on the
+# extracted sensor, into doc/characterisation.rst and doc/bbics_thresholds.png;
+# outside CI, and needs gnuplot
+characterise: layouts
+	$(TERBIK) characterise
+
+# the stretch sizing near 35 uA, on the schematic netlist, into doc/stretch.rst
+STRETCH := build/stretch
+stretch:
+	rm -rf $(STRETCH) && mkdir -p $(STRETCH)/design
+	cp design/process.tcl $(STRETCH)/design/
+	$(TERBIK) size --target 35 --design $(STRETCH)/design --work $(STRETCH)/work
+	$(TERBIK) schematic --design $(STRETCH)/design/bbics.tcl --sheets $(STRETCH)/xschem \
+		--netlists $(STRETCH)/netlist --benches $(STRETCH)/benches
+	$(TERBIK) characterise --netlist $(STRETCH)/netlist/bbics.spice --design $(STRETCH)/design/bbics.tcl \
+		--only corners --name stretch --work $(STRETCH)/characterise
 
 # one-off device extraction behind design/process.tcl
 process:

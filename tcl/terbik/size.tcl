@@ -39,10 +39,14 @@ namespace eval ::terbik::size {
 
     # the hand threshold of the rounded sizes must stay this close to the target
     variable tolerance 0.01
+
+    # refinement by bisection on the schematic netlist at the typical corner
+    variable rounds 6
+    variable refine_tolerance 0.02
 }
 
 proc ::terbik::size::usage {} {
-    return "usage: terbik size ?--target UA? ?--pw-load PF? ?--nw-load PF? ?--design DIR?"
+    return "usage: terbik size ?--target UA? ?--pw-load PF? ?--nw-load PF? ?--design DIR? ?--work DIR? ?--hand-only?"
 }
 
 proc ::terbik::size::main {argv} {
@@ -52,12 +56,17 @@ proc ::terbik::size::main {argv} {
     set target $default_target
     set loads $terbik::model::loads
     set design [file join $terbik::root design]
+    set work [file join $terbik::root build size]
+    set hand_only 0
 
     # options
     while {[llength $argv]} {
         set argv [lassign $argv option]
         switch -- $option {
-            --target - --pw-load - --nw-load - --design {
+            --hand-only {
+                set hand_only 1
+            }
+            --target - --pw-load - --nw-load - --design - --work {
                 if {![llength $argv]} {
                     terbik::fail "$option needs a value\n[usage]"
                 }
@@ -72,6 +81,9 @@ proc ::terbik::size::main {argv} {
                     --design {
                         set design [file normalize $value]
                     }
+                    --work {
+                        set work [file normalize $value]
+                    }
                 }
             }
             default {
@@ -84,8 +96,6 @@ proc ::terbik::size::main {argv} {
     }
     set process [terbik::model::read_process [file join $design process.tcl]]
 
-    # Sizes come from the hand model alone. The bisection on the schematic
-    # will correct the widths of Mn2 and Mp2 between this step and the checks.
     set sizes [hand_sizes [dict get $process $typical] $target $loads]
 
     # checks
@@ -99,11 +109,72 @@ proc ::terbik::size::main {argv} {
         }
     }
 
+    set note "hand model only"
+    if {!$hand_only} {
+        lassign [refine $sizes $target $loads $work] sizes reached round
+        terbik::check_sizes $sizes "refinement"
+        set table [corner_table $process $sizes $loads]
+        set note [format "refined in %d rounds to %.1f uA on PW and %.1f uA on NW at %s (schematic, 60 ns)" \
+            $round [dict get $reached pw] [dict get $reached nw] $typical]
+    }
+
     set path [file join $design bbics.tcl]
-    terbik::write_file $path [design_text $sizes $target $loads]
+    terbik::write_file $path [design_text $sizes $target $loads $hand_only $note]
     puts [format "loads %g pF on PW, %g pF on NW" [dict get $loads pw] [dict get $loads nw]]
+    puts "hand model at the final sizes:"
     puts [format_table $table]
+    puts $note
     puts "wrote $path"
+}
+
+# The width of Mn2 (Mp2) is scaled by the target over the bisected
+# threshold, which grows with that width; the settling term makes the
+# growth a little slower than linear, so the loop closes from both sides.
+proc ::terbik::size::refine {sizes target loads work} {
+    variable rounds
+    variable refine_tolerance
+    variable typical
+    if {[info commands ::terbik::threshold::find] eq ""} {
+        source [file join $terbik::here threshold.tcl]
+    }
+    if {[info commands ::terbik::schematic::main] eq ""} {
+        source [file join $terbik::here schematic.tcl]
+    }
+    set reached {}
+    set pending {pw mn2 nw mp2}
+    for {set round 1} {$round <= $rounds} {incr round} {
+        set dir [file join $work round$round]
+        file delete -force $dir
+        file mkdir $dir
+        terbik::write_file [file join $dir bbics.tcl] [design_text $sizes $target $loads 0 "round $round"]
+        terbik::schematic::main [list --design [file join $dir bbics.tcl] --sheets [file join $dir xschem] \
+            --netlists [file join $dir netlist] --benches [file join $dir benches]]
+        set netlist [file join $dir netlist bbics.spice]
+
+        set next {}
+        foreach {well device} $pending {
+            set setup [dict create netlist $netlist corner $typical loads $loads dir [file join $dir $well]]
+            set ith [expr {[terbik::threshold::find $setup $well] * 1e6}]
+            dict set reached $well $ith
+            puts [format "round %d: %s threshold %.2f uA with %s at %s/%s" $round $well $ith $device \
+                [dict get $sizes $device w] [dict get $sizes $device l]]
+            if {abs($ith / $target - 1.0) > $refine_tolerance} {
+                set ratio [expr {[terbik::model::ratio $sizes $device] * $target / $ith}]
+                dict set sizes $device [device_size $ratio 1]
+                lappend next $well $device
+            }
+        }
+        if {![llength $next]} {
+            return [list $sizes $reached $round]
+        }
+        set pending $next
+    }
+    set misses {}
+    dict for {well ith} $reached {
+        lappend misses [format "%s %.1f uA" $well $ith]
+    }
+    terbik::fail [format "refinement missed %.1f uA within %g%% after %d rounds (%s); design left untouched" \
+        $target [expr {100 * $refine_tolerance}] $rounds [join $misses {, }]]
 }
 
 proc ::terbik::size::check_target {value} {
@@ -252,14 +323,20 @@ proc ::terbik::size::format_table {table} {
     return [join $lines \n]
 }
 
-proc ::terbik::size::design_text {sizes target loads} {
+proc ::terbik::size::design_text {sizes target loads {hand_only 0} {note ""}} {
     set command "bin/terbik size --target [format %g $target]"
     foreach well {pw nw} {
         if {[dict get $loads $well] != [dict get $terbik::model::loads $well]} {
             append command " --$well-load [format %g [dict get $loads $well]]"
         }
     }
+    if {$hand_only} {
+        append command " --hand-only"
+    }
     set lines [list "# generated by `terbik size`; remake with: $command"]
+    if {$note ne ""} {
+        lappend lines "# $note"
+    }
     lappend lines "set target_ua [format %.1f $target]"
     lappend lines "set loads_pf {pw [format %g [dict get $loads pw]] nw [format %g [dict get $loads nw]]}"
     lappend lines "set sizes \{"

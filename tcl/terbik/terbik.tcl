@@ -9,6 +9,8 @@ namespace eval terbik {
         process    {process.tcl   terbik::process::main}
         schematic  {schematic.tcl terbik::schematic::main}
         layout     {layout.tcl    terbik::layout::main}
+        threshold  {threshold.tcl terbik::threshold::main}
+        characterise {characterise.tcl terbik::characterise::main}
         check      {check.tcl     terbik::check::main}
     }
 }

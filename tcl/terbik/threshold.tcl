@@ -1,0 +1,202 @@
+source [file join $terbik::here model.tcl]
+
+namespace eval ::terbik::threshold {
+    # amplitude range in A, searched on its logarithm
+    variable low 1e-6
+    variable high 5e-3
+    variable steps 12
+
+    variable pulse_ns 60.0
+    variable delay_ns 100.0
+    variable edge_ns 0.1
+    variable read_after_ns 100.0
+    variable flag_v 0.9
+    variable out_load 10f
+}
+
+proc ::terbik::threshold::usage {} {
+    return "usage: terbik threshold --netlist FILE --corner NAME --well pw|nw ?--pulse NS? ?--shunt OHM? ?--dir DIR? ?--design FILE?\n       terbik threshold --bench   (the thr bench under signoff)"
+}
+
+proc ::terbik::threshold::main {argv} {
+    set options [dict create --netlist "" --corner tt --well "" --pulse "" --dir "" --shunt "" \
+        --design [file join $terbik::root design bbics.tcl]]
+    set bench 0
+    while {[llength $argv]} {
+        set argv [lassign $argv option]
+        if {$option eq "--bench"} {
+            set bench 1
+            continue
+        }
+        if {![dict exists $options $option] || ![llength $argv]} {
+            terbik::fail "unknown option or missing value '$option'\n[usage]"
+        }
+        set argv [lassign $argv value]
+        dict set options $option $value
+    }
+    if {$bench} {
+        return [bench [dict get $options --design]]
+    }
+
+    set netlist [dict get $options --netlist]
+    if {$netlist eq "" || ![file exists $netlist]} {
+        terbik::fail "netlist '$netlist' not found\n[usage]"
+    }
+    set well [dict get $options --well]
+    check_well $well
+    set corner [dict get $options --corner]
+    terbik::corner $corner
+    set design [terbik::read_design [dict get $options --design]]
+    set dir [dict get $options --dir]
+    if {$dir eq ""} {
+        set dir [file join $terbik::root build threshold ${corner}_$well]
+    }
+    set setup [dict create netlist [file normalize $netlist] corner $corner \
+        loads [loads $design] dir $dir]
+    if {[dict get $options --pulse] ne ""} {
+        set pulse [dict get $options --pulse]
+        if {![string is double -strict $pulse] || $pulse <= 0} {
+            terbik::fail "pulse length '$pulse' is not a positive time in ns"
+        }
+        dict set setup pulse_ns $pulse
+    }
+    set shunt [dict get $options --shunt]
+    if {$shunt ne "" && $shunt ne "open"} {
+        if {![string is double -strict $shunt] || $shunt <= 0} {
+            terbik::fail "shunt '$shunt' is not a positive resistance in Ohm or 'open'"
+        }
+        dict set setup shunt_ohm $shunt
+    }
+    set ith [find $setup $well]
+    puts [format "ith_%s_ua = %.4g" $well [expr {$ith * 1e6}]]
+}
+
+proc ::terbik::threshold::check_well {well} {
+    if {$well ni {pw nw}} {
+        terbik::fail "well '$well' is neither pw nor nw"
+    }
+}
+
+proc ::terbik::threshold::loads {design} {
+    set loads $terbik::model::loads
+    if {[dict exists $design loads_pf]} {
+        set loads [dict merge $loads [dict get $design loads_pf]]
+    }
+    return $loads
+}
+
+# One transient with a pulse of the given amplitude (A). The setup names
+# the netlist and either a header file with models and VDD, or a corner.
+proc ::terbik::threshold::deck {setup well amplitude} {
+    variable pulse_ns
+    variable delay_ns
+    variable edge_ns
+    variable read_after_ns
+    variable out_load
+    set width [expr {[dict exists $setup pulse_ns] ? [dict get $setup pulse_ns] : $pulse_ns}]
+    set read [expr {$delay_ns + 2 * $edge_ns + $width + $read_after_ns}]
+    set where [expr {$well eq "pw" ? "into the P-well" : "out of the N-well"}]
+
+    set lines [list [format "* threshold run, %g ns pulse of %.6g A %s" $width $amplitude $where]]
+    if {[dict exists $setup header]} {
+        lappend lines ".include [dict get $setup header]"
+    } else {
+        set corner [dict get $setup corner]
+        lappend lines [terbik::model_lines $corner] ".param vdd=[dict get [terbik::corner $corner] vdd]"
+    }
+    lappend lines ".include [dict get $setup netlist]" \
+        "xdut VDD VSS PW NW RST OUT OUTB bbics" \
+        "vdd VDD 0 {vdd}" \
+        "vss VSS 0 0" \
+        "vrst RST 0 pulse({vdd} 0 20n 100p 100p 1 2)"
+    set pulse [format "pulse(0 %.6g %gn %gn %gn %gn 1)" $amplitude $delay_ns $edge_ns $edge_ns $width]
+    if {$well eq "pw"} {
+        lappend lines "ipulse VDD PW $pulse"
+    } else {
+        lappend lines "ipulse NW VSS $pulse"
+    }
+    # the substrate path to the VSS taps of other blocks, which extraction
+    # does not see
+    if {[dict exists $setup shunt_ohm]} {
+        lappend lines [format "rshunt PW VSS %g" [dict get $setup shunt_ohm]]
+    }
+    lappend lines "cpw PW 0 [dict get $setup loads pw]p" \
+        "cnw NW 0 [dict get $setup loads nw]p" \
+        "cout OUT 0 $out_load" \
+        ".control" \
+        [format "tran 0.1n %gn" [expr {$read + 1.0}]] \
+        [format "meas tran out_v find v(out) at=%gn" $read] \
+        ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# 1 when the flag is set, 0 when not. A failed run or a missing value is
+# an error, never an unflagged run.
+proc ::terbik::threshold::flagged {setup well amplitude name} {
+    variable flag_v
+    set dir [file join [dict get $setup dir] $name]
+    file delete -force $dir
+    file mkdir $dir
+    terbik::write_spiceinit $dir
+    set path [file join $dir run.sp]
+    terbik::write_file $path [deck $setup $well $amplitude]
+    set output [terbik::ngspice $path]
+    set out [dict get [terbik::read_figures $output out_v] out_v]
+    return [expr {$out >= $flag_v}]
+}
+
+# Bisection on the logarithm of the amplitude; returns the threshold in A.
+proc ::terbik::threshold::find {setup well} {
+    variable low
+    variable high
+    variable steps
+    check_well $well
+    file mkdir [dict get $setup dir]
+    set lower [expr {[dict exists $setup low] ? [dict get $setup low] : $low}]
+    set upper [expr {[dict exists $setup high] ? [dict get $setup high] : $high}]
+
+    if {[flagged $setup $well $lower ${well}_low]} {
+        terbik::fail [format "%s: %.3g uA already sets the flag, so the range does not bracket the threshold" \
+            $well [expr {$lower * 1e6}]]
+    }
+    if {![flagged $setup $well $upper ${well}_high]} {
+        terbik::fail [format "%s: %.3g uA does not set the flag, so the range does not bracket the threshold" \
+            $well [expr {$upper * 1e6}]]
+    }
+    for {set step 1} {$step <= $steps} {incr step} {
+        set middle [expr {sqrt($lower * $upper)}]
+        if {[flagged $setup $well $middle [format %s_%02d $well $step]]} {
+            set upper $middle
+        } else {
+            set lower $middle
+        }
+    }
+    return [expr {sqrt($lower * $upper)}]
+}
+
+# The thr bench: both thresholds on the netlist that signoff hands over,
+# and the distance of the hand model from each.
+proc ::terbik::threshold::bench {design_path} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            terbik::fail "$name is not set; the thr bench runs under signoff"
+        }
+    }
+    set corner $::env(SIGNOFF_CORNER)
+    set design [terbik::read_design $design_path]
+    set process [terbik::model::read_process [file join [file dirname $design_path] process.tcl]]
+    if {![dict exists $process $corner]} {
+        terbik::fail "no process parameters for corner $corner"
+    }
+    set loads [loads $design]
+    set setup [dict create header $::env(SIGNOFF_HEADER) netlist $::env(SIGNOFF_NETLIST) \
+        corner $corner loads $loads dir [file join $::env(SIGNOFF_DIR) threshold]]
+    foreach well {pw nw} {
+        set ith [expr {[find $setup $well] * 1e6}]
+        set hand [dict get [terbik::model::well [dict get $process $corner] \
+            [dict get $design sizes] $well [dict get $loads $well]] ith_ua]
+        puts [format "ith_%s_ua = %.5g" $well $ith]
+        puts [format "hand_%s_ua = %.5g" $well $hand]
+        puts [format "err_%s_pct = %.4g" $well [expr {abs($hand - $ith) / $ith * 100.0}]]
+    }
+}
