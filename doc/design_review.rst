@@ -16,7 +16,7 @@ The table holds every finding against the plan of the sensor and its read path, 
      - The hand model took the on-resistance of Mn2 at zero drain voltage and zero-bias thresholds. At tt the latch trips at PW = 0.49 V to 0.56 V, where Mn2 carries 108 uA to 116 uA, while V_trip / R_on gives 142 uA to 186 uA. That error of 32% to 62% does not depend on the width, so the prediction rows could never pass.
      - high
      - The hand model uses the triode current at V_DS = V_trip, thresholds at a body bias of V_trip and the settling of a 60 ns pulse.
-     - Test model-2.1 in tests/tcl/model.test compares the hand current of Mn2 at W/L = 0.5/0.5 and PW = 0.5 V with a DC sweep with its body on PW, and shows that the zero-drain shortcut misses. Two tests there stay listed as known bugs: the hand conductance of Mn2 at PW = 0.5 V is about 40% above the sweep (model-2.2), and the hand trip voltage of the N-well is about 30 mV high (model-6.2). Rows prediction_pw and prediction_nw need the bisection on the netlist, which is not built yet.
+     - Test model-2.1 compares the hand current of Mn2 at W/L = 0.5/0.5 and PW = 0.5 V with a DC sweep with its body on PW, and shows that the zero-drain shortcut misses. Rows prediction_pw and prediction_nw at tt on the extracted sensor (bench thr). Two tests stay listed as known misses: the hand conductance of Mn2 at PW = 0.5 V is about 40% above the sweep (model-2.2), and the hand trip voltage of the N-well is about 30 mV high (model-6.2).
    * - R2
      - A stronger read transistor in the bit branch moves the trip point to about 9.6 kOhm, which leaves the high-resistance state 2.2 sigma of margin, so read_ap_mc fails with a probability of 39% to 85%.
      - high
@@ -26,17 +26,17 @@ The table holds every finding against the plan of the sensor and its read path, 
      - Multiplying the width of Mn2 by simulated over target threshold squares the error each round. The bisection had no bracket check and a failed simulation counted as unflagged.
      - high
      - Width times target over simulated threshold, longer L below the minimum width, both ends of the bisection checked first, and a failed run never counted as unflagged.
-     - Not built yet. The sizing is from the hand model alone, with no refinement on the netlist and no bisection, so the tests with a first guess 30% high and 30% low, an unbracketed range and a crashing run do not exist.
+     - Tests refine-1.1 and refine-1.2 (first guess 30% high and 30% low), refine-1.3 (out of rounds, design file untouched), threshold-2.1 and threshold-2.2 (a range that does not bracket the threshold, either end) and threshold-2.3 (a crashing run). Test threshold-3.1 compares the bisected threshold at tt with a slow ramp of PW.
    * - R4
      - A fault that edits the generated sizes file is undone by the sizing in the CI build. Untargeted fault builds pushed CI to about 65 minutes on 2 cores.
      - medium
      - Both writers read a device's size through one procedure (terbik::device_size), where a fault patch can plant a wrong width. A fault's build remakes only the cells that its patch touches and never sizes.
-     - Not built yet. The schematic and layout writers read sizes through terbik::device_size, but no fault is planted (pending rows ``terbik:fault:*``), and the CI time on 2 cores is not measured yet.
+     - Faults mn2_width_x4 (caught by detect_pw) and threshold_term (caught by prediction_pw) in signoff/bbics.toml, with the build of mn2_width_x4 limited to the netlists and the layouts of bbics. CI time on 2 cores: see the closing note of the landing.
    * - R5
      - The rule tau_pw < 6 ns cannot hold at 63 uA with the 1 pF bench load, because tau = C V_trip / I_th is 6.3 ns to 8.8 ns.
      - medium
      - The rule is dropped, and the settling factor of a 60 ns pulse enters the predicted threshold.
-     - Test model-1.1 in tests/tcl/model.test checks the settling term against a hand calculation at 10 pF. The comparison of a 600 ns bisection with a 60 ns one is not built yet.
+     - Rows prediction_pw and prediction_nw. The 600 ns bisection at tt lies within 1% of the 60 ns one (``make characterise``, doc/bbics.rst).
    * - R6
      - The source junctions on PW and NW forward-bias as the wells move. Their forward voltage falls by about 2 mV/K against about 1 mV/K for the trip voltage, so the headroom is smallest at ss_hot, and the 1 pF bench load hides the guarded region's junctions.
      - medium
@@ -51,12 +51,12 @@ The table holds every finding against the plan of the sensor and its read path, 
      - The VSS taps of other blocks reach PW through the substrate with a few kOhm, in parallel with Mn2 (about 6.5 kOhm), which can raise the threshold in silicon 2 to 3.5 times. Extraction does not see that path.
      - high
      - The datasheet will give the threshold against a resistor from PW to VSS, from 1 kOhm to open, and the smallest value that keeps both detection rows.
-     - Bench deck substrate_shunt gives the threshold against the resistor on the schematic netlist (see S2). The datasheet is not written, and pending row terbik:study:substrate_shunt stays.
+     - The P-well threshold against a resistor from PW to VSS, from 1 kOhm to open, at every corner on the extracted sensor (``make characterise``, doc/bbics.rst), and the review deck substrate_shunt (see S2). Pending row terbik:study:substrate_shunt stays, for the isolated P-well.
    * - R9
      - The 60 uA stretch rows cannot pass with a target of 63 uA at tt.
      - low
      - A separate stretch sizing near 35 uA with a spread below 3:1, each attempt recorded.
-     - Rows detect60_pw and detect60_nw are printed as stretch rows by bench pulse. The stretch sizing is not built yet.
+     - Rows detect60_pw and detect60_nw are printed as stretch rows by bench pulse. One stretch sizing near 35 uA is recorded in doc/bbics.rst (``make stretch``).
    * - R10
      - At a 2 um step the map grid over the guarded region and its margin holds 560 to 750 spots, not 400.
      - low

@@ -10,12 +10,12 @@ C {iopin.sym} -300 -360 0 0 {name=p_PW lab=PW}
 C {iopin.sym} -300 -340 0 0 {name=p_RST lab=RST}
 C {iopin.sym} -300 -320 0 0 {name=p_OUT lab=OUT}
 C {iopin.sym} -300 -300 0 0 {name=p_OUTB lab=OUTB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MND1 l=0.500u w=0.150u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MND1 l=1.000u w=0.150u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=PW}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=PW}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=PW}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=PW}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MNA1 l=0.500u w=0.150u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=MNA1 l=1.000u w=0.150u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=OUTB}
 C {lab_pin.sym} 220 30 0 0 {name=l7 sig_type=std_logic lab=VSS}
@@ -30,12 +30,12 @@ C {lab_pin.sym} 620 -30 0 0 {name=l13 sig_type=std_logic lab=OUTB}
 C {lab_pin.sym} 580 0 0 0 {name=l14 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 620 30 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 0 0 0 {name=l16 sig_type=std_logic lab=PW}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MNA2 l=0.500u w=0.150u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MNA2 l=1.000u w=0.150u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l17 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 780 0 0 0 {name=l18 sig_type=std_logic lab=OUTB}
 C {lab_pin.sym} 820 30 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 0 0 0 {name=l20 sig_type=std_logic lab=PW}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MND2 l=0.500u w=0.150u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MND2 l=1.000u w=0.150u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l21 sig_type=std_logic lab=PW}
 C {lab_pin.sym} 980 0 0 0 {name=l22 sig_type=std_logic lab=PW}
 C {lab_pin.sym} 1020 30 0 0 {name=l23 sig_type=std_logic lab=PW}
@@ -50,12 +50,12 @@ C {lab_pin.sym} 220 220 0 0 {name=l29 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 180 250 0 0 {name=l30 sig_type=std_logic lab=OUTB}
 C {lab_pin.sym} 220 280 0 0 {name=l31 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 220 250 0 0 {name=l32 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 250 0 0 {name=MPB1 l=0.500u w=0.150u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 250 0 0 {name=MPB1 l=1.000u w=0.150u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 220 0 0 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 380 250 0 0 {name=l34 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 420 280 0 0 {name=l35 sig_type=std_logic lab=OUTB}
 C {lab_pin.sym} 420 250 0 0 {name=l36 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 250 0 0 {name=MPB2 l=0.500u w=0.150u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 250 0 0 {name=MPB2 l=1.000u w=0.150u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 220 0 0 {name=l37 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 580 250 0 0 {name=l38 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 620 280 0 0 {name=l39 sig_type=std_logic lab=OUTB}

@@ -7,7 +7,6 @@ namespace eval ::terbik::size {
     # kit limits and drawing grid, um
     variable min_width 0.15
     variable min_length 0.13
-    variable grid 0.005
     variable length_grid 0.01
     variable max_finger 5.0
 
@@ -18,18 +17,18 @@ namespace eval ::terbik::size {
     variable overdrive 0.25
 
     # The units that hold OUTB high (mpb) and OUT low (mna) are at minimum
-    # width to keep small the current that Mn1 and Mp0 must overcome. Even
-    # so, the two units of mna hold OUT with about 70 uA, which makes Mp0 the
+    # width and twice the length of the others, to keep small the current
+    # that Mn1 and Mp0 must overcome, and with it the area of Mp0, the
     # largest device. mpa only pulls OUT up after a P-well trip and sets no
     # threshold, so it is four times wider to keep delay_pw inside 5 ns at
     # ss_hot against the drain capacitance of Mp0. The dummies take the width
     # of the A units beside them. The last four entries are the reset path.
     variable fixed {
-        mna {w 0.15 l 0.5 nf 1}
+        mna {w 0.15 l 1.0 nf 1}
         mpa {w 0.60 l 0.5 nf 1}
         mnb {w 0.15 l 0.5 nf 1}
-        mpb {w 0.15 l 0.5 nf 1}
-        mnd {w 0.15 l 0.5 nf 1}
+        mpb {w 0.15 l 1.0 nf 1}
+        mnd {w 0.15 l 1.0 nf 1}
         mpd {w 0.60 l 0.5 nf 1}
         mn0 {w 0.50 l 0.13 nf 1}
         mp1 {w 1.00 l 0.13 nf 1}
@@ -252,16 +251,17 @@ proc ::terbik::size::sense_ratio {process sizes well device target load} {
     return [expr {sqrt($low * $high)}]
 }
 
+# Widths and lengths sit on a 10 nm grid, because Magic's device generator
+# centres every device and would round a 5 nm step.
 proc ::terbik::size::snap {value} {
-    variable grid
-    return [expr {round($value / $grid) * $grid}]
+    variable length_grid
+    return [expr {round($value / $length_grid) * $length_grid}]
 }
 
 # W and L for a ratio at the standard length, lengthened below minimum
-# width. Lengths sit on a 10 nm grid, because Magic's device generator
-# centres the gate and would round a 5 nm step. With trim set, the width
-# and length pair closest to the ratio is taken, since the rounding of the
-# width alone would move a narrow sense device by more than 1%.
+# width. With trim set, the width and length pair closest to the ratio is
+# taken, since the rounding of the width alone would move a narrow sense
+# device by more than 1%.
 proc ::terbik::size::device_size {ratio {trim 0}} {
     variable min_width
     variable min_length

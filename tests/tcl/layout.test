@@ -138,6 +138,15 @@ test layout-4.2 {a Magic error stops the run, names the folder and copies no GDS
         [file exists [file join $dir gds bbics_fe.gds]]
 } -match glob -result {{TERBIK {Magic failed in *layout_broken/layout*}} 0}
 
+test layout-4.3 {the front end refuses devices wired otherwise than it is drawn for} -body {
+    set dir [scratch rewired]
+    set text [terbik::layout::script bbics_fe $sizes]
+    terbik::write_file [file join $dir bbics_fe.tcl] [string map {{PW VDD VSS} {VSS VDD PW}} $text]
+    lassign [failure {terbik::layout::run {bbics_fe} $dir [file join $dir gds]}] code message
+    list $code [string match "Magic failed in *mn2 is wired VSS VDD PW*" $message] \
+        [string match "*draw::frontend bbics_fe*" $text]
+} -result {TERBIK 1 1}
+
 if {$::tcltest::numTests(Failed) == 0} {
     foreach dir [glob -nocomplain -directory [temporaryDirectory] layout_*] {
         file delete -force $dir

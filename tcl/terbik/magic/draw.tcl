@@ -426,3 +426,220 @@ proc ::draw::write {cell dir} {
     select top cell
     gds write [file join $dir $cell.gds]
 }
+
+# absolute contact and gate centres of a placed transistor
+proc ::draw::placed {info x y} {
+    set contacts [lmap point [dict get $info contacts] {
+        list [expr {$x + [lindex $point 0]}] [expr {$y + [lindex $point 1]}]
+    }]
+    set gates [lmap point [dict get $info gates] {
+        list [expr {$x + [lindex $point 0]}] [expr {$y + [lindex $point 1]}]
+    }]
+    return [list $contacts $gates]
+}
+
+# Via stack from Metal1 up to Metal3 at x y. The Metal2 between the two
+# vias is drawn long enough for the Metal2 minimum area.
+proc ::draw::stack {x y} {
+    via 1 $x $y
+    via 2 $x $y
+    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+}
+
+# The front end drawn for its four devices, in place of the rows and
+# channel of draw::cell, which spend half the height on tracks. Mp0 and Mp2
+# share one N-well with its tap on NW, Mp2 on the left with its gate up.
+# Mn2 and Mn1 sit below the N-well with their gates down, and the PW tap on
+# their left. Every port gets a full-height Metal3 spine, as in draw::cell.
+# The items are the {mos NAME TYPE W L NF DRAIN GATE SOURCE} of draw::cell.
+proc ::draw::frontend {cell items ports} {
+    variable pad
+    set devices {}
+    foreach item $items {
+        dict set devices [lindex $item 1] [lrange $item 2 end]
+    }
+    foreach name {mn2 mn1 mp2 mp0} {
+        if {![dict exists $devices $name]} {
+            error "$cell: no $name"
+        }
+        lassign [dict get $devices $name] type w l nf drain gate source
+        set facing [expr {$name eq "mp2" ? "top" : "bottom"}]
+        set info($name) [transistor ${cell}_$name $type $w $l $nf $facing]
+        set finger($name) [expr {double($w) / $nf}]
+        set wiring($name) [list $drain $gate $source]
+    }
+    foreach {name expected} {mn2 {PW VDD VSS} mn1 {VSS PW OUTB} mp2 {NW VSS VDD} mp0 {VDD NW OUT}} {
+        if {$wiring($name) ne $expected} {
+            error "$cell: $name is wired $wiring($name), the front end is drawn for $expected"
+        }
+    }
+    load $cell -silent
+
+    # half width of a diffusion around its outer contacts
+    set edge 0.15
+    set tap_half 0.23
+    set tap_gap 0.35
+    set gap 0.30
+
+    # PMOS part, diffusion bottom of Mp0 on y = 0
+    set tap_x 0.0
+    set mp2_left [expr {$tap_x + $tap_half + $tap_gap}]
+    lassign [dict get $info(mp2) contacts] c0 c1
+    set mp2_x [expr {$mp2_left + $edge - [lindex $c0 0]}]
+    set mp2_right [expr {$mp2_x + [lindex $c1 0] + $edge}]
+    set top $finger(mp0)
+    set mp2_y [expr {$top - $finger(mp2) / 2.0 - [lindex $c0 1]}]
+    set mp0_left [expr {$mp2_right + $gap}]
+    set contacts0 [dict get $info(mp0) contacts]
+    set mp0_x [expr {$mp0_left + $edge - [lindex $contacts0 0 0]}]
+    set mp0_y [expr {$finger(mp0) / 2.0 - [lindex $contacts0 0 1]}]
+    set mp0_right [expr {$mp0_x + [lindex $contacts0 end 0] + $edge}]
+    lassign [placed $info(mp2) $mp2_x $mp2_y] mp2_contacts mp2_gates
+    lassign [placed $info(mp0) $mp0_x $mp0_y] mp0_contacts mp0_gates
+
+    # NMOS part below the N-well, diffusion tops on one line
+    set shift 0.2
+    set ntop [expr {-0.31 - 0.31 - 0.15}]
+    set ptap_x [expr {$tap_x + $shift}]
+    lassign [dict get $info(mn2) contacts] c0 c1
+    set mn2_left [expr {$ptap_x + $tap_half + $tap_gap}]
+    set mn2_x [expr {$mn2_left + $edge - [lindex $c0 0]}]
+    set mn2_y [expr {$ntop - $finger(mn2) / 2.0 - [lindex $c0 1]}]
+    set mn2_right [expr {$mn2_x + [lindex $c1 0] + $edge}]
+    lassign [dict get $info(mn1) contacts] d0 d1
+    set mn1_left [expr {$mn2_right + $gap}]
+    set mn1_x [expr {$mn1_left + $edge - [lindex $d0 0]}]
+    set mn1_y [expr {$ntop - $finger(mn1) / 2.0 - [lindex $d0 1]}]
+    lassign [placed $info(mn2) $mn2_x $mn2_y] mn2_contacts mn2_gates
+    lassign [placed $info(mn1) $mn1_x $mn1_y] mn1_contacts mn1_gates
+
+    foreach name {mp2 mp0 mn2 mn1} {
+        box values 0 0 0 0
+        getcell ${cell}_$name child 0 0 parent [snap [set ${name}_x]]um [snap [set ${name}_y]]um
+    }
+
+    # N-well and its tap on NW, level with the middle of Mp2
+    set mp2_bottom [expr {$top - $finger(mp2)}]
+    set ntap_y [expr {$mp2_bottom + $finger(mp2) / 2.0}]
+    tap nsd $tap_x $ntap_y
+    rect nwell [expr {$tap_x - $tap_half - 0.24}] -0.31 [expr {$mp0_right + 0.31}] [expr {$top + 0.31}]
+
+    # PW tap beside Mn2
+    set mn2_cy [lindex $mn2_contacts 0 1]
+    tap psd $ptap_x $mn2_cy
+
+    # VDD: Mp2 source to the outer contacts of Mp0, which a Metal2 bar joins
+    set mp2_source [lindex $mp2_contacts 1]
+    set mp0_first [lindex $mp0_contacts 0]
+    set mp0_last [lindex $mp0_contacts end]
+    set bar_y [expr {$top - $finger(mp2) / 2.0}]
+    rect metal1 [lindex $mp2_source 0] [expr {$bar_y - 0.1}] [lindex $mp0_first 0] [expr {$bar_y + 0.1}]
+    set vdd_y [expr {$finger(mp0) * 0.25}]
+    set i 0
+    foreach point $mp0_contacts {
+        if {$i % 2 == 0} {
+            via 1 [lindex $point 0] $vdd_y
+        }
+        incr i
+    }
+
+    # NW: tap to the drain of Mp2, down its left side and along the gates of Mp0
+    set mp2_drain [lindex $mp2_contacts 0]
+    rect metal1 $tap_x [expr {$ntap_y - 0.1}] [lindex $mp2_drain 0] [expr {$ntap_y + 0.1}]
+    set gate_y [lindex $mp0_gates 0 1]
+    rect metal1 [expr {[lindex $mp2_drain 0] - 0.13}] [expr {$gate_y - 0.08}] \
+        [expr {[lindex $mp2_drain 0] + 0.13}] [lindex $mp2_drain 1]
+    rect metal1 [expr {[lindex $mp2_drain 0] - 0.13}] [expr {$gate_y - 0.08}] \
+        [lindex $mp0_gates end 0] [expr {$gate_y + 0.08}]
+
+    # VSS: sources of Mn2 and Mn1, and the gate of Mp2 through a Metal2 jog
+    set mn2_source [lindex $mn2_contacts 1]
+    set mn1_source [lindex $mn1_contacts 0]
+    set vss_x [expr {([lindex $mn2_source 0] + [lindex $mn1_source 0]) / 2.0}]
+    set vss_y [lindex $mn2_source 1]
+    rect metal1 [lindex $mn2_source 0] [expr {$vss_y - 0.15}] [lindex $mn1_source 0] [expr {$vss_y + 0.15}]
+    set mp2_gate [lindex $mp2_gates 0]
+    set jog_y [expr {[lindex $mp2_gate 1] + 0.07}]
+    via 1 [lindex $mp2_gate 0] $jog_y
+    rect metal2 [expr {min([lindex $mp2_gate 0], $vss_x) - $pad}] [expr {$jog_y - $pad}] \
+        [expr {max([lindex $mp2_gate 0], $vss_x) + $pad}] [expr {$jog_y + $pad}]
+
+    # PW: tap to the drain of Mn2, and to the gate of Mn1 on a Metal2 line below
+    set mn2_drain [lindex $mn2_contacts 0]
+    rect metal1 $ptap_x [expr {$mn2_cy - 0.1}] [lindex $mn2_drain 0] [expr {$mn2_cy + 0.1}]
+    set mn2_gate [lindex $mn2_gates 0]
+    set mn1_gate [lindex $mn1_gates 0]
+    set pw_y [expr {min([lindex $mn2_gate 1] - 0.07 - 0.61, [lindex $mn1_gate 1] - 0.12)}]
+    rect metal1 [expr {$ptap_x - 0.13}] $pw_y [expr {$ptap_x + 0.13}] $mn2_cy
+    via 1 $ptap_x $pw_y
+    # as wide as the gate contact's Metal1, which leaves no notch
+    rect metal1 [expr {[lindex $mn1_gate 0] - 0.23}] [expr {$pw_y - 0.15}] \
+        [expr {[lindex $mn1_gate 0] + 0.23}] [lindex $mn1_gate 1]
+    via 1 [lindex $mn1_gate 0] $pw_y
+    rect metal2 [expr {$ptap_x - $pad}] [expr {$pw_y - $pad}] [expr {[lindex $mn1_gate 0] + $pad}] [expr {$pw_y + $pad}]
+
+    # spines: x of each port's landing, and the level it lands on
+    set out_point [lindex $mp0_contacts 1]
+    set out_y [expr {$finger(mp0) * 0.75}]
+    # OUTB lands beside Mn1, clear of the OUT spine above it
+    lassign [lindex $mn1_contacts 1] outb_x outb_y
+    set outb_point [list [expr {$outb_x + 0.6}] $outb_y]
+    rect metal1 $outb_x [expr {$outb_y - 0.1}] [lindex $outb_point 0] [expr {$outb_y + 0.1}]
+    set spines [dict create \
+        PW [list $ptap_x $pw_y 2] \
+        NW [list [lindex $mp2_drain 0] [expr {($gate_y + $mp2_bottom) / 2.0}] 1] \
+        VDD [list [lindex $mn2_gate 0] [expr {[lindex $mn2_gate 1] - 0.07}] 1] \
+        VSS [list $vss_x $vss_y 1] \
+        OUT [list [lindex $out_point 0] $out_y 1] \
+        OUTB [list [lindex $outb_point 0] [lindex $outb_point 1] 1]]
+
+    # The VDD spine also lands on the Metal2 bar over Mp0, which reaches
+    # over to it, and the VSS spine on the jog from the gate of Mp2.
+    rect metal2 [expr {[lindex $mn2_gate 0] - $pad}] [expr {$vdd_y - $pad}] \
+        [expr {[lindex $mp0_last 0] + $pad}] [expr {$vdd_y + $pad}]
+    via 2 [lindex $mn2_gate 0] $vdd_y
+    via 2 $vss_x $jog_y
+
+    set xs [lsort -real [lmap {net spec} $spines {lindex $spec 0}]]
+    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+        if {$b - $a < 0.51} {
+            error "$cell: spines at $a and $b are too close"
+        }
+    }
+    set bottom [expr {$pw_y - $pad}]
+    set top_y [expr {$jog_y + $pad}]
+    dict for {net spec} $spines {
+        lassign $spec sx sy level
+        if {$level == 1} {
+            stack $sx $sy
+        } else {
+            via 2 $sx $sy
+        }
+        rect metal3 [expr {$sx - $pad}] $bottom [expr {$sx + $pad}] $top_y
+    }
+
+    set number 1
+    set middle [expr {($bottom + $top_y) / 2.0}]
+    foreach net $ports {
+        if {![dict exists $spines $net]} {
+            error "$cell: port $net has no spine"
+        }
+        set sx [lindex [dict get $spines $net] 0]
+        box values [snap [expr {$sx - 0.1}]]um [snap [expr {$middle - 0.1}]]um \
+            [snap [expr {$sx + 0.1}]]um [snap [expr {$middle + 0.1}]]um
+        label $net c metal3
+        port make $number
+        incr number
+    }
+
+    select top cell
+    lassign [bbox] x1 y1 x2 y2
+    set spine_x {}
+    dict for {net spec} $spines {
+        dict set spine_x $net [lindex $spec 0]
+    }
+    dict set ::draw::rows $cell spines $spine_x
+    dict set ::draw::rows $cell height [list $bottom $top_y]
+    dict set ::draw::rows $cell width [expr {$x2}]
+    return [dict get $::draw::rows $cell]
+}

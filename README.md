@@ -22,6 +22,7 @@ On a fresh machine two commands do all the set-up, from the root of a clone:
 | KLayout | 0.30.8 | the PDK's DRC deck, run by `signoff` |
 | signoff | as installed on the machine | the project's sign-off: DRC, LVS, extraction and every row of the specification |
 | Python with NumPy and pytest | 3.11 | independent checks only |
+| gnuplot | 6.0 (Debian's gnuplot-nox) | the threshold plot of `make characterise` only |
 
 The PDK is read from `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to /opt/pdk). No PDK file is copied into the repository.
 
@@ -30,10 +31,13 @@ The PDK is read from `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to /opt/pdk). N
 | command | does |
 |---|---|
 | `bin/terbik process` | extracts V_T, k' and the body-effect slope of single devices at every corner into `design/process.tcl` |
-| `bin/terbik size` | sizes the sensor from the hand model into `design/bbics.tcl`; `--target UA` sets the threshold (63 uA by default), `--pw-load PF` and `--nw-load PF` the well capacitance of the guarded region (1 pF and 0.2 pF by default) |
+| `bin/terbik size` | sizes the sensor from the hand model and refines Mn2 and Mp2 by bisection on the schematic at tt, into `design/bbics.tcl`; `--target UA` sets the threshold (63 uA by default), `--pw-load PF` and `--nw-load PF` the well capacitance of the guarded region (1 pF and 0.2 pF by default), `--hand-only` skips the refinement |
 | `bin/terbik schematic` | writes the xschem schematics, symbols and testbenches, and netlists them into `build/netlist` and `benches` |
 | `bin/terbik layout` | writes the Magic scripts in `layout` and runs them into `build/gds` |
+| `bin/terbik threshold` | bisects the threshold of one well on a netlist at a corner; with `--bench` it is the thr bench under signoff |
 | `bin/terbik check` | runs `signoff run` on `signoff/bbics.toml`, whole or with `--only` |
+| `make characterise` | thresholds over corners, against a resistor from PW to VSS and against the pulse length, on the extracted sensor, into `doc/characterisation.rst` and `doc/bbics_thresholds.png` (needs gnuplot, outside CI) |
+| `make stretch` | the stretch sizing near 35 uA on the schematic netlist, into `doc/stretch.rst` |
 | `benches/review/run CORNER...` | the threshold against a large P-well load and against a resistor from PW to VSS, on the schematic netlist (design review S1 and S2) |
 
 Files under `design`, `xschem`, `benches` and `layout` are written by these commands and are committed. Each says in its first line which command made it, except the xschem files, whose first line is xschem's own version line. GDS, waveforms, extraction output and logs stay in `build` and are never committed.
@@ -42,8 +46,10 @@ Files under `design`, `xschem`, `benches` and `layout` are written by these comm
 
 Each cell is drawn by Magic from `layout/CELL.tcl`, which `terbik layout` writes from the sizes in `design/bbics.tcl`. Every transistor comes from the PDK's device generator (`sg13g2::sg13_lv_nmos_draw` and `sg13g2::sg13_lv_pmos_draw`) without its Metal2 vias, in a cell of its own. The NMOS row has its gates up and the PMOS row its gates down, into a channel between them. Every contact has a Metal1 stub to a horizontal Metal2 track of its net, and a Metal3 spine over the full height joins the tracks of a net and carries its port label. The top cell bbics places bbics_fe and bbics_latch side by side and joins their equal ports with Metal4 bars.
 
+The front end bbics_fe is drawn by a procedure of its own (draw::frontend), because the rows and channel take about half the height in tracks, which a cell of four devices cannot afford. Mp0 and Mp2 share one N-well with its tap on `NW`, and Mn2 and Mn1 sit below it with the `PW` tap beside them. Its ports get Metal3 spines in the same way.
+
 The latch units are drawn dummy, A, B, B, A, dummy in both wells, with the dummies tied to the body of their well. There is no VSS substrate tap anywhere, because the substrate is `PW`. The front end has a `PW` tap and an N-well tap on `NW`, and the latch has its own `PW` tap and an N-well tap on VDD.
 
 ## Documents
 
-The design review table is in `doc/design_review.rst`.
+The sensor's datasheet is `doc/bbics.rst`, and the design review table is in `doc/design_review.rst`.
