@@ -47,18 +47,43 @@ The tables below come from ``make characterise``, which bisects the threshold on
 
 .. include:: characterisation.rst
 
-The spread over corners is set by temperature. The threshold rises at cold because the threshold voltage and the mobility of Mn2 and Mp2 both rise, and the thresholds span 32.7 uA (ss_hot) to 102.9 uA (ff_cold). That leaves at least 1.6 times the current of the quiet rows and 1.9 times below the detection rows.
+The spread over corners is set by temperature. The threshold rises at cold because the threshold voltage and the mobility of Mn2 and Mp2 both rise, and the thresholds span 33.1 uA (ss_hot) to 103.1 uA (ff_cold). That leaves at least 1.65 times the current of the quiet rows and 1.94 times below the detection rows. The thr bench of ``signoff run`` bisects the same thresholds at every corner and agrees within 0.1 uA.
 
-A pulse of 600 ns gives the same threshold as one of 60 ns within 1% at tt, so the settling of PW and NW within the pulse does not limit the sensor with the bench loads.
+A pulse of 600 ns gives the same threshold as one of 60 ns within 1.0% at tt, so the settling of PW and NW within the pulse does not limit the sensor with the bench loads.
 
 Substrate path
 --------------
 
-In a chip the substrate under the guarded region also reaches the VSS taps of other blocks, through a spreading resistance that lies in parallel with Mn2 and that extraction does not see. The P-well threshold therefore rises as that resistance falls. A 200 uA pulse still sets the flag at every corner with 5 kOhm or more from PW to VSS, and at tt with 3 kOhm. The N-well side is not affected by this path. A chip with only a few kOhm to outside taps needs the guarded region in an isolated P-well, which is not part of this release.
+In a chip the substrate under the guarded region also reaches the VSS taps of other blocks, through a spreading resistance that lies in parallel with Mn2 and that extraction does not see. The P-well threshold therefore rises as that resistance falls. A 200 uA pulse still sets the flag at every corner with 5 kOhm or more from PW to VSS. With 3 kOhm it does so only at the hot corners, and at tt the threshold is then 201 uA. The N-well side is not affected by this path. A chip with only a few kOhm to outside taps needs the guarded region in an isolated P-well, which is not part of this release.
+
+Front-end area
+--------------
+
+The front end (Mn2, Mn1, Mp2, Mp0 and their taps) must fit in 40 um2. Three layouts were drawn, each signed off with ``signoff run signoff/bbics.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - bbics_fe.area_um2
+   * - 1
+     - NMOS row below a PMOS row with a routing channel between them and tracks outside, as in the latch; Mp0 15.7 um wide, because two latch units at 0.15/0.5 um hold OUT with about 70 uA
+     - 102.2
+   * - 2
+     - the holding units mna and mpb lengthened to 1 um, which brings Mp0 down to 9.0 um and Mn1 to 0.76 um; same router
+     - 79.0
+   * - 3
+     - the front end drawn by a procedure of its own: Mp2 and Mp0 side by side in one N-well, Mp0 in two fingers of 4.48 um with VDD on its outer contacts, Mn2 and Mn1 below with their sources joined in Metal1, and the gates wired in Metal1 and Metal2 around the devices
+     - 34.7
+
+The stretch row of 15 um2 is not met. Mp0 alone covers about 9 um2 of diffusion at L = 0.5 um.
 
 Stretch sizing
 --------------
 
-The stretch rows ask for detection of 60 uA, which the default target of 63 uA cannot give at the cold corners. The attempt recorded below sized the sensor for a lower target and measured the threshold at every corner on the schematic netlist.
+The stretch rows ask for detection of 60 uA, which the default target of 63 uA cannot give at the cold corners. One attempt sized the sensor for 35 uA with ``make stretch`` and bisected the threshold at every corner on its schematic netlist.
 
 .. include:: stretch.rst
+
+The thresholds span 18.9 uA (ss_hot) to 56.3 uA (ff_cold), a spread of 2.98:1. Every corner then detects 60 uA, but a 20 uA P-well pulse sets the flag at ss_hot, so this sizing would break the quiet rows that bind. A stretch sizing needs a spread well below 3:1, for which an rhigh resistor in parallel with Mn2 and Mp2 is the next candidate. It is not drawn in this release.
