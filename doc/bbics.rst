@@ -47,7 +47,7 @@ The tables below come from ``make characterise``, which bisects the threshold on
 
 .. include:: characterisation.rst
 
-The spread over corners is set by temperature. The threshold rises at cold because the threshold voltage and the mobility of Mn2 and Mp2 both rise, and the thresholds span 33.1 uA (ss_hot) to 103.1 uA (ff_cold). That leaves at least 1.65 times the current of the quiet rows and 1.94 times below the detection rows. The thr bench of ``signoff run`` bisects the same thresholds at every corner and agrees within 0.1 uA.
+The spread over corners is set by temperature. The threshold rises at cold because the threshold voltage and the mobility of Mn2 and Mp2 both rise, and the thresholds span 33.1 uA (ss_hot) to 103.1 uA (ff_cold). That leaves at least 1.65 times the current of the quiet rows and 1.94 times below the detection rows. The thr bench of ``signoff run`` bisects the same thresholds at every corner, and agrees at tt and at both extremes within 0.1 uA.
 
 A pulse of 600 ns gives the same threshold as one of 60 ns within 1.0% at tt, so the settling of PW and NW within the pulse does not limit the sensor with the bench loads.
 

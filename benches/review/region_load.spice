@@ -24,7 +24,7 @@ foreach load 1p 1.5p 30p
   foreach amplitude $low $high
     alterparam ipw = $amplitude
     reset
-    tran 1n 265n
+    tran 0.1n 265n
     meas tran flag find v(out) at=260.2n
     if flag >= 0.9
       set flagged = 1
@@ -39,7 +39,7 @@ foreach load 1p 1.5p 30p
     set amplitude = "$&middle"
     alterparam ipw = $amplitude
     reset
-    tran 1n 265n
+    tran 0.1n 265n
     meas tran flag find v(out) at=260.2n
     if flag >= 0.9
       set high = $amplitude
@@ -59,7 +59,7 @@ set high = 100e-12
 foreach load $high $low
   alterparam cpw = $load
   reset
-  tran 1n 265n
+  tran 0.1n 265n
   meas tran flag find v(out) at=260.2n
   if flag >= 0.9
     set flagged = 1
@@ -74,7 +74,7 @@ repeat 12
   set load = "$&middle"
   alterparam cpw = $load
   reset
-  tran 1n 265n
+  tran 0.1n 265n
   meas tran flag find v(out) at=260.2n
   if flag >= 0.9
     set low = $load

@@ -26,7 +26,7 @@ foreach shunt 1g 20k 10k 5k 3k 2k 1k
   foreach amplitude $low $high
     alterparam ipw = $amplitude
     reset
-    tran 1n 265n
+    tran 0.1n 265n
     meas tran flag find v(out) at=260.2n
     if flag >= 0.9
       set flagged = 1
@@ -41,7 +41,7 @@ foreach shunt 1g 20k 10k 5k 3k 2k 1k
     set amplitude = "$&middle"
     alterparam ipw = $amplitude
     reset
-    tran 1n 265n
+    tran 0.1n 265n
     meas tran flag find v(out) at=260.2n
     if flag >= 0.9
       set high = $amplitude
@@ -61,7 +61,7 @@ set high = 1e9
 foreach shunt $low $high
   alterparam rsub = $shunt
   reset
-  tran 1n 265n
+  tran 0.1n 265n
   meas tran flag find v(out) at=260.2n
   if flag >= 0.9
     set flagged = 1
@@ -76,7 +76,7 @@ repeat 14
   set shunt = "$&middle"
   alterparam rsub = $shunt
   reset
-  tran 1n 265n
+  tran 0.1n 265n
   meas tran flag find v(out) at=260.2n
   if flag >= 0.9
     set high = $shunt
