@@ -11,17 +11,10 @@ proc ::terbik::characterise::usage {} {
 }
 
 proc ::terbik::characterise::main {argv} {
-    set options [dict create --jobs [cores] --netlist "" --only all --name characterisation \
-        --design [file join $terbik::root design bbics.tcl] \
-        --out [file join $terbik::root doc] --work [file join $terbik::root build characterise]]
-    while {[llength $argv]} {
-        set argv [lassign $argv option]
-        if {![dict exists $options $option] || ![llength $argv]} {
-            terbik::fail "unknown option or missing value '$option'\n[usage]"
-        }
-        set argv [lassign $argv value]
-        dict set options $option $value
-    }
+    set options [terbik::options [dict create --jobs [cores] --netlist "" --only all \
+        --name characterisation --design [file join $terbik::root design bbics.tcl] \
+        --out [file join $terbik::root doc] --work [file join $terbik::root build characterise]] \
+        $argv [usage]]
     set jobs [dict get $options --jobs]
     if {![string is integer -strict $jobs] || $jobs < 1} {
         terbik::fail "--jobs '$jobs' is not a positive count"

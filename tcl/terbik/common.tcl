@@ -199,3 +199,24 @@ proc terbik::device_size {sizes device} {
 proc terbik::micron {value} {
     return [format %.3fu $value]
 }
+
+# "--name value" options over their defaults, and flags that take no value
+proc terbik::options {defaults arguments usage {flags {}}} {
+    set options $defaults
+    foreach flag $flags {
+        dict set options $flag 0
+    }
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments option]
+        if {$option in $flags} {
+            dict set options $option 1
+            continue
+        }
+        if {![dict exists $defaults $option] || ![llength $arguments]} {
+            fail "unknown option or missing value '$option'\n$usage"
+        }
+        set arguments [lassign $arguments value]
+        dict set options $option $value
+    }
+    return $options
+}

@@ -47,19 +47,11 @@ proc terbik::layout::usage {} {
 proc terbik::layout::main {arguments} {
     variable cells
     variable tops
-    set options [dict create \
+    set options [terbik::options [dict create \
         --design [file join $terbik::root design bbics.tcl] \
         --scripts [file join $terbik::root layout] \
         --gds [file join $terbik::root build gds] \
-        --cells [concat [dict keys $cells] [dict keys $tops]]]
-    while {[llength $arguments]} {
-        set arguments [lassign $arguments option]
-        if {![dict exists $options $option] || ![llength $arguments]} {
-            terbik::fail "unknown option or missing value '$option'\n[usage]"
-        }
-        set arguments [lassign $arguments value]
-        dict set options $option $value
-    }
+        --cells [concat [dict keys $cells] [dict keys $tops]]] $arguments [usage]]
     foreach cell [dict get $options --cells] {
         if {![dict exists $cells $cell] && ![dict exists $tops $cell]} {
             terbik::fail "unknown cell '$cell'"

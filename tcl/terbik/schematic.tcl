@@ -45,23 +45,13 @@ namespace eval terbik::schematic {
 }
 
 proc terbik::schematic::main {arguments} {
-    set options [dict create \
+    set usage "usage: terbik schematic ?--design FILE? ?--sheets DIR? ?--netlists DIR? ?--benches DIR? ?--netlist-only?"
+    set options [terbik::options [dict create \
         --design [file join $terbik::root design bbics.tcl] \
         --sheets [file join $terbik::root xschem] \
         --netlists [file join $terbik::root build netlist] \
-        --benches [file join $terbik::root benches]]
-    set netlist_only 0
-    while {[llength $arguments]} {
-        set arguments [lassign $arguments option]
-        if {$option eq "--netlist-only"} {
-            set netlist_only 1
-        } elseif {[dict exists $options $option] && [llength $arguments]} {
-            set arguments [lassign $arguments value]
-            dict set options $option $value
-        } else {
-            terbik::fail "unknown option or missing value '$option'"
-        }
-    }
+        --benches [file join $terbik::root benches]] $arguments $usage --netlist-only]
+    set netlist_only [dict get $options --netlist-only]
     set sheets [dict get $options --sheets]
     if {!$netlist_only} {
         set design [terbik::read_design [dict get $options --design]]

@@ -52,44 +52,19 @@ proc ::terbik::size::main {argv} {
     variable default_target
     variable typical
     variable tolerance
-    set target $default_target
-    set loads $terbik::model::loads
-    set design [file join $terbik::root design]
-    set work [file join $terbik::root build size]
-    set hand_only 0
-
-    # options
-    while {[llength $argv]} {
-        set argv [lassign $argv option]
-        switch -- $option {
-            --hand-only {
-                set hand_only 1
-            }
-            --target - --pw-load - --nw-load - --design - --work {
-                if {![llength $argv]} {
-                    terbik::fail "$option needs a value\n[usage]"
-                }
-                set argv [lassign $argv value]
-                switch -- $option {
-                    --target {
-                        set target [check_target $value]
-                    }
-                    --pw-load - --nw-load {
-                        dict set loads [string range $option 2 3] [check_load $option $value]
-                    }
-                    --design {
-                        set design [file normalize $value]
-                    }
-                    --work {
-                        set work [file normalize $value]
-                    }
-                }
-            }
-            default {
-                terbik::fail "unknown option '$option'\n[usage]"
-            }
-        }
+    set options [terbik::options [dict create --target $default_target \
+        --pw-load [dict get $terbik::model::loads pw] --nw-load [dict get $terbik::model::loads nw] \
+        --design [file join $terbik::root design] --work [file join $terbik::root build size]] \
+        $argv [usage] --hand-only]
+    set target [check_target [dict get $options --target]]
+    set loads {}
+    foreach well {pw nw} {
+        dict set loads $well [check_load --$well-load [dict get $options --$well-load]]
     }
+    set design [file normalize [dict get $options --design]]
+    set work [file normalize [dict get $options --work]]
+    set hand_only [dict get $options --hand-only]
+
     if {![file isdirectory $design]} {
         terbik::fail "design folder $design not found"
     }

@@ -19,22 +19,9 @@ proc ::terbik::threshold::usage {} {
 }
 
 proc ::terbik::threshold::main {argv} {
-    set options [dict create --netlist "" --corner tt --well "" --pulse "" --dir "" --shunt "" \
-        --design [file join $terbik::root design bbics.tcl]]
-    set bench 0
-    while {[llength $argv]} {
-        set argv [lassign $argv option]
-        if {$option eq "--bench"} {
-            set bench 1
-            continue
-        }
-        if {![dict exists $options $option] || ![llength $argv]} {
-            terbik::fail "unknown option or missing value '$option'\n[usage]"
-        }
-        set argv [lassign $argv value]
-        dict set options $option $value
-    }
-    if {$bench} {
+    set options [terbik::options [dict create --netlist "" --corner tt --well "" --pulse "" \
+        --dir "" --shunt "" --design [file join $terbik::root design bbics.tcl]] $argv [usage] --bench]
+    if {[dict get $options --bench]} {
         return [bench [dict get $options --design]]
     }
 

@@ -94,4 +94,13 @@ test spiceinit-seed {each run folder gets one thread and the fixed seed, or the 
         [regexp {set rndseed=7\n} $given] [regexp {osdi '[^']*/psp103.osdi'} $fixed]
 } -result {1 1 1 1}
 
+test options-parse {options over defaults, flags, and a bad or missing value that fails} -body {
+    set parsed [terbik::options {--a 1 --b 2} {--b 5 --go} usage --go]
+    list $parsed \
+        [catch {terbik::options {--a 1} {--c 3} usage} message] $message \
+        [catch {terbik::options {--a 1} {--a} usage} message] $message
+} -result {{--a 1 --b 5 --go 1} 1 {unknown option or missing value '--c'
+usage} 1 {unknown option or missing value '--a'
+usage}}
+
 cleanupTests
