@@ -41,22 +41,22 @@ C {code_shown.sym} 0 500 0 0 {name=control only_toplevel=false value=".param ipw
 alterparam ipw=200u
 reset
 tran 1n 265n
-meas tran out_pw200_v find v(out) at=260n
+meas tran out_pw200_v find v(out) at=260.2n
 alterparam ipw=0
 alterparam inw=200u
 reset
 tran 1n 265n
-meas tran out_nw200_v find v(out) at=260n
+meas tran out_nw200_v find v(out) at=260.2n
 alterparam inw=0
 alterparam ipw=20u
 reset
-tran 1n 360n
-meas tran peak_pw20_v max v(out) from=100n to=360n
+tran 1n 361n
+meas tran peak_pw20_v max v(out) from=100n to=360.2n
 alterparam ipw=0
 alterparam inw=20u
 reset
-tran 1n 360n
-meas tran peak_nw20_v max v(out) from=100n to=360n
+tran 1n 361n
+meas tran peak_nw20_v max v(out) from=100n to=360.2n
 alterparam inw=0
 reset
 tran 1n 520.2n
@@ -64,12 +64,12 @@ meas tran peak_reset_v max v(out) from=20.2n to=520.2n
 alterparam ipw=60u
 reset
 tran 1n 265n
-meas tran out_pw60_v find v(out) at=260n
+meas tran out_pw60_v find v(out) at=260.2n
 alterparam ipw=0
 alterparam inw=60u
 reset
 tran 1n 265n
-meas tran out_nw60_v find v(out) at=260n
+meas tran out_nw60_v find v(out) at=260.2n
 alterparam inw=0
 alterparam ipw=1m
 reset

@@ -66,6 +66,22 @@ test writer-loads-bad {a load that is no positive number fails} -body {
         [fails {terbik::schematic::loads {loads_pf {pw 1}}} "*no positive load for nw"]
 } -result {ok ok ok}
 
+test bench-timing {detection is read 100 ns after the pulse ends, and every run covers its measure} -body {
+    set control [terbik::schematic::control_pulse]
+    set short {}
+    set stop 0
+    foreach line [split $control \n] {
+        if {[regexp {^tran \S+ ([0-9.]+)n} $line -> stop]} {
+            continue
+        }
+        if {[regexp {^meas tran (\S+) .*(?:at|to)=([0-9.]+)n} $line -> name end] && $end > $stop} {
+            lappend short $name
+        }
+    }
+    list $short [regexp {out_pw200_v find v\(out\) at=260.2n} $control] \
+        [regexp {peak_pw20_v max v\(out\) from=100n to=360.2n} $control]
+} -result {{} 1 1}
+
 set dir [scratch written]
 run_writer $dir [file join $root design bbics.tcl]
 set fe [terbik::read_file $dir/netlists/bbics_fe.spice]
