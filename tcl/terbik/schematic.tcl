@@ -41,7 +41,7 @@ namespace eval terbik::schematic {
             }
         }
     }
-    variable benches {pulse static}
+    variable benches {pulse static region}
 }
 
 proc terbik::schematic::main {arguments} {
@@ -202,6 +202,13 @@ proc terbik::schematic::bench_sheet {bench {loads {pw 1 nw 0.2}}} {
         cout capa    {OUT 0}  {value=10f m=1}
     }
     set parts [string map [list @PW [dict get $loads pw] @NW [dict get $loads nw]] $parts]
+
+    # The region bench swaps the P-well load and adds the substrate path to
+    # the VSS taps of other blocks, both as parameters of its runs.
+    if {$bench eq "region"} {
+        set parts [string map [list "value=[dict get $loads pw]p m=1" {value="\{cpw\}" m=1}] $parts]
+        lappend parts rsub res {PW VSS} {value="\{rsub\}" m=1}
+    }
     set index 0
     foreach {name symbol nets attributes} $parts {
         set x [expr {300 + 150 * $index}]
@@ -210,7 +217,7 @@ proc terbik::schematic::bench_sheet {bench {loads {pw 1 nw 0.2}}} {
         lappend lines [label $x 330 [lindex $nets 1]]
         incr index
     }
-    set code [string map {\\ \\\\ \" \\\" \{ \\\{ \} \\\}} [control_$bench]]
+    set code [string map {\\ \\\\ \" \\\" \{ \\\{ \} \\\}} [control_$bench $loads]]
     lappend lines "C {code_shown.sym} 0 500 0 0 {name=control only_toplevel=false value=\"$code\"}"
     return [join $lines \n]\n
 }
@@ -220,7 +227,7 @@ proc terbik::schematic::bench_sheet {bench {loads {pw 1 nw 0.2}}} {
 # The pulses run one after another in one ngspice run, so that one
 # mismatch sample serves every figure. RST is released at 20 ns and every
 # pulse starts at 100 ns and lasts 60 ns.
-proc terbik::schematic::control_pulse {} {
+proc terbik::schematic::control_pulse {{loads {}}} {
     return {.param ipw=0 inw=0
 .control
 alterparam ipw=200u
@@ -270,7 +277,25 @@ meas tran t_nw1m_ns find since_onset_ns when v(out)=0.9 rise=1 from=100n
 .endc}
 }
 
-proc terbik::schematic::control_static {} {
+# 200 uA into the P-well with 3 kOhm from PW to VSS, then with 30 pF on PW
+# and the path open: the two cases of the second review of the plan
+proc terbik::schematic::control_region {loads} {
+    return [string map [list @PW [dict get $loads pw]] {.param ipw=0 inw=0 cpw=@PWp rsub=1e12
+.control
+alterparam ipw=200u
+alterparam rsub=3k
+reset
+tran 0.1n 265n
+meas tran out_pw200_shunt3k_v find v(out) at=260.2n
+alterparam rsub=1e12
+alterparam cpw=30p
+reset
+tran 0.1n 265n
+meas tran out_pw200_c30p_v find v(out) at=260.2n
+.endc}]
+}
+
+proc terbik::schematic::control_static {{loads {}}} {
     return {.param ipw=0 inw=0
 .control
 tran 1n 500n

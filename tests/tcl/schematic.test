@@ -82,6 +82,12 @@ test bench-timing {detection is read 100 ns after the pulse ends, and every run 
         [regexp {peak_pw20_v max v\(out\) from=100n to=360.2n} $control]
 } -result {{} 1 1}
 
+test bench-region {the region bench swaps the P-well load and adds the substrate path, and prints its two rows} -body {
+    set text [terbik::schematic::bench_sheet region {pw 1 nw 0.2}]
+    list [regexp {name=cpw value="\\\{cpw\\\}"} $text] [regexp {name=rsub value="\\\{rsub\\\}"} $text] \
+        [regexp {cpw=1p rsub=1e12} $text] [regexp {out_pw200_shunt3k_v} $text] [regexp {out_pw200_c30p_v} $text]
+} -result {1 1 1 1 1}
+
 set dir [scratch written]
 run_writer $dir [file join $root design bbics.tcl]
 set fe [terbik::read_file $dir/netlists/bbics_fe.spice]

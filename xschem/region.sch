@@ -1,0 +1,54 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {bbics.sym} 0 0 0 0 {name=xdut}
+C {lab_pin.sym} -80 -60 0 0 {name=l1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -80 -40 0 0 {name=l2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -80 -20 0 0 {name=l3 sig_type=std_logic lab=PW}
+C {lab_pin.sym} -80 0 0 0 {name=l4 sig_type=std_logic lab=NW}
+C {lab_pin.sym} -80 20 0 0 {name=l5 sig_type=std_logic lab=RST}
+C {lab_pin.sym} -80 40 0 0 {name=l6 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} -80 60 0 0 {name=l7 sig_type=std_logic lab=OUTB}
+C {vsource.sym} 300 300 0 0 {name=vdd value="\{vdd\}"}
+C {lab_pin.sym} 300 270 0 0 {name=l8 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 300 330 0 0 {name=l9 sig_type=std_logic lab=0}
+C {vsource.sym} 450 300 0 0 {name=vss value=0}
+C {lab_pin.sym} 450 270 0 0 {name=l10 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 450 330 0 0 {name=l11 sig_type=std_logic lab=0}
+C {vsource.sym} 600 300 0 0 {name=vrst value="pulse(\{vdd\} 0 20n 100p 100p 1 2)"}
+C {lab_pin.sym} 600 270 0 0 {name=l12 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 600 330 0 0 {name=l13 sig_type=std_logic lab=0}
+C {isource.sym} 750 300 0 0 {name=ipw value="pulse(0 \{ipw\} 100n 100p 100p 60n 1)"}
+C {lab_pin.sym} 750 270 0 0 {name=l14 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 750 330 0 0 {name=l15 sig_type=std_logic lab=PW}
+C {isource.sym} 900 300 0 0 {name=inw value="pulse(0 \{inw\} 100n 100p 100p 60n 1)"}
+C {lab_pin.sym} 900 270 0 0 {name=l16 sig_type=std_logic lab=NW}
+C {lab_pin.sym} 900 330 0 0 {name=l17 sig_type=std_logic lab=VSS}
+C {capa.sym} 1050 300 0 0 {name=cpw value="\{cpw\}" m=1}
+C {lab_pin.sym} 1050 270 0 0 {name=l18 sig_type=std_logic lab=PW}
+C {lab_pin.sym} 1050 330 0 0 {name=l19 sig_type=std_logic lab=0}
+C {capa.sym} 1200 300 0 0 {name=cnw value=0.2p m=1}
+C {lab_pin.sym} 1200 270 0 0 {name=l20 sig_type=std_logic lab=NW}
+C {lab_pin.sym} 1200 330 0 0 {name=l21 sig_type=std_logic lab=0}
+C {capa.sym} 1350 300 0 0 {name=cout value=10f m=1}
+C {lab_pin.sym} 1350 270 0 0 {name=l22 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1350 330 0 0 {name=l23 sig_type=std_logic lab=0}
+C {res.sym} 1500 300 0 0 {name=rsub value="\{rsub\}" m=1}
+C {lab_pin.sym} 1500 270 0 0 {name=l24 sig_type=std_logic lab=PW}
+C {lab_pin.sym} 1500 330 0 0 {name=l25 sig_type=std_logic lab=VSS}
+C {code_shown.sym} 0 500 0 0 {name=control only_toplevel=false value=".param ipw=0 inw=0 cpw=1p rsub=1e12
+.control
+alterparam ipw=200u
+alterparam rsub=3k
+reset
+tran 0.1n 265n
+meas tran out_pw200_shunt3k_v find v(out) at=260.2n
+alterparam rsub=1e12
+alterparam cpw=30p
+reset
+tran 0.1n 265n
+meas tran out_pw200_c30p_v find v(out) at=260.2n
+.endc"}
