@@ -54,7 +54,7 @@ A pulse of 600 ns gives the same threshold as one of 60 ns within 1.0% at tt, so
 Substrate path
 --------------
 
-In a chip the substrate under the guarded region also reaches the VSS taps of other blocks, through a spreading resistance that lies in parallel with Mn2 and that extraction does not see. The P-well threshold therefore rises as that resistance falls. A 200 uA pulse still sets the flag at every corner with 5 kOhm or more from PW to VSS. With 3 kOhm it does so only at the hot corners, and at tt the threshold is then 201 uA. The N-well side is not affected by this path. A chip with only a few kOhm to outside taps needs the guarded region in an isolated P-well, which is not part of this release.
+In a chip the substrate under the guarded region also reaches the VSS taps of other blocks, through a spreading resistance that lies in parallel with Mn2 and that extraction does not see. The P-well threshold therefore rises as that resistance falls. A 200 uA pulse still sets the flag at every corner with 5 kOhm or more from PW to VSS. With 3 kOhm it does so only at the hot corners, and at tt the threshold is then 201 uA. The N-well side is not affected by this path. The stretch row detect_pw_shunt3k of ``signoff run`` prints the 200 uA detection with 3 kOhm at every corner. A chip with only a few kOhm to outside taps needs the guarded region in an isolated P-well, which is not part of this release.
 
 Front-end area
 --------------
