@@ -17,6 +17,9 @@ namespace eval terbik {
     # front end, latch inverters A (drives OUT) and B (drives OUTB) and
     # their dummies, reset devices and the reset inverter
     variable devices {mn2 mp2 mn1 mp0 mna mpa mnb mpb mnd mpd mn0 mp1 mnr mpr}
+
+    # bench loads of PW and NW in pF, the specification's
+    variable bench_loads {pw 1 nw 0.2}
 }
 
 proc terbik::fail {message} {
@@ -186,6 +189,23 @@ proc terbik::check_sizes {sizes source} {
             fail "$source: $device is below the kit's minimum of W 0.15 um, L 0.13 um"
         }
     }
+}
+
+# The well loads the sensor was sized for, which the benches take too:
+# the bench loads unless the design names the region's own.
+proc terbik::design_loads {design} {
+    variable bench_loads
+    set loads $bench_loads
+    if {[dict exists $design loads_pf]} {
+        set given [dict get $design loads_pf]
+        foreach well {pw nw} {
+            if {[catch {dict get $given $well} value] || ![string is double -strict $value] || $value <= 0} {
+                fail "loads_pf in the design has no positive load for $well"
+            }
+            dict set loads $well $value
+        }
+    }
+    return $loads
 }
 
 # the one place where the schematic and layout writers read a device's size

@@ -1,6 +1,6 @@
 namespace eval ::terbik::model {
     variable pulse_ns 60.0
-    variable loads {pw 1.0 nw 0.2}
+    variable loads $terbik::bench_loads
 
     # per well: device type, sense device, switch device, latch unit that
     # holds the node the switch pulls, and the type of that unit

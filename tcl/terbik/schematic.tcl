@@ -55,28 +55,12 @@ proc terbik::schematic::main {arguments} {
     set sheets [dict get $options --sheets]
     if {!$netlist_only} {
         set design [terbik::read_design [dict get $options --design]]
-        write_all [dict get $design sizes] $sheets [loads $design]
+        write_all [dict get $design sizes] $sheets [terbik::design_loads $design]
     }
     netlist_all $sheets [dict get $options --netlists] [dict get $options --benches]
 }
 
-# The benches load the wells with the capacitance the sensor was sized for,
-# the specification's 1 pF and 0.2 pF unless the region gave others.
-proc terbik::schematic::loads {design} {
-    set loads {pw 1 nw 0.2}
-    if {[dict exists $design loads_pf]} {
-        set given [dict get $design loads_pf]
-        foreach well {pw nw} {
-            if {[catch {dict get $given $well} value] || ![string is double -strict $value] || $value <= 0} {
-                terbik::fail "loads_pf in the design has no positive load for $well"
-            }
-            dict set loads $well $value
-        }
-    }
-    return $loads
-}
-
-proc terbik::schematic::write_all {sizes sheets {loads {pw 1 nw 0.2}}} {
+proc terbik::schematic::write_all {sizes sheets loads} {
     variable cells
     variable benches
     set files [dict create]
@@ -180,7 +164,8 @@ proc terbik::schematic::cell_sheet {cell body sizes} {
     return [join $lines \n]\n
 }
 
-proc terbik::schematic::bench_sheet {bench {loads {pw 1 nw 0.2}}} {
+# The benches load the wells with the capacitance the sensor was sized for.
+proc terbik::schematic::bench_sheet {bench loads} {
     variable label_count 0
     variable cells
     set lines [list [header]]

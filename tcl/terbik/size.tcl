@@ -1,4 +1,6 @@
 source [file join $terbik::here model.tcl]
+source [file join $terbik::here threshold.tcl]
+source [file join $terbik::here schematic.tcl]
 
 namespace eval ::terbik::size {
     variable default_target 63.0
@@ -108,12 +110,6 @@ proc ::terbik::size::refine {sizes target loads work} {
     variable rounds
     variable refine_tolerance
     variable typical
-    if {[info commands ::terbik::threshold::find] eq ""} {
-        source [file join $terbik::here threshold.tcl]
-    }
-    if {[info commands ::terbik::schematic::main] eq ""} {
-        source [file join $terbik::here schematic.tcl]
-    }
     set reached {}
     set pending {pw mn2 nw mp2}
     for {set round 1} {$round <= $rounds} {incr round} {

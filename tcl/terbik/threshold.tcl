@@ -39,7 +39,7 @@ proc ::terbik::threshold::main {argv} {
         set dir [file join $terbik::root build threshold ${corner}_$well]
     }
     set setup [dict create netlist [file normalize $netlist] corner $corner \
-        loads [loads $design] dir $dir]
+        loads [terbik::design_loads $design] dir $dir]
     if {[dict get $options --pulse] ne ""} {
         set pulse [dict get $options --pulse]
         if {![string is double -strict $pulse] || $pulse <= 0} {
@@ -62,14 +62,6 @@ proc ::terbik::threshold::check_well {well} {
     if {$well ni {pw nw}} {
         terbik::fail "well '$well' is neither pw nor nw"
     }
-}
-
-proc ::terbik::threshold::loads {design} {
-    set loads $terbik::model::loads
-    if {[dict exists $design loads_pf]} {
-        set loads [dict merge $loads [dict get $design loads_pf]]
-    }
-    return $loads
 }
 
 # One transient with a pulse of the given amplitude (A). The setup names
@@ -175,7 +167,7 @@ proc ::terbik::threshold::bench {design_path} {
     if {![dict exists $process $corner]} {
         terbik::fail "no process parameters for corner $corner"
     }
-    set loads [loads $design]
+    set loads [terbik::design_loads $design]
     set setup [dict create header $::env(SIGNOFF_HEADER) netlist $::env(SIGNOFF_NETLIST) \
         corner $corner loads $loads dir [file join $::env(SIGNOFF_DIR) threshold]]
     foreach well {pw nw} {

@@ -7,6 +7,7 @@ package require terbik
 file mkdir [file join $root build tests]
 configure -tmpdir [file join $root build tests]
 source [file join $root tcl terbik layout.tcl]
+source [file join $root tcl terbik schematic.tcl]
 
 proc failure {script} {
     set status [catch {uplevel 1 $script} message options]
@@ -90,6 +91,36 @@ test layout-2.3 {dummies tie drain, gate and source to the body of their well} -
         }
     }
 } -result {{PW PW PW} {PW PW PW} {VDD VDD VDD} {VDD VDD VDD}}
+
+# The layout tables repeat the wiring of the schematic tables in their own
+# order; drain and source may swap, as they do for LVS.
+proc wiring_of_layout {cell} {
+    set list {}
+    foreach column [dict get $terbik::layout::cells $cell columns] {
+        foreach item $column {
+            if {[lindex $item 0] ni {tap -}} {
+                lassign $item name key drain gate source
+                lappend list [list $key $gate [lsort [list $drain $source]]]
+            }
+        }
+    }
+    return [lsort $list]
+}
+
+proc wiring_of_schematic {cell} {
+    set list {}
+    foreach {instance type key nets} [dict get $terbik::schematic::cells $cell devices] {
+        lassign $nets drain gate source
+        lappend list [list $key $gate [lsort [list $drain $source]]]
+    }
+    return [lsort $list]
+}
+
+test layout-2.4 {every cell wires the same devices as its schematic} -body {
+    lmap cell {bbics_fe bbics_latch} {
+        expr {[wiring_of_layout $cell] eq [wiring_of_schematic $cell]}
+    }
+} -result {1 1}
 
 test layout-3.1 {an unknown cell fails} -body {
     failure {terbik::layout::main {--cells nosuch}}

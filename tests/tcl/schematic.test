@@ -57,13 +57,13 @@ test writer-loads {the loads the sensor was sized for reach the pulse bench} -bo
 } -result {1 1}
 
 test writer-loads-default {a design without loads gets the specification's 1 pF and 0.2 pF} -body {
-    terbik::schematic::loads {sizes {}}
+    terbik::design_loads {sizes {}}
 } -result {pw 1 nw 0.2}
 
 test writer-loads-bad {a load that is no positive number fails} -body {
-    list [fails {terbik::schematic::loads {loads_pf {pw 0 nw 0.2}}} "*no positive load for pw"] \
-        [fails {terbik::schematic::loads {loads_pf {pw 1 nw abc}}} "*no positive load for nw"] \
-        [fails {terbik::schematic::loads {loads_pf {pw 1}}} "*no positive load for nw"]
+    list [fails {terbik::design_loads {loads_pf {pw 0 nw 0.2}}} "*no positive load for pw"] \
+        [fails {terbik::design_loads {loads_pf {pw 1 nw abc}}} "*no positive load for nw"] \
+        [fails {terbik::design_loads {loads_pf {pw 1}}} "*no positive load for nw"]
 } -result {ok ok ok}
 
 test bench-timing {detection is read 100 ns after the pulse ends, and every run covers its measure} -body {

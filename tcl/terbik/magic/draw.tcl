@@ -11,8 +11,7 @@ namespace eval ::draw {
     variable stub 0.13
     variable device_gap 0.40
 
-    variable devices {}
-    variable terminals {}
+    # spines, height and width of each drawn cell, for the level above
     variable rows {}
 }
 
@@ -130,7 +129,6 @@ proc ::draw::cell {cell columns ports} {
 
     # devices, each in a cell of its own
     set drawn {}
-    set index 0
     foreach column $columns {
         foreach side {n p} item $column {
             if {[lindex $item 0] ne "mos"} {
@@ -177,8 +175,7 @@ proc ::draw::cell {cell columns ports} {
         }
     }
 
-    # terminals: net, x, y, group (below, nchannel, pchannel, above)
-    set terminals {}
+    # column centres
     set x 0.0
     set placed {}
     set taps {}
@@ -188,7 +185,7 @@ proc ::draw::cell {cell columns ports} {
             switch -- [lindex $item 0] {
                 mos {
                     lassign $item kind name type w l nf drain gate source
-                    lappend placed [list $name $side $centre]
+                    lappend placed [list $name $side $centre $drain $gate $source]
                 }
                 tap {
                     lappend taps [list $side $centre [lindex $item 1]]
@@ -198,7 +195,6 @@ proc ::draw::cell {cell columns ports} {
         set x [expr {$x + $width + $device_gap}]
     }
     set right [expr {$x - $device_gap}]
-    dict set ::draw::rows $cell columns $columns
 
     # channel: gate tracks of the NMOS row, then of the PMOS row
     set groups {below {} nchannel {} pchannel {} above {}}
@@ -250,10 +246,10 @@ proc ::draw::cell {cell columns ports} {
     }
     set top [expr {$y - $track_pitch + $pad}]
 
-    # instances and their terminals
+    # instances and their terminals: net, group, x, y
     set points {}
     foreach entry $placed {
-        lassign $entry name side centre
+        lassign $entry name side centre drain gate source
         set info [dict get $drawn $name]
         lassign [dict get $info box] x1 y1 x2 y2
         if {$side eq "n"} {
@@ -265,13 +261,6 @@ proc ::draw::cell {cell columns ports} {
         box values 0 0 0 0
         getcell ${cell}_$name child 0 0 parent [snap $origin_x]um [snap $origin_y]um
 
-        foreach column $columns {
-            foreach item $column {
-                if {[lindex $item 0] eq "mos" && [lindex $item 1] eq $name} {
-                    lassign $item kind name type w l nf drain gate source
-                }
-            }
-        }
         set i 0
         foreach point [dict get $info contacts] {
             lassign $point px py
@@ -401,6 +390,9 @@ proc ::draw::top {cell parts ports gap} {
         if {![dict exists $spans $net]} {
             error "$cell: port $net is on no part"
         }
+        if {$y > $high - 0.3} {
+            error "$cell: no room for the bar of $net"
+        }
         set xs [dict get $spans $net]
         foreach sx $xs {
             via 3 $sx $y
@@ -415,9 +407,6 @@ proc ::draw::top {cell parts ports gap} {
         port make $number
         incr number
         set y [expr {$y + 0.6}]
-        if {$y > $high - 0.3} {
-            error "$cell: no room for the bar of $net"
-        }
     }
 }
 
