@@ -54,7 +54,7 @@ A pulse of 600 ns gives the same threshold as one of 60 ns within 1.0% at tt, so
 Substrate path
 --------------
 
-In a chip the substrate under the guarded region also reaches the VSS taps of other blocks, through a spreading resistance that lies in parallel with Mn2 and that extraction does not see. The P-well threshold therefore rises as that resistance falls. A 200 uA pulse still sets the flag at every corner with 5 kOhm or more from PW to VSS. With 3 kOhm it does so only at the hot corners, and at tt the threshold is then 201 uA. The N-well side is not affected by this path. The stretch row detect_pw_shunt3k of ``signoff run`` prints the 200 uA detection with 3 kOhm at every corner. A chip with only a few kOhm to outside taps needs the guarded region in an isolated P-well, which is not part of this release.
+In a chip the substrate under the guarded region also reaches the VSS taps of other blocks, through a spreading resistance that lies in parallel with Mn2 and that extraction does not see. The P-well threshold therefore rises as that resistance falls. In the substrate table of ``make characterise`` above, a 200 uA pulse still sets the flag at every corner with 5 kOhm or more from PW to VSS. With 3 kOhm it does so only at the hot corners, and at tt the threshold is then 201 uA. The N-well side is not affected by this path. The stretch row detect_pw_shunt3k of ``signoff run`` prints the 200 uA detection with 3 kOhm at every corner. A chip with only a few kOhm to outside taps needs the guarded region in an isolated P-well, which is not part of this release.
 
 Front-end area
 --------------
@@ -77,7 +77,7 @@ The front end (Mn2, Mn1, Mp2, Mp0 and their taps) must fit in 40 um2. Three layo
      - the front end drawn by a procedure of its own: Mp2 and Mp0 side by side in one N-well, Mp0 in two fingers of 4.48 um with VDD on its outer contacts, Mn2 and Mn1 below with their sources joined in Metal1, and the gates wired in Metal1 and Metal2 around the devices
      - 34.7
 
-The stretch row of 15 um2 is not met. Mp0 alone covers about 9 um2 of diffusion at L = 0.5 um.
+The stretch row of 15 um2 is not met. The diffusion of Mp0 alone is 2.06 um by 4.48 um at the sizes of design/bbics.tcl, about 9 um2.
 
 Stretch sizing
 --------------

@@ -31,7 +31,7 @@ The table holds every finding against the plan of the sensor and its read path, 
      - A fault that edits the generated sizes file is undone by the sizing in the CI build. Untargeted fault builds pushed CI to about 65 minutes on 2 cores.
      - medium
      - Both writers read a device's size through one procedure (terbik::device_size), where a fault patch can plant a wrong width. A fault's build remakes only the cells that its patch touches and never sizes.
-     - Faults mn2_width_x4 (caught by detect_pw) and threshold_term (caught by prediction_pw) in signoff/bbics.toml, with the build of mn2_width_x4 limited to the netlists and the layouts of bbics. On a clean clone limited to 2 cores, ``.ci/run`` took 779 s, 491 s of it in the spec check and 23 s in the faults.
+     - Faults mn2_width_x4 (caught by detect_pw) and threshold_term (caught by prediction_pw) in signoff/bbics.toml, with the build of mn2_width_x4 limited to the netlists and the layouts of bbics. On a clean clone of commit 96af3c2 limited to 2 cores, ``.ci/run`` took 779 s, 491 s of it in the spec check and 23 s in the faults.
    * - R5
      - The rule tau_pw < 6 ns cannot hold at 63 uA with the 1 pF bench load, because tau = C V_trip / I_th is 6.3 ns to 8.8 ns.
      - medium
