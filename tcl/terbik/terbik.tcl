@@ -26,7 +26,9 @@ proc terbik::load {name} {
     variable commands
     variable here
     lassign [dict get $commands $name] file entry
-    source [file join $here $file]
+    # at global level, as the tests load them, so that every relative
+    # namespace name in a stage file means the same
+    uplevel #0 [list source [file join $here $file]]
     return $entry
 }
 

@@ -103,4 +103,27 @@ test options-parse {options over defaults, flags, and a bad or missing value tha
 usage} 1 {unknown option or missing value '--a'
 usage}}
 
+# Each command file is loaded as bin/terbik loads it, in a fresh tclsh, and
+# its entry and the procedures it calls across files must resolve.
+test dispatch-load {every command loads through the dispatcher with its entry and helpers in place} -body {
+    set script [string map [list @ROOT [list [file join $root tcl]]] {
+        lappend auto_path @ROOT
+        package require terbik
+        set missing {}
+        dict for {name spec} $terbik::commands {
+            set entry [terbik::load $name]
+            if {[info commands ::$entry] eq ""} {
+                lappend missing $entry
+            }
+        }
+        foreach helper {::terbik::schematic::main ::terbik::threshold::find ::terbik::model::well} {
+            if {[info commands $helper] eq ""} {
+                lappend missing $helper
+            }
+        }
+        puts $missing
+    }]
+    string trim [exec tclsh << $script]
+} -result {}
+
 cleanupTests
