@@ -153,10 +153,37 @@ proc ::terbik::threshold::find {setup well} {
     return [expr {sqrt($lower * $upper)}]
 }
 
+# distance of the hand model from the bisection, in % of the latter
+proc ::terbik::threshold::error_pct {hand simulated} {
+    foreach {name value} [list hand $hand simulated $simulated] {
+        if {![string is double -strict $value] || [catch {expr {double($value)}} number]
+                || !($number > 0) || $number == Inf} {
+            terbik::fail "$name threshold '$value' is not a positive number"
+        }
+    }
+    return [expr {abs(double($hand) - $simulated) / $simulated * 100.0}]
+}
+
+# The process table holds each corner at its own supply and temperature
+# only, so a run that signoff moves off them (--at vdd=..., temp=...) is
+# refused rather than judged against the corner's hand figure.
+proc ::terbik::threshold::check_run_corner {parameters corner} {
+    foreach {key name} {vdd SIGNOFF_VDD temp SIGNOFF_TEMP} {
+        set given $::env($name)
+        if {![string is double -strict $given] || [catch {expr {double($given)}} number] || $number == Inf} {
+            terbik::fail "$name is '$given', not a number"
+        }
+        set expected [dict get $parameters $key]
+        if {abs($number - $expected) > 1e-6} {
+            terbik::fail "run at $key $given, but the process table holds corner $corner at $key $expected only, so the hand model has no figure for this run"
+        }
+    }
+}
+
 # The thr bench: both thresholds on the netlist that signoff hands over,
 # and the distance of the hand model from each.
 proc ::terbik::threshold::bench {design_path} {
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             terbik::fail "$name is not set; the thr bench runs under signoff"
         }
@@ -167,6 +194,7 @@ proc ::terbik::threshold::bench {design_path} {
     if {![dict exists $process $corner]} {
         terbik::fail "no process parameters for corner $corner"
     }
+    check_run_corner [dict get $process $corner] $corner
     set loads [terbik::design_loads $design]
     set setup [dict create header $::env(SIGNOFF_HEADER) netlist $::env(SIGNOFF_NETLIST) \
         corner $corner loads $loads dir [file join $::env(SIGNOFF_DIR) threshold]]
@@ -176,6 +204,6 @@ proc ::terbik::threshold::bench {design_path} {
             [dict get $design sizes] $well [dict get $loads $well]] ith_ua]
         puts [format "ith_%s_ua = %.5g" $well $ith]
         puts [format "hand_%s_ua = %.5g" $well $hand]
-        puts [format "err_%s_pct = %.4g" $well [expr {abs($hand - $ith) / $ith * 100.0}]]
+        puts [format "err_%s_pct = %.4g" $well [error_pct $hand $ith]]
     }
 }

@@ -51,6 +51,69 @@ test figures-empty {empty simulator output fails} -body {
     fails {terbik::read_figures "" {idd_ua}} "figure idd_ua is missing*"
 } -result ok
 
+test figures-not-finite {nan and inf, which pass as doubles, fail} -body {
+    set result {}
+    foreach value {nan -nan NaN inf -inf 1e400} {
+        lappend result [fails [list terbik::read_figures "out_v = $value\n" out_v] "figure out_v is not a finite number*"]
+    }
+    set result
+} -result {ok ok ok ok ok ok}
+
+test figures-finite-edges {the largest double and an underflow to zero still read} -body {
+    terbik::read_figures "big = 1.7976931348623157e308\nsmall = 1e-400\n" {big small}
+} -result {big 1.7976931348623157e308 small 1e-400}
+
+test figures-twice {a name printed twice fails, in either order of its values} -body {
+    list [fails {terbik::read_figures "out_v = 0\nout_v = 1.2\n" out_v} "figure out_v is printed twice: '0' and '1.2'"] \
+        [fails {terbik::read_figures "out_v = 1.2\nout_v = 0\n" out_v} "figure out_v is printed twice: '1.2' and '0'"]
+} -result {ok ok}
+
+test figures-twice-other {a name printed twice that was not asked for is ignored} -body {
+    terbik::read_figures "vdd = 1.2\nvdd = 1.08\nidd_ua = 3.5\n" idd_ua
+} -result {idd_ua 3.5}
+
+proc deck_dir {name} {
+    set dir [file join [temporaryDirectory] ngspice_$name]
+    file delete -force $dir
+    file mkdir $dir
+    terbik::write_spiceinit $dir
+    return $dir
+}
+
+# ngspice prints a failed measure as an error line and still exits 0
+test ngspice-error-line {an error line in the output fails a run that exits 0} -body {
+    set deck [file join [deck_dir error] error.sp]
+    terbik::write_file $deck [join {
+        "* measure of a node that does not exist"
+        "vdd vdd 0 1.2" "rload vdd 0 1k"
+        ".control" "tran 1n 10n" "meas tran level find v(nosuch) at=5n" ".endc" ".end"
+    } \n]\n
+    set here [pwd]
+    cd [file dirname $deck]
+    set status [catch {exec ngspice -b error.sp 2>@1} output]
+    cd $here
+    list $status [fails {terbik::ngspice $deck} "ngspice reported an error on *: Error: no such vector as v(nosuch)*"]
+} -result {0 ok}
+
+test ngspice-missing-deck {a deck that does not exist fails} -body {
+    fails {terbik::ngspice [file join [temporaryDirectory] ngspice_none none.sp]} "deck *none.sp not found"
+} -result ok
+
+# in a fresh tclsh, since auto_execok keeps what it once found
+test ngspice-not-on-path {ngspice missing from PATH fails} -body {
+    set dir [deck_dir path]
+    set deck [file join $dir run.sp]
+    terbik::write_file $deck "* never run\nvdd vdd 0 1.2\nrload vdd 0 1k\n.op\n.end\n"
+    set script [string map [list @ROOT [list [file join $root tcl]] @DECK [list $deck] @PATH [list $dir]] {
+        set env(PATH) @PATH
+        lappend auto_path @ROOT
+        package require terbik
+        catch {terbik::ngspice @DECK} message options
+        puts [list [dict get $options -errorcode] $message]
+    }]
+    list [string trim [exec [info nameofexecutable] << $script]] [file exists [file join $dir run.out]]
+} -result {{TERBIK {ngspice not found on PATH}} 0}
+
 test design-missing {a missing sizes file fails} -body {
     fails {terbik::read_design [file join [temporaryDirectory] none.tcl]} "*none.tcl not found"
 } -result ok
@@ -125,5 +188,11 @@ test dispatch-load {every command loads through the dispatcher with its entry an
     }]
     string trim [exec tclsh << $script]
 } -result {}
+
+if {$::tcltest::numTests(Failed) == 0} {
+    foreach dir [glob -nocomplain -directory [temporaryDirectory] ngspice_*] {
+        file delete -force $dir
+    }
+}
 
 cleanupTests

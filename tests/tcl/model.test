@@ -99,6 +99,19 @@ test model-1.6 {a bad load fails} -body {
     failure {terbik::model::pwell $made_up $made_up_sizes -1}
 } -match glob -result {TERBIK {load of pw is '-1'*}}
 
+# P-well trip by hand at tt, from the committed process figures and sizes
+# (Mn1 0.76/0.5, two latch units mpb of 0.15/1.0):
+#   I_hold = 97.72/2 * 2 * 0.15 * (1.2 - 0.3273)^2  = 11.164 uA
+#   dV     = sqrt(2 * 11.164 / (234.87 * 1.52))     = 0.25008 V
+#   V_trip = (0.2307 + 0.25008) / (1 + 0.1501)      = 0.41803 V
+# Without V_Tn1 it would be 0.25008 / 1.1501 = 0.21744 V.
+test model-1.7 {P-well trip voltage at tt of the committed design against a hand calculation} -body {
+    set process [dict get [terbik::model::read_process [file join $root design process.tcl]] tt]
+    set design [terbik::read_design [file join $root design bbics.tcl]]
+    set result [terbik::model::pwell $process [dict get $design sizes]]
+    list [near [dict get $result ihold_ua] 11.164 0.01] [near [dict get $result vtrip] 0.41803 0.01]
+} -result {1 1}
+
 # Mn2 at W/L = 0.5/0.5, gate at VDD, drain and body on PW, at tt
 proc mn2_sweep {} {
     global root
@@ -145,6 +158,24 @@ test model-2.2 {incremental conductance of Mn2 at PW = 0.5 V against a DC sweep}
     lassign [mn2_hand] hand conductance
     near $conductance [dict get $simulated conductance] 0.10
 } -result 1
+
+# The same quantity at the error the model has today: 175.8 uA/V by hand
+# against 126.7 uA/V from the sweep, 1.39 times. The band 1.25 to 1.55 holds
+# it, and neither twice nor half the hand figure, nor the figure with the
+# body effect of the opposite sign, lies inside.
+test model-2.3 {incremental conductance of Mn2 at PW = 0.5 V stays 25% to 55% above a DC sweep} -body {
+    set simulated [dict get [mn2_sweep] conductance]
+    lassign [mn2_hand] hand conductance
+    set process [dict get [terbik::model::read_process [file join $root design process.tcl]] tt]
+    dict set process nmos body [expr {-[dict get $process nmos body]}]
+    lassign [terbik::model::sense $process {mn2 {w 0.5 l 0.5 nf 1}} pw 0.5] -> swapped
+    set result {}
+    foreach trial [list $conductance [expr {2 * $conductance}] [expr {$conductance / 2}] $swapped] {
+        set ratio [expr {$trial / $simulated}]
+        lappend result [expr {$ratio >= 1.25 && $ratio <= 1.55}]
+    }
+    set result
+} -result {1 0 0 0}
 
 test model-3.1 {unknown corner fails} -body {
     failure {terbik::corner nosuch}
@@ -210,7 +241,8 @@ proc trip_deck {sizes well} {
     return [join $lines \n]\n
 }
 
-proc trip_check {well} {
+# hand and ramp trip voltages, in V from the well's own rail
+proc trip_voltages {well} {
     set process [terbik::model::read_process [file join $::root design process.tcl]]
     set sizes [terbik::size::hand_sizes [dict get $process tt] 63.0]
     set dir [run_dir model_trip_$well]
@@ -218,6 +250,11 @@ proc trip_check {well} {
     terbik::write_file $deck [trip_deck $sizes $well]
     set simulated [dict get [terbik::read_figures [terbik::ngspice $deck] vtrip] vtrip]
     set hand [dict get [terbik::model::well [dict get $process tt] $sizes $well] vtrip]
+    return [list $hand $simulated]
+}
+
+proc trip_check {well} {
+    lassign [trip_voltages $well] hand simulated
     return [expr {abs($hand - $simulated) < 0.010 ? "ok" : [format "hand %.3f V, ramp %.3f V" $hand $simulated]}]
 }
 
@@ -228,6 +265,19 @@ test model-6.1 {P-well trip voltage against a slow ramp on the sized latch} -bod
 test model-6.2 {N-well trip voltage against a slow ramp on the sized latch} -constraints knownBug -body {
     trip_check nw
 } -result ok
+
+# The same quantity at the error the model has today: 0.476 V by hand
+# against 0.440 V below VDD from the ramp, 35 mV high. 50 mV holds it. Twice
+# and half the hand figure lie outside, and so does the ramp read from VSS
+# instead of VDD (0.760 V), which a swapped sense would give.
+test model-6.3 {N-well trip voltage within 50 mV of a slow ramp on the sized latch} -body {
+    lassign [trip_voltages nw] hand simulated
+    set result {}
+    foreach trial [list $hand [expr {2 * $hand}] [expr {$hand / 2}]] {
+        lappend result [expr {abs($trial - $simulated) <= 0.050}]
+    }
+    lappend result [expr {abs($hand - (1.2 - $simulated)) <= 0.050}]
+} -result {1 0 0 0}
 
 # run folders stay behind only when something failed
 if {$::tcltest::numTests(Failed) == 0} {

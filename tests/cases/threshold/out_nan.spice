@@ -1,0 +1,8 @@
+* stub sensor whose run prints out_v as nan and stops before the transient
+.subckt bbics VDD VSS PW NW RST OUT OUTB
+rpw PW VSS 1k
+.ends
+.control
+echo out_v = nan
+quit
+.endc
