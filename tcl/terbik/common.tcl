@@ -106,14 +106,22 @@ proc terbik::ngspice {deck} {
     return $output
 }
 
-# "name = number" lines, as ngspice prints meas and echo results
+# "name = number" lines, as ngspice prints meas and echo results. nan and
+# inf pass "string is double" and compare false against any limit, so they
+# are refused here, as is a name printed twice, whose value is unclear.
 proc terbik::read_figures {text names} {
     set found [dict create]
     foreach line [split $text \n] {
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)} $line -> name value]} {
             if {$name ni $names} continue
+            if {[dict exists $found $name]} {
+                fail "figure $name is printed twice: '[dict get $found $name]' and '$value'"
+            }
             if {![string is double -strict $value]} {
                 fail "figure $name is not a number: '$value'"
+            }
+            if {[catch {expr {abs(double($value))}} magnitude] || $magnitude == Inf} {
+                fail "figure $name is not a finite number: '$value'"
             }
             dict set found $name $value
         }
@@ -166,27 +174,43 @@ proc terbik::read_design {path} {
         dict set design $name [$child eval [list set $name]]
     }
     interp delete $child
+    if {![dict exists $design sizes]} {
+        fail "$path sets no sizes"
+    }
     check_sizes [dict get $design sizes] $path
     return $design
 }
 
+# The kit's minimum width holds for each finger, and w is the total width.
+# NaN fails both comparisons of the range test, so it is refused too.
 proc terbik::check_sizes {sizes source} {
     variable devices
+    if {[catch {dict size $sizes}]} {
+        fail "$source: the sizes are not a list of devices and sizes"
+    }
     foreach device $devices {
         if {![dict exists $sizes $device]} {
             fail "$source has no size for $device"
+        }
+        if {[catch {dict size [dict get $sizes $device]}]} {
+            fail "$source: the size of $device is not a list of keys and values"
         }
         foreach key {w l nf} {
             if {![dict exists $sizes $device $key]} {
                 fail "$source: $device has no $key"
             }
             set value [dict get $sizes $device $key]
-            if {![string is double -strict $value] || $value <= 0} {
+            if {![string is double -strict $value] || !($value > 0 && $value < Inf)} {
                 fail "$source: $device $key is '$value', not a positive number"
             }
         }
-        if {[dict get $sizes $device l] < 0.13 || [dict get $sizes $device w] < 0.15} {
-            fail "$source: $device is below the kit's minimum of W 0.15 um, L 0.13 um"
+        set fingers [dict get $sizes $device nf]
+        if {![string is integer -strict $fingers]} {
+            fail "$source: $device nf is '$fingers', not a whole number of fingers"
+        }
+        set finger [expr {double([dict get $sizes $device w]) / $fingers}]
+        if {[dict get $sizes $device l] < 0.13 - 1e-9 || $finger < 0.15 - 1e-9} {
+            fail "$source: $device is below the kit's minimum of W 0.15 um per finger, L 0.13 um"
         }
     }
 }
@@ -232,7 +256,9 @@ proc terbik::options {defaults arguments usage {flags {}}} {
             dict set options $option 1
             continue
         }
-        if {![dict exists $defaults $option] || ![llength $arguments]} {
+        # a value that is itself an option name means the value was left out
+        if {![dict exists $defaults $option] || ![llength $arguments]
+                || [lindex $arguments 0] in [concat [dict keys $defaults] $flags]} {
             fail "unknown option or missing value '$option'\n$usage"
         }
         set arguments [lassign $arguments value]

@@ -34,23 +34,46 @@ proc ::terbik::model::read_process {path} {
             interp delete $child
             terbik::fail "$path has no corner $name"
         }
-        dict set process $name [$child eval [list set $name]]
+        if {[catch {$child eval [list set $name]} parameters]} {
+            interp delete $child
+            terbik::fail "cannot read corner $name of $path: $parameters"
+        }
+        dict set process $name $parameters
     }
     interp delete $child
 
+    # NaN fails every comparison, so the range tests below refuse it
     dict for {name parameters} $process {
+        if {[catch {dict size $parameters}]} {
+            terbik::fail "$path: corner $name is not a list of keys and values"
+        }
         foreach key {vdd temp} {
-            if {![dict exists $parameters $key] || ![string is double -strict [dict get $parameters $key]]} {
+            set value ""
+            if {[dict exists $parameters $key]} {
+                set value [dict get $parameters $key]
+            }
+            if {![string is double -strict $value] || !($value > -Inf && $value < Inf)} {
                 terbik::fail "$path: corner $name has no number for $key"
             }
         }
+        if {!([dict get $parameters vdd] > 0)} {
+            terbik::fail "$path: corner $name has vdd '[dict get $parameters vdd]'"
+        }
         foreach type {nmos pmos} {
+            if {![dict exists $parameters $type]} {
+                terbik::fail "$path: corner $name has no $type parameters"
+            }
+            if {[catch {dict size [dict get $parameters $type]}]} {
+                terbik::fail "$path: corner $name $type is not a list of keys and values"
+            }
             foreach key $keys {
                 if {![dict exists $parameters $type $key]} {
                     terbik::fail "$path: corner $name has no $type $key"
                 }
+                # the body slope alone may be zero or negative
                 set value [dict get $parameters $type $key]
-                if {![string is double -strict $value] || ($key ne "body" && $value <= 0)} {
+                set low [expr {$key eq "body" ? -Inf : 0}]
+                if {![string is double -strict $value] || !($value > $low && $value < Inf)} {
                     terbik::fail "$path: corner $name $type $key is '$value'"
                 }
             }

@@ -47,7 +47,7 @@ proc ::terbik::process::main {argv} {
         set argv [lassign $argv option]
         switch -- $option {
             --corner - --out - --build {
-                if {![llength $argv]} {
+                if {![llength $argv] || [lindex $argv 0] in {--corner --out --build}} {
                     terbik::fail "$option needs a value\n[usage]"
                 }
                 set argv [lassign $argv value]
@@ -193,15 +193,23 @@ proc ::terbik::process::ratio {{w ""}} {
     return [expr {double($w) / $length}]
 }
 
+# a number that is neither NaN nor infinite, both of which ngspice can write
+proc ::terbik::process::finite {value} {
+    return [expr {[string is double -strict $value] && $value == $value && abs($value) < Inf}]
+}
+
 proc ::terbik::process::read_sweep {path column} {
     if {![file exists $path]} {
         terbik::fail "ngspice wrote no $path"
     }
     set points [list]
     foreach line [split [string trim [terbik::read_file $path]] \n] {
-        set x [lindex $line 0]
-        set y [lindex $line $column]
-        if {![string is double -strict $x] || ![string is double -strict $y]} {
+        # fields by white space, so that a stray brace or quote reads as a
+        # bad line and not as a list error
+        set fields [regexp -all -inline {\S+} $line]
+        set x [lindex $fields 0]
+        set y [lindex $fields $column]
+        if {![finite $x] || ![finite $y]} {
             terbik::fail "$path: unreadable line '$line'"
         }
         lappend points [list $x $y]
@@ -226,7 +234,11 @@ proc ::terbik::process::line_fit {points} {
         set sxx [expr {$sxx + $x * $x}]
         set sxy [expr {$sxy + $x * $y}]
     }
-    set slope [expr {($n * $sxy - $sx * $sy) / ($n * $sxx - $sx * $sx)}]
+    set spread [expr {$n * $sxx - $sx * $sx}]
+    if {$spread <= 1e-12 * $n * $sxx} {
+        terbik::fail "line fit on $n points at one x"
+    }
+    set slope [expr {($n * $sxy - $sx * $sy) / $spread}]
     return [list [expr {($sy - $slope * $sx) / $n}] $slope]
 }
 
@@ -266,6 +278,10 @@ proc ::terbik::process::saturation_fit {sweep label} {
                 lappend window $point
             }
         }
+        if {[llength $window] < 3} {
+            terbik::fail [format "%s: %d points between %.3f V and %.3f V, too few for the saturation fit" \
+                $label [llength $window] [expr {$vt + $low}] [expr {$vt + $high}]]
+        }
         lassign [line_fit $window] intercept slope
         set previous $vt
         set vt [expr {-$intercept / $slope}]
@@ -291,6 +307,12 @@ proc ::terbik::process::saturation_fit {sweep label} {
 
 # slope of V_T against forward bias, as a line through the zero-bias V_T
 proc ::terbik::process::body_fit {biases thresholds} {
+    if {[llength $biases] != [llength $thresholds]} {
+        terbik::fail "body fit on [llength $thresholds] thresholds for [llength $biases] biases"
+    }
+    if {[lindex $biases 0] != 0} {
+        terbik::fail "body fit needs the zero bias first, not '[lindex $biases 0]'"
+    }
     set vt0 [lindex $thresholds 0 0]
     set top 0.0
     set bottom 0.0
@@ -298,6 +320,9 @@ proc ::terbik::process::body_fit {biases thresholds} {
         set shift [expr {$vt0 - [lindex $fit 0]}]
         set top [expr {$top + $bias * $shift}]
         set bottom [expr {$bottom + $bias * $bias}]
+    }
+    if {$bottom <= 0} {
+        terbik::fail "body fit without a forward bias"
     }
     return [expr {$top / $bottom}]
 }
@@ -315,7 +340,7 @@ proc ::terbik::process::triode_fit {sweep vdd vt0 body label} {
         lassign $point v current
         if {$v < $low - 1e-9 || $v > $high + 1e-9} continue
         if {$current <= 0} {
-            terbik::fail "$label: no triode current at V_DS = $v V"
+            terbik::fail [format "%s: no triode current at V_DS = %.3f V" $label $v]
         }
         set shape [expr {[ratio] * (($vdd - ($vt0 - $body * $v)) * $v - $v * $v / 2.0) / $current}]
         set top [expr {$top + $shape}]

@@ -21,20 +21,35 @@ def subcircuits(text):
     return cells
 
 
+# nodes and subcircuit of an X line, each in one case, since SPICE ignores case
+def instance(fields):
+    names = [field for field in fields[1:] if "=" not in field]
+    if len(names) < 2:
+        return names, None
+    return [node.upper() for node in names[:-1]], names[-1].lower()
+
+
 def body_faults(cells):
+    defined = {name.lower() for name in cells}
     faults = []
     for cell, lines in cells.items():
         for fields in lines:
+            nodes, model = instance(fields)
             if not fields[0].upper().startswith("X"):
                 faults.append(f"{cell}: {fields[0]} is no kit device instance")
-            elif fields[5] == "sg13_lv_nmos" and fields[4] != "PW":
-                faults.append(f"{cell}: {fields[0]} has its body on {fields[4]}")
-            elif len(fields) > 5 and fields[5].startswith("sg13") and fields[5] not in KIT_DEVICES:
-                faults.append(f"{cell}: {fields[0]} is a {fields[5]}")
+            elif model is None:
+                faults.append(f"{cell}: {fields[0]} names no subcircuit")
+            elif model in KIT_DEVICES:
+                if model.endswith("mos") and len(nodes) != 4:
+                    faults.append(f"{cell}: {fields[0]} has {len(nodes)} nodes, not 4")
+                elif model == "sg13_lv_nmos" and nodes[3] != "PW":
+                    faults.append(f"{cell}: {fields[0]} has its body on {nodes[3]}")
+            elif model not in defined:
+                faults.append(f"{cell}: {fields[0]} is a {model}, neither a kit device nor a cell of the netlist")
     return faults
 
 
-@pytest.mark.parametrize("cell", ["bbics_fe", "bbics_latch"])
+@pytest.mark.parametrize("cell", ["bbics_fe", "bbics_latch", "bbics"])
 def test_every_nmos_body_is_pw(root, cell):
     path = root / "build/netlist" / f"{cell}.spice"
     if not path.exists():
@@ -55,3 +70,26 @@ def test_ideal_source_is_found():
 def test_empty_netlist_fails():
     with pytest.raises(ValueError):
         subcircuits("* nothing\n")
+
+
+@pytest.mark.parametrize("model", ["nch", "sg13_hv_nmos", "bbics_fe"])
+def test_instance_of_a_foreign_model_is_found(model):
+    text = f".subckt x VDD VSS PW\nXM1 A B C PW {model} w=1u l=1u\n.ends\n"
+    assert body_faults(subcircuits(text)) == [
+        f"x: XM1 is a {model}, neither a kit device nor a cell of the netlist"]
+
+
+def test_instance_of_a_cell_of_the_netlist_passes():
+    text = (".subckt top VDD VSS PW\nx1 VDD VSS PW part\n.ends\n"
+            ".subckt part VDD VSS PW\nXM1 PW VDD VSS PW sg13_lv_nmos w=1u l=1u\n.ends\n")
+    assert body_faults(subcircuits(text)) == []
+
+
+def test_kit_device_with_a_missing_node_is_found():
+    text = ".subckt x VDD VSS PW\nXM1 A B PW sg13_lv_nmos w=1u l=1u\n.ends\n"
+    assert body_faults(subcircuits(text)) == ["x: XM1 has 3 nodes, not 4"]
+
+
+def test_instance_without_a_subcircuit_is_found():
+    text = ".subckt x VDD VSS PW\nXM1 w=1u\n.ends\n"
+    assert body_faults(subcircuits(text)) == ["x: XM1 names no subcircuit"]

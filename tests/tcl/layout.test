@@ -178,6 +178,140 @@ test layout-4.3 {the front end refuses devices wired otherwise than it is drawn 
         [string match "*draw::frontend bbics_fe*" $text]
 } -result {TERBIK 1 1}
 
+# Guards of draw.tcl, each tried in turn in one Magic run. The stand-in
+# generators label only the terminals they are given, since the kit's own
+# generators label every terminal.
+set guard_script {
+    proc stand_in {type labels} {
+        proc ::sg13g2::${type}_defaults {} {return {}}
+        proc ::sg13g2::${type}_draw {parameters} [list apply {{labels} {
+            set x 0.0
+            foreach label $labels {
+                draw::square metal1 $x 0.0 0.1
+                label $label c metal1
+                set x [expr {$x + 0.5}]
+            }
+        }} $labels]
+    }
+    stand_in labels_ds {D S}
+    stand_in labels_d0g0 {D0 G0}
+
+    proc try_case {name script} {
+        if {[catch {uplevel #0 $script} message]} {
+            puts "case $name: [lindex [split $message \n] 0]"
+        } else {
+            puts "case $name: ok"
+        }
+    }
+}
+
+proc frontend_items {mn2_length} {
+    return [list \
+        [list mos mn2 sg13_lv_nmos 0.340 $mn2_length 1 PW VDD VSS] \
+        {mos mp2 sg13_lv_pmos 1.140 0.500 1 NW VSS VDD} \
+        {mos mn1 sg13_lv_nmos 0.760 0.500 1 VSS PW OUTB} \
+        {mos mp0 sg13_lv_pmos 8.960 0.500 2 VDD NW OUT}]
+}
+
+# A bar cell is 0.6 um plus its device's height tall. Its nets A, B and C
+# and the tall cell's D and E make five bars on the bar cell's span, which
+# need 3.0 um, reached by a device 0.35 um wide.
+proc bar_cell {name width} {
+    return [list draw::cell $name [list {{tap A} {tap B}} \
+        [list [list mos m1 sg13_lv_nmos $width 0.13 1 A C A] -] {{tap A} -}] {A B C}]
+}
+
+set guard_cases [list \
+    label_g {draw::transistor guard_g labels_ds 0.5 0.5 1 top} \
+    label_s1 {draw::transistor guard_s1 labels_d0g0 1.0 0.5 2 top} \
+    label_kit {draw::transistor guard_kit sg13_lv_nmos 1.0 0.5 2 top} \
+    cell_port {draw::cell guard_port {{{tap A} {tap B}}} {A FOO}} \
+    spines_fit {draw::cell guard_fit {{{tap A} {tap B}} {{tap C} {tap D}} {{tap E} {tap F}}} {A B C D}} \
+    spines_past {draw::cell guard_past {{{tap A} {tap B}} {{tap C} {tap D}}} {A B C}} \
+    top_port {draw::cell guard_part {{{tap A} {tap B}}} {A}; draw::top guard_top_port {guard_part} {A FOO} 1.5} \
+    bar_tall {draw::cell guard_tall {{{tap D} {tap G1}} {{tap E} {tap G2}} {- {tap G3}} {- {tap G4}} {- {tap G5}}} {D E}} \
+    bar_cell_fit [bar_cell guard_bar_fit 0.35] \
+    bar_cell_past [bar_cell guard_bar_past 0.34] \
+    bars_fit {draw::top guard_top_fit {guard_bar_fit guard_tall} {A B C D E} 1.5} \
+    bars_past {draw::top guard_top_past {guard_bar_past guard_tall} {A B C D E} 1.5} \
+    fe_missing [list draw::frontend guard_fe_missing [lrange [frontend_items 0.510] 0 2] {VDD}] \
+    fe_port [list draw::frontend guard_fe_port [frontend_items 0.510] {VDD FOO}] \
+    fe_spacing_fit [list draw::frontend guard_fe_fit [frontend_items 0.24] {VDD VSS PW NW OUT OUTB}] \
+    fe_spacing_past [list draw::frontend guard_fe_past [frontend_items 0.23] {VDD VSS PW NW OUT OUTB}]]
+
+# the results of every case, from one Magic run shared by the tests below
+proc guards {} {
+    global guard_results guard_script guard_cases
+    if {[info exists guard_results]} {
+        return $guard_results
+    }
+    set dir [scratch guards]
+    set rc [file join [terbik::pdk_dir] {*}[lrange $terbik::layout::magicrc 1 end]]
+    set lines [list [list source [file join $terbik::here magic draw.tcl]] $guard_script]
+    foreach {name script} $guard_cases {
+        lappend lines [list try_case $name $script]
+    }
+    lappend lines quit
+    terbik::write_file [file join $dir guards.tcl] [join $lines \n]\n
+    exec magic -dnull -noconsole -rcfile $rc [file join $dir guards.tcl] \
+        < /dev/null > [file join $dir magic.log] 2>@1
+    set guard_results [dict create]
+    foreach line [split [terbik::read_file [file join $dir magic.log]] \n] {
+        if {[regexp {^case (\S+): (.*)$} $line -> name result]} {
+            dict set guard_results $name $result
+        }
+    }
+    return $guard_results
+}
+
+proc guard {name} {
+    set results [guards]
+    if {![dict exists $results $name]} {
+        return "case $name did not run"
+    }
+    return [dict get $results $name]
+}
+
+test layout-5.1 {a generator that leaves out the gate label is refused} -body {
+    guard label_g
+} -result {generator gave guard_g no label G}
+
+test layout-5.2 {a multi-finger generator that leaves out S1 is refused, and the kit's passes} -body {
+    list [guard label_s1] [guard label_kit]
+} -result {{generator gave guard_s1 no label S1} ok}
+
+test layout-5.3 {a port of a row cell with no terminal fails by name} -body {
+    guard cell_port
+} -result {guard_port: port FOO has no terminal}
+
+# Three tap columns are 2.18 um wide and take a fourth spine at 2.10 um,
+# two are 1.32 um wide and refuse a third at 1.40 um.
+test layout-5.4 {spines up to the cell's width pass, one past it fails} -body {
+    list [guard spines_fit] [guard spines_past]
+} -result {ok {guard_past has too many spines for its width}}
+
+test layout-5.5 {a top port on no part fails by name} -body {
+    guard top_port
+} -result {guard_top_port: port FOO is on no part}
+
+test layout-5.6 {bars that just fit the common span pass, 10 nm less span fails} -body {
+    list [guard bar_tall] [guard bar_cell_fit] [guard bar_cell_past] [guard bars_fit] [guard bars_past]
+} -result {ok ok ok ok {guard_top_past: no room for the bar of E}}
+
+test layout-5.7 {a front end without one of its devices fails by name} -body {
+    guard fe_missing
+} -result {guard_fe_missing: no mp0}
+
+test layout-5.8 {a front-end port with no spine fails by name} -body {
+    guard fe_port
+} -result {guard_fe_port: port FOO has no spine}
+
+# The VDD spine sits on the gate of Mn2 and moves 5 nm for every 10 nm of
+# its length. At L = 0.24 um it lies exactly 0.51 um from the NW spine.
+test layout-5.9 {front-end spines 0.51 um apart pass, 5 nm closer fail} -body {
+    list [guard fe_spacing_fit] [guard fe_spacing_past]
+} -result {ok {guard_fe_past: spines at 0.73 and 1.235 are too close}}
+
 if {$::tcltest::numTests(Failed) == 0} {
     foreach dir [glob -nocomplain -directory [temporaryDirectory] layout_*] {
         file delete -force $dir

@@ -303,15 +303,18 @@ proc ::draw::cell {cell columns ports} {
     set spine_x 0.0
     set spines {}
     foreach net [lsort -unique [concat $ports [dict keys $reach]]] {
+        if {![dict exists $reach $net]} {
+            error "$cell: port $net has no terminal"
+        }
         set groups_of [dict keys [dict get $reach $net]]
         if {[llength [lsort -unique $groups_of]] < 2 && $net ni $ports} {
             continue
         }
-        dict set spines $net $spine_x
-        set spine_x [expr {$spine_x + $spine_pitch}]
         if {$spine_x > $right} {
             error "$cell has too many spines for its width"
         }
+        dict set spines $net $spine_x
+        set spine_x [expr {$spine_x + $spine_pitch}]
     }
 
     # tracks
@@ -345,9 +348,6 @@ proc ::draw::cell {cell columns ports} {
     # ports on their spines
     set number 1
     foreach net $ports {
-        if {![dict exists $spines $net]} {
-            error "$cell: port $net has no terminal"
-        }
         set sx [dict get $spines $net]
         set ly [expr {($bottom + $top) / 2.0}]
         box values [snap [expr {$sx - 0.1}]]um [snap [expr {$ly - 0.1}]]um \
