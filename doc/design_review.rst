@@ -51,7 +51,7 @@ The table holds every finding against the plan of the sensor and its read path, 
      - The VSS taps of other blocks reach PW through the substrate with a few kOhm, in parallel with Mn2 (about 6.5 kOhm), which can raise the threshold in silicon 2 to 3.5 times. Extraction does not see that path.
      - high
      - The datasheet will give the threshold against a resistor from PW to VSS, from 1 kOhm to open, and the smallest value that keeps both detection rows.
-     - The P-well threshold against a resistor from PW to VSS, from 1 kOhm to open, at every corner on the extracted sensor (``make characterise``, doc/bbics.rst), and the review deck substrate_shunt (see S2). Pending row terbik:study:substrate_shunt stays, for the isolated P-well.
+     - The P-well threshold against a resistor from PW to VSS, from 1 kOhm to open, at every corner on the extracted sensor (``make characterise``, doc/bbics.rst), and ``benches/review/run`` (see S2). Pending row terbik:study:substrate_shunt stays, for the isolated P-well.
    * - R9
      - The 60 uA stretch rows cannot pass with a target of 63 uA at tt.
      - low
@@ -66,9 +66,9 @@ The table holds every finding against the plan of the sensor and its read path, 
      - The sizing took only a target current, and the sensor was judged with the bench loads of 1 pF on PW and 0.2 pF on NW, not with the region it guards. With 30 pF on PW, a 60 ns P-well pulse sets the flag only above 245 uA at tt, 276 uA at ff_cold and 203 uA at ss_hot, so a 200 uA pulse is missed. No width of Mn2 helps, because charging 30 pF to V_trip (0.418 V at tt) within 60 ns alone takes 209 uA. A 200 uA pulse still sets the flag with up to 23.3 pF on PW at tt, 19.1 pF at ff_cold and 29.5 pF at ss_hot.
      - high
      - ``terbik size`` takes the region's well capacitance with ``--pw-load`` and ``--nw-load`` (1 pF and 0.2 pF by default), sizes Mn2 and Mp2 and the corner table against it, and writes it into design/bbics.tcl as ``loads_pf``, from which the pulse bench takes its loads. A load on which the hand model cannot reach the target is refused with the charge floor C V_trip / 60 ns of the well and a request for a smaller region per sensor, as in the sensor grid. At 63 uA and tt that limit is 7.43 pF on PW, since the hand model linearises Mn2 and its own floor lies about 20% above the charge floor. The central block is still to be built around the region's extracted loads and junction areas (pending row terbik:cell:bbics_guard8).
-     - Tests size-3.1 to size-4.6 (refusal at 30 pF with the floor named and the design file unchanged, loads 2% past and 2% inside the limit, 1.5 pF, bad values) and writer-loads in the schematic tests. Stretch row detect_pw_c30p (bench region) prints the case at every corner on the extracted sensor. Figures from ``benches/review/run tt ff_cold ss_hot``, deck region_load, on the schematic netlist with the sizes written by ``bin/terbik size --target 63``.
+     - Tests size-3.1 to size-4.6 (refusal at 30 pF with the floor named and the design file unchanged, loads 2% past and 2% inside the limit, 1.5 pF, bad values) and writer-loads in the schematic tests. Stretch row detect_pw_c30p (bench region) prints the case at every corner on the extracted sensor. Figures from ``benches/review/run tt ff_cold ss_hot`` (its P-well load cases, run on the old decks before the script called ``bin/terbik threshold``), on the schematic netlist with the sizes written by ``bin/terbik size --target 63``.
    * - S2
      - The VSS taps of other blocks reach PW through the substrate, and that path takes V_trip / R beside Mn2. With 3 kOhm from PW to VSS, the threshold of a 60 ns P-well pulse rises from 64.2 uA to 201 uA at tt, from 103 uA to 244 uA at ff_cold and from 32.4 uA to 152 uA at ss_hot. A 200 uA pulse sets the flag only with at least 3.02 kOhm at tt, 4.37 kOhm at ff_cold and 2.15 kOhm at ss_hot. The hand model at tt plus V_trip / 3 kOhm gives 204 uA, within 2% of the simulation. The extracted sensor gives the same figures within 1% (``make characterise``).
      - high (in silicon)
      - Open. An isolated P-well under the guarded region removes the path, and is a design change of the sensor and the guarded region. Until then the detection is measured against the resistor from PW to VSS.
-     - ``benches/review/run tt ff_cold ss_hot``, deck substrate_shunt, on the schematic netlist with the sizes written by ``bin/terbik size --target 63``, with the resistor at 1, 2, 3, 5, 10 and 20 kOhm and open. Stretch row detect_pw_shunt3k (bench region) prints the case at every corner on the extracted sensor. Pending row terbik:study:substrate_shunt holds the isolated P-well.
+     - ``benches/review/run tt ff_cold ss_hot`` (its resistor cases, run on the old decks before the script called ``bin/terbik threshold``), on the schematic netlist with the sizes written by ``bin/terbik size --target 63``, with the resistor at 1, 2, 3, 5, 10 and 20 kOhm and open. Stretch row detect_pw_shunt3k (bench region) prints the case at every corner on the extracted sensor. Pending row terbik:study:substrate_shunt holds the isolated P-well.

@@ -97,7 +97,8 @@ proc ::terbik::characterise::tasks {{only all}} {
 }
 
 # Runs the bisections as separate terbik processes, a few at a time, each
-# in its own folder. Any failure stops the whole characterisation.
+# in its own folder. A task may name its own design file after the shunt,
+# in place of the common one. Any failure stops the whole characterisation.
 proc ::terbik::characterise::run {tasks netlist work jobs {design ""}} {
     variable state
     variable outputs
@@ -108,11 +109,13 @@ proc ::terbik::characterise::run {tasks netlist work jobs {design ""}} {
     while {[llength $queue] || [dict get $state running]} {
         while {[llength $queue] && [dict get $state running] < $jobs} {
             set queue [lassign $queue task]
-            lassign $task key corner well pulse shunt
+            lassign $task key corner well pulse shunt own
             set dir [file join $work [string map {/ _} $key]]
             set command [list $tool threshold --netlist $netlist --corner $corner --well $well \
                 --pulse $pulse --shunt $shunt --dir $dir]
-            if {$design ne ""} {
+            if {$own ne ""} {
+                lappend command --design $own
+            } elseif {$design ne ""} {
                 lappend command --design $design
             }
             set channel [open "|[join [lmap word $command {list $word}] { }] 2>@1" r]

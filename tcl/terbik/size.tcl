@@ -239,6 +239,9 @@ proc ::terbik::size::device_size {ratio {trim 0}} {
     variable length
     variable max_finger
     variable length_grid
+    if {![string is double -strict $ratio] || !($ratio > 0 && $ratio < Inf)} {
+        terbik::fail "W/L '$ratio' is not a positive ratio"
+    }
     set width [expr {max($ratio * $length, $min_width)}]
     set fingers [expr {max(1, int(ceil($width / $max_finger - 1e-9)))}]
     set finger [expr {max($min_width, [snap [expr {$width / $fingers}]])}]

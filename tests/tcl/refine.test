@@ -40,31 +40,142 @@ proc guess {factor} {
     return $sizes
 }
 
-proc converge {factor name} {
-    lassign [terbik::size::refine [guess $factor] 63.0 $::loads [scratch $name]] sizes reached round
-    list [expr {abs([dict get $reached pw] / 63.0 - 1) <= 0.02}] \
-        [expr {abs([dict get $reached nw] / 63.0 - 1) <= 0.02}] [expr {$round <= 6}]
+proc within {ith} {
+    expr {abs($ith / 63.0 - 1) <= 0.02}
 }
 
-test refine-1.1 {a first guess 30% above the target converges within 2%} -body {
-    converge 1.3 high
-} -output "*round*" -match glob -result {1 1 1}
+proc converge {factor name} {
+    lassign [terbik::size::refine [guess $factor] 63.0 $::loads [scratch $name]] sizes reached round
+    list [within [dict get $reached pw]] [within [dict get $reached nw]] [expr {$round <= 6}]
+}
+
+# thresholds of the sizes that refine returns, bisected afresh on a
+# netlist that the schematic writer builds from them in a scratch folder
+proc rebisect {sizes name} {
+    set dir [scratch $name]
+    set design [file join $dir bbics.tcl]
+    terbik::write_file $design [terbik::size::design_text $sizes 63.0 $::loads]
+    terbik::schematic::main [list --design $design --sheets [file join $dir xschem] \
+        --netlists [file join $dir netlist] --benches [file join $dir benches]]
+    set figures {}
+    foreach well {pw nw} {
+        set setup [dict create netlist [file join $dir netlist bbics.spice] corner tt loads $::loads \
+            dir [file join $dir $well]]
+        dict set figures $well [expr {[terbik::threshold::find $setup $well] * 1e6}]
+    }
+    return $figures
+}
+
+test refine-1.1 {a first guess 30% above the target converges within 2%, and its sizes bisect afresh within 2%} -body {
+    lassign [terbik::size::refine [guess 1.3] 63.0 $::loads [scratch high]] sizes reached round
+    set fresh [rebisect $sizes high_fresh]
+    list [within [dict get $reached pw]] [within [dict get $reached nw]] [expr {$round <= 6}] \
+        [within [dict get $fresh pw]] [within [dict get $fresh nw]]
+} -output "*round*" -match glob -result {1 1 1 1 1}
 
 test refine-1.2 {a first guess 30% below the target converges within 2%} -body {
     converge 0.7 low
 } -output "*round*" -match glob -result {1 1 1}
 
-test refine-1.3 {a refinement that runs out of rounds fails and leaves bbics.tcl untouched} -body {
+# Runs the script with the netlist writer and the bisection of the refine
+# loop replaced. The writer does nothing, and the bisection runs the given
+# body with the arguments setup and well and returns its figure in uA.
+proc stub {body script} {
+    rename ::terbik::schematic::main ::real_schematic
+    rename ::terbik::threshold::find ::real_find
+    proc ::terbik::schematic::main {arguments} {}
+    set ::threshold [list {setup well} $body]
+    proc ::terbik::threshold::find {setup well} {
+        expr {[apply $::threshold $setup $well] * 1e-6}
+    }
+    try {
+        uplevel 1 $script
+    } finally {
+        rename ::terbik::schematic::main {}
+        rename ::terbik::threshold::find {}
+        rename ::real_schematic ::terbik::schematic::main
+        rename ::real_find ::terbik::threshold::find
+    }
+}
+
+# each bisection of a well takes the next figure of its list in ::figures
+proc stubbed {figures script} {
+    set ::figures $figures
+    uplevel 1 [list stub {
+        set rest [lassign [dict get $::figures $well] ith]
+        if {$ith eq ""} {
+            error "no figure left for $well"
+        }
+        dict set ::figures $well $rest
+        return $ith
+    } $script]
+}
+
+# A threshold with a charge floor at 90% of the target, above which it
+# grows linearly with W/L of the sense device, reaching the target at
+# twice the hand size. The sizes are read from the round's design file.
+proc floored {script} {
+    uplevel 1 [list stub {
+        set sizes [dict get [terbik::read_design [file join [file dirname [dict get $setup dir]] bbics.tcl]] sizes]
+        set device [dict get {pw mn2 nw mp2} $well]
+        set share [expr {[terbik::model::ratio $sizes $device] / (2.0 * [terbik::model::ratio $::hand $device])}]
+        return [expr {63.0 * (0.9 + 0.1 * $share)}]
+    } $script]
+}
+
+test refine-1.3 {a refinement that stays 30% off for 6 rounds fails and leaves bbics.tcl untouched} -body {
     set dir [scratch rounds]
     file copy [file join $root design process.tcl] $dir
     terbik::write_file [file join $dir bbics.tcl] "set sizes {}\n"
-    set saved $terbik::size::rounds
-    set terbik::size::rounds 1
-    set result [failure {terbik::size::main [list --design $dir --work [file join $dir work] \
-        --target 63 --pw-load 1 --nw-load 0.2]}]
-    set terbik::size::rounds $saved
-    list $result [terbik::read_file [file join $dir bbics.tcl]]
-} -output "*round 1*" -match glob -result [list {TERBIK {refinement missed 63.0 uA within 2% after 1 rounds*design left untouched}} "set sizes {}\n"]
+    set result [stubbed {pw {82 82 82 82 82 82} nw {82 82 82 82 82 82}} {
+        failure {terbik::size::main [list --design $dir --work [file join $dir work] \
+            --target 63 --pw-load 1 --nw-load 0.2]}
+    }]
+    list $result [terbik::read_file [file join $dir bbics.tcl]] $::figures
+} -output "*round 6: pw threshold 82.00 uA*" -match glob -result [list {TERBIK {refinement missed 63.0 uA within 2% after 6 rounds (pw 82.0 uA, nw 82.0 uA); design left untouched}} "set sizes {}\n" {pw {} nw {}}]
+
+# five rounds far off, then the given figure for the P-well
+proc last_round {pw} {
+    list pw [list 80 75 70 67 65 $pw] nw {63.0}
+}
+
+test refine-2.1 {a last round 2.1% above the target fails} -body {
+    stubbed [last_round 64.323] {failure {terbik::size::refine $hand 63.0 $loads [scratch above_fail]}}
+} -match glob -output "*round 6: pw threshold 64.32 uA*" -result {TERBIK {refinement missed 63.0 uA within 2% after 6 rounds (pw 64.3 uA, nw 63.0 uA); design left untouched}}
+
+test refine-2.2 {a last round 2.1% below the target fails} -body {
+    stubbed [last_round 61.677] {failure {terbik::size::refine $hand 63.0 $loads [scratch below_fail]}}
+} -match glob -output "*round 6: pw threshold 61.68 uA*" -result {TERBIK {refinement missed 63.0 uA within 2% after 6 rounds (pw 61.7 uA, nw 63.0 uA); design left untouched}}
+
+test refine-2.3 {a last round 1.9% above the target passes in round 6} -body {
+    stubbed [last_round 64.197] {
+        lassign [terbik::size::refine $hand 63.0 $loads [scratch above_pass]] sizes reached round
+    }
+    list $round [dict map {well ith} $reached {format %.3f $ith}] $::figures
+} -match glob -output "*round 6: pw threshold 64.20 uA*" -result {6 {pw 64.197 nw 63.000} {pw {} nw {}}}
+
+test refine-2.4 {a last round 1.9% below the target passes in round 6} -body {
+    stubbed [last_round 61.803] {
+        lassign [terbik::size::refine $hand 63.0 $loads [scratch below_pass]] sizes reached round
+    }
+    list $round [dict map {well ith} $reached {format %.3f $ith}] $::figures
+} -match glob -output "*round 6: pw threshold 61.80 uA*" -result {6 {pw 61.803 nw 63.000} {pw {} nw {}}}
+
+test refine-2.5 {an N-well 2.1% off in the last round fails while the P-well is on target} -body {
+    stubbed {pw {63.0} nw {80 75 70 67 65 64.323}} {
+        failure {terbik::size::refine $hand 63.0 $loads [scratch nwell_fail]}
+    }
+} -match glob -output "*round 6: nw threshold 64.32 uA*" -result {TERBIK {refinement missed 63.0 uA within 2% after 6 rounds (pw 63.0 uA, nw 64.3 uA); design left untouched}}
+
+# Terbik architecture, section Sizing, asks for a secant on log W/L here.
+# refine scales W/L by the target over the bisected threshold instead,
+# which leaves both wells at 60.7 uA after 6 rounds.
+test refine-2.6 {with a charge floor at 90% of the target and a first guess at half the W/L, refine reaches 2% within 6 rounds} -constraints knownBug -body {
+    floored {
+        lassign [terbik::size::refine $hand 63.0 $loads [scratch floor]] sizes reached round
+    }
+    list [within [dict get $reached pw]] [within [dict get $reached nw]]
+} -output "*round*" -match glob -result {1 1}
 
 if {$::tcltest::numTests(Failed) == 0} {
     foreach dir [glob -nocomplain -directory [temporaryDirectory] refine_*] {
