@@ -11,7 +11,6 @@ namespace eval terbik {
         layout     {layout.tcl    terbik::layout::main}
         threshold  {threshold.tcl terbik::threshold::main}
         characterise {characterise.tcl terbik::characterise::main}
-        check      {check.tcl     terbik::check::main}
     }
 }
 

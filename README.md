@@ -1,6 +1,6 @@
 # Terbik
 
-Terbik sizes, draws and signs off a bulk built-in current sensor (BBICS) for a region guarded against laser fault injection on IHP SG13G2, using the 1.2 V devices sg13_lv_nmos, sg13_lv_pmos and rhigh. The sensor ties every NMOS body of the guarded region to the P-well sense net `PW` and every PMOS body to the N-well sense net `NW`. A photocurrent raises `PW` (or lowers `NW`) across a triode sense device until a pull device flips a latch, which holds the flag `OUT` until `RST` is asserted.
+Terbik sizes, draws and signs off a bulk built-in current sensor (BBICS) for a region guarded against laser fault injection on IHP SG13G2. Every cell uses the 1.2 V devices sg13_lv_nmos and sg13_lv_pmos only. The kit's rhigh was studied for a smaller threshold spread and is in no cell. The sensor ties every NMOS body of the guarded region to the P-well sense net `PW` and every PMOS body to the N-well sense net `NW`. A photocurrent raises `PW` (or lowers `NW`) across a triode sense device until a pull device flips a latch, which holds the flag `OUT` until `RST` is asserted.
 
 ## Set-up
 
@@ -35,7 +35,6 @@ The PDK is read from `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to /opt/pdk). N
 | `bin/terbik schematic` | writes the xschem schematics, symbols and testbenches, and netlists them into `build/netlist` and `benches` |
 | `bin/terbik layout` | writes the Magic scripts in `layout` and runs them into `build/gds` |
 | `bin/terbik threshold` | bisects the threshold of one well on a netlist at a corner; with `--bench` it is the thr bench under signoff |
-| `bin/terbik check` | runs `signoff run` on `signoff/bbics.toml`, whole or with `--only` |
 | `make characterise` | thresholds over corners, against a resistor from PW to VSS and against the pulse length, on the extracted sensor, into `doc/characterisation.rst` and `doc/bbics_thresholds.png` (needs gnuplot, outside CI) |
 | `make stretch` | the stretch sizing near 35 uA on the schematic netlist, into `doc/stretch.rst` |
 | `benches/review/run CORNER...` | the threshold against a large P-well load and against a resistor from PW to VSS, on the schematic netlist (design review S1 and S2) |
