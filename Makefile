@@ -19,7 +19,7 @@ layouts: size
 signoff:
 	signoff run signoff/bbics.toml
 
-test: netlists
+test: netlists layouts
 	tests/run
 
 # thresholds over corners, substrate resistor and pulse length on the

@@ -21,7 +21,7 @@ On a fresh machine two commands do all the set-up, from the root of a clone:
 | Magic | 8.3.629 | layout, through the PDK's device generators |
 | KLayout | 0.30.8 | the PDK's DRC deck, run by `signoff` |
 | signoff | as installed on the machine | the project's sign-off: DRC, LVS, extraction and every row of the specification |
-| Python with NumPy and pytest | 3.11 | independent checks only |
+| Python with NumPy, pytest and the klayout module | 3.11 | independent checks only, among them the ring check `checks/ring.py` of isolated P-well boxes |
 | gnuplot | 6.0 (Debian's gnuplot-nox) | the threshold plot of `make characterise` only |
 
 The PDK is read from `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to /opt/pdk). No PDK file is copied into the repository.
