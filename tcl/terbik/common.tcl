@@ -106,9 +106,14 @@ proc terbik::ngspice {deck} {
     return $output
 }
 
-# "name = number" lines, as ngspice prints meas and echo results. nan and
-# inf pass "string is double" and compare false against any limit, so they
-# are refused here, as is a name printed twice, whose value is unclear.
+# a number that is neither NaN nor infinite: both pass "string is double",
+# and NaN compares false against any limit
+proc terbik::finite {value} {
+    return [expr {[string is double -strict $value] && $value == $value && abs($value) < Inf}]
+}
+
+# "name = number" lines, as ngspice prints meas and echo results. nan, inf
+# and a name printed twice, whose value is unclear, are refused.
 proc terbik::read_figures {text names} {
     set found [dict create]
     foreach line [split $text \n] {
@@ -120,7 +125,7 @@ proc terbik::read_figures {text names} {
             if {![string is double -strict $value]} {
                 fail "figure $name is not a number: '$value'"
             }
-            if {[catch {expr {abs(double($value))}} magnitude] || $magnitude == Inf} {
+            if {![finite $value]} {
                 fail "figure $name is not a finite number: '$value'"
             }
             dict set found $name $value
@@ -182,7 +187,6 @@ proc terbik::read_design {path} {
 }
 
 # The kit's minimum width holds for each finger, and w is the total width.
-# NaN fails both comparisons of the range test, so it is refused too.
 proc terbik::check_sizes {sizes source} {
     variable devices
     if {[catch {dict size $sizes}]} {
@@ -200,7 +204,7 @@ proc terbik::check_sizes {sizes source} {
                 fail "$source: $device has no $key"
             }
             set value [dict get $sizes $device $key]
-            if {![string is double -strict $value] || !($value > 0 && $value < Inf)} {
+            if {![finite $value] || $value <= 0} {
                 fail "$source: $device $key is '$value', not a positive number"
             }
         }

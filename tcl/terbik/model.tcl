@@ -42,7 +42,6 @@ proc ::terbik::model::read_process {path} {
     }
     interp delete $child
 
-    # NaN fails every comparison, so the range tests below refuse it
     dict for {name parameters} $process {
         if {[catch {dict size $parameters}]} {
             terbik::fail "$path: corner $name is not a list of keys and values"
@@ -52,7 +51,7 @@ proc ::terbik::model::read_process {path} {
             if {[dict exists $parameters $key]} {
                 set value [dict get $parameters $key]
             }
-            if {![string is double -strict $value] || !($value > -Inf && $value < Inf)} {
+            if {![terbik::finite $value]} {
                 terbik::fail "$path: corner $name has no number for $key"
             }
         }
@@ -72,8 +71,7 @@ proc ::terbik::model::read_process {path} {
                 }
                 # the body slope alone may be zero or negative
                 set value [dict get $parameters $type $key]
-                set low [expr {$key eq "body" ? -Inf : 0}]
-                if {![string is double -strict $value] || !($value > $low && $value < Inf)} {
+                if {![terbik::finite $value] || ($key ne "body" && $value <= 0)} {
                     terbik::fail "$path: corner $name $type $key is '$value'"
                 }
             }

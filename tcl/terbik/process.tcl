@@ -193,11 +193,6 @@ proc ::terbik::process::ratio {{w ""}} {
     return [expr {double($w) / $length}]
 }
 
-# a number that is neither NaN nor infinite, both of which ngspice can write
-proc ::terbik::process::finite {value} {
-    return [expr {[string is double -strict $value] && $value == $value && abs($value) < Inf}]
-}
-
 proc ::terbik::process::read_sweep {path column} {
     if {![file exists $path]} {
         terbik::fail "ngspice wrote no $path"
@@ -209,7 +204,7 @@ proc ::terbik::process::read_sweep {path column} {
         set fields [regexp -all -inline {\S+} $line]
         set x [lindex $fields 0]
         set y [lindex $fields $column]
-        if {![finite $x] || ![finite $y]} {
+        if {![terbik::finite $x] || ![terbik::finite $y]} {
             terbik::fail "$path: unreadable line '$line'"
         }
         lappend points [list $x $y]

@@ -148,14 +148,14 @@ proc ::terbik::size::refine {sizes target loads work} {
 }
 
 proc ::terbik::size::check_target {value} {
-    if {![string is double -strict $value] || !($value > 0 && $value < Inf)} {
+    if {![terbik::finite $value] || $value <= 0} {
         terbik::fail "target '$value' is not a positive current in uA"
     }
     return [expr {double($value)}]
 }
 
 proc ::terbik::size::check_load {option value} {
-    if {![string is double -strict $value] || !($value > 0 && $value < Inf)} {
+    if {![terbik::finite $value] || $value <= 0} {
         terbik::fail "$option '$value' is not a positive capacitance in pF"
     }
     return [expr {double($value)}]
@@ -239,7 +239,7 @@ proc ::terbik::size::device_size {ratio {trim 0}} {
     variable length
     variable max_finger
     variable length_grid
-    if {![string is double -strict $ratio] || !($ratio > 0 && $ratio < Inf)} {
+    if {![terbik::finite $ratio] || $ratio <= 0} {
         terbik::fail "W/L '$ratio' is not a positive ratio"
     }
     set width [expr {max($ratio * $length, $min_width)}]

@@ -156,8 +156,7 @@ proc ::terbik::threshold::find {setup well} {
 # distance of the hand model from the bisection, in % of the latter
 proc ::terbik::threshold::error_pct {hand simulated} {
     foreach {name value} [list hand $hand simulated $simulated] {
-        if {![string is double -strict $value] || [catch {expr {double($value)}} number]
-                || !($number > 0) || $number == Inf} {
+        if {![terbik::finite $value] || $value <= 0} {
             terbik::fail "$name threshold '$value' is not a positive number"
         }
     }
@@ -170,11 +169,11 @@ proc ::terbik::threshold::error_pct {hand simulated} {
 proc ::terbik::threshold::check_run_corner {parameters corner} {
     foreach {key name} {vdd SIGNOFF_VDD temp SIGNOFF_TEMP} {
         set given $::env($name)
-        if {![string is double -strict $given] || [catch {expr {double($given)}} number] || $number == Inf} {
+        if {![terbik::finite $given]} {
             terbik::fail "$name is '$given', not a number"
         }
         set expected [dict get $parameters $key]
-        if {abs($number - $expected) > 1e-6} {
+        if {abs($given - $expected) > 1e-6} {
             terbik::fail "run at $key $given, but the process table holds corner $corner at $key $expected only, so the hand model has no figure for this run"
         }
     }
