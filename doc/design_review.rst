@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds every finding against the plan of the sensor and its read path, with the case that showed it, the change made and the test or run that covers it. Findings R1 to R10 come from the review of the plan before any design work. Findings S1 and S2 come from a second review of the plan and the specification. Each was tested here on the first sizing, and each names the run that gave its figures.
+The table holds every finding against the plan of the sensor and its read path, with the case that showed it, the change made and the test or run that covers it. Findings R1 to R10 come from the review of the plan before any design work. Findings S1 and S2 come from a second review of the plan and the specification. Each was tested here on the first sizing, and each names the run that gave its figures. Findings T1 to T4 come from the review of the change that put the sensor in an isolated P-well box.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The table holds every finding against the plan of the sensor and its read path, 
      - The hand model took the on-resistance of Mn2 at zero drain voltage and zero-bias thresholds. At tt the latch trips at PW = 0.49 V to 0.56 V, where Mn2 carries 108 uA to 116 uA, while V_trip / R_on gives 142 uA to 186 uA. That error of 32% to 62% does not depend on the width, so the prediction rows could never pass.
      - high
      - The hand model uses the triode current at V_DS = V_trip, thresholds at a body bias of V_trip and the settling of a 60 ns pulse.
-     - Test model-2.1 compares the hand current of Mn2 at W/L = 0.5/0.5 and PW = 0.5 V with a DC sweep with its body on PW, and shows that the zero-drain shortcut misses. Rows prediction_pw and prediction_nw at tt on the extracted sensor (bench thr). Two tests stay listed as known misses: the hand conductance of Mn2 at PW = 0.5 V is about 40% above the sweep (model-2.2), and the hand trip voltage of the N-well is about 30 mV high (model-6.2).
+     - Test model-2.1 compares the hand current of Mn2 at W/L = 0.5/0.5 and PW = 0.5 V with a DC sweep with its body on PW, and shows that the zero-drain shortcut misses. Rows prediction_pw and prediction_nw at tt on the extracted sensor (bench thr). Tests stay listed as known misses: the hand conductance of Mn2 at PW = 0.5 V is about 40% above the sweep (model-2.2), and the hand trip voltages lie above slow ramps of the latch as widened for T1, by 18 mV on PW (model-6.1, 10 mV allowed) and 56 mV on NW (model-6.2 and model-6.3, 50 mV allowed), which also puts characterise-3.1 at 5.2% against its 5%. Tests model-6.4, model-6.5 and characterise-3.3 hold the same quantities within 20%, with a factor of 2 and a swapped rail outside.
    * - R2
      - A stronger read transistor in the bit branch moves the trip point to about 9.6 kOhm, which leaves the high-resistance state 2.2 sigma of margin, so read_ap_mc fails with a probability of 39% to 85%.
      - high
@@ -45,13 +45,13 @@ The table holds every finding against the plan of the sensor and its read path, 
    * - R7
      - The rule LU.b wants a P-well tie within 20 um of every N+ active, so a tapless flip-flop or a latch without a tap fails DRC alone.
      - medium
-     - The latch carries its own PW tap and VDD N-well tap. The flip-flop and guard8 are checked only inside bbics_guard8.
+     - The latch carries its own PW tap and N-well tap, the latter on NW since the sensor moved into its box. The flip-flop and guard8 are checked only inside bbics_guard8.
      - DRC of bbics_latch by signoff on the layout from ``terbik layout``. The flip-flop, guard8 and bbics_guard8 are not drawn yet.
    * - R8
      - The VSS taps of other blocks reach PW through the substrate with a few kOhm, in parallel with Mn2 (about 6.5 kOhm), which can raise the threshold in silicon 2 to 3.5 times. Extraction does not see that path.
      - high
      - The datasheet will give the threshold against a resistor from PW to VSS, from 1 kOhm to open, and the smallest value that keeps both detection rows.
-     - The P-well threshold against a resistor from PW to VSS, from 1 kOhm to open, at every corner on the extracted sensor (``make characterise``, doc/bbics.rst), and ``benches/review/run`` (see S2). Pending row terbik:study:substrate_shunt stays, for the isolated P-well.
+     - The P-well threshold against a resistor from PW to VSS, from 1 kOhm to open, at every corner on the extracted sensor (``make characterise``, doc/bbics.rst), and ``benches/review/run`` (see S2). The isolated P-well box removes the path (S2).
    * - R9
      - The 60 uA stretch rows cannot pass with a target of 63 uA at tt.
      - low
@@ -70,5 +70,25 @@ The table holds every finding against the plan of the sensor and its read path, 
    * - S2
      - The VSS taps of other blocks reach PW through the substrate, and that path takes V_trip / R beside Mn2. With 3 kOhm from PW to VSS, the threshold of a 60 ns P-well pulse rises from 64.2 uA to 201 uA at tt, from 103 uA to 244 uA at ff_cold and from 32.4 uA to 152 uA at ss_hot. A 200 uA pulse sets the flag only with at least 3.02 kOhm at tt, 4.37 kOhm at ff_cold and 2.15 kOhm at ss_hot. The hand model at tt plus V_trip / 3 kOhm gives 204 uA, within 2% of the simulation. The extracted sensor gives the same figures within 1% (``make characterise``).
      - high (in silicon)
-     - Open. An isolated P-well under the guarded region removes the path, and is a design change of the sensor and the guarded region. Until then the detection is measured against the resistor from PW to VSS.
-     - ``benches/review/run tt ff_cold ss_hot`` (its resistor cases, run on the old decks before the script called ``bin/terbik threshold``), on the schematic netlist with the sizes written by ``bin/terbik size --target 63``, with the resistor at 1, 2, 3, 5, 10 and 20 kOhm and open. Stretch row detect_pw_shunt3k (bench region) prints the case at every corner on the extracted sensor. Pending row terbik:study:substrate_shunt holds the isolated P-well.
+     - Fixed for the sensor. bbics sits in one isolated P-well box (nBuLay under both parts, an N-well ring on NW over its edge), so PW no longer touches the chip's substrate. The extracted netlist of bbics holds the substrate as its own node (``Rfloat0 untied_substrate 0 1e15``), with no device between it and PW. The guarded regions get boxes of their own in the later issues.
+     - ``benches/review/run tt ff_cold ss_hot`` (its resistor cases, run on the old decks before the script called ``bin/terbik threshold``), on the schematic netlist with the sizes written by ``bin/terbik size --target 63``, with the resistor at 1, 2, 3, 5, 10 and 20 kOhm and open. Stretch row detect_pw_shunt3k (bench region) keeps the case of a leaky box at every corner on the extracted sensor. The box: ``signoff run signoff/bbics.toml`` (DRC, LVS and extraction of bbics pass, and the line above is from its extracted netlist), the ring check and the fault ring_gap (T4).
+   * - T1
+     - A hit on the latch's own drains cleared a set flag unseen. With the flag set, a 60 ns current into OUT's N+ drain (OUT to PW) drives OUT below VSS, and the current that reaches PW stays below both thresholds. On the schematic of the sizes before this change, ``bin/terbik threshold --hit out`` cleared the flag from 100 uA at tt, 50 uA at ss_hot and 200 uA at ff_cold, and a hit out of OUTB's drain (NW to OUTB) cleared it at 100 uA at ff_cold.
+     - high
+     - mpa at 3.0/0.25 um and mnb at 2.0/0.5 um hold the set state, and Mn0 and Mp1 at 4.0/0.13 um keep the reset ahead of them. None of the four sets a threshold. The first trial with mpa at 3.0/0.5 um still lost the flag at ss_cold in 16 of 50 samples of the extracted sensor, to 300 uA into OUT: OUT sat at -0.43 V, which overdrives mpb, while PW reached only 0.54 V, so OUTB rose to 0.65 V, where mpa is off and mna holds OUT low after the hit. mpa at L = 0.25 um sources the hit until PW is high enough for Mn1 to keep OUTB low.
+     - Rows hold_set and hold_set_mc (bench hold: 10 uA to 5 mA into OUT's drain and out of OUTB's drain on a set flag, 7 corners and 50 samples) and reset_set and reset_set_mc (a 20 ns reset of the set flag) in ``signoff run``. The sweeps of ``bin/terbik threshold --hit`` on the schematic netlists before and after, at tt, ss_hot and ff_cold (doc/bbics.rst). Tests threshold-6.1 to threshold-8.2.
+   * - T2
+     - The second method of the laser map at every CI spot would take about 80 minutes on one core.
+     - high
+     - CI compares the second method at three spots, ``make map`` at every spot.
+     - Not built yet. The laser map is a later issue.
+   * - T3
+     - Scaling the width of the sense device by target over simulated threshold converges only slowly near the charge floor, so a region of 8.5 pF on PW ends the refinement 4% off.
+     - medium
+     - Secant on log(W/L), and a refusal when the floor at the coldest corner comes within 20% of the target.
+     - Not built yet. Test refine-2.6 stays listed as a known miss, and the regions as an input of the tool are a later issue.
+   * - T4
+     - A resistor from the isolbox's substrate terminal to VSS can never fail a row, because that terminal touches only the reverse-biased junction under the buried layer. A broken ring brings the path back and passes the kit's deck, LVS and extraction.
+     - low
+     - No such row. The ring check guards the box, and the stretch row with 3 kOhm straight from PW to VSS stays as the case of a leaky box.
+     - ``checks/ring.py`` through ``make check-ring`` in CI (on the built bbics: "ring check: 1 boxes, 0 faults"), its tests in tests/python/test_ring.py, and the fault ring_gap (the top side of the ring left out), which the ring check catches with "ring gap at (...) in bbics". The pending row terbik:drc:isolation_ring states that the kit's deck and LVS pass the broken ring.

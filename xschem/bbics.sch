@@ -22,6 +22,7 @@ C {bbics_latch.sym} 400 0 0 0 {name=x2}
 C {lab_pin.sym} 320 -60 0 0 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 320 -40 0 0 {name=l8 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 -20 0 0 {name=l9 sig_type=std_logic lab=PW}
-C {lab_pin.sym} 320 0 0 0 {name=l10 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 320 20 0 0 {name=l11 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 320 40 0 0 {name=l12 sig_type=std_logic lab=OUTB}
+C {lab_pin.sym} 320 0 0 0 {name=l10 sig_type=std_logic lab=NW}
+C {lab_pin.sym} 320 20 0 0 {name=l11 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 320 40 0 0 {name=l12 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 320 60 0 0 {name=l13 sig_type=std_logic lab=OUTB}

@@ -7,9 +7,10 @@ E {}
 C {iopin.sym} -300 -400 0 0 {name=p_VDD lab=VDD}
 C {iopin.sym} -300 -380 0 0 {name=p_VSS lab=VSS}
 C {iopin.sym} -300 -360 0 0 {name=p_PW lab=PW}
-C {iopin.sym} -300 -340 0 0 {name=p_RST lab=RST}
-C {iopin.sym} -300 -320 0 0 {name=p_OUT lab=OUT}
-C {iopin.sym} -300 -300 0 0 {name=p_OUTB lab=OUTB}
+C {iopin.sym} -300 -340 0 0 {name=p_NW lab=NW}
+C {iopin.sym} -300 -320 0 0 {name=p_RST lab=RST}
+C {iopin.sym} -300 -300 0 0 {name=p_OUT lab=OUT}
+C {iopin.sym} -300 -280 0 0 {name=p_OUTB lab=OUTB}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MND1 l=1.000u w=0.150u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=PW}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=PW}
@@ -20,12 +21,12 @@ C {lab_pin.sym} 220 -30 0 0 {name=l5 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=OUTB}
 C {lab_pin.sym} 220 30 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=PW}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MNB1 l=0.500u w=0.150u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MNB1 l=0.500u w=2.000u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l9 sig_type=std_logic lab=OUTB}
 C {lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 420 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 0 0 0 {name=l12 sig_type=std_logic lab=PW}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MNB2 l=0.500u w=0.150u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MNB2 l=0.500u w=2.000u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l13 sig_type=std_logic lab=OUTB}
 C {lab_pin.sym} 580 0 0 0 {name=l14 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 620 30 0 0 {name=l15 sig_type=std_logic lab=VSS}
@@ -44,42 +45,42 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=MPD1 l=0.500u w=0.600u ng=1 m=1 m
 C {lab_pin.sym} 20 220 0 0 {name=l25 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 250 0 0 {name=l26 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 280 0 0 {name=l27 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 250 0 0 {name=l28 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 250 0 0 {name=MPA1 l=0.500u w=0.600u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 250 0 0 {name=l28 sig_type=std_logic lab=NW}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 250 0 0 {name=MPA1 l=0.250u w=3.000u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 220 0 0 {name=l29 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 180 250 0 0 {name=l30 sig_type=std_logic lab=OUTB}
 C {lab_pin.sym} 220 280 0 0 {name=l31 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 220 250 0 0 {name=l32 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 250 0 0 {name=l32 sig_type=std_logic lab=NW}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 250 0 0 {name=MPB1 l=1.000u w=0.150u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 220 0 0 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 380 250 0 0 {name=l34 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 420 280 0 0 {name=l35 sig_type=std_logic lab=OUTB}
-C {lab_pin.sym} 420 250 0 0 {name=l36 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 250 0 0 {name=l36 sig_type=std_logic lab=NW}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 250 0 0 {name=MPB2 l=1.000u w=0.150u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 220 0 0 {name=l37 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 580 250 0 0 {name=l38 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 620 280 0 0 {name=l39 sig_type=std_logic lab=OUTB}
-C {lab_pin.sym} 620 250 0 0 {name=l40 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 250 0 0 {name=MPA2 l=0.500u w=0.600u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 250 0 0 {name=l40 sig_type=std_logic lab=NW}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 250 0 0 {name=MPA2 l=0.250u w=3.000u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 220 0 0 {name=l41 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 780 250 0 0 {name=l42 sig_type=std_logic lab=OUTB}
 C {lab_pin.sym} 820 280 0 0 {name=l43 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 820 250 0 0 {name=l44 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 250 0 0 {name=l44 sig_type=std_logic lab=NW}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 250 0 0 {name=MPD2 l=0.500u w=0.600u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 220 0 0 {name=l45 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 250 0 0 {name=l46 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 280 0 0 {name=l47 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1020 250 0 0 {name=l48 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MN0 l=0.130u w=0.500u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 250 0 0 {name=l48 sig_type=std_logic lab=NW}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MN0 l=0.130u w=4.000u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=l49 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} -20 500 0 0 {name=l50 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 20 530 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 500 0 0 {name=l52 sig_type=std_logic lab=PW}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 500 0 0 {name=MP1 l=0.130u w=1.000u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 500 0 0 {name=MP1 l=0.130u w=4.000u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 470 0 0 {name=l53 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 180 500 0 0 {name=l54 sig_type=std_logic lab=RSTB}
 C {lab_pin.sym} 220 530 0 0 {name=l55 sig_type=std_logic lab=OUTB}
-C {lab_pin.sym} 220 500 0 0 {name=l56 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 500 0 0 {name=l56 sig_type=std_logic lab=NW}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=MNR l=0.130u w=0.300u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 470 0 0 {name=l57 sig_type=std_logic lab=RSTB}
 C {lab_pin.sym} 380 500 0 0 {name=l58 sig_type=std_logic lab=RST}
@@ -89,4 +90,4 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=MPR l=0.130u w=0.600u ng=1 m=1 
 C {lab_pin.sym} 620 470 0 0 {name=l61 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 580 500 0 0 {name=l62 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 620 530 0 0 {name=l63 sig_type=std_logic lab=RSTB}
-C {lab_pin.sym} 620 500 0 0 {name=l64 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 500 0 0 {name=l64 sig_type=std_logic lab=NW}

@@ -36,39 +36,43 @@ C {lab_pin.sym} 1200 330 0 0 {name=l21 sig_type=std_logic lab=0}
 C {capa.sym} 1350 300 0 0 {name=cout value=10f m=1}
 C {lab_pin.sym} 1350 270 0 0 {name=l22 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1350 330 0 0 {name=l23 sig_type=std_logic lab=0}
+C {sg13g2_pr/isolbox.sym} 1500 300 0 0 {name=box1 model=isolbox l=26.730u w=18.520u spiceprefix=X}
+C {lab_pin.sym} 1500 240 0 0 {name=l24 sig_type=std_logic lab=PW}
+C {lab_pin.sym} 1500 300 0 0 {name=l25 sig_type=std_logic lab=NW}
+C {lab_pin.sym} 1500 360 0 0 {name=l26 sig_type=std_logic lab=0}
 C {code_shown.sym} 0 500 0 0 {name=control only_toplevel=false value=".param ipw=0 inw=0
 .control
 alterparam ipw=200u
 reset
-tran 1n 265n
+tran 0.1n 265n
 meas tran out_pw200_v find v(out) at=260.2n
 alterparam ipw=0
 alterparam inw=200u
 reset
-tran 1n 265n
+tran 0.1n 265n
 meas tran out_nw200_v find v(out) at=260.2n
 alterparam inw=0
 alterparam ipw=20u
 reset
-tran 1n 361n
+tran 0.1n 361n
 meas tran peak_pw20_v max v(out) from=100n to=360.2n
 alterparam ipw=0
 alterparam inw=20u
 reset
-tran 1n 361n
+tran 0.1n 361n
 meas tran peak_nw20_v max v(out) from=100n to=360.2n
 alterparam inw=0
 reset
-tran 1n 520.2n
+tran 0.1n 520.2n
 meas tran peak_reset_v max v(out) from=20.2n to=520.2n
 alterparam ipw=60u
 reset
-tran 1n 265n
+tran 0.1n 265n
 meas tran out_pw60_v find v(out) at=260.2n
 alterparam ipw=0
 alterparam inw=60u
 reset
-tran 1n 265n
+tran 0.1n 265n
 meas tran out_nw60_v find v(out) at=260.2n
 alterparam inw=0
 alterparam ipw=1m

@@ -39,6 +39,10 @@ C {lab_pin.sym} 1350 330 0 0 {name=l23 sig_type=std_logic lab=0}
 C {res.sym} 1500 300 0 0 {name=rsub value="\{rsub\}" m=1}
 C {lab_pin.sym} 1500 270 0 0 {name=l24 sig_type=std_logic lab=PW}
 C {lab_pin.sym} 1500 330 0 0 {name=l25 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/isolbox.sym} 1650 300 0 0 {name=box1 model=isolbox l=26.730u w=18.520u spiceprefix=X}
+C {lab_pin.sym} 1650 240 0 0 {name=l26 sig_type=std_logic lab=PW}
+C {lab_pin.sym} 1650 300 0 0 {name=l27 sig_type=std_logic lab=NW}
+C {lab_pin.sym} 1650 360 0 0 {name=l28 sig_type=std_logic lab=0}
 C {code_shown.sym} 0 500 0 0 {name=control only_toplevel=false value=".param ipw=0 inw=0 cpw=1p rsub=1e12
 .control
 alterparam ipw=200u

@@ -36,9 +36,13 @@ C {lab_pin.sym} 1200 330 0 0 {name=l21 sig_type=std_logic lab=0}
 C {capa.sym} 1350 300 0 0 {name=cout value=10f m=1}
 C {lab_pin.sym} 1350 270 0 0 {name=l22 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1350 330 0 0 {name=l23 sig_type=std_logic lab=0}
+C {sg13g2_pr/isolbox.sym} 1500 300 0 0 {name=box1 model=isolbox l=26.730u w=18.520u spiceprefix=X}
+C {lab_pin.sym} 1500 240 0 0 {name=l24 sig_type=std_logic lab=PW}
+C {lab_pin.sym} 1500 300 0 0 {name=l25 sig_type=std_logic lab=NW}
+C {lab_pin.sym} 1500 360 0 0 {name=l26 sig_type=std_logic lab=0}
 C {code_shown.sym} 0 500 0 0 {name=control only_toplevel=false value=".param ipw=0 inw=0
 .control
-tran 1n 500n
+tran 0.1n 500n
 meas tran idd_a avg i(vdd) from=400n to=500n
 let idd_ua = -idd_a * 1e6
 print idd_ua

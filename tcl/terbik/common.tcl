@@ -186,6 +186,54 @@ proc terbik::read_design {path} {
     return $design
 }
 
+# design/boxes.tcl, written by the layout writer, sets boxes to a dict of
+# cell and list of {l L w W} in um, one for each isolated P-well box drawn.
+# The kit's isolbox subtracts 2.1 um from each side length.
+proc terbik::read_boxes {path} {
+    set text [read_file $path]
+    set child [interp create -safe]
+    set status [catch {$child eval $text} message]
+    if {!$status && ![$child eval {info exists boxes}]} {
+        set status 1
+        set message "it sets no boxes"
+    }
+    if {!$status} {
+        set boxes [$child eval {set boxes}]
+    }
+    interp delete $child
+    if {$status} {
+        fail "cannot read $path: $message"
+    }
+    if {[catch {dict size $boxes}]} {
+        fail "$path: boxes is not a list of cells and boxes"
+    }
+    dict for {cell list} $boxes {
+        foreach box $list {
+            if {[catch {dict size $box}]} {
+                fail "$path: a box of $cell is not a list of keys and values"
+            }
+            foreach key {l w} {
+                if {![dict exists $box $key]} {
+                    fail "$path: a box of $cell has no $key"
+                }
+                set value [dict get $box $key]
+                if {![finite $value] || $value <= 2.1} {
+                    fail "$path: a box of $cell has $key '$value', not a length above 2.1 um"
+                }
+            }
+        }
+    }
+    return $boxes
+}
+
+# the boxes of one cell, none for a cell drawn without
+proc terbik::cell_boxes {boxes cell} {
+    if {[dict exists $boxes $cell]} {
+        return [dict get $boxes $cell]
+    }
+    return {}
+}
+
 # The kit's minimum width holds for each finger, and w is the total width.
 proc terbik::check_sizes {sizes source} {
     variable devices

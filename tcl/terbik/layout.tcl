@@ -1,7 +1,8 @@
 namespace eval terbik::layout {
     # Columns hold an NMOS item below and a PMOS item above. A device item
     # is {NAME SIZE DRAIN GATE SOURCE}; {tap NET} is a well tap and - is empty.
-    # Every NMOS body is the substrate, which is PW, so there is no VSS tap.
+    # Every NMOS body is PW and every PMOS body NW, so a cell has no tap on
+    # VSS or VDD. The top cell puts its parts in one isolated P-well box.
     # Drain and source are the even and odd contacts of a device; the two
     # are the same terminal to the models and to LVS. The front end is drawn
     # by a procedure of its own from the same items (style frontend).
@@ -16,9 +17,9 @@ namespace eval terbik::layout {
             }
         }
         bbics_latch {
-            ports {VDD VSS PW RST OUT OUTB}
+            ports {VDD VSS PW NW RST OUT OUTB}
             columns {
-                {{tap PW} {tap VDD}}
+                {{tap PW} {tap NW}}
                 {{mnd1 mnd PW PW PW} {mpd1 mpd VDD VDD VDD}}
                 {{mna1 mna OUT OUTB VSS} {mpa1 mpa OUT OUTB VDD}}
                 {{mnb1 mnb OUTB OUT VSS} {mpb1 mpb OUTB OUT VDD}}
@@ -35,13 +36,14 @@ namespace eval terbik::layout {
             ports {VDD VSS PW NW RST OUT OUTB}
             parts {bbics_fe bbics_latch}
             gap 1.5
+            boxed 1
         }
     }
     variable magicrc {ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc}
 }
 
 proc terbik::layout::usage {} {
-    return "usage: terbik layout ?--design FILE? ?--scripts DIR? ?--gds DIR? ?--cells LIST?"
+    return "usage: terbik layout ?--design FILE? ?--scripts DIR? ?--gds DIR? ?--boxes FILE? ?--cells LIST?"
 }
 
 proc terbik::layout::main {arguments} {
@@ -51,6 +53,7 @@ proc terbik::layout::main {arguments} {
         --design [file join $terbik::root design bbics.tcl] \
         --scripts [file join $terbik::root layout] \
         --gds [file join $terbik::root build gds] \
+        --boxes [file join $terbik::root design boxes.tcl] \
         --cells [concat [dict keys $cells] [dict keys $tops]]] $arguments [usage]]
     foreach cell [dict get $options --cells] {
         if {![dict exists $cells $cell] && ![dict exists $tops $cell]} {
@@ -64,7 +67,7 @@ proc terbik::layout::main {arguments} {
     foreach cell $wanted {
         terbik::write_file [file join $scripts $cell.tcl] [script $cell $sizes]
     }
-    run $wanted $scripts [dict get $options --gds]
+    run $wanted $scripts [dict get $options --gds] [dict get $options --boxes]
 }
 
 # a top cell needs its parts drawn in the same Magic run
@@ -125,15 +128,17 @@ proc terbik::layout::script {cell sizes} {
         lappend lines "\} [list [dict get $body ports]]"
     } else {
         set body [dict get $tops $cell]
-        lappend lines [list draw::top $cell [dict get $body parts] [dict get $body ports] [dict get $body gap]]
+        set boxed [expr {[dict exists $body boxed] && [dict get $body boxed]}]
+        lappend lines [list draw::top $cell [dict get $body parts] [dict get $body ports] [dict get $body gap] $boxed]
     }
     return [join $lines \n]\n
 }
 
 # One Magic run draws every cell asked for and writes the GDS of each, in a
 # work folder beside the GDS folder. Nothing is copied to the GDS folder
-# unless every cell was written.
-proc terbik::layout::run {names scripts gds} {
+# unless every cell was written. The boxes drawn replace those of the same
+# cells in the boxes file, which the benches read.
+proc terbik::layout::run {names scripts gds boxes} {
     variable magicrc
     set rc [file join [terbik::pdk_dir] {*}[lrange $magicrc 1 end]]
     if {![file exists $rc]} {
@@ -145,13 +150,15 @@ proc terbik::layout::run {names scripts gds} {
     set dir [file join [file dirname [file normalize $gds]] layout]
     file delete -force $dir
     file mkdir $dir
-    set body [list "source [list [file join $terbik::here magic draw.tcl]]"]
+    set body [list "source [list [file join $terbik::here magic draw.tcl]]" \
+        "source [list [file join $terbik::here magic box.tcl]]"]
     foreach name $names {
         lappend body "source [list [file normalize [file join $scripts $name.tcl]]]"
     }
     foreach name $names {
         lappend body "draw::write $name [list $dir]"
     }
+    lappend body "draw::write_boxes [list [file join $dir boxes.txt]]"
     lappend body "puts {terbik: layout done}"
     set lines [list "if \{\[catch \{" {*}$body "\} message\]\} \{" \
         "    puts \"terbik: layout error: \$::errorInfo\"" "\}" quit]
@@ -175,4 +182,39 @@ proc terbik::layout::run {names scripts gds} {
         file copy -force $path [file join $gds $name.gds]
     }
     puts "layouts written to $gds: [join $names {, }]"
+    write_boxes $names [file join $dir boxes.txt] $boxes
+}
+
+proc terbik::layout::write_boxes {names drawn path} {
+    variable tops
+    set boxed {}
+    foreach name $names {
+        if {[dict exists $tops $name boxed] && [dict get $tops $name boxed]} {
+            lappend boxed $name
+        }
+    }
+    if {$boxed eq {}} {
+        return
+    }
+    set found {}
+    foreach line [split [string trim [terbik::read_file $drawn]] \n] {
+        dict set found {*}$line
+    }
+    set boxes {}
+    if {[file exists $path]} {
+        set boxes [terbik::read_boxes $path]
+    }
+    foreach name $boxed {
+        if {![dict exists $found $name]} {
+            terbik::fail "Magic drew no box for $name"
+        }
+        dict set boxes $name [dict get $found $name]
+    }
+    set text "# generated by `terbik layout` from the boxes it drew; remake with: bin/terbik layout\n"
+    append text "set boxes [list $boxes]\n"
+    set draft [file join [file dirname $drawn] boxes.tcl]
+    terbik::write_file $draft $text
+    terbik::read_boxes $draft
+    terbik::write_file $path $text
+    puts "boxes written to $path"
 }

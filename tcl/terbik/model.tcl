@@ -13,6 +13,18 @@ namespace eval ::terbik::model {
     variable units 2
 
     variable keys {vt0 body k_sat k_lin k_on}
+
+    # Depletion capacitance of the kit's isolbox (diodes.lib) at 27 C, per
+    # um2 and um: the P-well to N-well junction on the inner area (w-2.1)(l-2.1)
+    # and the inner perimeter 2(w+l)-11.4, the N-well to substrate junction on
+    # the whole area and perimeter, and its corners (14.4 um of perimeter).
+    variable isolbox {
+        pwnw_area  {c 967.2e-18 m 0.3436 v 0.7312}
+        pwnw_edge  {c 436e-18   m 0.3234 v 0.7036}
+        nwsub_area {c 70.13e-18 m 0.3874 v 0.3357}
+        nwsub_edge {c 471.3e-18 m 0.2843 v 0.6372}
+        nwsub_corner {c 389.8e-18 m 0.3029 v 0.51}
+    }
 }
 
 # design/process.tcl, read in a safe interpreter like design/bbics.tcl
@@ -143,8 +155,55 @@ proc ::terbik::model::sense {process sizes well voltage} {
     return [list $current $conductance]
 }
 
-# threshold current of one well, uA; the load is in pF
-proc ::terbik::model::well {process sizes well {load ""}} {
+proc ::terbik::model::junction {part size reverse} {
+    variable isolbox
+    set model [dict get $isolbox $part]
+    if {$reverse < 0} {
+        terbik::fail [format "isolbox junction forward-biased by %.3f V" [expr {-$reverse}]]
+    }
+    return [expr {[dict get $model c] * $size / (1.0 + $reverse / [dict get $model v]) ** [dict get $model m]}]
+}
+
+# Capacitance of one isolbox {l L w W} (um) in pF: pwnw at the reverse bias
+# NW - PW, nwsub at NW over the substrate.
+proc ::terbik::model::box_capacitance {box pwnw_v nwsub_v} {
+    foreach key {l w} {
+        if {![dict exists $box $key] || ![terbik::finite [dict get $box $key]] || [dict get $box $key] <= 2.1} {
+            terbik::fail "box '$box' has no $key above 2.1 um"
+        }
+    }
+    set l [dict get $box l]
+    set w [dict get $box w]
+    set inner [expr {($w - 2.1) * ($l - 2.1)}]
+    set edge [expr {2.0 * ($w + $l) - 11.4}]
+    set pwnw [expr {[junction pwnw_area $inner $pwnw_v] + [junction pwnw_edge $edge $pwnw_v]}]
+    set nwsub [expr {[junction nwsub_area [expr {$w * $l}] $nwsub_v] \
+        + [junction nwsub_edge [expr {2.0 * ($w + $l)}] $nwsub_v] \
+        + [junction nwsub_corner 14.4 $nwsub_v]}]
+    return [dict create pwnw [expr {$pwnw * 1e12}] nwsub [expr {$nwsub * 1e12}]]
+}
+
+# Load that the boxes add to a well at its trip, pF. The other well is held
+# at its rail by its sense device, so the P-well to N-well junction loads
+# both wells and the N-well to substrate junction only NW.
+proc ::terbik::model::box_load {boxes well vtrip vdd} {
+    set total 0.0
+    foreach box $boxes {
+        if {$well eq "pw"} {
+            set parts [box_capacitance $box [expr {$vdd - $vtrip}] $vdd]
+            set total [expr {$total + [dict get $parts pwnw]}]
+        } else {
+            set nw [expr {$vdd - $vtrip}]
+            set parts [box_capacitance $box $nw $nw]
+            set total [expr {$total + [dict get $parts pwnw] + [dict get $parts nwsub]}]
+        }
+    }
+    return $total
+}
+
+# Threshold current of one well, uA. The load is in pF, and the boxes,
+# each {l L w W} in um, add their junctions at the trip voltage.
+proc ::terbik::model::well {process sizes well {load ""} {boxes {}}} {
     variable wells
     variable loads
     variable pulse_ns
@@ -160,6 +219,9 @@ proc ::terbik::model::well {process sizes well {load ""}} {
     set result [trip $process $sizes $well]
     set vtrip [dict get $result vtrip]
     lassign [sense $process $sizes $well $vtrip] current_ua conductance
+    set box_pf [box_load $boxes $well $vtrip [dict get $process vdd]]
+    set load [expr {$load + $box_pf}]
+    dict set result box_pf $box_pf
 
     # uA/V to kOhm, and kOhm times pF gives ns
     set r_kohm [expr {1e3 / $conductance}]
@@ -175,10 +237,10 @@ proc ::terbik::model::well {process sizes well {load ""}} {
     return $result
 }
 
-proc ::terbik::model::pwell {process sizes {load ""}} {
-    return [well $process $sizes pw $load]
+proc ::terbik::model::pwell {process sizes {load ""} {boxes {}}} {
+    return [well $process $sizes pw $load $boxes]
 }
 
-proc ::terbik::model::nwell {process sizes {load ""}} {
-    return [well $process $sizes nw $load]
+proc ::terbik::model::nwell {process sizes {load ""} {boxes {}}} {
+    return [well $process $sizes nw $load $boxes]
 }

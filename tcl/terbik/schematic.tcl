@@ -13,7 +13,7 @@ namespace eval terbik::schematic {
             }
         }
         bbics_latch {
-            ports {VDD VSS PW RST OUT OUTB}
+            ports {VDD VSS PW NW RST OUT OUTB}
             devices {
                 MND1 nmos mnd {PW PW PW PW}
                 MNA1 nmos mna {OUT OUTB VSS PW}
@@ -21,33 +21,34 @@ namespace eval terbik::schematic {
                 MNB2 nmos mnb {OUTB OUT VSS PW}
                 MNA2 nmos mna {OUT OUTB VSS PW}
                 MND2 nmos mnd {PW PW PW PW}
-                MPD1 pmos mpd {VDD VDD VDD VDD}
-                MPA1 pmos mpa {OUT OUTB VDD VDD}
-                MPB1 pmos mpb {OUTB OUT VDD VDD}
-                MPB2 pmos mpb {OUTB OUT VDD VDD}
-                MPA2 pmos mpa {OUT OUTB VDD VDD}
-                MPD2 pmos mpd {VDD VDD VDD VDD}
+                MPD1 pmos mpd {VDD VDD VDD NW}
+                MPA1 pmos mpa {OUT OUTB VDD NW}
+                MPB1 pmos mpb {OUTB OUT VDD NW}
+                MPB2 pmos mpb {OUTB OUT VDD NW}
+                MPA2 pmos mpa {OUT OUTB VDD NW}
+                MPD2 pmos mpd {VDD VDD VDD NW}
                 MN0 nmos mn0 {OUT RST VSS PW}
-                MP1 pmos mp1 {OUTB RSTB VDD VDD}
+                MP1 pmos mp1 {OUTB RSTB VDD NW}
                 MNR nmos mnr {RSTB RST VSS PW}
-                MPR pmos mpr {RSTB RST VDD VDD}
+                MPR pmos mpr {RSTB RST VDD NW}
             }
         }
         bbics {
             ports {VDD VSS PW NW RST OUT OUTB}
             instances {
                 x1 bbics_fe {VDD VSS PW NW OUT OUTB}
-                x2 bbics_latch {VDD VSS PW RST OUT OUTB}
+                x2 bbics_latch {VDD VSS PW NW RST OUT OUTB}
             }
         }
     }
-    variable benches {pulse static region}
+    variable benches {pulse static region hold}
 }
 
 proc terbik::schematic::main {arguments} {
-    set usage "usage: terbik schematic ?--design FILE? ?--sheets DIR? ?--netlists DIR? ?--benches DIR? ?--netlist-only?"
+    set usage "usage: terbik schematic ?--design FILE? ?--boxes FILE? ?--sheets DIR? ?--netlists DIR? ?--benches DIR? ?--netlist-only?"
     set options [terbik::options [dict create \
         --design [file join $terbik::root design bbics.tcl] \
+        --boxes [file join $terbik::root design boxes.tcl] \
         --sheets [file join $terbik::root xschem] \
         --netlists [file join $terbik::root build netlist] \
         --benches [file join $terbik::root benches]] $arguments $usage --netlist-only]
@@ -55,12 +56,13 @@ proc terbik::schematic::main {arguments} {
     set sheets [dict get $options --sheets]
     if {!$netlist_only} {
         set design [terbik::read_design [dict get $options --design]]
-        write_all [dict get $design sizes] $sheets [terbik::design_loads $design]
+        set boxes [terbik::cell_boxes [terbik::read_boxes [dict get $options --boxes]] bbics]
+        write_all [dict get $design sizes] $sheets [terbik::design_loads $design] $boxes
     }
     netlist_all $sheets [dict get $options --netlists] [dict get $options --benches]
 }
 
-proc terbik::schematic::write_all {sizes sheets loads} {
+proc terbik::schematic::write_all {sizes sheets loads {boxes {}}} {
     variable cells
     variable benches
     set files [dict create]
@@ -69,7 +71,7 @@ proc terbik::schematic::write_all {sizes sheets loads} {
         dict set files $cell.sch [cell_sheet $cell $body $sizes]
     }
     foreach bench $benches {
-        dict set files $bench.sch [bench_sheet $bench $loads]
+        dict set files $bench.sch [bench_sheet $bench $loads $boxes]
     }
     dict for {name text} $files {
         terbik::write_file [file join $sheets $name] $text
@@ -165,7 +167,7 @@ proc terbik::schematic::cell_sheet {cell body sizes} {
 }
 
 # The benches load the wells with the capacitance the sensor was sized for.
-proc terbik::schematic::bench_sheet {bench loads} {
+proc terbik::schematic::bench_sheet {bench loads {boxes {}}} {
     variable label_count 0
     variable cells
     set lines [list [header]]
@@ -188,6 +190,19 @@ proc terbik::schematic::bench_sheet {bench loads} {
     }
     set parts [string map [list @PW [dict get $loads pw] @NW [dict get $loads nw]] $parts]
 
+    # The hold bench sets the flag with 1 mA out of NW, hits the latch's own
+    # drains from 50 ns, and pulses RST at trst.
+    if {$bench eq "hold"} {
+        set parts [string map [list \
+            {ipw  isource {VDD PW} {value="pulse(0 \{ipw\} 100n 100p 100p 60n 1)"}} \
+            {iout isource {OUT PW} {value="pulse(0 \{iout\} 50n 100p 100p 60n 1)"}} \
+            {inw  isource {NW VSS} {value="pulse(0 \{inw\} 100n 100p 100p 60n 1)"}} \
+            {iset isource {NW VSS} {value="pulse(0 1m 25n 100p 100p 10n 1)"}} \
+            {vrst vsource {RST 0}  {value="pulse(\{vdd\} 0 20n 100p 100p 1 2)"}} \
+            {vrst vsource {RST 0}  {value="pwl(0 \{vdd\} 20n \{vdd\} 20.1n 0 \{trst\} 0 \{trst+0.1n\} \{vdd\} \{trst+20n\} \{vdd\} \{trst+20.1n\} 0)"}}] $parts]
+        lappend parts ioutb isource {NW OUTB} {value="pulse(0 \{ioutb\} 50n 100p 100p 60n 1)"}
+    }
+
     # The region bench swaps the P-well load and adds the substrate path to
     # the VSS taps of other blocks, both as parameters of its runs.
     if {$bench eq "region"} {
@@ -202,13 +217,26 @@ proc terbik::schematic::bench_sheet {bench loads} {
         lappend lines [label $x 330 [lindex $nets 1]]
         incr index
     }
+
+    # one kit isolbox for each drawn box, between PW, NW and the substrate
+    set number 0
+    foreach box $boxes {
+        set x [expr {300 + 150 * $index}]
+        lappend lines [format "C {sg13g2_pr/isolbox.sym} %d 300 0 0 {name=box%d model=isolbox l=%su w=%su spiceprefix=X}" \
+            $x [incr number] [dict get $box l] [dict get $box w]]
+        lappend lines [label $x 240 PW] [label $x 300 NW] [label $x 360 0]
+        incr index
+    }
     set code [string map {\\ \\\\ \" \\\" \{ \\\{ \} \\\}} [control_$bench $loads]]
     lappend lines "C {code_shown.sym} 0 500 0 0 {name=control only_toplevel=false value=\"$code\"}"
     return [join $lines \n]\n
 }
 
 # The delay is read off a time axis in ns from the onset, so that a pulse
-# that never sets the flag leaves only its own figure missing.
+# that never sets the flag leaves only its own figure missing. Every run
+# steps at most 0.1 ns, the pulses' edge: with 1 ns steps, Newton stalled
+# (timestep too small) in about 9% of the mismatch runs once the box's
+# isolbox was added, each time within a few ns of a pulse edge.
 # The pulses run one after another in one ngspice run, so that one
 # mismatch sample serves every figure. RST is released at 20 ns and every
 # pulse starts at 100 ns and lasts 60 ns.
@@ -217,35 +245,35 @@ proc terbik::schematic::control_pulse {{loads {}}} {
 .control
 alterparam ipw=200u
 reset
-tran 1n 265n
+tran 0.1n 265n
 meas tran out_pw200_v find v(out) at=260.2n
 alterparam ipw=0
 alterparam inw=200u
 reset
-tran 1n 265n
+tran 0.1n 265n
 meas tran out_nw200_v find v(out) at=260.2n
 alterparam inw=0
 alterparam ipw=20u
 reset
-tran 1n 361n
+tran 0.1n 361n
 meas tran peak_pw20_v max v(out) from=100n to=360.2n
 alterparam ipw=0
 alterparam inw=20u
 reset
-tran 1n 361n
+tran 0.1n 361n
 meas tran peak_nw20_v max v(out) from=100n to=360.2n
 alterparam inw=0
 reset
-tran 1n 520.2n
+tran 0.1n 520.2n
 meas tran peak_reset_v max v(out) from=20.2n to=520.2n
 alterparam ipw=60u
 reset
-tran 1n 265n
+tran 0.1n 265n
 meas tran out_pw60_v find v(out) at=260.2n
 alterparam ipw=0
 alterparam inw=60u
 reset
-tran 1n 265n
+tran 0.1n 265n
 meas tran out_nw60_v find v(out) at=260.2n
 alterparam inw=0
 alterparam ipw=1m
@@ -280,10 +308,39 @@ meas tran out_pw200_c30p_v find v(out) at=260.2n
 .endc}]
 }
 
+# Every hit from 10 uA to 5 mA, into OUT's drain and out of OUTB's, on a
+# set flag; the lowest OUT 100 ns after the hit ends. Then a reset of the
+# set flag by RST at 250 ns.
+proc terbik::schematic::control_hold {{loads {}}} {
+    return {.param ipw=0 inw=0 iout=0 ioutb=0 trst=1
+.control
+set lowest = 10
+foreach amplitude 10u 30u 100u 300u 1m 5m
+  foreach source iout ioutb
+    alterparam $source = $amplitude
+    reset
+    tran 0.1n 211n
+    meas tran hit_v find v(out) at=210.2n
+    if hit_v < $lowest
+      set lowest = $&hit_v
+    end
+    alterparam $source = 0
+  end
+end
+echo out_hit_v = $lowest
+alterparam trst=250n
+reset
+tran 0.1n 311n
+meas tran out_reset_v find v(out) at=310.2n
+.endc}
+}
+
+# at most 0.1 ns steps, as in the pulse bench: with 1 ns steps one mismatch
+# run in 350 stopped at its initial timepoint
 proc terbik::schematic::control_static {{loads {}}} {
     return {.param ipw=0 inw=0
 .control
-tran 1n 500n
+tran 0.1n 500n
 meas tran idd_a avg i(vdd) from=400n to=500n
 let idd_ua = -idd_a * 1e6
 print idd_ua

@@ -21,19 +21,21 @@ namespace eval ::terbik::size {
     # The units that hold OUTB high (mpb) and OUT low (mna) are at minimum
     # width and twice the length of the others, to keep small the current
     # that Mn1 and Mp0 must overcome, and with it the area of Mp0, the
-    # largest device. mpa only pulls OUT up after a P-well trip and sets no
-    # threshold, so it is four times wider to keep delay_pw inside 5 ns at
-    # ss_hot against the drain capacitance of Mp0. The dummies take the width
-    # of the A units beside them. The last four entries are the reset path.
+    # largest device. mpa and mnb hold the set flag and set no threshold.
+    # They are wide enough that a hit on the latch's own drains (OUT into
+    # PW, NW out of OUTB, up to 5 mA) cannot flip a set flag at any corner,
+    # and Mn0 and Mp1 are wide enough that reset still wins against them.
+    # The dummies stay at 0.6 um because their junctions load PW and NW.
+    # The last four entries are the reset path.
     variable fixed {
         mna {w 0.15 l 1.0 nf 1}
-        mpa {w 0.60 l 0.5 nf 1}
-        mnb {w 0.15 l 0.5 nf 1}
+        mpa {w 3.00 l 0.25 nf 1}
+        mnb {w 2.00 l 0.5 nf 1}
         mpb {w 0.15 l 1.0 nf 1}
         mnd {w 0.15 l 1.0 nf 1}
         mpd {w 0.60 l 0.5 nf 1}
-        mn0 {w 0.50 l 0.13 nf 1}
-        mp1 {w 1.00 l 0.13 nf 1}
+        mn0 {w 4.00 l 0.13 nf 1}
+        mp1 {w 4.00 l 0.13 nf 1}
         mnr {w 0.30 l 0.13 nf 1}
         mpr {w 0.60 l 0.13 nf 1}
     }
@@ -47,7 +49,7 @@ namespace eval ::terbik::size {
 }
 
 proc ::terbik::size::usage {} {
-    return "usage: terbik size ?--target UA? ?--pw-load PF? ?--nw-load PF? ?--design DIR? ?--work DIR? ?--hand-only?"
+    return "usage: terbik size ?--target UA? ?--pw-load PF? ?--nw-load PF? ?--design DIR? ?--work DIR? ?--boxes FILE? ?--hand-only?\n       (--boxes defaults to boxes.tcl in the design folder)"
 }
 
 proc ::terbik::size::main {argv} {
@@ -56,8 +58,8 @@ proc ::terbik::size::main {argv} {
     variable tolerance
     set options [terbik::options [dict create --target $default_target \
         --pw-load [dict get $terbik::model::loads pw] --nw-load [dict get $terbik::model::loads nw] \
-        --design [file join $terbik::root design] --work [file join $terbik::root build size]] \
-        $argv [usage] --hand-only]
+        --design [file join $terbik::root design] --work [file join $terbik::root build size] \
+        --boxes ""] $argv [usage] --hand-only]
     set target [check_target [dict get $options --target]]
     set loads {}
     foreach well {pw nw} {
@@ -72,11 +74,19 @@ proc ::terbik::size::main {argv} {
     }
     set process [terbik::model::read_process [file join $design process.tcl]]
 
-    set sizes [hand_sizes [dict get $process $typical] $target $loads]
+    # the box of the sensor as last drawn; its size follows the latch more
+    # than the sense devices, so one layout pass is enough
+    set boxes_path [dict get $options --boxes]
+    if {$boxes_path eq ""} {
+        set boxes_path [file join $design boxes.tcl]
+    }
+    set boxes [terbik::cell_boxes [terbik::read_boxes $boxes_path] bbics]
+
+    set sizes [hand_sizes [dict get $process $typical] $target $loads $boxes]
 
     # checks
     terbik::check_sizes $sizes "sizing"
-    set table [corner_table $process $sizes $loads]
+    set table [corner_table $process $sizes $loads $boxes]
     foreach well {pw nw} {
         set ith [dict get $table $typical $well ith_ua]
         if {abs($ith / $target - 1.0) > $tolerance} {
@@ -87,16 +97,17 @@ proc ::terbik::size::main {argv} {
 
     set note "hand model only"
     if {!$hand_only} {
-        lassign [refine $sizes $target $loads $work] sizes reached round
+        lassign [refine $sizes $target $loads $work $boxes] sizes reached round
         terbik::check_sizes $sizes "refinement"
-        set table [corner_table $process $sizes $loads]
+        set table [corner_table $process $sizes $loads $boxes]
         set note [format "refined in %d rounds to %.1f uA on PW and %.1f uA on NW at %s (schematic, 60 ns)" \
             $round [dict get $reached pw] [dict get $reached nw] $typical]
     }
 
     set path [file join $design bbics.tcl]
     terbik::write_file $path [design_text $sizes $target $loads $hand_only $note]
-    puts [format "loads %g pF on PW, %g pF on NW" [dict get $loads pw] [dict get $loads nw]]
+    puts [format "loads %g pF on PW, %g pF on NW, and %d isolated P-well box(es)" \
+        [dict get $loads pw] [dict get $loads nw] [llength $boxes]]
     puts "hand model at the final sizes:"
     puts [format_table $table]
     puts $note
@@ -106,7 +117,7 @@ proc ::terbik::size::main {argv} {
 # The width of Mn2 (Mp2) is scaled by the target over the bisected
 # threshold, which grows with that width; the settling term makes the
 # growth a little slower than linear, so the loop closes from both sides.
-proc ::terbik::size::refine {sizes target loads work} {
+proc ::terbik::size::refine {sizes target loads work {boxes {}}} {
     variable rounds
     variable refine_tolerance
     variable typical
@@ -123,7 +134,8 @@ proc ::terbik::size::refine {sizes target loads work} {
 
         set next {}
         foreach {well device} $pending {
-            set setup [dict create netlist $netlist corner $typical loads $loads dir [file join $dir $well]]
+            set setup [dict create netlist $netlist corner $typical loads $loads boxes $boxes \
+                dir [file join $dir $well]]
             set ith [expr {[terbik::threshold::find $setup $well] * 1e6}]
             dict set reached $well $ith
             puts [format "round %d: %s threshold %.2f uA with %s at %s/%s" $round $well $ith $device \
@@ -161,7 +173,7 @@ proc ::terbik::size::check_load {option value} {
     return [expr {double($value)}]
 }
 
-proc ::terbik::size::hand_sizes {process target {loads ""}} {
+proc ::terbik::size::hand_sizes {process target {loads ""} {boxes {}}} {
     variable fixed
     variable overdrive
     variable length
@@ -179,7 +191,8 @@ proc ::terbik::size::hand_sizes {process target {loads ""}} {
 
     # Mn2 and Mp2 for the target threshold
     foreach {well device} {pw mn2 nw mp2} {
-        dict set sizes $device [device_size [sense_ratio $process $sizes $well $device $target [dict get $loads $well]] 1]
+        dict set sizes $device [device_size [sense_ratio $process $sizes $well $device $target \
+            [dict get $loads $well] $boxes] 1]
     }
     return $sizes
 }
@@ -188,18 +201,19 @@ proc ::terbik::size::hand_sizes {process target {loads ""}} {
 # charge floor C V_trip / 60 ns upwards, so a bisection on its logarithm is safe.
 # The hand model linearises the sense device at the trip, so its own floor
 # C (I / g) / 60 ns lies about 20% above the charge floor at tt.
-proc ::terbik::size::sense_ratio {process sizes well device target load} {
+proc ::terbik::size::sense_ratio {process sizes well device target load {boxes {}}} {
     variable length
     set low 1e-3
     set high 1e3
     foreach end {low high} {
         dict set sizes $device [list w [expr {[set $end] * $length}] l $length nf 1]
-        set reach($end) [terbik::model::well $process $sizes $well $load]
+        set reach($end) [terbik::model::well $process $sizes $well $load $boxes]
     }
     set lowest [dict get $reach(low) ith_ua]
     set highest [dict get $reach(high) ith_ua]
     if {$target <= $lowest} {
-        set floor [expr {1e3 * $load * [dict get $reach(low) vtrip] / $terbik::model::pulse_ns}]
+        set floor [expr {1e3 * ($load + [dict get $reach(low) box_pf]) * [dict get $reach(low) vtrip] \
+            / $terbik::model::pulse_ns}]
         set name [string toupper $well]
         terbik::fail [format "target %.3g uA is out of reach for %s with %g pF on %s.\
             The charge floor C V_trip / %g ns of %s is %.3g uA, and the hand model reaches no lower than %.3g uA.\
@@ -213,7 +227,7 @@ proc ::terbik::size::sense_ratio {process sizes well device target load} {
     for {set step 0} {$step < 60} {incr step} {
         set middle [expr {sqrt($low * $high)}]
         dict set sizes $device [list w [expr {$middle * $length}] l $length nf 1]
-        if {[dict get [terbik::model::well $process $sizes $well $load] ith_ua] < $target} {
+        if {[dict get [terbik::model::well $process $sizes $well $load $boxes] ith_ua] < $target} {
             set low $middle
         } else {
             set high $middle
@@ -270,11 +284,12 @@ proc ::terbik::size::device_size {ratio {trim 0}} {
     return [list w [format %.3f $width] l [format %.3f $channel] nf $fingers]
 }
 
-proc ::terbik::size::corner_table {process sizes loads} {
+proc ::terbik::size::corner_table {process sizes loads {boxes {}}} {
     set table [dict create]
     foreach name [dict keys $terbik::corners] {
         foreach well {pw nw} {
-            if {[catch {terbik::model::well [dict get $process $name] $sizes $well [dict get $loads $well]} result options]} {
+            if {[catch {terbik::model::well [dict get $process $name] $sizes $well [dict get $loads $well] $boxes} \
+                    result options]} {
                 if {[dict get $options -errorcode] ne "TERBIK"} {
                     return -options $options $result
                 }

@@ -15,12 +15,13 @@ namespace eval ::terbik::threshold {
 }
 
 proc ::terbik::threshold::usage {} {
-    return "usage: terbik threshold --netlist FILE --corner NAME --well pw|nw ?--pulse NS? ?--shunt OHM? ?--dir DIR? ?--design FILE?\n       terbik threshold --bench   (the thr bench under signoff)"
+    return "usage: terbik threshold --netlist FILE --corner NAME --well pw|nw ?--pulse NS? ?--shunt OHM? ?--dir DIR? ?--design FILE? ?--boxes FILE?\n       terbik threshold --hit out|outb --netlist FILE --corner NAME ?--dir DIR? ?--design FILE? ?--boxes FILE?\n       terbik threshold --bench   (the thr bench under signoff)"
 }
 
 proc ::terbik::threshold::main {argv} {
-    set options [terbik::options [dict create --netlist "" --corner tt --well "" --pulse "" \
-        --dir "" --shunt "" --design [file join $terbik::root design bbics.tcl]] $argv [usage] --bench]
+    set options [terbik::options [dict create --netlist "" --corner tt --well "" --hit "" --pulse "" \
+        --dir "" --shunt "" --design [file join $terbik::root design bbics.tcl] \
+        --boxes [file join $terbik::root design boxes.tcl]] $argv [usage] --bench]
     if {[dict get $options --bench]} {
         return [bench [dict get $options --design]]
     }
@@ -28,6 +29,9 @@ proc ::terbik::threshold::main {argv} {
     set netlist [dict get $options --netlist]
     if {$netlist eq "" || ![file exists $netlist]} {
         terbik::fail "netlist '$netlist' not found\n[usage]"
+    }
+    if {[dict get $options --hit] ne ""} {
+        return [hit_main $options]
     }
     set well [dict get $options --well]
     check_well $well
@@ -38,8 +42,9 @@ proc ::terbik::threshold::main {argv} {
     if {$dir eq ""} {
         set dir [file join $terbik::root build threshold ${corner}_$well]
     }
+    set boxes [terbik::cell_boxes [terbik::read_boxes [dict get $options --boxes]] bbics]
     set setup [dict create netlist [file normalize $netlist] corner $corner \
-        loads [terbik::design_loads $design] dir $dir]
+        loads [terbik::design_loads $design] boxes $boxes dir $dir]
     if {[dict get $options --pulse] ne ""} {
         set pulse [dict get $options --pulse]
         if {![string is double -strict $pulse] || $pulse <= 0} {
@@ -99,6 +104,7 @@ proc ::terbik::threshold::deck {setup well amplitude} {
     if {[dict exists $setup shunt_ohm]} {
         lappend lines [format "rshunt PW VSS %g" [dict get $setup shunt_ohm]]
     }
+    lappend lines {*}[box_lines $setup]
     lappend lines "cpw PW 0 [dict get $setup loads pw]p" \
         "cnw NW 0 [dict get $setup loads nw]p" \
         "cout OUT 0 $out_load" \
@@ -107,6 +113,25 @@ proc ::terbik::threshold::deck {setup well amplitude} {
         [format "meas tran out_v find v(out) at=%gn" $read] \
         ".endc" ".end"
     return [join $lines \n]\n
+}
+
+# The junctions of each isolated P-well box, which extraction leaves out:
+# one kit isolbox between PW, NW and the substrate. Under signoff its header
+# brings diodes.lib already.
+proc ::terbik::threshold::box_lines {setup} {
+    if {![dict exists $setup boxes] || ![llength [dict get $setup boxes]]} {
+        return {}
+    }
+    set lines {}
+    if {![dict exists $setup header]} {
+        lappend lines ".include [file join [terbik::model_dir] diodes.lib]"
+    }
+    set number 0
+    foreach box [dict get $setup boxes] {
+        lappend lines [format "xbox%d PW NW 0 isolbox l=%su w=%su" [incr number] \
+            [dict get $box l] [dict get $box w]]
+    }
+    return $lines
 }
 
 # 1 when the flag is set, 0 when not. A failed run or a missing value is
@@ -195,14 +220,209 @@ proc ::terbik::threshold::bench {design_path} {
     }
     check_run_corner [dict get $process $corner] $corner
     set loads [terbik::design_loads $design]
+    set boxes [terbik::cell_boxes [terbik::read_boxes [file join [file dirname $design_path] boxes.tcl]] bbics]
     set setup [dict create header $::env(SIGNOFF_HEADER) netlist $::env(SIGNOFF_NETLIST) \
-        corner $corner loads $loads dir [file join $::env(SIGNOFF_DIR) threshold]]
+        corner $corner loads $loads boxes $boxes dir [file join $::env(SIGNOFF_DIR) threshold]]
     foreach well {pw nw} {
         set ith [expr {[find $setup $well] * 1e6}]
         set hand [dict get [terbik::model::well [dict get $process $corner] \
-            [dict get $design sizes] $well [dict get $loads $well]] ith_ua]
+            [dict get $design sizes] $well [dict get $loads $well] $boxes] ith_ua]
         puts [format "ith_%s_ua = %.5g" $well $ith]
         puts [format "hand_%s_ua = %.5g" $well $hand]
         puts [format "err_%s_pct = %.4g" $well [error_pct $hand $ith]]
     }
+}
+
+namespace eval ::terbik::threshold {
+    # Every hit is run, without bisection, because the clearing is not
+    # monotonic in the amplitude.
+    variable hit_amplitudes {1e-6 2e-6 5e-6 1e-5 2e-5 5e-5 1e-4 2e-4 5e-4 1e-3 2e-3 5e-3}
+    variable hit_ns 50.0
+    variable set_ns 25.0
+    variable set_width_ns 10.0
+    variable set_amplitude 1e-3
+    variable set_read_ns 49.0
+}
+
+proc ::terbik::threshold::check_drain {drain} {
+    if {$drain ni {out outb}} {
+        terbik::fail "drain '$drain' is neither out nor outb"
+    }
+}
+
+# One transient on a set flag: 1 mA out of NW sets it, then a 60 ns hit
+# flows into OUT's N+ drain (OUT to PW) or out of OUTB's P+ drain (NW to
+# OUTB). Both push the latch towards a cleared flag.
+proc ::terbik::threshold::hit_deck {setup drain amplitude} {
+    variable pulse_ns
+    variable edge_ns
+    variable read_after_ns
+    variable out_load
+    variable hit_ns
+    variable set_ns
+    variable set_width_ns
+    variable set_amplitude
+    variable set_read_ns
+    check_drain $drain
+    set read [expr {$hit_ns + 2 * $edge_ns + $pulse_ns + $read_after_ns}]
+    set where [expr {$drain eq "out" ? "into the N+ drains on OUT" : "out of the P+ drains on OUTB"}]
+
+    set lines [list [format "* hit run on a set flag, %g ns of %.6g A %s" $pulse_ns $amplitude $where]]
+    if {[dict exists $setup header]} {
+        lappend lines ".include [dict get $setup header]"
+    } else {
+        set corner [dict get $setup corner]
+        lappend lines [terbik::model_lines $corner] ".param vdd=[dict get [terbik::corner $corner] vdd]"
+    }
+    lappend lines ".include [dict get $setup netlist]" \
+        "xdut VDD VSS PW NW RST OUT OUTB bbics" \
+        "vdd VDD 0 {vdd}" \
+        "vss VSS 0 0" \
+        "vrst RST 0 pulse({vdd} 0 20n 100p 100p 1 2)" \
+        [format "iset NW VSS pulse(0 %.6g %gn %gn %gn %gn 1)" $set_amplitude $set_ns $edge_ns $edge_ns $set_width_ns]
+    set hit [format "pulse(0 %.6g %gn %gn %gn %gn 1)" $amplitude $hit_ns $edge_ns $edge_ns $pulse_ns]
+    if {$drain eq "out"} {
+        lappend lines "iout OUT PW $hit"
+    } else {
+        lappend lines "ioutb NW OUTB $hit"
+    }
+
+    lappend lines {*}[box_lines $setup]
+    lappend lines "cpw PW 0 [dict get $setup loads pw]p" \
+        "cnw NW 0 [dict get $setup loads nw]p" \
+        "cout OUT 0 $out_load" \
+        ".control" \
+        [format "tran 0.1n %gn" [expr {$read + 1.0}]] \
+        [format "meas tran out_set_v find v(out) at=%gn" $set_read_ns] \
+        [format "meas tran out_v find v(out) at=%gn" $read] \
+        ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# 1 when the hit cleared the flag, 0 when the flag held. A flag that was
+# not set before the hit says nothing about the hit, so it is an error.
+proc ::terbik::threshold::hit_cleared {set_v out_v amplitude} {
+    variable flag_v
+    variable set_read_ns
+    foreach {name value} [list "OUT before the hit" $set_v "OUT after the hit" $out_v] {
+        if {![terbik::finite $value]} {
+            terbik::fail "$name is '$value', not a voltage"
+        }
+    }
+    if {$set_v < $flag_v} {
+        terbik::fail [format "OUT is %.4g V at %g ns, below the %g V flag level, so the flag was not set before the %.4g uA hit" \
+            $set_v $set_read_ns $flag_v [expr {$amplitude * 1e6}]]
+    }
+    return [expr {$out_v < $flag_v}]
+}
+
+proc ::terbik::threshold::hit_run {setup drain amplitude name} {
+    set dir [file join [dict get $setup dir] $name]
+    file delete -force $dir
+    file mkdir $dir
+    terbik::write_spiceinit $dir
+    set path [file join $dir run.sp]
+    terbik::write_file $path [hit_deck $setup $drain $amplitude]
+    set figures [terbik::read_figures [terbik::ngspice $path] {out_set_v out_v}]
+    dict set figures cleared [hit_cleared [dict get $figures out_set_v] [dict get $figures out_v] $amplitude]
+    return $figures
+}
+
+# The least of the amplitudes (A) that cleared the flag, or none, and every
+# one that cleared, from a dict of amplitude and 1 (cleared) or 0 (held).
+proc ::terbik::threshold::least_clearing {results} {
+    if {[catch {dict size $results} size] || $size == 0 || [llength $results] != 2 * $size} {
+        terbik::fail "hit results '$results' are not a list of amplitudes and outcomes"
+    }
+    set cleared {}
+    dict for {amplitude outcome} $results {
+        if {![terbik::finite $amplitude] || $amplitude <= 0} {
+            terbik::fail "hit amplitude '$amplitude' is not a positive current"
+        }
+        if {$outcome ni {0 1}} {
+            terbik::fail "hit outcome '$outcome' at $amplitude A is neither 1 (cleared) nor 0 (held)"
+        }
+        if {$outcome} {
+            lappend cleared $amplitude
+        }
+    }
+    set cleared [lsort -real $cleared]
+    set least none
+    if {[llength $cleared]} {
+        set least [lindex $cleared 0]
+    }
+    return [dict create least $least cleared $cleared]
+}
+
+# Every amplitude is run before a failed run is reported, so that one
+# report names each run that failed. The result holds the least clearing
+# amplitude, every clearing one and the figures of each run.
+proc ::terbik::threshold::hit_sweep {setup drain} {
+    variable hit_amplitudes
+    check_drain $drain
+    file mkdir [dict get $setup dir]
+    set amplitudes [expr {[dict exists $setup amplitudes] ? [dict get $setup amplitudes] : $hit_amplitudes}]
+
+    set runs [dict create]
+    set failures {}
+    foreach amplitude $amplitudes {
+        set name [format "%s_%gua" $drain [expr {$amplitude * 1e6}]]
+        if {[catch {hit_run $setup $drain $amplitude $name} figures options]} {
+            if {[dict get $options -errorcode] ne "TERBIK"} {
+                return -options $options $figures
+            }
+            lappend failures [format "%g uA: %s" [expr {$amplitude * 1e6}] $figures]
+            continue
+        }
+        dict set runs $amplitude $figures
+    }
+    if {[llength $failures]} {
+        terbik::fail "hit $drain: [llength $failures] of [llength $amplitudes] runs failed\n[join $failures \n]"
+    }
+
+    set outcomes [dict create]
+    dict for {amplitude figures} $runs {
+        dict set outcomes $amplitude [dict get $figures cleared]
+    }
+    return [dict merge [least_clearing $outcomes] [dict create runs $runs]]
+}
+
+proc ::terbik::threshold::hit_main {options} {
+    set drain [dict get $options --hit]
+    check_drain $drain
+    foreach option {--well --pulse --shunt} {
+        if {[dict get $options $option] ne ""} {
+            terbik::fail "$option applies to the well runs, not to --hit"
+        }
+    }
+    set corner [dict get $options --corner]
+    terbik::corner $corner
+    set design [terbik::read_design [dict get $options --design]]
+    set dir [dict get $options --dir]
+    if {$dir eq ""} {
+        set dir [file join $terbik::root build threshold ${corner}_hit_$drain]
+    }
+    set boxes [terbik::cell_boxes [terbik::read_boxes [dict get $options --boxes]] bbics]
+    set setup [dict create netlist [file normalize [dict get $options --netlist]] corner $corner \
+        loads [terbik::design_loads $design] boxes $boxes dir $dir]
+
+    set result [hit_sweep $setup $drain]
+    puts [format "%-8s %10s %8s  %s" hit_ua out_set_v out_v cleared]
+    dict for {amplitude figures} [dict get $result runs] {
+        puts [format "%-8g %10.4f %8.4f  %s" [expr {$amplitude * 1e6}] [dict get $figures out_set_v] \
+            [dict get $figures out_v] [expr {[dict get $figures cleared] ? "yes" : "no"}]]
+    }
+    set least [dict get $result least]
+    if {$least ne "none"} {
+        set least [format %g [expr {$least * 1e6}]]
+    }
+    set cleared {}
+    foreach amplitude [dict get $result cleared] {
+        lappend cleared [format %g [expr {$amplitude * 1e6}]]
+    }
+    if {![llength $cleared]} {
+        set cleared none
+    }
+    puts "clear_${drain}_ua = $least"
+    puts "cleared_${drain}_ua = [join $cleared]"
 }

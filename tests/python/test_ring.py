@@ -160,10 +160,6 @@ def test_nbulay_under_nwell_alone_is_no_box(rings, ring_check, tmp_path):
     assert lines(result)[-1] == "ring check: 0 boxes, 1 faults"
 
 
-# The box of the sensor is drawn by a layout writer that has not landed yet.
-# Until then bbics.gds holds no nBuLay and the check fails on it.
-@pytest.mark.xfail(raises=AssertionError, strict=False,
-                   reason="known miss: bbics.gds draws no isolation box until the box layout lands")
 def test_built_sensor_passes(root, ring_check):
     path = root / "build/gds/bbics.gds"
     if not path.exists():

@@ -52,7 +52,7 @@ test layout-1.2 {a doubled width in the design reaches the script} -body {
     string match "*mos mn2 sg13_lv_nmos [dict get $wide mn2 w] *" $text
 } -result 1
 
-test layout-2.1 {no tap anywhere ties a well to VSS, and the NMOS taps are on PW} -body {
+test layout-2.1 {no tap anywhere ties a well to VSS or VDD: NMOS taps are on PW, PMOS taps on NW} -body {
     set taps {}
     dict for {cell body} $terbik::layout::cells {
         foreach column [dict get $body columns] {
@@ -66,7 +66,7 @@ test layout-2.1 {no tap anywhere ties a well to VSS, and the NMOS taps are on PW
         }
     }
     set taps
-} -result {bbics_fe:n:PW bbics_fe:p:NW bbics_latch:n:PW bbics_latch:p:VDD}
+} -result {bbics_fe:n:PW bbics_fe:p:NW bbics_latch:n:PW bbics_latch:p:NW}
 
 test layout-2.2 {latch units sit dummy A B B A dummy in both wells} -body {
     set order {}
@@ -158,14 +158,44 @@ test layout-3.6 {a top cell brings its parts into the same run} -body {
 
 test layout-4.1 {Magic draws the three cells} -body {
     set dir [scratch run]
-    terbik::layout::main [list --scripts [file join $dir scripts] --gds [file join $dir gds]]
+    terbik::layout::main [list --scripts [file join $dir scripts] --gds [file join $dir gds] \
+        --boxes [file join $dir boxes.tcl]]
     lsort [lmap path [glob -directory [file join $dir gds] *.gds] {file tail $path}]
 } -output "*layouts written*" -match glob -result {bbics.gds bbics_fe.gds bbics_latch.gds}
+
+# The box must hold the latch (about 20 um wide) and the front end beside
+# it, with 1.24 um of nBuLay past the outermost P-well active.
+test layout-4.4 {the run records the box it drew around bbics, and only that} -body {
+    set boxes [terbik::read_boxes [file join [temporaryDirectory] layout_run boxes.tcl]]
+    set box [lindex [dict get $boxes bbics] 0]
+    list [dict keys $boxes] [llength [dict get $boxes bbics]] \
+        [expr {[dict get $box l] > 20 && [dict get $box l] < 40}] \
+        [expr {[dict get $box w] > 10 && [dict get $box w] < 30}]
+} -result {bbics 1 1 1}
+
+test layout-4.5 {a run keeps the boxes of other cells and replaces those of the cells it drew} -body {
+    set dir [scratch boxes]
+    set drawn [file join $dir boxes.txt]
+    terbik::write_file $drawn "bbics {{l 30.000 w 20.000}}\n"
+    set path [file join $dir boxes.tcl]
+    terbik::write_file $path "set boxes {other {{l 5.0 w 5.0}} bbics {{l 9.0 w 9.0}}}\n"
+    terbik::layout::write_boxes {bbics_fe bbics} $drawn $path
+    terbik::read_boxes $path
+} -output "boxes written*" -match glob -result {other {{l 5.0 w 5.0}} bbics {{l 30.000 w 20.000}}}
+
+test layout-4.6 {a boxed top cell that Magic drew no box for fails, and the boxes file stays} -body {
+    set dir [scratch nobox]
+    set drawn [file join $dir boxes.txt]
+    terbik::write_file $drawn ""
+    set path [file join $dir boxes.tcl]
+    terbik::write_file $path "set boxes {bbics {{l 9.0 w 9.0}}}\n"
+    list [failure {terbik::layout::write_boxes {bbics} $drawn $path}] [terbik::read_boxes $path]
+} -result {{TERBIK {Magic drew no box for bbics}} {bbics {{l 9.0 w 9.0}}}}
 
 test layout-4.2 {a Magic error stops the run, names the folder and copies no GDS} -body {
     set dir [scratch broken]
     terbik::write_file [file join $dir bbics_fe.tcl] "draw::cell bbics_fe {{{mos mn2}}} {VDD}\n"
-    list [failure {terbik::layout::run {bbics_fe} $dir [file join $dir gds]}] \
+    list [failure {terbik::layout::run {bbics_fe} $dir [file join $dir gds] [file join $dir boxes.tcl]}] \
         [file exists [file join $dir gds bbics_fe.gds]]
 } -match glob -result {{TERBIK {Magic failed in *layout_broken/layout*}} 0}
 
@@ -173,7 +203,7 @@ test layout-4.3 {the front end refuses devices wired otherwise than it is drawn 
     set dir [scratch rewired]
     set text [terbik::layout::script bbics_fe $sizes]
     terbik::write_file [file join $dir bbics_fe.tcl] [string map {{PW VDD VSS} {VSS VDD PW}} $text]
-    lassign [failure {terbik::layout::run {bbics_fe} $dir [file join $dir gds]}] code message
+    lassign [failure {terbik::layout::run {bbics_fe} $dir [file join $dir gds] [file join $dir boxes.tcl]}] code message
     list $code [string match "Magic failed in *mn2 is wired VSS VDD PW*" $message] \
         [string match "*draw::frontend bbics_fe*" $text]
 } -result {TERBIK 1 1}
@@ -237,7 +267,11 @@ set guard_cases [list \
     fe_missing [list draw::frontend guard_fe_missing [lrange [frontend_items 0.510] 0 2] {VDD}] \
     fe_port [list draw::frontend guard_fe_port [frontend_items 0.510] {VDD FOO}] \
     fe_spacing_fit [list draw::frontend guard_fe_fit [frontend_items 0.24] {VDD VSS PW NW OUT OUTB}] \
-    fe_spacing_past [list draw::frontend guard_fe_past [frontend_items 0.23] {VDD VSS PW NW OUT OUTB}]]
+    fe_spacing_past [list draw::frontend guard_fe_past [frontend_items 0.23] {VDD VSS PW NW OUT OUTB}] \
+    box_no_nw {draw::cell guard_box_part {{{tap A} {tap B}}} {A}; draw::top guard_box_no_nw {guard_box_part} {A} 1.5 1} \
+    box_no_active {draw::isolation_box guard_box_empty {} {} 0.0} \
+    box_tap_fit {draw::isolation_box guard_box_fit {{0 0 4 4}} {} 0.21} \
+    box_tap_past {draw::isolation_box guard_box_past {{0 0 4 4}} {} 0.20}]
 
 # the results of every case, from one Magic run shared by the tests below
 proc guards {} {
@@ -247,7 +281,8 @@ proc guards {} {
     }
     set dir [scratch guards]
     set rc [file join [terbik::pdk_dir] {*}[lrange $terbik::layout::magicrc 1 end]]
-    set lines [list [list source [file join $terbik::here magic draw.tcl]] $guard_script]
+    set lines [list [list source [file join $terbik::here magic draw.tcl]] \
+        [list source [file join $terbik::here magic box.tcl]] $guard_script]
     foreach {name script} $guard_cases {
         lappend lines [list try_case $name $script]
     }
@@ -311,6 +346,20 @@ test layout-5.8 {a front-end port with no spine fails by name} -body {
 test layout-5.9 {front-end spines 0.51 um apart pass, 5 nm closer fail} -body {
     list [guard fe_spacing_fit] [guard fe_spacing_past]
 } -result {ok {guard_fe_past: spines at 0.73 and 1.235 are too close}}
+
+test layout-5.10 {a boxed top cell without an NW port for its ring fails by name} -body {
+    guard box_no_nw
+} -result {guard_box_no_nw: a boxed cell needs an NW port for its ring}
+
+test layout-5.11 {a box around no P-well active fails by name} -body {
+    guard box_no_active
+} -result {guard_box_empty: no P-well active to put in a box}
+
+# An active from 0 to 4 um puts the ring's inner edge at -0.39 um, so the
+# 1 um tap strip fits from y = 0.21 um, 0.6 um clear of the ring's corner.
+test layout-5.12 {a ring tap 0.6 um clear of the ring's corner passes, 10 nm closer fails} -body {
+    list [guard box_tap_fit] [guard box_tap_past]
+} -result {ok {guard_box_past: ring tap at y 0.20 is off the ring's sides}}
 
 if {$::tcltest::numTests(Failed) == 0} {
     foreach dir [glob -nocomplain -directory [temporaryDirectory] layout_*] {

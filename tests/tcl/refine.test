@@ -125,7 +125,7 @@ proc floored {script} {
 
 test refine-1.3 {a refinement that stays 30% off for 6 rounds fails and leaves bbics.tcl untouched} -body {
     set dir [scratch rounds]
-    file copy [file join $root design process.tcl] $dir
+    file copy [file join $root design process.tcl] [file join $root design boxes.tcl] $dir
     terbik::write_file [file join $dir bbics.tcl] "set sizes {}\n"
     set result [stubbed {pw {82 82 82 82 82 82} nw {82 82 82 82 82 82}} {
         failure {terbik::size::main [list --design $dir --work [file join $dir work] \

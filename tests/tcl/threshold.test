@@ -203,7 +203,7 @@ proc stub_bench {variables} {
         incr ::finds
         return 40e-6
     }
-    proc ::terbik::model::well {process sizes well {load ""}} {
+    proc ::terbik::model::well {process sizes well {load ""} {boxes {}}} {
         return {ith_ua 50.0}
     }
     catch {terbik::threshold::bench [file join $::root design bbics.tcl]} message options
@@ -236,6 +236,128 @@ test threshold-5.5 {the thr bench fails on a missing or garbled supply or temper
         [failure {stub_bench {SIGNOFF_CORNER tt SIGNOFF_VDD 1.2V SIGNOFF_TEMP 27}}] \
         [failure {stub_bench {SIGNOFF_CORNER tt SIGNOFF_VDD 1.2 SIGNOFF_TEMP nan}}] $::finds
 } -result {{TERBIK {SIGNOFF_VDD is not set; the thr bench runs under signoff}} {TERBIK {SIGNOFF_VDD is '1.2V', not a number}} {TERBIK {SIGNOFF_TEMP is 'nan', not a number}} 0}
+
+test threshold-6.1 {a hit on OUT flows from OUT into PW, a hit on OUTB from NW into OUTB, each after 1 mA out of NW sets the flag} -body {
+    set out [terbik::threshold::hit_deck [setup hit] out 1e-4]
+    set outb [terbik::threshold::hit_deck [setup hit] outb 1e-4]
+    list [regexp {\niout OUT PW pulse\(0 0.0001 50n 0.1n 0.1n 60n 1\)\n} $out] [regexp {ioutb} $out] \
+        [regexp {\nioutb NW OUTB pulse\(0 0.0001 50n 0.1n 0.1n 60n 1\)\n} $outb] [regexp {\niout } $outb] \
+        [regexp {\niset NW VSS pulse\(0 0.001 25n 0.1n 0.1n 10n 1\)\n} $out] \
+        [regexp {\niset NW VSS pulse\(0 0.001 25n 0.1n 0.1n 10n 1\)\n} $outb]
+} -result {1 0 1 0 1 1}
+
+test threshold-6.2 {a hit run reads OUT at 49 ns before the hit and at 210.2 ns after it} -body {
+    set text [terbik::threshold::hit_deck [setup hit] out 1e-4]
+    list [regexp {\nmeas tran out_set_v find v\(out\) at=49n\n} $text] \
+        [regexp {\nmeas tran out_v find v\(out\) at=210.2n\n} $text] [regexp {\ntran 0.1n 211.2n\n} $text]
+} -result {1 1 1}
+
+test threshold-6.3 {a hit run places one isolbox for each box, and none without boxes} -body {
+    set with [terbik::threshold::hit_deck [setup hit boxes {{l 26.85 w 18.52} {l 5 w 4}}] outb 1e-4]
+    set without [terbik::threshold::hit_deck [setup hit] outb 1e-4]
+    list [regexp {\nxbox1 PW NW 0 isolbox l=26.85u w=18.52u\nxbox2 PW NW 0 isolbox l=5u w=4u\n} $with] \
+        [regexp {isolbox} $without]
+} -result {1 0}
+
+test threshold-6.4 {an unknown drain, a missing netlist and a well option beside --hit fail} -body {
+    list [failure {terbik::threshold::hit_deck [setup hit] pw 1e-4}] \
+        [failure {terbik::threshold::hit_sweep [setup hit] OUT}] \
+        [failure [list terbik::threshold::main [list --hit in --netlist $::netlist]]] \
+        [failure {terbik::threshold::main {--hit out --netlist /nonexistent/bbics.spice}}] \
+        [failure [list terbik::threshold::main [list --hit out --well pw --netlist $::netlist]]]
+} -match glob -result {{TERBIK {drain 'pw' is neither out nor outb}} {TERBIK {drain 'OUT' is neither out nor outb}} {TERBIK {drain 'in' is neither out nor outb}} {TERBIK {netlist '/nonexistent/bbics.spice' not found*}} {TERBIK {--well applies to the well runs, not to --hit}}}
+
+test threshold-7.1 {OUT at 0.89 V after the hit reads as cleared, at 0.90 V and 0.91 V as held} -body {
+    list [terbik::threshold::hit_cleared 1.2 0.89 1e-4] [terbik::threshold::hit_cleared 1.2 0.90 1e-4] \
+        [terbik::threshold::hit_cleared 1.2 0.91 1e-4]
+} -result {1 0 0}
+
+test threshold-7.2 {a flag that was not set before the hit is an error, never a clear} -body {
+    list [failure {terbik::threshold::hit_cleared 0.89 0.0 1e-4}] \
+        [terbik::threshold::hit_cleared 0.90 0.0 1e-4] [terbik::threshold::hit_cleared 0.91 0.0 1e-4]
+} -result {{TERBIK {OUT is 0.89 V at 49 ns, below the 0.9 V flag level, so the flag was not set before the 100 uA hit}} 1 1}
+
+test threshold-7.3 {OUT that is no voltage before or after the hit fails} -body {
+    list [lindex [failure {terbik::threshold::hit_cleared nan 1.2 1e-4}] 1] \
+        [lindex [failure {terbik::threshold::hit_cleared 1.2 {} 1e-4}] 1] \
+        [lindex [failure {terbik::threshold::hit_cleared 1.2 0.5V 1e-4}] 1]
+} -result {{OUT before the hit is 'nan', not a voltage} {OUT after the hit is '', not a voltage} {OUT after the hit is '0.5V', not a voltage}}
+
+test threshold-7.4 {the least clearing amplitude is the same whatever the order of the runs} -body {
+    list [terbik::threshold::least_clearing {5e-5 0 1e-4 1 2e-4 1}] \
+        [terbik::threshold::least_clearing {2e-4 1 1e-4 1 5e-5 0}] \
+        [terbik::threshold::least_clearing {1e-5 1 2e-5 1}] \
+        [terbik::threshold::least_clearing {2e-5 1 1e-5 1}]
+} -result {{least 1e-4 cleared {1e-4 2e-4}} {least 1e-4 cleared {1e-4 2e-4}} {least 1e-5 cleared {1e-5 2e-5}} {least 1e-5 cleared {1e-5 2e-5}}}
+
+test threshold-7.5 {a clearing that stops and starts again keeps its least and lists every clearing amplitude} -body {
+    list [terbik::threshold::least_clearing {1e-4 1 2e-4 0 5e-4 1 1e-3 0}] \
+        [terbik::threshold::least_clearing {1e-3 0 5e-4 1 2e-4 0 1e-4 0}] \
+        [terbik::threshold::least_clearing {1e-4 0 2e-4 0}]
+} -result {{least 1e-4 cleared {1e-4 5e-4}} {least 5e-4 cleared 5e-4} {least none cleared {}}}
+
+test threshold-7.6 {missing or garbled hit results fail} -body {
+    set result {}
+    foreach results {{} 1e-4 {1e-4 1 1e-4 0} {1e-4 2} {1e-4 yes} {-1e-4 1} {0 1} {abc 1} {nan 1}} {
+        lappend result [lindex [failure {terbik::threshold::least_clearing $results}] 1]
+    }
+    set result
+} -result {{hit results '' are not a list of amplitudes and outcomes} {hit results '1e-4' are not a list of amplitudes and outcomes} {hit results '1e-4 1 1e-4 0' are not a list of amplitudes and outcomes} {hit outcome '2' at 1e-4 A is neither 1 (cleared) nor 0 (held)} {hit outcome 'yes' at 1e-4 A is neither 1 (cleared) nor 0 (held)} {hit amplitude '-1e-4' is not a positive current} {hit amplitude '0' is not a positive current} {hit amplitude 'abc' is not a positive current} {hit amplitude 'nan' is not a positive current}}
+
+# The sweep with each run stubbed: ::hit_outcomes gives the outcome of each
+# amplitude, and an amplitude it does not hold fails as an unset flag.
+proc stub_sweep {outcomes script} {
+    set ::hit_outcomes $outcomes
+    rename ::terbik::threshold::hit_run ::terbik::threshold::real_hit_run
+    proc ::terbik::threshold::hit_run {setup drain amplitude name} {
+        if {![dict exists $::hit_outcomes $amplitude]} {
+            terbik::fail "flag not set before the $name hit"
+        }
+        set cleared [dict get $::hit_outcomes $amplitude]
+        return [dict create out_set_v 1.2 out_v [expr {$cleared ? 0.0 : 1.2}] cleared $cleared]
+    }
+    catch {uplevel 1 $script} message options
+    rename ::terbik::threshold::hit_run {}
+    rename ::terbik::threshold::real_hit_run ::terbik::threshold::hit_run
+    return -options $options $message
+}
+
+test threshold-7.7 {the sweep runs every amplitude and reports the least and every clearing one} -body {
+    set sweep [stub_sweep {1e-5 0 2e-5 1 5e-5 0 1e-4 1} {
+        terbik::threshold::hit_sweep [setup sweep amplitudes {1e-5 2e-5 5e-5 1e-4}] out
+    }]
+    list [dict get $sweep least] [dict get $sweep cleared] [dict keys [dict get $sweep runs]]
+} -result {2e-5 {2e-5 1e-4} {1e-5 2e-5 5e-5 1e-4}}
+
+test threshold-7.8 {a sweep with a failed run fails and names it, though other runs cleared} -body {
+    failure {stub_sweep {1e-5 0 5e-5 1} {
+        terbik::threshold::hit_sweep [setup sweep amplitudes {1e-5 2e-5 5e-5}] outb
+    }}
+} -result {TERBIK {hit outb: 1 of 3 runs failed
+20 uA: flag not set before the outb_20ua hit}}
+
+test threshold-7.9 {terbik threshold --hit prints the least clearing current and every clearing one} -body {
+    stub_sweep {1e-6 0 2e-6 0 5e-6 0 1e-5 0 2e-5 0 5e-5 0 1e-4 1 2e-4 0 5e-4 1 1e-3 1 2e-3 1 5e-3 0} {
+        terbik::threshold::main [list --hit outb --netlist $::netlist --dir [scratch main]]
+    }
+} -match regexp -output {\nclear_outb_ua = 100\ncleared_outb_ua = 100 500 1000 2000\n$}
+
+# a stub sensor whose OUT steps from set_v to hit_v at 100 ns
+proc step_setup {name set_v hit_v} {
+    set stub [file join [scratch ${name}_stub] step.spice]
+    terbik::write_file $stub [join [list ".subckt bbics VDD VSS PW NW RST OUT OUTB" \
+        "vstep OUT VSS pwl(0 {set_v} 100n {set_v} 100.1n {hit_v})" \
+        "rpw PW VSS 1k" "rnw NW VDD 1k" "routb OUTB VSS 1meg" ".ends"] \n]\n
+    return [stub_setup $name $stub [list set_v $set_v hit_v $hit_v]]
+}
+
+test threshold-8.1 {a simulated hit that takes OUT from 0.91 V to 0.89 V clears the flag} -body {
+    dict get [terbik::threshold::hit_run [step_setup step 0.91 0.89] out 1e-4 run] cleared
+} -result 1
+
+test threshold-8.2 {a simulated run whose OUT was 0.89 V before the hit fails, though OUT is low after it} -body {
+    failure {terbik::threshold::hit_run [step_setup step 0.89 0.0] outb 1e-4 run}
+} -result {TERBIK {OUT is 0.89 V at 49 ns, below the 0.9 V flag level, so the flag was not set before the 100 uA hit}}
 
 if {$::tcltest::numTests(Failed) == 0} {
     foreach dir [glob -nocomplain -directory [temporaryDirectory] threshold_*] {

@@ -275,10 +275,19 @@ proc ::draw::cell {cell columns ports} {
             lappend points [list $gate $group [expr {$origin_x + $px}] [expr {$origin_y + $py}]]
         }
     }
+    set pwell_active {}
+    foreach entry $placed {
+        lassign $entry name side centre
+        if {$side eq "n"} {
+            lassign [dict get $drawn $name box] x1 y1 x2 y2
+            set half [expr {($x2 - $x1) / 2.0}]
+            lappend pwell_active [list [expr {$centre - $half}] 0.0 [expr {$centre + $half}] [expr {$y2 - $y1}]]
+        }
+    }
     foreach entry $taps {
         lassign $entry side centre net
         if {$side eq "n"} {
-            tap psd $centre 0.23
+            lappend pwell_active [tap psd $centre 0.23]
             lappend points [list $net below $centre 0.23]
         } else {
             tap nsd $centre [expr {$pmos_bottom + 0.55}]
@@ -287,7 +296,8 @@ proc ::draw::cell {cell columns ports} {
     }
 
     # N-well over the PMOS row, with room for the N-well tap
-    rect nwell -0.31 $pmos_bottom [expr {$right + 0.31}] $pmos_top
+    set nwell [list -0.31 $pmos_bottom [expr {$right + 0.31}] $pmos_top]
+    rect nwell {*}$nwell
 
     # stubs from every terminal to its track
     set reach {}
@@ -360,15 +370,23 @@ proc ::draw::cell {cell columns ports} {
     dict set ::draw::rows $cell spines $spines
     dict set ::draw::rows $cell height [list $bottom $top]
     dict set ::draw::rows $cell width $right
+    dict set ::draw::rows $cell nwells [list $nwell]
+    dict set ::draw::rows $cell pwell_active $pwell_active
     return [dict get $::draw::rows $cell]
 }
 
 # Places subcells left to right on a common bottom and joins equal ports
-# with Metal4 bars across their spines.
-proc ::draw::top {cell parts ports gap} {
+# with Metal4 bars across their spines. With boxed set, the parts sit in one
+# isolated P-well box whose ring is tied to the NW bar.
+proc ::draw::top {cell parts ports gap {boxed 0}} {
+    if {$boxed && "NW" ni $ports} {
+        error "$cell: a boxed cell needs an NW port for its ring"
+    }
     load $cell -silent
     set x 0.0
     set spans {}
+    set actives {}
+    set nwells {}
     set low -1e9
     set high 1e9
     foreach part $parts {
@@ -378,6 +396,12 @@ proc ::draw::top {cell parts ports gap} {
         getcell $part child 0 0 parent [snap $x]um 0um
         dict for {net sx} [dict get $info spines] {
             dict lappend spans $net [expr {$x + $sx}]
+        }
+        foreach key {pwell_active nwells} list_name {actives nwells} {
+            foreach rect [dict get $info $key] {
+                lassign $rect x1 y1 x2 y2
+                lappend $list_name [list [expr {$x + $x1}] $y1 [expr {$x + $x2}] $y2]
+            }
         }
         set low [expr {max($low, $bottom)}]
         set high [expr {min($high, $top)}]
@@ -396,6 +420,9 @@ proc ::draw::top {cell parts ports gap} {
         set xs [dict get $spans $net]
         foreach sx $xs {
             via 3 $sx $y
+        }
+        if {$boxed && $net eq "NW"} {
+            lappend xs {*}[isolation_box $cell $actives $nwells $y]
         }
         # a bar on one spine still needs the Metal4 minimum area
         rect metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y - 0.15}] \
@@ -511,11 +538,18 @@ proc ::draw::frontend {cell items ports} {
     set mp2_bottom [expr {$top - $finger(mp2)}]
     set ntap_y [expr {$mp2_bottom + $finger(mp2) / 2.0}]
     tap nsd $tap_x $ntap_y
-    rect nwell [expr {$tap_x - $tap_half - 0.24}] -0.31 [expr {$mp0_right + 0.31}] [expr {$top + 0.31}]
+    set nwell [list [expr {$tap_x - $tap_half - 0.24}] -0.31 [expr {$mp0_right + 0.31}] [expr {$top + 0.31}]]
+    rect nwell {*}$nwell
 
     # PW tap beside Mn2
     set mn2_cy [lindex $mn2_contacts 0 1]
-    tap psd $ptap_x $mn2_cy
+    set pwell_active [list [tap psd $ptap_x $mn2_cy]]
+    foreach name {mn2 mn1} {
+        lassign [dict get $info($name) box] x1 y1 x2 y2
+        set x [set ${name}_x]
+        set y [set ${name}_y]
+        lappend pwell_active [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
+    }
 
     # VDD: Mp2 source to the outer contacts of Mp0, which a Metal2 bar joins
     set mp2_source [lindex $mp2_contacts 1]
@@ -630,5 +664,7 @@ proc ::draw::frontend {cell items ports} {
     dict set ::draw::rows $cell spines $spine_x
     dict set ::draw::rows $cell height [list $bottom $top_y]
     dict set ::draw::rows $cell width [expr {$x2}]
+    dict set ::draw::rows $cell nwells [list $nwell]
+    dict set ::draw::rows $cell pwell_active $pwell_active
     return [dict get $::draw::rows $cell]
 }

@@ -1,6 +1,6 @@
 # Terbik
 
-Terbik sizes, draws and signs off a bulk built-in current sensor (BBICS) for a region guarded against laser fault injection on IHP SG13G2. Every cell uses the 1.2 V devices sg13_lv_nmos and sg13_lv_pmos only. The kit's rhigh was studied for a smaller threshold spread and is in no cell. The sensor ties every NMOS body of the guarded region to the P-well sense net `PW` and every PMOS body to the N-well sense net `NW`. A photocurrent raises `PW` (or lowers `NW`) across a triode sense device until a pull device flips a latch, which holds the flag `OUT` until `RST` is asserted.
+Terbik sizes, draws and signs off a bulk built-in current sensor (BBICS) for a region guarded against laser fault injection on IHP SG13G2. Every cell uses the 1.2 V devices sg13_lv_nmos and sg13_lv_pmos only. The kit's rhigh was studied for a smaller threshold spread and is in no cell. The sensor ties every NMOS body of the guarded region to the P-well sense net `PW` and every PMOS body to the N-well sense net `NW`. The sensor sits in its own isolated P-well box (an N-well ring over a buried N layer), so `PW` is apart from the chip's substrate, and its flag latch has its bodies on `PW` and `NW` too. A photocurrent raises `PW` (or lowers `NW`) across a triode sense device until a pull device flips a latch, which holds the flag `OUT` until `RST` is asserted.
 
 ## Set-up
 
@@ -31,11 +31,12 @@ The PDK is read from `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to /opt/pdk). N
 | command | does |
 |---|---|
 | `bin/terbik process` | extracts V_T, k' and the body-effect slope of single devices at every corner into `design/process.tcl` |
-| `bin/terbik size` | sizes the sensor from the hand model and refines Mn2 and Mp2 by bisection on the schematic at tt, into `design/bbics.tcl`; `--target UA` sets the threshold (63 uA by default), `--pw-load PF` and `--nw-load PF` the well capacitance of the guarded region (1 pF and 0.2 pF by default), `--hand-only` skips the refinement |
+| `bin/terbik size` | sizes the sensor from the hand model and refines Mn2 and Mp2 by bisection on the schematic at tt, into `design/bbics.tcl`; `--target UA` sets the threshold (63 uA by default), `--pw-load PF` and `--nw-load PF` the well capacitance of the guarded region (1 pF and 0.2 pF by default), `--hand-only` skips the refinement. The junctions of the sensor's box, from `design/boxes.tcl`, are added to both loads |
 | `bin/terbik schematic` | writes the xschem schematics, symbols and testbenches, and netlists them into `build/netlist` and `benches` |
-| `bin/terbik layout` | writes the Magic scripts in `layout` and runs them into `build/gds` |
-| `bin/terbik threshold` | bisects the threshold of one well on a netlist at a corner; with `--bench` it is the thr bench under signoff |
-| `make characterise` | thresholds over corners, against a resistor from PW to VSS and against the pulse length, on the extracted sensor, into `doc/characterisation.rst` and `doc/bbics_thresholds.png` (needs gnuplot, outside CI) |
+| `bin/terbik layout` | writes the Magic scripts in `layout` and runs them into `build/gds`, and records the length and width of every isolated P-well box it draws in `design/boxes.tcl`, which the sizing and the benches read |
+| `bin/terbik threshold` | bisects the threshold of one well on a netlist at a corner; with `--bench` it is the thr bench under signoff; with `--hit out` or `--hit outb` it sweeps a hit on the latch's own drains with the flag set and prints the smallest current that clears it |
+| `make check-ring` | the ring check `checks/ring.py` on the built `bbics.gds`: every P-well over nBuLay must lie inside an unbroken N-well ring at least 0.62 um wide; it prints each gap with its place |
+| `make characterise` | thresholds over corners, against a resistor from PW to VSS and against the pulse length, the box's capacitance at every corner (AC run of the kit's isolbox beside the hand figure) and the peak well voltages of 1 mA and 5 mA pulses, on the extracted sensor, into `doc/characterisation.rst` and `doc/bbics_thresholds.png` (needs gnuplot, outside CI) |
 | `make stretch` | the stretch sizing near 35 uA on the schematic netlist, into `doc/stretch.rst` |
 | `benches/review/run CORNER...` | the threshold against a large P-well load and against a resistor from PW to VSS, on the schematic netlist (design review S1 and S2) |
 
@@ -45,9 +46,11 @@ Files under `design`, `xschem`, `benches` and `layout` are written by these comm
 
 Each cell is drawn by Magic from `layout/CELL.tcl`, which `terbik layout` writes from the sizes in `design/bbics.tcl`. Every transistor comes from the PDK's device generator (`sg13g2::sg13_lv_nmos_draw` and `sg13g2::sg13_lv_pmos_draw`) without its Metal2 vias, in a cell of its own. The NMOS row has its gates up and the PMOS row its gates down, into a channel between them. Every contact has a Metal1 stub to a horizontal Metal2 track of its net, and a Metal3 spine over the full height joins the tracks of a net and carries its port label. The top cell bbics places bbics_fe and bbics_latch side by side and joins their equal ports with Metal4 bars.
 
+The top cell also draws the isolated P-well box (tcl/terbik/magic/box.tcl). Magic's `dnwell` (nBuLay in GDS) lies under both parts, 1.24 um past the outermost P-well active (rule nmosi.b). The N-well ring over its edge is 0.85 um wide, its inner edge 0.39 um from every P-well active (nmosi.c) or on the edge of an N-well inside the box that reaches further, with which it merges. The ring is painted as four rectangles, because N-well painted over a device would turn its diffusion. Its two N+ taps, 0.34 um wide in the middle of the ring (NW.e), sit on the left and right sides under the `NW` bar and join it through a via stack. The box enters no schematic, since the kit's `isolbox` is not a device that LVS matches. Instead the layout writer records it in `design/boxes.tcl`, and the pulse, static, region, hold and thr benches add one kit `isolbox` per box between `PW`, `NW` and the substrate. The kit's deck and LVS both pass a ring with a side missing, so the ring check guards it.
+
 The front end bbics_fe is drawn by a procedure of its own (draw::frontend), because the rows and channel take about half the height in tracks, which a cell of four devices cannot afford. Mp0 and Mp2 share one N-well with its tap on `NW`, and Mn2 and Mn1 sit below it with the `PW` tap beside them. Its ports get Metal3 spines in the same way.
 
-The latch units are drawn dummy, A, B, B, A, dummy in both wells, with the dummies tied to the body of their well. There is no VSS substrate tap anywhere, because the substrate is `PW`. The front end has a `PW` tap and an N-well tap on `NW`, and the latch has its own `PW` tap and an N-well tap on VDD.
+The latch units are drawn dummy, A, B, B, A, dummy in both wells, with the dummies tied to the body of their well. No cell has a tap on VSS or VDD. The front end and the latch each have a `PW` tap and an N-well tap on `NW`. bbics_fe has no ring of its own, so that front ends can later sit inside the box of a guarded region.
 
 ## Documents
 
