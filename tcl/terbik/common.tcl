@@ -18,6 +18,22 @@ namespace eval terbik {
     # their dummies, reset devices and the reset inverter
     variable devices {mn2 mp2 mn1 mp0 mna mpa mnb mpb mnd mpd mn0 mp1 mnr mpr}
 
+    # The flip-flop dff keeps fixed sizes of its own, which the sizing never
+    # changes: clock inverters, transmission gates, forward inverters,
+    # clocked feedback and the Q inverter.
+    variable dff_sizes {
+        dff_clock_n    {w 0.30 l 0.13 nf 1}
+        dff_clock_p    {w 0.45 l 0.13 nf 1}
+        dff_pass_n     {w 0.30 l 0.13 nf 1}
+        dff_pass_p     {w 0.30 l 0.13 nf 1}
+        dff_forward_n  {w 0.30 l 0.13 nf 1}
+        dff_forward_p  {w 0.45 l 0.13 nf 1}
+        dff_feedback_n {w 0.15 l 0.13 nf 1}
+        dff_feedback_p {w 0.15 l 0.13 nf 1}
+        dff_output_n   {w 0.30 l 0.13 nf 1}
+        dff_output_p   {w 0.45 l 0.13 nf 1}
+    }
+
     # bench loads of PW and NW in pF, the specification's
     variable bench_loads {pw 1 nw 0.2}
 }
@@ -238,6 +254,10 @@ proc terbik::design_loads {design} {
 
 # the one place where the schematic and layout writers read a device's size
 proc terbik::device_size {sizes device} {
+    variable dff_sizes
+    if {[dict exists $dff_sizes $device]} {
+        return [dict get $dff_sizes $device]
+    }
     if {![dict exists $sizes $device]} {
         fail "no size for $device"
     }

@@ -33,6 +33,33 @@ namespace eval terbik::schematic {
                 MPR pmos mpr {RSTB RST VDD VDD}
             }
         }
+        dff {
+            ports {VDD VSS PW NW CLK D Q}
+            devices {
+                MNCB nmos dff_clock_n    {CLKB CLK VSS PW}
+                MPCB pmos dff_clock_p    {CLKB CLK VDD NW}
+                MNCI nmos dff_clock_n    {CLKI CLKB VSS PW}
+                MPCI pmos dff_clock_p    {CLKI CLKB VDD NW}
+                MNTM nmos dff_pass_n     {M CLKB D PW}
+                MPTM pmos dff_pass_p     {M CLKI D NW}
+                MNM  nmos dff_forward_n  {MB M VSS PW}
+                MPM  pmos dff_forward_p  {MB M VDD NW}
+                MNFM1 nmos dff_feedback_n {M CLKI MFN PW}
+                MNFM2 nmos dff_feedback_n {MFN MB VSS PW}
+                MPFM1 pmos dff_feedback_p {M CLKB MFP NW}
+                MPFM2 pmos dff_feedback_p {MFP MB VDD NW}
+                MNTS nmos dff_pass_n     {S CLKI MB PW}
+                MPTS pmos dff_pass_p     {S CLKB MB NW}
+                MNS  nmos dff_forward_n  {SB S VSS PW}
+                MPS  pmos dff_forward_p  {SB S VDD NW}
+                MNFS1 nmos dff_feedback_n {S CLKB SFN PW}
+                MNFS2 nmos dff_feedback_n {SFN SB VSS PW}
+                MPFS1 pmos dff_feedback_p {S CLKI SFP NW}
+                MPFS2 pmos dff_feedback_p {SFP SB VDD NW}
+                MNQ  nmos dff_output_n   {Q S VSS PW}
+                MPQ  pmos dff_output_p   {Q S VDD NW}
+            }
+        }
         bbics {
             ports {VDD VSS PW NW RST OUT OUTB}
             instances {

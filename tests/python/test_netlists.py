@@ -49,7 +49,7 @@ def body_faults(cells):
     return faults
 
 
-@pytest.mark.parametrize("cell", ["bbics_fe", "bbics_latch", "bbics"])
+@pytest.mark.parametrize("cell", ["bbics_fe", "bbics_latch", "dff", "bbics"])
 def test_every_nmos_body_is_pw(root, cell):
     path = root / "build/netlist" / f"{cell}.spice"
     if not path.exists():

@@ -117,10 +117,10 @@ proc wiring_of_schematic {cell} {
 }
 
 test layout-2.4 {every cell wires the same devices as its schematic} -body {
-    lmap cell {bbics_fe bbics_latch} {
+    lmap cell {bbics_fe bbics_latch dff} {
         expr {[wiring_of_layout $cell] eq [wiring_of_schematic $cell]}
     }
-} -result {1 1}
+} -result {1 1 1}
 
 test layout-3.1 {an unknown cell fails} -body {
     failure {terbik::layout::main {--cells nosuch}}
@@ -156,11 +156,11 @@ test layout-3.6 {a top cell brings its parts into the same run} -body {
     terbik::layout::needed {bbics}
 } -result {bbics_fe bbics_latch bbics}
 
-test layout-4.1 {Magic draws the three cells} -body {
+test layout-4.1 {Magic draws the four cells} -body {
     set dir [scratch run]
     terbik::layout::main [list --scripts [file join $dir scripts] --gds [file join $dir gds]]
     lsort [lmap path [glob -directory [file join $dir gds] *.gds] {file tail $path}]
-} -output "*layouts written*" -match glob -result {bbics.gds bbics_fe.gds bbics_latch.gds}
+} -output "*layouts written*" -match glob -result {bbics.gds bbics_fe.gds bbics_latch.gds dff.gds}
 
 test layout-4.2 {a Magic error stops the run, names the folder and copies no GDS} -body {
     set dir [scratch broken]

@@ -10,6 +10,8 @@ namespace eval ::draw {
     variable pad 0.15
     variable stub 0.13
     variable device_gap 0.40
+    # Metal2 space between two nets on one packed track
+    variable track_space 0.25
 
     # spines, height and width of each drawn cell, for the level above
     variable rows {}
@@ -114,18 +116,151 @@ proc ::draw::tap {kind x y} {
     return [list [expr {$x - 0.23}] [expr {$y - 0.23}] [expr {$x + 0.23}] [expr {$y + 0.23}]]
 }
 
+# Spine x of every net that needs one: each port that is not only a well,
+# and each net with terminals in two groups. Spines sit on a pitch from
+# x = 0 in the order of their names, or, packed, each on the free place
+# nearest the median of its terminals.
+proc ::draw::spines {cell reach ports wells right packed} {
+    variable spine_pitch
+    set wanted {}
+    foreach net [lsort -unique [concat $ports [dict keys $reach]]] {
+        if {![dict exists $reach $net]} {
+            if {$net in $wells} {
+                continue
+            }
+            error "$cell: port $net has no terminal"
+        }
+        set groups_of [lsort -unique [dict keys [dict get $reach $net]]]
+        if {[llength $groups_of] < 2 && $net ni $ports} {
+            continue
+        }
+        set xs [lsort -real [concat {*}[lmap {group x} [dict get $reach $net] {list $x}]]]
+        lappend wanted $net [lindex $xs [expr {[llength $xs] / 2}]]
+    }
+
+    set spines {}
+    if {!$packed} {
+        set spine_x 0.0
+        foreach {net median} $wanted {
+            if {$spine_x > $right} {
+                error "$cell has too many spines for its width"
+            }
+            dict set spines $net $spine_x
+            set spine_x [expr {$spine_x + $spine_pitch}]
+        }
+        return $spines
+    }
+    set places [expr {int(floor($right / $spine_pitch + 1e-9)) + 1}]
+    set taken {}
+    foreach {net median} [concat {*}[lsort -real -index 1 [lmap {net median} $wanted {list $net $median}]]] {
+        set best ""
+        for {set place 0} {$place < $places} {incr place} {
+            if {$place in $taken} {
+                continue
+            }
+            if {$best eq "" || abs($place * $spine_pitch - $median) < abs($best * $spine_pitch - $median)} {
+                set best $place
+            }
+        }
+        if {$best eq ""} {
+            error "$cell has too many spines for its width"
+        }
+        lappend taken $best
+        dict set spines $net [expr {$best * $spine_pitch}]
+    }
+    return $spines
+}
+
+# Low and high x of every track, by group and net: its terminals and its
+# spine, at least 0.25 um apart so that the Metal2 meets its minimum area.
+proc ::draw::spans {reach spines} {
+    set spans {below {} nchannel {} pchannel {} above {}}
+    dict for {net pairs} $reach {
+        foreach {group x} $pairs {
+            dict lappend xs $group $x
+        }
+        dict for {group list} $xs {
+            if {[dict exists $spines $net]} {
+                lappend list [dict get $spines $net]
+            }
+            set low [tcl::mathfunc::min {*}$list]
+            set high [tcl::mathfunc::max {*}$list]
+            set short [expr {0.25 - ($high - $low)}]
+            if {$short > 0} {
+                set low [expr {$low - $short / 2.0}]
+                set high [expr {$high + $short / 2.0}]
+            }
+            dict set spans $group $net [list $low $high]
+        }
+        unset xs
+    }
+    return $spans
+}
+
+# Track of each net of a group, counted away from the devices: one for each
+# net in the order given, or, packed, the first track that is free over the
+# net's span (left-edge packing).
+proc ::draw::lanes {nets spans packed} {
+    variable pad
+    variable track_space
+    set lanes {}
+    if {!$packed} {
+        set lane 0
+        foreach net $nets {
+            dict set lanes $net $lane
+            incr lane
+        }
+        return $lanes
+    }
+    set ends {}
+    set order [lsort -real -index 1 [lmap net $nets {list $net [lindex [dict get $spans $net] 0]}]]
+    foreach pair $order {
+        set net [lindex $pair 0]
+        lassign [dict get $spans $net] low high
+        set lane 0
+        while {$lane < [llength $ends] && [lindex $ends $lane] + 2 * $pad + $track_space > $low + 1e-9} {
+            incr lane
+        }
+        if {$lane < [llength $ends]} {
+            lset ends $lane $high
+        } else {
+            lappend ends $high
+        }
+        dict set lanes $net $lane
+    }
+    return $lanes
+}
+
+proc ::draw::lane_count {lanes} {
+    if {![dict size $lanes]} {
+        return 0
+    }
+    return [expr {[tcl::mathfunc::max {*}[dict values $lanes]] + 1}]
+}
+
 # Places the two rows of a cell. Each column holds an NMOS item below and a
 # PMOS item above, either of which may be "-". An item is
 #   {mos NAME TYPE W L NF DRAIN GATE SOURCE}  or  {tap NET}
 # NMOS gates face up and PMOS gates face down, into the channel between the
 # rows. Drains are the even contacts of a device, sources the odd ones.
-proc ::draw::cell {cell columns ports} {
+# Options: wells {PWELL_NET NWELL_NET} labels the two wells with the body
+# nets, which a cell without taps has as ports without a spine; packed 1
+# puts each spine near its net and shares tracks between nets whose spans
+# do not meet; gap sets the space between device boxes. A gap below zero
+# lets the N-well margins of neighbouring device cells overlap, which is
+# legal because the row's N-well joins them.
+proc ::draw::cell {cell columns ports {options {}}} {
     variable device_gap
     variable track_pitch
     variable track_clear
     variable spine_pitch
     variable stub
     variable pad
+    set wells [expr {[dict exists $options wells] ? [dict get $options wells] : {}}]
+    set packed [expr {[dict exists $options packed] && [dict get $options packed]}]
+    if {[dict exists $options gap]} {
+        set device_gap [dict get $options gap]
+    }
 
     # devices, each in a cell of its own
     set drawn {}
@@ -222,29 +357,58 @@ proc ::draw::cell {cell columns ports} {
         }
     }
 
-    # every port gets a spine, so it needs a track somewhere
-    set track_y {}
-    set y [expr {-$track_clear}]
-    foreach net [dict get $groups below] {
-        dict set track_y below $net $y
-        set y [expr {$y - $track_pitch}]
-    }
-    set bottom [expr {$y + $track_pitch - $pad}]
-    set y [expr {$nmos_top + $track_clear}]
-    foreach group {nchannel pchannel} {
-        foreach net [dict get $groups $group] {
-            dict set track_y $group $net $y
-            set y [expr {$y + $track_pitch}]
+    # x of every terminal, by net and group
+    set reach {}
+    foreach entry $placed {
+        lassign $entry name side centre drain gate source
+        set info [dict get $drawn $name]
+        lassign [dict get $info box] x1 y1 x2 y2
+        set origin_x [expr {$centre - ($x1 + $x2) / 2.0}]
+        set i 0
+        foreach point [dict get $info contacts] {
+            set net [expr {$i % 2 == 0 ? $drain : $source}]
+            dict lappend reach $net [expr {$side eq "n" ? "below" : "above"}] [expr {$origin_x + [lindex $point 0]}]
+            incr i
+        }
+        foreach point [dict get $info gates] {
+            dict lappend reach $gate [expr {$side eq "n" ? "nchannel" : "pchannel"}] [expr {$origin_x + [lindex $point 0]}]
         }
     }
-    set pmos_bottom [expr {$y - $track_pitch + $track_clear}]
-    set pmos_top [expr {$pmos_bottom + $pmos_height}]
-    set y [expr {$pmos_top + $track_clear}]
-    foreach net [dict get $groups above] {
-        dict set track_y above $net $y
-        set y [expr {$y + $track_pitch}]
+    foreach entry $taps {
+        lassign $entry side centre net
+        dict lappend reach $net [expr {$side eq "n" ? "below" : "above"}] $centre
     }
-    set top [expr {$y - $track_pitch + $pad}]
+
+    # spines join the groups of a net and carry its port
+    set spines [spines $cell $reach $ports $wells $right $packed]
+
+    # tracks, counted away from their row
+    set spans [spans $reach $spines]
+    set lanes {}
+    foreach group {below nchannel pchannel above} {
+        dict set lanes $group [lanes [dict get $groups $group] [dict get $spans $group] $packed]
+    }
+    set track_y {}
+    foreach net [dict get $groups below] {
+        dict set track_y below $net [expr {-$track_clear - [dict get $lanes below $net] * $track_pitch}]
+    }
+    set bottom [expr {-$track_clear - ([lane_count [dict get $lanes below]] - 1) * $track_pitch - $pad}]
+    set first [expr {$nmos_top + $track_clear}]
+    set offset [lane_count [dict get $lanes nchannel]]
+    foreach net [dict get $groups nchannel] {
+        dict set track_y nchannel $net [expr {$first + [dict get $lanes nchannel $net] * $track_pitch}]
+    }
+    foreach net [dict get $groups pchannel] {
+        dict set track_y pchannel $net [expr {$first + ($offset + [dict get $lanes pchannel $net]) * $track_pitch}]
+    }
+    set count [expr {$offset + [lane_count [dict get $lanes pchannel]]}]
+    set pmos_bottom [expr {$first + ($count - 1) * $track_pitch + $track_clear}]
+    set pmos_top [expr {$pmos_bottom + $pmos_height}]
+    set first [expr {$pmos_top + $track_clear}]
+    foreach net [dict get $groups above] {
+        dict set track_y above $net [expr {$first + [dict get $lanes above $net] * $track_pitch}]
+    }
+    set top [expr {$first + ([lane_count [dict get $lanes above]] - 1) * $track_pitch + $pad}]
 
     # instances and their terminals: net, group, x, y
     set points {}
@@ -290,48 +454,18 @@ proc ::draw::cell {cell columns ports} {
     rect nwell -0.31 $pmos_bottom [expr {$right + 0.31}] $pmos_top
 
     # stubs from every terminal to its track
-    set reach {}
     foreach point $points {
         lassign $point net group px py
         set ty [dict get $track_y $group $net]
         rect metal1 [expr {$px - $stub}] $py [expr {$px + $stub}] $ty
         via 1 $px $ty
-        dict lappend reach $net $group $px
-    }
-
-    # spines join the groups of a net and carry its port
-    set spine_x 0.0
-    set spines {}
-    foreach net [lsort -unique [concat $ports [dict keys $reach]]] {
-        if {![dict exists $reach $net]} {
-            error "$cell: port $net has no terminal"
-        }
-        set groups_of [dict keys [dict get $reach $net]]
-        if {[llength [lsort -unique $groups_of]] < 2 && $net ni $ports} {
-            continue
-        }
-        if {$spine_x > $right} {
-            error "$cell has too many spines for its width"
-        }
-        dict set spines $net $spine_x
-        set spine_x [expr {$spine_x + $spine_pitch}]
     }
 
     # tracks
     dict for {group nets} $track_y {
         dict for {net ty} $nets {
-            set xs {}
-            foreach {g px} [dict get $reach $net] {
-                if {$g eq $group} {
-                    lappend xs $px
-                }
-            }
-            if {[dict exists $spines $net]} {
-                lappend xs [dict get $spines $net]
-            }
-            set low [expr {[tcl::mathfunc::min {*}$xs] - $pad}]
-            set high [expr {[tcl::mathfunc::max {*}$xs] + $pad}]
-            rect metal2 $low [expr {$ty - $pad}] $high [expr {$ty + $pad}]
+            lassign [dict get $spans $group $net] low high
+            rect metal2 [expr {$low - $pad}] [expr {$ty - $pad}] [expr {$high + $pad}] [expr {$ty + $pad}]
         }
     }
 
@@ -345,14 +479,44 @@ proc ::draw::cell {cell columns ports} {
         }
     }
 
-    # ports on their spines
+    # The P-well has no layer of its own in the GDS, only its label, which
+    # sits on the channel of the first NMOS, where a GDS reader finds the
+    # P-well again. The GDS writer keeps that label as plain text (40/25)
+    # only if it is no port and has no area, so the P-well net is a named
+    # net of the GDS and not one of its ports.
+    set well_labels {}
+    if {[llength $wells]} {
+        lassign $wells pwell_net nwell_net
+        set first_nmos [lsearch -inline -index 1 $placed n]
+        if {$first_nmos eq ""} {
+            error "$cell: a P-well label needs an NMOS"
+        }
+        lassign $first_nmos name side centre
+        set info [dict get $drawn $name]
+        set channel_y [expr {[lindex [dict get $info contacts] 0 1] - [lindex [dict get $info box] 1]}]
+        rect pwell -0.31 0 [expr {$right + 0.31}] $nmos_top
+        dict set well_labels $pwell_net [list pwell $centre $channel_y]
+        dict set well_labels $nwell_net [list nwell [expr {$right / 2.0}] [expr {($pmos_bottom + $pmos_top) / 2.0}]]
+    }
+
+    # ports on their spines, or on their wells
     set number 1
     foreach net $ports {
-        set sx [dict get $spines $net]
-        set ly [expr {($bottom + $top) / 2.0}]
+        if {[dict exists $spines $net]} {
+            set layer metal3
+            set sx [dict get $spines $net]
+            set ly [expr {($bottom + $top) / 2.0}]
+        } else {
+            lassign [dict get $well_labels $net] layer sx ly
+        }
+        if {$layer eq "pwell"} {
+            box values [snap $sx]um [snap $ly]um [snap $sx]um [snap $ly]um
+            label $net c $layer
+            continue
+        }
         box values [snap [expr {$sx - 0.1}]]um [snap [expr {$ly - 0.1}]]um \
             [snap [expr {$sx + 0.1}]]um [snap [expr {$ly + 0.1}]]um
-        label $net c metal3
+        label $net c $layer
         port make $number
         incr number
     }
