@@ -11,6 +11,7 @@ namespace eval terbik {
         layout     {layout.tcl    terbik::layout::main}
         threshold  {threshold.tcl terbik::threshold::main}
         characterise {characterise.tcl terbik::characterise::main}
+        dff-check  {dff.tcl       terbik::dff::main}
     }
 }
 

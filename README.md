@@ -38,6 +38,7 @@ The PDK is read from `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to /opt/pdk). N
 | `make characterise` | thresholds over corners, against a resistor from PW to VSS and against the pulse length, on the extracted sensor, into `doc/characterisation.rst` and `doc/bbics_thresholds.png` (needs gnuplot, outside CI) |
 | `make stretch` | the stretch sizing near 35 uA on the schematic netlist, into `doc/stretch.rst` |
 | `benches/review/run CORNER...` | the threshold against a large P-well load and against a resistor from PW to VSS, on the schematic netlist (design review S1 and S2) |
+| `bin/terbik dff-check` | the function bench of the flip-flop dff at tt, ss_cold and ff_hot on `build/netlist/dff.spice`, or on the netlist given with `--netlist`; it fails unless Q captures and holds both values at every corner |
 
 Files under `design`, `xschem`, `benches` and `layout` are written by these commands and are committed. Each says in its first line which command made it, except the xschem files, whose first line is xschem's own version line. GDS, waveforms, extraction output and logs stay in `build` and are never committed.
 
@@ -48,6 +49,19 @@ Each cell is drawn by Magic from `layout/CELL.tcl`, which `terbik layout` writes
 The front end bbics_fe is drawn by a procedure of its own (draw::frontend), because the rows and channel take about half the height in tracks, which a cell of four devices cannot afford. Mp0 and Mp2 share one N-well with its tap on `NW`, and Mn2 and Mn1 sit below it with the `PW` tap beside them. Its ports get Metal3 spines in the same way.
 
 The latch units are drawn dummy, A, B, B, A, dummy in both wells, with the dummies tied to the body of their well. There is no VSS substrate tap anywhere, because the substrate is `PW`. The front end has a `PW` tap and an N-well tap on `NW`, and the latch has its own `PW` tap and an N-well tap on VDD.
+
+The flip-flop dff is the cell of the guarded region. It is a static master-slave flip-flop with transmission gates, a local clock inverter pair (CLKB and CLKI) and a clocked inverter as the feedback of each latch, and Q is driven by an inverter. Its sizes are the fixed table `terbik::dff_sizes` in `tcl/terbik/common.tcl`, which the sizing never changes. It is drawn by draw::cell with three options. Its tracks are packed, so that nets whose spans do not meet share a track and each spine sits near its net. Its device cells overlap by 0.3 um, where the generators' N-well margins meet. It has no taps, so `PW` and `NW` are labels on its wells instead of spines. `NW` is a port on the N-well, while `PW` is plain text (GDS 40/25) on the P-well, because Magic writes a P-well label only as text. guard8 brings the taps, and signoff checks the dff only inside bbics_guard8. Alone it fails nothing but the latch-up rules LU.a and LU.b of the kit's deck.
+
+| port | function |
+|---|---|
+| VDD, VSS | supply |
+| PW | P-well, the body of every NMOS |
+| NW | N-well, the body of every PMOS |
+| CLK | clock, Q takes D on its rising edge |
+| D | data |
+| Q | output |
+
+`bin/terbik dff-check` holds `PW` at VSS and `NW` at VDD, clocks the cell at 10 ns with 100 ps edges and loads Q with 5 fF. D changes at least 1 ns away from every clock edge, twice in each phase of a hold window. Q must capture 1, then 0, then 1 again, and must hold each value from 2 ns after its capture until the edge that captures the other, with high levels at or above 90% of VDD and low levels at or below 10%. The clock-to-Q delays of the rising and the falling capture must lie between 0 and 5 ns.
 
 ## Documents
 
