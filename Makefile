@@ -1,7 +1,7 @@
 TERBIK := bin/terbik
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all build size netlists layouts check-ring signoff test process characterise stretch clean
+.PHONY: all build size netlists layouts check-region signoff test process characterise stretch clean
 
 all: build signoff
 
@@ -16,9 +16,14 @@ netlists: size
 layouts: size
 	$(TERBIK) layout
 
-# every isolated P-well of the built sensor inside an unbroken N-well ring
-check-ring: layouts
-	python3 checks/ring.py build/gds/bbics.gds
+# the region check on the built sensor and block: every isolated P-well
+# inside an unbroken N-well ring, and no tap inside a box on VSS or VDD
+REGION_CELLS := bbics bbics_guard8
+check-region: layouts
+	for cell in $(REGION_CELLS); do \
+		python3 checks/ring.py build/gds/$$cell.gds && \
+		python3 checks/taps.py build/gds/$$cell.gds || exit 1; \
+	done
 
 signoff:
 	signoff run signoff/bbics.toml

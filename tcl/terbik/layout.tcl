@@ -30,7 +30,35 @@ namespace eval terbik::layout {
                 {{mnr mnr RSTB RST VSS} {mpr mpr RSTB RST VDD}}
             }
         }
+        dff {
+            ports {VDD VSS PW NW CLK D Q}
+            options {wells {PW NW} packed 1 gap -0.3}
+            columns {
+                {{mncb dff_clock_n CLKB CLK VSS} {mpcb dff_clock_p CLKB CLK VDD}}
+                {{mnci dff_clock_n CLKI CLKB VSS} {mpci dff_clock_p CLKI CLKB VDD}}
+                {{mntm dff_pass_n D CLKB M} {mptm dff_pass_p D CLKI M}}
+                {{mnm dff_forward_n VSS M MB} {mpm dff_forward_p VDD M MB}}
+                {{mnfm2 dff_feedback_n VSS MB MFN} {mpfm2 dff_feedback_p VDD MB MFP}}
+                {{mnfm1 dff_feedback_n MFN CLKI M} {mpfm1 dff_feedback_p MFP CLKB M}}
+                {{mnts dff_pass_n MB CLKI S} {mpts dff_pass_p MB CLKB S}}
+                {{mns dff_forward_n VSS S SB} {mps dff_forward_p VDD S SB}}
+                {{mnfs2 dff_feedback_n VSS SB SFN} {mpfs2 dff_feedback_p VDD SB SFP}}
+                {{mnfs1 dff_feedback_n SFN CLKB S} {mpfs1 dff_feedback_p SFP CLKI S}}
+                {{mnq dff_output_n VSS S Q} {mpq dff_output_p VDD S Q}}
+            }
+        }
+        gtap {
+            ports {PW NW}
+            style welltap
+            like dff
+            columns {{{tap PW} {tap NW}}}
+        }
     }
+
+    # A part is a cell, or a cell and a map of its ports to the top's. gap
+    # is one spacing or one per joint, boxed 1 or groups of part indices
+    # for one isolated P-well box each, and slots puts ports of different
+    # parts on one bar height.
     variable tops {
         bbics {
             ports {VDD VSS PW NW RST OUT OUTB}
@@ -39,8 +67,74 @@ namespace eval terbik::layout {
             boxed 1
         }
     }
+
+    # the guarded region: eight dff in a row with a well tap cell before,
+    # between every two and after, all 0.6 um apart so their N-wells merge
+    variable bits 8
+    variable row_gap 0.6
+    # nBuLay of two boxes 3.2 um apart (NBL.c) with the rings' 1.3 um each
+    variable box_gap 6.5
     variable magicrc {ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc}
 }
+
+proc terbik::layout::region_row {} {
+    variable bits
+    set parts [list gtap]
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend parts [list dff [list D D$bit Q Q$bit]]
+        if {$bit % 2 == 1} {
+            lappend parts gtap
+        }
+    }
+    return $parts
+}
+
+proc terbik::layout::bit_ports {} {
+    variable bits
+    set ports {}
+    foreach name {D Q} {
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            lappend ports $name$bit
+        }
+    }
+    return $ports
+}
+
+proc terbik::layout::bit_slots {start} {
+    variable bits
+    set slots {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        dict set slots D$bit $start
+        dict set slots Q$bit [expr {$start + 1}]
+    }
+    return $slots
+}
+
+proc terbik::layout::add_region_tops {} {
+    variable tops
+    variable row_gap
+    variable box_gap
+    set row [region_row]
+    # NW's bar sits above the bit lines, where it crosses the sides of the
+    # rings of both boxes
+    dict set tops guard8 [dict create \
+        ports [concat {VDD VSS PW NW CLK} [bit_ports]] \
+        parts $row gap $row_gap boxed 1 slots [dict merge {VDD 0 VSS 1 CLK 2 PW 3 NW 6} [bit_slots 4]]]
+    set sensor [dict get $tops bbics]
+    set gaps [concat [dict get $sensor gap] $box_gap [lrepeat [expr {[llength $row] - 1}] $row_gap]]
+    set first [llength [dict get $sensor parts]]
+    set last [expr {$first + [llength $row] - 1}]
+    set region {}
+    for {set index $first} {$index <= $last} {incr index} {
+        lappend region $index
+    }
+    dict set tops bbics_guard8 [dict create \
+        ports [concat [dict get $sensor ports] CLK [bit_ports]] \
+        parts [concat [dict get $sensor parts] $row] gap $gaps \
+        boxed [list {0 1} $region] \
+        slots [dict merge {VDD 0 VSS 1 RST 2 CLK 2 PW 3 OUT 4 OUTB 5 NW 6} [bit_slots 4]]]
+}
+terbik::layout::add_region_tops
 
 proc terbik::layout::usage {} {
     return "usage: terbik layout ?--design FILE? ?--scripts DIR? ?--gds DIR? ?--boxes FILE? ?--cells LIST?"
@@ -78,7 +172,7 @@ proc terbik::layout::needed {names} {
     foreach name [concat [dict keys $cells] [dict keys $tops]] {
         set take [expr {$name in $names}]
         dict for {top body} $tops {
-            if {$top in $names && $name in [dict get $body parts]} {
+            if {$top in $names && $name in [lmap part [dict get $body parts] {lindex $part 0}]} {
                 set take 1
             }
         }
@@ -103,12 +197,32 @@ proc terbik::layout::item {item side sizes} {
         $drain $gate $source]
 }
 
+# the dff takes its sizes from its own table, every other cell from the design
+proc terbik::layout::origin {cell} {
+    variable cells
+    if {![dict exists $cells $cell columns]} {
+        return design/bbics.tcl
+    }
+    foreach column [dict get $cells $cell columns] {
+        foreach item $column {
+            if {[lindex $item 0] ni {tap -} && ![dict exists $terbik::dff_sizes [lindex $item 1]]} {
+                return design/bbics.tcl
+            }
+        }
+    }
+    return "terbik::dff_sizes in tcl/terbik/common.tcl"
+}
+
 proc terbik::layout::script {cell sizes} {
     variable cells
     variable tops
-    set lines [list "# generated by `terbik layout` from design/bbics.tcl; remake with: bin/terbik layout"]
+    set lines [list "# generated by `terbik layout` from [origin $cell]; remake with: bin/terbik layout"]
     if {[dict exists $cells $cell]} {
         set body [dict get $cells $cell]
+        if {[dict exists $body style] && [dict get $body style] eq "welltap"} {
+            lappend lines [list draw::well_tap $cell [dict get $body like] [dict get $body ports]]
+            return [join $lines \n]\n
+        }
         if {[dict exists $body style] && [dict get $body style] eq "frontend"} {
             lappend lines "draw::frontend $cell \{"
             foreach column [dict get $body columns] {
@@ -125,11 +239,20 @@ proc terbik::layout::script {cell sizes} {
                 lappend lines "    \{[list [item $nmos n $sizes] [item $pmos p $sizes]]\}"
             }
         }
-        lappend lines "\} [list [dict get $body ports]]"
+        set tail [list [list [dict get $body ports]]]
+        if {[dict exists $body options]} {
+            lappend tail [list [dict get $body options]]
+        }
+        lappend lines "\} [join $tail]"
     } else {
         set body [dict get $tops $cell]
-        set boxed [expr {[dict exists $body boxed] && [dict get $body boxed]}]
-        lappend lines [list draw::top $cell [dict get $body parts] [dict get $body ports] [dict get $body gap] $boxed]
+        set options {}
+        foreach key {boxed slots} {
+            if {[dict exists $body $key]} {
+                dict set options $key [dict get $body $key]
+            }
+        }
+        lappend lines [list draw::top $cell [dict get $body parts] [dict get $body ports] [dict get $body gap] $options]
     }
     return [join $lines \n]\n
 }
@@ -189,7 +312,7 @@ proc terbik::layout::write_boxes {names drawn path} {
     variable tops
     set boxed {}
     foreach name $names {
-        if {[dict exists $tops $name boxed] && [dict get $tops $name boxed]} {
+        if {[dict exists $tops $name boxed] && [dict get $tops $name boxed] ne "0"} {
             lappend boxed $name
         }
     }

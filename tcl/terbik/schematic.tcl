@@ -33,6 +33,33 @@ namespace eval terbik::schematic {
                 MPR pmos mpr {RSTB RST VDD NW}
             }
         }
+        dff {
+            ports {VDD VSS PW NW CLK D Q}
+            devices {
+                MNCB nmos dff_clock_n    {CLKB CLK VSS PW}
+                MPCB pmos dff_clock_p    {CLKB CLK VDD NW}
+                MNCI nmos dff_clock_n    {CLKI CLKB VSS PW}
+                MPCI pmos dff_clock_p    {CLKI CLKB VDD NW}
+                MNTM nmos dff_pass_n     {M CLKB D PW}
+                MPTM pmos dff_pass_p     {M CLKI D NW}
+                MNM  nmos dff_forward_n  {MB M VSS PW}
+                MPM  pmos dff_forward_p  {MB M VDD NW}
+                MNFM1 nmos dff_feedback_n {M CLKI MFN PW}
+                MNFM2 nmos dff_feedback_n {MFN MB VSS PW}
+                MPFM1 pmos dff_feedback_p {M CLKB MFP NW}
+                MPFM2 pmos dff_feedback_p {MFP MB VDD NW}
+                MNTS nmos dff_pass_n     {S CLKI MB PW}
+                MPTS pmos dff_pass_p     {S CLKB MB NW}
+                MNS  nmos dff_forward_n  {SB S VSS PW}
+                MPS  pmos dff_forward_p  {SB S VDD NW}
+                MNFS1 nmos dff_feedback_n {S CLKB SFN PW}
+                MNFS2 nmos dff_feedback_n {SFN SB VSS PW}
+                MPFS1 pmos dff_feedback_p {S CLKI SFP NW}
+                MPFS2 pmos dff_feedback_p {SFP SB VDD NW}
+                MNQ  nmos dff_output_n   {Q S VSS PW}
+                MPQ  pmos dff_output_p   {Q S VDD NW}
+            }
+        }
         bbics {
             ports {VDD VSS PW NW RST OUT OUTB}
             instances {
@@ -41,8 +68,33 @@ namespace eval terbik::schematic {
             }
         }
     }
-    variable benches {pulse static region hold}
+    variable benches {pulse static region hold pulse_block}
+
+    # the cell under test of each bench, bbics where none is named
+    variable bench_cells {pulse_block bbics_guard8}
 }
+
+# The guarded region guard8, eight dff on one clock with their wells on PW
+# and NW, and the block bbics_guard8, the sensor beside it.
+proc terbik::schematic::add_region_cells {} {
+    variable cells
+    set bits {}
+    set instances {}
+    foreach name {D Q} {
+        for {set bit 0} {$bit < 8} {incr bit} {
+            lappend bits $name$bit
+        }
+    }
+    for {set bit 0} {$bit < 8} {incr bit} {
+        lappend instances x$bit dff [list VDD VSS PW NW CLK D$bit Q$bit]
+    }
+    dict set cells guard8 [dict create ports [concat {VDD VSS PW NW CLK} $bits] instances $instances]
+    dict set cells bbics_guard8 [dict create \
+        ports [concat {VDD VSS PW NW RST OUT OUTB CLK} $bits] \
+        instances [list x1 bbics {VDD VSS PW NW RST OUT OUTB} \
+            x2 guard8 [concat {VDD VSS PW NW CLK} $bits]]]
+}
+terbik::schematic::add_region_cells
 
 proc terbik::schematic::main {arguments} {
     set usage "usage: terbik schematic ?--design FILE? ?--boxes FILE? ?--sheets DIR? ?--netlists DIR? ?--benches DIR? ?--netlist-only?"
@@ -56,12 +108,13 @@ proc terbik::schematic::main {arguments} {
     set sheets [dict get $options --sheets]
     if {!$netlist_only} {
         set design [terbik::read_design [dict get $options --design]]
-        set boxes [terbik::cell_boxes [terbik::read_boxes [dict get $options --boxes]] bbics]
+        set boxes [terbik::read_boxes [dict get $options --boxes]]
         write_all [dict get $design sizes] $sheets [terbik::design_loads $design] $boxes
     }
     netlist_all $sheets [dict get $options --netlists] [dict get $options --benches]
 }
 
+# boxes holds the boxes of every cell, as design/boxes.tcl does
 proc terbik::schematic::write_all {sizes sheets loads {boxes {}}} {
     variable cells
     variable benches
@@ -167,13 +220,20 @@ proc terbik::schematic::cell_sheet {cell body sizes} {
 }
 
 # The benches load the wells with the capacitance the sensor was sized for.
-proc terbik::schematic::bench_sheet {bench loads {boxes {}}} {
+proc terbik::schematic::bench_sheet {bench loads {all_boxes {}}} {
     variable label_count 0
     variable cells
+    variable bench_cells
+    set dut [expr {[dict exists $bench_cells $bench] ? [dict get $bench_cells $bench] : "bbics"}]
+    set boxes [terbik::cell_boxes $all_boxes $dut]
     set lines [list [header]]
-    lappend lines "C {bbics.sym} 0 0 0 0 {name=xdut}"
+    lappend lines "C {$dut.sym} 0 0 0 0 {name=xdut}"
     set pin 0
-    foreach net [dict get $cells bbics ports] {
+    foreach net [dict get $cells $dut ports] {
+        # the region's clock and data held at VSS
+        if {$net eq "CLK" || [regexp {^D[0-9]+$} $net]} {
+            set net VSS
+        }
         lassign [pin_place $pin] px py
         lappend lines [label $px $py $net]
         incr pin
@@ -201,6 +261,23 @@ proc terbik::schematic::bench_sheet {bench loads {boxes {}}} {
             {vrst vsource {RST 0}  {value="pulse(\{vdd\} 0 20n 100p 100p 1 2)"}} \
             {vrst vsource {RST 0}  {value="pwl(0 \{vdd\} 20n \{vdd\} 20.1n 0 \{trst\} 0 \{trst+0.1n\} \{vdd\} \{trst+20n\} \{vdd\} \{trst+20.1n\} 0)"}}] $parts]
         lappend parts ioutb isource {NW OUTB} {value="pulse(0 \{ioutb\} 50n 100p 100p 60n 1)"}
+    }
+
+    # The block bench loads the wells with the extracted block and its
+    # boxes alone, and takes the small-signal load of each well first.
+    if {$bench eq "pulse_block"} {
+        set parts [string map [list \
+            {ipw  isource {VDD PW} {value="pulse(0 \{ipw\} 100n 100p 100p 60n 1)"}} \
+            {ipw  isource {VDD PW} {value="dc 0 ac \{apw\} pulse(0 \{ipw\} 100n 100p 100p 60n 1)"}} \
+            {inw  isource {NW VSS} {value="pulse(0 \{inw\} 100n 100p 100p 60n 1)"}} \
+            {inw  isource {NW VSS} {value="dc 0 ac \{anw\} pulse(0 \{inw\} 100n 100p 100p 60n 1)"}}] $parts]
+        set kept {}
+        foreach {name symbol nets attributes} $parts {
+            if {$name ni {cpw cnw}} {
+                lappend kept $name $symbol $nets $attributes
+            }
+        }
+        set parts $kept
     }
 
     # The region bench swaps the P-well load and adds the substrate path to
@@ -292,6 +369,28 @@ meas tran t_nw1m_ns find since_onset_ns when v(out)=0.9 rise=1 from=100n
 
 # 200 uA into the P-well with 3 kOhm from PW to VSS, then with 30 pF on PW
 # and the path open: the two cases of the second review of the plan
+# The pulse runs of the pulse bench, after an AC run at the rest point
+# that gives the capacitance of each well: 1 uA into PW, then out of NW.
+proc terbik::schematic::control_pulse_block {{loads {}}} {
+    set pulse [control_pulse]
+    set runs [string range $pulse [string first "alterparam ipw=200u" $pulse] end]
+    return ".param ipw=0 inw=0 apw=0 anw=0
+.control
+alterparam apw=1
+reset
+ac lin 1 1meg 1meg
+let c_pw_pf = imag(1 / v(pw)) / (2 * pi * 1e6) * 1e12
+print c_pw_pf
+alterparam apw=0
+alterparam anw=1
+reset
+ac lin 1 1meg 1meg
+let c_nw_pf = imag(-1 / v(nw)) / (2 * pi * 1e6) * 1e12
+print c_nw_pf
+alterparam anw=0
+$runs"
+}
+
 proc terbik::schematic::control_region {loads} {
     return [string map [list @PW [dict get $loads pw]] {.param ipw=0 inw=0 cpw=@PWp rsub=1e12
 .control

@@ -117,10 +117,10 @@ proc wiring_of_schematic {cell} {
 }
 
 test layout-2.4 {every cell wires the same devices as its schematic} -body {
-    lmap cell {bbics_fe bbics_latch} {
+    lmap cell {bbics_fe bbics_latch dff} {
         expr {[wiring_of_layout $cell] eq [wiring_of_schematic $cell]}
     }
-} -result {1 1}
+} -result {1 1 1}
 
 test layout-3.1 {an unknown cell fails} -body {
     failure {terbik::layout::main {--cells nosuch}}
@@ -156,12 +156,12 @@ test layout-3.6 {a top cell brings its parts into the same run} -body {
     terbik::layout::needed {bbics}
 } -result {bbics_fe bbics_latch bbics}
 
-test layout-4.1 {Magic draws the three cells} -body {
+test layout-4.1 {Magic draws the four cells} -body {
     set dir [scratch run]
     terbik::layout::main [list --scripts [file join $dir scripts] --gds [file join $dir gds] \
         --boxes [file join $dir boxes.tcl]]
     lsort [lmap path [glob -directory [file join $dir gds] *.gds] {file tail $path}]
-} -output "*layouts written*" -match glob -result {bbics.gds bbics_fe.gds bbics_latch.gds}
+} -output "*layouts written*" -match glob -result {bbics.gds bbics_fe.gds bbics_latch.gds dff.gds}
 
 # The box must hold the latch (about 20 um wide) and the front end beside
 # it, with 1.24 um of nBuLay past the outermost P-well active.

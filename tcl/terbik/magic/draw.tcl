@@ -10,6 +10,8 @@ namespace eval ::draw {
     variable pad 0.15
     variable stub 0.13
     variable device_gap 0.40
+    # Metal2 space between two nets on one packed track
+    variable track_space 0.25
 
     # spines, height and width of each drawn cell, for the level above
     variable rows {}
@@ -114,18 +116,151 @@ proc ::draw::tap {kind x y} {
     return [list [expr {$x - 0.23}] [expr {$y - 0.23}] [expr {$x + 0.23}] [expr {$y + 0.23}]]
 }
 
+# Spine x of every net that needs one: each port that is not only a well,
+# and each net with terminals in two groups. Spines sit on a pitch from
+# x = 0 in the order of their names, or, packed, each on the free place
+# nearest the median of its terminals.
+proc ::draw::spines {cell reach ports wells right packed} {
+    variable spine_pitch
+    set wanted {}
+    foreach net [lsort -unique [concat $ports [dict keys $reach]]] {
+        if {![dict exists $reach $net]} {
+            if {$net in $wells} {
+                continue
+            }
+            error "$cell: port $net has no terminal"
+        }
+        set groups_of [lsort -unique [dict keys [dict get $reach $net]]]
+        if {[llength $groups_of] < 2 && $net ni $ports} {
+            continue
+        }
+        set xs [lsort -real [concat {*}[lmap {group x} [dict get $reach $net] {list $x}]]]
+        lappend wanted $net [lindex $xs [expr {[llength $xs] / 2}]]
+    }
+
+    set spines {}
+    if {!$packed} {
+        set spine_x 0.0
+        foreach {net median} $wanted {
+            if {$spine_x > $right} {
+                error "$cell has too many spines for its width"
+            }
+            dict set spines $net $spine_x
+            set spine_x [expr {$spine_x + $spine_pitch}]
+        }
+        return $spines
+    }
+    set places [expr {int(floor($right / $spine_pitch + 1e-9)) + 1}]
+    set taken {}
+    foreach {net median} [concat {*}[lsort -real -index 1 [lmap {net median} $wanted {list $net $median}]]] {
+        set best ""
+        for {set place 0} {$place < $places} {incr place} {
+            if {$place in $taken} {
+                continue
+            }
+            if {$best eq "" || abs($place * $spine_pitch - $median) < abs($best * $spine_pitch - $median)} {
+                set best $place
+            }
+        }
+        if {$best eq ""} {
+            error "$cell has too many spines for its width"
+        }
+        lappend taken $best
+        dict set spines $net [expr {$best * $spine_pitch}]
+    }
+    return $spines
+}
+
+# Low and high x of every track, by group and net: its terminals and its
+# spine, at least 0.25 um apart so that the Metal2 meets its minimum area.
+proc ::draw::spans {reach spines} {
+    set spans {below {} nchannel {} pchannel {} above {}}
+    dict for {net pairs} $reach {
+        foreach {group x} $pairs {
+            dict lappend xs $group $x
+        }
+        dict for {group list} $xs {
+            if {[dict exists $spines $net]} {
+                lappend list [dict get $spines $net]
+            }
+            set low [tcl::mathfunc::min {*}$list]
+            set high [tcl::mathfunc::max {*}$list]
+            set short [expr {0.25 - ($high - $low)}]
+            if {$short > 0} {
+                set low [expr {$low - $short / 2.0}]
+                set high [expr {$high + $short / 2.0}]
+            }
+            dict set spans $group $net [list $low $high]
+        }
+        unset xs
+    }
+    return $spans
+}
+
+# Track of each net of a group, counted away from the devices: one for each
+# net in the order given, or, packed, the first track that is free over the
+# net's span (left-edge packing).
+proc ::draw::lanes {nets spans packed} {
+    variable pad
+    variable track_space
+    set lanes {}
+    if {!$packed} {
+        set lane 0
+        foreach net $nets {
+            dict set lanes $net $lane
+            incr lane
+        }
+        return $lanes
+    }
+    set ends {}
+    set order [lsort -real -index 1 [lmap net $nets {list $net [lindex [dict get $spans $net] 0]}]]
+    foreach pair $order {
+        set net [lindex $pair 0]
+        lassign [dict get $spans $net] low high
+        set lane 0
+        while {$lane < [llength $ends] && [lindex $ends $lane] + 2 * $pad + $track_space > $low + 1e-9} {
+            incr lane
+        }
+        if {$lane < [llength $ends]} {
+            lset ends $lane $high
+        } else {
+            lappend ends $high
+        }
+        dict set lanes $net $lane
+    }
+    return $lanes
+}
+
+proc ::draw::lane_count {lanes} {
+    if {![dict size $lanes]} {
+        return 0
+    }
+    return [expr {[tcl::mathfunc::max {*}[dict values $lanes]] + 1}]
+}
+
 # Places the two rows of a cell. Each column holds an NMOS item below and a
 # PMOS item above, either of which may be "-". An item is
 #   {mos NAME TYPE W L NF DRAIN GATE SOURCE}  or  {tap NET}
 # NMOS gates face up and PMOS gates face down, into the channel between the
 # rows. Drains are the even contacts of a device, sources the odd ones.
-proc ::draw::cell {cell columns ports} {
+# Options: wells {PWELL_NET NWELL_NET} labels the two wells with the body
+# nets, which a cell without taps has as ports without a spine; packed 1
+# puts each spine near its net and shares tracks between nets whose spans
+# do not meet; gap sets the space between device boxes. A gap below zero
+# lets the N-well margins of neighbouring device cells overlap, which is
+# legal because the row's N-well joins them.
+proc ::draw::cell {cell columns ports {options {}}} {
     variable device_gap
     variable track_pitch
     variable track_clear
     variable spine_pitch
     variable stub
     variable pad
+    set wells [expr {[dict exists $options wells] ? [dict get $options wells] : {}}]
+    set packed [expr {[dict exists $options packed] && [dict get $options packed]}]
+    if {[dict exists $options gap]} {
+        set device_gap [dict get $options gap]
+    }
 
     # devices, each in a cell of its own
     set drawn {}
@@ -222,29 +357,58 @@ proc ::draw::cell {cell columns ports} {
         }
     }
 
-    # every port gets a spine, so it needs a track somewhere
-    set track_y {}
-    set y [expr {-$track_clear}]
-    foreach net [dict get $groups below] {
-        dict set track_y below $net $y
-        set y [expr {$y - $track_pitch}]
-    }
-    set bottom [expr {$y + $track_pitch - $pad}]
-    set y [expr {$nmos_top + $track_clear}]
-    foreach group {nchannel pchannel} {
-        foreach net [dict get $groups $group] {
-            dict set track_y $group $net $y
-            set y [expr {$y + $track_pitch}]
+    # x of every terminal, by net and group
+    set reach {}
+    foreach entry $placed {
+        lassign $entry name side centre drain gate source
+        set info [dict get $drawn $name]
+        lassign [dict get $info box] x1 y1 x2 y2
+        set origin_x [expr {$centre - ($x1 + $x2) / 2.0}]
+        set i 0
+        foreach point [dict get $info contacts] {
+            set net [expr {$i % 2 == 0 ? $drain : $source}]
+            dict lappend reach $net [expr {$side eq "n" ? "below" : "above"}] [expr {$origin_x + [lindex $point 0]}]
+            incr i
+        }
+        foreach point [dict get $info gates] {
+            dict lappend reach $gate [expr {$side eq "n" ? "nchannel" : "pchannel"}] [expr {$origin_x + [lindex $point 0]}]
         }
     }
-    set pmos_bottom [expr {$y - $track_pitch + $track_clear}]
-    set pmos_top [expr {$pmos_bottom + $pmos_height}]
-    set y [expr {$pmos_top + $track_clear}]
-    foreach net [dict get $groups above] {
-        dict set track_y above $net $y
-        set y [expr {$y + $track_pitch}]
+    foreach entry $taps {
+        lassign $entry side centre net
+        dict lappend reach $net [expr {$side eq "n" ? "below" : "above"}] $centre
     }
-    set top [expr {$y - $track_pitch + $pad}]
+
+    # spines join the groups of a net and carry its port
+    set spines [spines $cell $reach $ports $wells $right $packed]
+
+    # tracks, counted away from their row
+    set spans [spans $reach $spines]
+    set lanes {}
+    foreach group {below nchannel pchannel above} {
+        dict set lanes $group [lanes [dict get $groups $group] [dict get $spans $group] $packed]
+    }
+    set track_y {}
+    foreach net [dict get $groups below] {
+        dict set track_y below $net [expr {-$track_clear - [dict get $lanes below $net] * $track_pitch}]
+    }
+    set bottom [expr {-$track_clear - ([lane_count [dict get $lanes below]] - 1) * $track_pitch - $pad}]
+    set first [expr {$nmos_top + $track_clear}]
+    set offset [lane_count [dict get $lanes nchannel]]
+    foreach net [dict get $groups nchannel] {
+        dict set track_y nchannel $net [expr {$first + [dict get $lanes nchannel $net] * $track_pitch}]
+    }
+    foreach net [dict get $groups pchannel] {
+        dict set track_y pchannel $net [expr {$first + ($offset + [dict get $lanes pchannel $net]) * $track_pitch}]
+    }
+    set count [expr {$offset + [lane_count [dict get $lanes pchannel]]}]
+    set pmos_bottom [expr {$first + ($count - 1) * $track_pitch + $track_clear}]
+    set pmos_top [expr {$pmos_bottom + $pmos_height}]
+    set first [expr {$pmos_top + $track_clear}]
+    foreach net [dict get $groups above] {
+        dict set track_y above $net [expr {$first + [dict get $lanes above $net] * $track_pitch}]
+    }
+    set top [expr {$first + ([lane_count [dict get $lanes above]] - 1) * $track_pitch + $pad}]
 
     # instances and their terminals: net, group, x, y
     set points {}
@@ -300,48 +464,18 @@ proc ::draw::cell {cell columns ports} {
     rect nwell {*}$nwell
 
     # stubs from every terminal to its track
-    set reach {}
     foreach point $points {
         lassign $point net group px py
         set ty [dict get $track_y $group $net]
         rect metal1 [expr {$px - $stub}] $py [expr {$px + $stub}] $ty
         via 1 $px $ty
-        dict lappend reach $net $group $px
-    }
-
-    # spines join the groups of a net and carry its port
-    set spine_x 0.0
-    set spines {}
-    foreach net [lsort -unique [concat $ports [dict keys $reach]]] {
-        if {![dict exists $reach $net]} {
-            error "$cell: port $net has no terminal"
-        }
-        set groups_of [dict keys [dict get $reach $net]]
-        if {[llength [lsort -unique $groups_of]] < 2 && $net ni $ports} {
-            continue
-        }
-        if {$spine_x > $right} {
-            error "$cell has too many spines for its width"
-        }
-        dict set spines $net $spine_x
-        set spine_x [expr {$spine_x + $spine_pitch}]
     }
 
     # tracks
     dict for {group nets} $track_y {
         dict for {net ty} $nets {
-            set xs {}
-            foreach {g px} [dict get $reach $net] {
-                if {$g eq $group} {
-                    lappend xs $px
-                }
-            }
-            if {[dict exists $spines $net]} {
-                lappend xs [dict get $spines $net]
-            }
-            set low [expr {[tcl::mathfunc::min {*}$xs] - $pad}]
-            set high [expr {[tcl::mathfunc::max {*}$xs] + $pad}]
-            rect metal2 $low [expr {$ty - $pad}] $high [expr {$ty + $pad}]
+            lassign [dict get $spans $group $net] low high
+            rect metal2 [expr {$low - $pad}] [expr {$ty - $pad}] [expr {$high + $pad}] [expr {$ty + $pad}]
         }
     }
 
@@ -355,14 +489,44 @@ proc ::draw::cell {cell columns ports} {
         }
     }
 
-    # ports on their spines
+    # The P-well has no layer of its own in the GDS, only its label, which
+    # sits on the channel of the first NMOS, where a GDS reader finds the
+    # P-well again. The GDS writer keeps that label as plain text (40/25)
+    # only if it is no port and has no area, so the P-well net is a named
+    # net of the GDS and not one of its ports.
+    set well_labels {}
+    if {[llength $wells]} {
+        lassign $wells pwell_net nwell_net
+        set first_nmos [lsearch -inline -index 1 $placed n]
+        if {$first_nmos eq ""} {
+            error "$cell: a P-well label needs an NMOS"
+        }
+        lassign $first_nmos name side centre
+        set info [dict get $drawn $name]
+        set channel_y [expr {[lindex [dict get $info contacts] 0 1] - [lindex [dict get $info box] 1]}]
+        rect pwell -0.31 0 [expr {$right + 0.31}] $nmos_top
+        dict set well_labels $pwell_net [list pwell $centre $channel_y]
+        dict set well_labels $nwell_net [list nwell [expr {$right / 2.0}] [expr {($pmos_bottom + $pmos_top) / 2.0}]]
+    }
+
+    # ports on their spines, or on their wells
     set number 1
     foreach net $ports {
-        set sx [dict get $spines $net]
-        set ly [expr {($bottom + $top) / 2.0}]
+        if {[dict exists $spines $net]} {
+            set layer metal3
+            set sx [dict get $spines $net]
+            set ly [expr {($bottom + $top) / 2.0}]
+        } else {
+            lassign [dict get $well_labels $net] layer sx ly
+        }
+        if {$layer eq "pwell"} {
+            box values [snap $sx]um [snap $ly]um [snap $sx]um [snap $ly]um
+            label $net c $layer
+            continue
+        }
         box values [snap [expr {$sx - 0.1}]]um [snap [expr {$ly - 0.1}]]um \
             [snap [expr {$sx + 0.1}]]um [snap [expr {$ly + 0.1}]]um
-        label $net c metal3
+        label $net c $layer
         port make $number
         incr number
     }
@@ -375,12 +539,77 @@ proc ::draw::cell {cell columns ports} {
     return [dict get $::draw::rows $cell]
 }
 
+# A cell of one P-well tap and one N-well tap for a row of copies of the
+# cell "like": its N-well has the height of like's, so that the two merge
+# when they sit 0.6 um apart, and its P+ tap sits level with like's NMOS.
+# Both taps reach full-height Metal3 spines, as in draw::cell.
+proc ::draw::well_tap {cell like ports} {
+    if {$ports ne {PW NW}} {
+        error "$cell: a well tap cell has the ports PW NW, not $ports"
+    }
+    set info [dict get $::draw::rows $like]
+    lassign [dict get $info height] bottom top
+    lassign [extent [dict get $info nwells]] wx1 wy1 wx2 wy2
+    lassign [extent [dict get $info pwell_active]] ax1 ay1 ax2 ay2
+    load $cell -silent
+
+    set pw_x 0.0
+    set nw_x 0.7
+    set width [expr {$nw_x + 0.23}]
+    set nw_y [expr {($wy1 + $wy2) / 2.0}]
+    set pw_y [expr {($ay1 + $ay2) / 2.0}]
+    set nwell [list -0.31 $wy1 [expr {$width + 0.31}] $wy2]
+    rect nwell {*}$nwell
+    set pwell_active [list [tap psd $pw_x $pw_y]]
+    tap nsd $nw_x $nw_y
+
+    set number 1
+    foreach net {PW NW} sx [list $pw_x $nw_x] sy [list $pw_y $nw_y] {
+        stack $sx $sy
+        rect metal3 [expr {$sx - 0.15}] $bottom [expr {$sx + 0.15}] $top
+        set middle [expr {($bottom + $top) / 2.0}]
+        box values [snap [expr {$sx - 0.1}]]um [snap [expr {$middle - 0.1}]]um \
+            [snap [expr {$sx + 0.1}]]um [snap [expr {$middle + 0.1}]]um
+        label $net c metal3
+        port make $number
+        incr number
+    }
+    dict set ::draw::rows $cell spines [list PW $pw_x NW $nw_x]
+    dict set ::draw::rows $cell height [list $bottom $top]
+    dict set ::draw::rows $cell width $width
+    dict set ::draw::rows $cell nwells [list $nwell]
+    dict set ::draw::rows $cell pwell_active $pwell_active
+    return [dict get $::draw::rows $cell]
+}
+
 # Places subcells left to right on a common bottom and joins equal ports
-# with Metal4 bars across their spines. With boxed set, the parts sit in one
-# isolated P-well box whose ring is tied to the NW bar.
-proc ::draw::top {cell parts ports gap {boxed 0}} {
-    if {$boxed && "NW" ni $ports} {
+# with Metal4 bars across their spines. A part is a cell name, or a cell
+# name and a map that renames its ports in this cell, so that copies of one
+# cell can carry ports of their own. gap is one spacing or one per joint.
+# The options:
+#   boxed  1 puts every part in one isolated P-well box; a list of part
+#          index lists draws one box around each group
+#   slots  a dict of port and bar index, so that ports on different parts
+#          can share a bar height; the others follow in their order
+proc ::draw::top {cell parts ports gap {options {}}} {
+    if {[string is integer -strict $options]} {
+        set options [list boxed $options]
+    }
+    set boxed [expr {[dict exists $options boxed] ? [dict get $options boxed] : 0}]
+    if {$boxed eq "1"} {
+        set groups [list [lsearch -all [lrepeat [llength $parts] x] x]]
+    } elseif {$boxed eq "0"} {
+        set groups {}
+    } else {
+        set groups $boxed
+    }
+    if {[llength $groups] && "NW" ni $ports} {
         error "$cell: a boxed cell needs an NW port for its ring"
+    }
+    if {[llength $gap] == 1} {
+        set gap [lrepeat [expr {max(1, [llength $parts] - 1)}] $gap]
+    } elseif {[llength $gap] != [llength $parts] - 1} {
+        error "$cell: [llength $gap] gaps for [llength $parts] parts"
     }
     load $cell -silent
     set x 0.0
@@ -389,31 +618,59 @@ proc ::draw::top {cell parts ports gap {boxed 0}} {
     set nwells {}
     set low -1e9
     set high 1e9
+    set index 0
     foreach part $parts {
-        set info [dict get $::draw::rows $part]
+        lassign $part name map
+        set info [dict get $::draw::rows $name]
         lassign [dict get $info height] bottom top
         box values 0 0 0 0
-        getcell $part child 0 0 parent [snap $x]um 0um
+        getcell $name child 0 0 parent [snap $x]um 0um
         dict for {net sx} [dict get $info spines] {
+            if {[dict exists $map $net]} {
+                set net [dict get $map $net]
+            }
             dict lappend spans $net [expr {$x + $sx}]
         }
         foreach key {pwell_active nwells} list_name {actives nwells} {
             foreach rect [dict get $info $key] {
                 lassign $rect x1 y1 x2 y2
-                lappend $list_name [list [expr {$x + $x1}] $y1 [expr {$x + $x2}] $y2]
+                dict lappend $list_name $index [list [expr {$x + $x1}] $y1 [expr {$x + $x2}] $y2]
             }
         }
         set low [expr {max($low, $bottom)}]
         set high [expr {min($high, $top)}]
-        set x [expr {$x + [dict get $info width] + $gap}]
+        set x [expr {$x + [dict get $info width]}]
+        if {$index < [llength $parts] - 1} {
+            set x [expr {$x + [lindex $gap $index]}]
+        }
+        incr index
     }
 
-    set y [expr {$low + 0.3}]
+    # bar heights: the given slots first, the other ports after them
+    set slot {}
+    set used {}
+    if {[dict exists $options slots]} {
+        set slot [dict get $options slots]
+        set used [lsort -unique -integer [dict values $slot]]
+    }
+    set next 0
+    foreach net $ports {
+        if {![dict exists $slot $net]} {
+            while {$next in $used} {
+                incr next
+            }
+            dict set slot $net $next
+            lappend used $next
+        }
+    }
+
     set number 1
+    set bars {}
     foreach net $ports {
         if {![dict exists $spans $net]} {
             error "$cell: port $net is on no part"
         }
+        set y [expr {$low + 0.3 + 0.6 * [dict get $slot $net]}]
         if {$y > $high - 0.3} {
             error "$cell: no room for the bar of $net"
         }
@@ -421,19 +678,41 @@ proc ::draw::top {cell parts ports gap {boxed 0}} {
         foreach sx $xs {
             via 3 $sx $y
         }
-        if {$boxed && $net eq "NW"} {
-            lappend xs {*}[isolation_box $cell $actives $nwells $y]
+        if {$net eq "NW"} {
+            set count 0
+            foreach group $groups {
+                set box_actives {}
+                set box_nwells {}
+                foreach member $group {
+                    if {[dict exists $actives $member]} {
+                        lappend box_actives {*}[dict get $actives $member]
+                    }
+                    if {[dict exists $nwells $member]} {
+                        lappend box_nwells {*}[dict get $nwells $member]
+                    }
+                }
+                lappend xs {*}[isolation_box $cell $box_actives $box_nwells $y]
+            }
         }
         # a bar on one spine still needs the Metal4 minimum area
-        rect metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y - 0.15}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.15}]
+        set left [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+        set right [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+        set level [dict get $slot $net]
+        if {[dict exists $bars $level]} {
+            foreach {other a b} [dict get $bars $level] {
+                if {$left < $b + 0.3 && $right > $a - 0.3} {
+                    error "$cell: the bars of $other and $net share a height and meet"
+                }
+            }
+        }
+        dict lappend bars $level $net $left $right
+        rect metal4 $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
         set sx [lindex $xs 0]
         box values [snap [expr {$sx - 0.1}]]um [snap [expr {$y - 0.1}]]um \
             [snap [expr {$sx + 0.1}]]um [snap [expr {$y + 0.1}]]um
         label $net c metal4
         port make $number
         incr number
-        set y [expr {$y + 0.6}]
     }
 }
 
