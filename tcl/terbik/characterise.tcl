@@ -42,7 +42,7 @@ proc ::terbik::characterise::main {argv} {
     if {$only ne "box"} {
         set netlist [dict get $options --netlist]
         if {$netlist eq ""} {
-            set netlist [extract]
+            set netlist [terbik::extract bbics]
         }
         if {![file exists $netlist]} {
             terbik::fail "netlist $netlist not found"
@@ -87,22 +87,6 @@ proc ::terbik::characterise::cores {} {
         return 1
     }
     return $count
-}
-
-# the flat netlist of the sensor as signoff extracts it from the layout
-proc ::terbik::characterise::extract {} {
-    if {[auto_execok signoff] eq ""} {
-        terbik::fail "signoff not found on PATH"
-    }
-    set here [pwd]
-    cd $terbik::root
-    set status [catch {exec signoff extract signoff/bbics.toml bbics 2>@1} output]
-    cd $here
-    set path [file join $terbik::root build extracted bbics.spice]
-    if {$status || ![file exists $path]} {
-        terbik::fail "signoff extract failed: [string trim $output]"
-    }
-    return $path
 }
 
 # one bisection each: key, corner, well, pulse in ns, shunt

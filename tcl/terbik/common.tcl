@@ -122,6 +122,23 @@ proc terbik::ngspice {deck} {
     return $output
 }
 
+# the flat netlist of a cell as signoff extracts it from the layout
+proc terbik::extract {cell} {
+    variable root
+    if {[auto_execok signoff] eq ""} {
+        fail "signoff not found on PATH"
+    }
+    set here [pwd]
+    cd $root
+    set status [catch {exec signoff extract signoff/bbics.toml $cell 2>@1} output]
+    cd $here
+    set path [file join $root build extracted $cell.spice]
+    if {$status || ![file exists $path]} {
+        fail "signoff extract failed: [string trim $output]"
+    }
+    return $path
+}
+
 # a number that is neither NaN nor infinite: both pass "string is double",
 # and NaN compares false against any limit
 proc terbik::finite {value} {
