@@ -1,7 +1,7 @@
 TERBIK := bin/terbik
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all build size netlists layouts check-region signoff test process characterise stretch clean
+.PHONY: all build size netlists layouts check-region signoff test process characterise headroom stretch clean
 
 all: build signoff
 
@@ -37,6 +37,12 @@ test: netlists layouts
 # needs gnuplot
 characterise: layouts
 	$(TERBIK) characterise
+
+# junction current against the threshold at every corner and the well
+# capacitance against pulse_block, on the extracted bbics_guard8, into
+# doc/bbics_guard8_headroom.rst (runs signoff sim for the bench)
+headroom: layouts
+	$(TERBIK) headroom
 
 # the stretch sizing near 35 uA, on the schematic netlist, into doc/stretch.rst
 STRETCH := build/stretch

@@ -41,7 +41,7 @@ The table holds every finding against the plan of the sensor and its read path, 
      - The source junctions on PW and NW forward-bias as the wells move. Their forward voltage falls by about 2 mV/K against about 1 mV/K for the trip voltage, so the headroom is smallest at ss_hot, and the 1 pF bench load hides the guarded region's junctions.
      - medium
      - The junction current at V_trip must stay below 10% of the threshold at every corner, with the extracted source area of bbics_guard8, and the detection, quiet and delay rows are repeated on the extracted central block.
-     - Not built yet. The hand model has no junction term, and bench pulse_block and bbics_guard8 do not exist.
+     - ``terbik headroom`` sums the kit's junction current over the rail junctions of the extracted bbics_guard8 at the hand V_trip of every corner (doc/bbics_guard8_headroom.rst). The largest share is 0.79% of the threshold, at ss_hot on NW. Test headroom-4.1 holds the hand current within 20% of an operating point of the extracted block, and tests headroom-2.1 and headroom-2.2 the 10% rule and the choice of the worst corner. Rows *_block of bench pulse_block repeat detection, quiet and delay on the extracted block.
    * - R7
      - The rule LU.b wants a P-well tie within 20 um of every N+ active, so a tapless flip-flop or a latch without a tap fails DRC alone.
      - medium

@@ -12,6 +12,7 @@ namespace eval terbik {
         threshold  {threshold.tcl terbik::threshold::main}
         characterise {characterise.tcl terbik::characterise::main}
         dff-check  {dff.tcl       terbik::dff::main}
+        headroom   {headroom.tcl  terbik::headroom::main}
     }
 }
 

@@ -39,6 +39,7 @@ The PDK is read from `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to /opt/pdk). N
 | `make characterise` | thresholds over corners, against a resistor from PW to VSS and against the pulse length, the box's capacitance at every corner (AC run of the kit's isolbox beside the hand figure) and the peak well voltages of 1 mA and 5 mA pulses, on the extracted sensor, into `doc/characterisation.rst` and `doc/bbics_thresholds.png` (needs gnuplot, outside CI) |
 | `make stretch` | the stretch sizing near 35 uA on the schematic netlist, into `doc/stretch.rst` |
 | `benches/review/run CORNER...` | the threshold against a large P-well load and against a resistor from PW to VSS, on the schematic netlist (design review S1 and S2) |
+| `bin/terbik headroom` | on the extracted bbics_guard8, the current of the junctions that forward-bias at the hand V_trip of each well, against the hand threshold at every corner, and the capacitance of PW and NW at tt against a hand sum, into `doc/bbics_guard8_headroom.rst` (also `make headroom`). It fails where a junction current exceeds 10% of the threshold, where the hand current lies more than 20% from an operating point of the extracted block, or where the hand capacitance lies more than 20% from bench pulse_block, which it runs through `signoff sim` unless `--bench-output` names a saved output |
 | `bin/terbik dff-check` | the function bench of the flip-flop dff at tt, ss_cold and ff_hot on `build/netlist/dff.spice`, or on the netlist given with `--netlist`; it fails unless Q captures and holds both values at every corner |
 
 Files under `design`, `xschem`, `benches` and `layout` are written by these commands and are committed. Each says in its first line which command made it, except the xschem files, whose first line is xschem's own version line. GDS, waveforms, extraction output and logs stay in `build` and are never committed.
@@ -68,4 +69,4 @@ The flip-flop dff is the cell of the guarded region. It is a static master-slave
 
 ## Documents
 
-The sensor's datasheet is `doc/bbics.rst`, and the design review table is in `doc/design_review.rst`.
+The sensor's datasheet is `doc/bbics.rst`, and the design review table is in `doc/design_review.rst`. The junction headroom and the well capacitance of bbics_guard8 are in `doc/bbics_guard8_headroom.rst`.
