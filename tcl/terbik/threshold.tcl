@@ -69,6 +69,24 @@ proc ::terbik::threshold::check_well {well} {
     }
 }
 
+# Title, models or the signoff header, the sensor and its supplies, and
+# RST released at 20 ns
+proc ::terbik::threshold::deck_head {setup title} {
+    set lines [list $title]
+    if {[dict exists $setup header]} {
+        lappend lines ".include [dict get $setup header]"
+    } else {
+        set corner [dict get $setup corner]
+        lappend lines [terbik::model_lines $corner] ".param vdd=[dict get [terbik::corner $corner] vdd]"
+    }
+    lappend lines ".include [dict get $setup netlist]" \
+        "xdut VDD VSS PW NW RST OUT OUTB bbics" \
+        "vdd VDD 0 {vdd}" \
+        "vss VSS 0 0" \
+        "vrst RST 0 pulse({vdd} 0 20n 100p 100p 1 2)"
+    return $lines
+}
+
 # One transient with a pulse of the given amplitude (A). The setup names
 # the netlist and either a header file with models and VDD, or a corner.
 proc ::terbik::threshold::deck {setup well amplitude} {
@@ -81,18 +99,7 @@ proc ::terbik::threshold::deck {setup well amplitude} {
     set read [expr {$delay_ns + 2 * $edge_ns + $width + $read_after_ns}]
     set where [expr {$well eq "pw" ? "into the P-well" : "out of the N-well"}]
 
-    set lines [list [format "* threshold run, %g ns pulse of %.6g A %s" $width $amplitude $where]]
-    if {[dict exists $setup header]} {
-        lappend lines ".include [dict get $setup header]"
-    } else {
-        set corner [dict get $setup corner]
-        lappend lines [terbik::model_lines $corner] ".param vdd=[dict get [terbik::corner $corner] vdd]"
-    }
-    lappend lines ".include [dict get $setup netlist]" \
-        "xdut VDD VSS PW NW RST OUT OUTB bbics" \
-        "vdd VDD 0 {vdd}" \
-        "vss VSS 0 0" \
-        "vrst RST 0 pulse({vdd} 0 20n 100p 100p 1 2)"
+    set lines [deck_head $setup [format "* threshold run, %g ns pulse of %.6g A %s" $width $amplitude $where]]
     set pulse [format "pulse(0 %.6g %gn %gn %gn %gn 1)" $amplitude $delay_ns $edge_ns $edge_ns $width]
     if {$well eq "pw"} {
         lappend lines "ipulse VDD PW $pulse"
@@ -267,19 +274,8 @@ proc ::terbik::threshold::hit_deck {setup drain amplitude} {
     set read [expr {$hit_ns + 2 * $edge_ns + $pulse_ns + $read_after_ns}]
     set where [expr {$drain eq "out" ? "into the N+ drains on OUT" : "out of the P+ drains on OUTB"}]
 
-    set lines [list [format "* hit run on a set flag, %g ns of %.6g A %s" $pulse_ns $amplitude $where]]
-    if {[dict exists $setup header]} {
-        lappend lines ".include [dict get $setup header]"
-    } else {
-        set corner [dict get $setup corner]
-        lappend lines [terbik::model_lines $corner] ".param vdd=[dict get [terbik::corner $corner] vdd]"
-    }
-    lappend lines ".include [dict get $setup netlist]" \
-        "xdut VDD VSS PW NW RST OUT OUTB bbics" \
-        "vdd VDD 0 {vdd}" \
-        "vss VSS 0 0" \
-        "vrst RST 0 pulse({vdd} 0 20n 100p 100p 1 2)" \
-        [format "iset NW VSS pulse(0 %.6g %gn %gn %gn %gn 1)" $set_amplitude $set_ns $edge_ns $edge_ns $set_width_ns]
+    set lines [deck_head $setup [format "* hit run on a set flag, %g ns of %.6g A %s" $pulse_ns $amplitude $where]]
+    lappend lines [format "iset NW VSS pulse(0 %.6g %gn %gn %gn %gn 1)" $set_amplitude $set_ns $edge_ns $edge_ns $set_width_ns]
     set hit [format "pulse(0 %.6g %gn %gn %gn %gn 1)" $amplitude $hit_ns $edge_ns $edge_ns $pulse_ns]
     if {$drain eq "out"} {
         lappend lines "iout OUT PW $hit"

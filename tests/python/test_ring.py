@@ -1,28 +1,16 @@
-import importlib.util
-import subprocess
-import sys
-
 import pytest
 
-
-@pytest.fixture
-def rings(root):
-    spec = importlib.util.spec_from_file_location("make_rings", root / "tests/cases/ring/make_rings.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+from conftest import check_runner, lines, load_case
 
 
 @pytest.fixture
-def ring_check(root):
-    def run(*arguments):
-        return subprocess.run([sys.executable, str(root / "checks/ring.py"), *map(str, arguments)],
-                              capture_output=True, text=True, timeout=120)
-    return run
+def rings():
+    return load_case("make_rings", "tests/cases/ring/make_rings.py")
 
 
-def lines(result):
-    return result.stdout.splitlines()
+@pytest.fixture
+def ring_check():
+    return check_runner("checks/ring.py")
 
 
 def test_closed_box_passes(rings, ring_check, tmp_path):

@@ -1,30 +1,18 @@
-import importlib.util
-import subprocess
-import sys
-
 import pytest
+
+from conftest import check_runner, lines, load_case
 
 CLEAN = "tap check: 1 boxes, 2 taps, 0 faults"
 
 
 @pytest.fixture
-def taps(root):
-    spec = importlib.util.spec_from_file_location("make_taps", root / "tests/cases/taps/make_taps.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+def taps():
+    return load_case("make_taps", "tests/cases/taps/make_taps.py")
 
 
 @pytest.fixture
-def tap_check(root):
-    def run(*arguments):
-        return subprocess.run([sys.executable, str(root / "checks/taps.py"), *map(str, arguments)],
-                              capture_output=True, text=True, timeout=120)
-    return run
-
-
-def lines(result):
-    return result.stdout.splitlines()
+def tap_check():
+    return check_runner("checks/taps.py")
 
 
 def test_clean_block_passes(taps, tap_check, tmp_path):

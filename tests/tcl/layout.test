@@ -66,7 +66,7 @@ test layout-2.1 {no tap anywhere ties a well to VSS or VDD: NMOS taps are on PW,
         }
     }
     set taps
-} -result {bbics_fe:n:PW bbics_fe:p:NW bbics_latch:n:PW bbics_latch:p:NW}
+} -result {bbics_fe:n:PW bbics_fe:p:NW bbics_latch:n:PW bbics_latch:p:NW gtap:n:PW gtap:p:NW}
 
 test layout-2.2 {latch units sit dummy A B B A dummy in both wells} -body {
     set order {}
@@ -156,22 +156,26 @@ test layout-3.6 {a top cell brings its parts into the same run} -body {
     terbik::layout::needed {bbics}
 } -result {bbics_fe bbics_latch bbics}
 
-test layout-4.1 {Magic draws the four cells} -body {
+test layout-4.1 {Magic draws every cell and top cell} -body {
     set dir [scratch run]
     terbik::layout::main [list --scripts [file join $dir scripts] --gds [file join $dir gds] \
         --boxes [file join $dir boxes.tcl]]
     lsort [lmap path [glob -directory [file join $dir gds] *.gds] {file tail $path}]
-} -output "*layouts written*" -match glob -result {bbics.gds bbics_fe.gds bbics_latch.gds dff.gds}
+} -output "*layouts written*" -match glob -result {bbics.gds bbics_fe.gds bbics_guard8.gds bbics_latch.gds dff.gds gtap.gds guard8.gds}
 
-# The box must hold the latch (about 20 um wide) and the front end beside
-# it, with 1.24 um of nBuLay past the outermost P-well active.
-test layout-4.4 {the run records the box it drew around bbics, and only that} -body {
+# The sensor's box holds the latch (about 20 um wide) and the front end
+# beside it; the region's holds eight dff of about 13.6 um and five taps.
+# The block draws both again, the same size.
+test layout-4.4 {the run records one box for bbics and guard8 each, and both for bbics_guard8} -body {
     set boxes [terbik::read_boxes [file join [temporaryDirectory] layout_run boxes.tcl]]
-    set box [lindex [dict get $boxes bbics] 0]
-    list [dict keys $boxes] [llength [dict get $boxes bbics]] \
-        [expr {[dict get $box l] > 20 && [dict get $box l] < 40}] \
-        [expr {[dict get $box w] > 10 && [dict get $box w] < 30}]
-} -result {bbics 1 1 1}
+    set sensor [lindex [dict get $boxes bbics] 0]
+    set region [lindex [dict get $boxes guard8] 0]
+    list [lsort [dict keys $boxes]] [llength [dict get $boxes bbics]] [llength [dict get $boxes guard8]] \
+        [expr {[dict get $sensor l] > 20 && [dict get $sensor l] < 40}] \
+        [expr {[dict get $sensor w] > 10 && [dict get $sensor w] < 30}] \
+        [expr {[dict get $region l] > 8 * 13.6 && [dict get $region l] < 8 * 13.6 + 15}] \
+        [expr {[dict get $boxes bbics_guard8] eq [list $sensor $region]}]
+} -result {{bbics bbics_guard8 guard8} 1 1 1 1 1 1}
 
 test layout-4.5 {a run keeps the boxes of other cells and replaces those of the cells it drew} -body {
     set dir [scratch boxes]
@@ -271,7 +275,13 @@ set guard_cases [list \
     box_no_nw {draw::cell guard_box_part {{{tap A} {tap B}}} {A}; draw::top guard_box_no_nw {guard_box_part} {A} 1.5 1} \
     box_no_active {draw::isolation_box guard_box_empty {} {} 0.0} \
     box_tap_fit {draw::isolation_box guard_box_fit {{0 0 4 4}} {} 0.21} \
-    box_tap_past {draw::isolation_box guard_box_past {{0 0 4 4}} {} 0.20}]
+    box_tap_past {draw::isolation_box guard_box_past {{0 0 4 4}} {} 0.20} \
+    slot_part {draw::cell guard_slot_part {{{tap A} {tap B}} {{tap A} {tap B}}} {A B}} \
+    top_gaps {draw::top guard_top_gaps {guard_slot_part guard_slot_part} {A} {1.5 1.5}} \
+    slots_meet {draw::top guard_slots_meet {guard_slot_part} {A B} 1.5 {slots {A 0 B 0}}} \
+    slots_apart {draw::top guard_slots_apart {guard_slot_part {guard_slot_part {A A1 B B1}}} {A A1 B} 1.5 {slots {A 0 A1 0}}} \
+    well_tap_ports {draw::well_tap guard_well_tap guard_slot_part {PW}} \
+    box_thin {draw::isolation_box guard_box_thin {{0 0 4 1} {0 2 4 3}} {{0 1.5 4 1.6}} 1.0}]
 
 # the results of every case, from one Magic run shared by the tests below
 proc guards {} {
@@ -360,6 +370,26 @@ test layout-5.11 {a box around no P-well active fails by name} -body {
 test layout-5.12 {a ring tap 0.6 um clear of the ring's corner passes, 10 nm closer fails} -body {
     list [guard box_tap_fit] [guard box_tap_past]
 } -result {ok {guard_box_past: ring tap at y 0.20 is off the ring's sides}}
+
+test layout-5.13 {a top cell with a gap count that does not fit its parts fails} -body {
+    list [guard slot_part] [guard top_gaps]
+} -result {ok {guard_top_gaps: 2 gaps for 2 parts}}
+
+# Two spines 0.7 um apart cannot carry bars at one height, while renamed
+# copies on parts 2.82 um apart can.
+test layout-5.14 {bars that share a height must keep apart, and renamed ports of copies may share one} -body {
+    list [guard slots_meet] [guard slots_apart]
+} -result {{guard_slots_meet: the bars of A and B share a height and meet} ok}
+
+test layout-5.15 {a well tap cell with other ports than PW and NW fails} -body {
+    guard well_tap_ports
+} -result {guard_well_tap: a well tap cell has the ports PW NW, not PW}
+
+# An N-well 0.1 um tall between two actives 1 um apart has no room to grow
+# to 2.4 um clear of them.
+test layout-5.16 {a thin N-well inside a box that cannot grow clear of the P-well actives fails} -body {
+    guard box_thin
+} -result {guard_box_thin: an N-well 0.100 um tall cannot grow clear of the P-well actives}
 
 if {$::tcltest::numTests(Failed) == 0} {
     foreach dir [glob -nocomplain -directory [temporaryDirectory] layout_*] {

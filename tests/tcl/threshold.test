@@ -351,6 +351,15 @@ proc step_setup {name set_v hit_v} {
     return [stub_setup $name $stub [list set_v $set_v hit_v $hit_v]]
 }
 
+# The netlist form of the faults sense_short_lvs and sense_short_detect,
+# whose strap signoff cannot extract: 1 mOhm from PW to VSS keeps PW at
+# 5 uV at 5 mA, so the flag is never set, while the N-well still trips.
+test threshold-9.1 {a P-well shorted to VSS sets no flag up to 5 mA, and the N-well side still detects} -body {
+    set shorted [setup short shunt_ohm 0.001]
+    list [terbik::threshold::flagged $shorted pw 5e-3 pw_high] \
+        [terbik::threshold::flagged $shorted nw 5e-3 nw_high]
+} -result {0 1}
+
 test threshold-8.1 {a simulated hit that takes OUT from 0.91 V to 0.89 V clears the flag} -body {
     dict get [terbik::threshold::hit_run [step_setup step 0.91 0.89] out 1e-4 run] cleared
 } -result 1

@@ -21,7 +21,7 @@ On a fresh machine two commands do all the set-up, from the root of a clone:
 | Magic | 8.3.629 | layout, through the PDK's device generators |
 | KLayout | 0.30.8 | the PDK's DRC deck, run by `signoff` |
 | signoff | as installed on the machine | the project's sign-off: DRC, LVS, extraction and every row of the specification |
-| Python with NumPy, pytest and the klayout module | 3.11 | independent checks only, among them the ring check `checks/ring.py` of isolated P-well boxes |
+| Python with NumPy, pytest and the klayout module | 3.11 | independent checks only, among them the region check of isolated P-well boxes (`checks/ring.py` and `checks/taps.py`) |
 | gnuplot | 6.0 (Debian's gnuplot-nox) | the threshold plot of `make characterise` only |
 
 The PDK is read from `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to /opt/pdk). No PDK file is copied into the repository.
@@ -35,7 +35,7 @@ The PDK is read from `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to /opt/pdk). N
 | `bin/terbik schematic` | writes the xschem schematics, symbols and testbenches, and netlists them into `build/netlist` and `benches` |
 | `bin/terbik layout` | writes the Magic scripts in `layout` and runs them into `build/gds`, and records the length and width of every isolated P-well box it draws in `design/boxes.tcl`, which the sizing and the benches read |
 | `bin/terbik threshold` | bisects the threshold of one well on a netlist at a corner; with `--bench` it is the thr bench under signoff; with `--hit out` or `--hit outb` it sweeps a hit on the latch's own drains with the flag set and prints the smallest current that clears it |
-| `make check-ring` | the ring check `checks/ring.py` on the built `bbics.gds`: every P-well over nBuLay must lie inside an unbroken N-well ring at least 0.62 um wide; it prints each gap with its place |
+| `make check-region` | the region check on the built `bbics.gds` and `bbics_guard8.gds`: the ring check `checks/ring.py` (every P-well over nBuLay inside an unbroken N-well ring at least 0.62 um wide; it prints each gap with its place) and the tap check `checks/taps.py` (no tap inside a box on VSS or VDD; it prints each offending tap with its net and place) |
 | `make characterise` | thresholds over corners, against a resistor from PW to VSS and against the pulse length, the box's capacitance at every corner (AC run of the kit's isolbox beside the hand figure) and the peak well voltages of 1 mA and 5 mA pulses, on the extracted sensor, into `doc/characterisation.rst` and `doc/bbics_thresholds.png` (needs gnuplot, outside CI) |
 | `make stretch` | the stretch sizing near 35 uA on the schematic netlist, into `doc/stretch.rst` |
 | `benches/review/run CORNER...` | the threshold against a large P-well load and against a resistor from PW to VSS, on the schematic netlist (design review S1 and S2) |
@@ -54,6 +54,8 @@ The front end bbics_fe is drawn by a procedure of its own (draw::frontend), beca
 
 The latch units are drawn dummy, A, B, B, A, dummy in both wells, with the dummies tied to the body of their well. No cell has a tap on VSS or VDD. The front end and the latch each have a `PW` tap and an N-well tap on `NW`. bbics_fe has no ring of its own, so that front ends can later sit inside the box of a guarded region.
 
+The block bbics_guard8 places the parts of the sensor and the guarded region guard8 side by side in one top cell, each group in its own isolated P-well box with nBuLay 6.5 um apart. guard8 is a row of eight dff with a well tap cell (gtap, one P+ tap on `PW` and one N+ tap on `NW`) before, between every two and after them, so that no device lies more than 20 um from a tap of its well (LU.a and LU.b). The cells sit 0.6 um apart, so that their N-wells merge into one. Magic reads N-well over nBuLay thinner than 2.28 um as the kit's pnpMPA, so the box writer grows every lower N-well inside a box to 2.4 um, and it joins to the ring an N-well that ends less than 0.62 um inside it (NW.b). The Metal4 bars of `VDD`, `VSS`, `PW` and `NW` run across both boxes, which joins the wells of the region and of the sensor in metal and to nothing else. Each dff has its own `D` and `Q` bit ports (D0 to D7 and Q0 to Q7), whose bars share one height, and the region's `CLK` bar shares its height with `RST`. The bench pulse_block runs the pulse rows on the extracted block with one kit `isolbox` per box and no load capacitor on the wells, and prints the small-signal capacitance of `PW` and `NW` at the rest point.
+
 The flip-flop dff is the cell of the guarded region. It is a static master-slave flip-flop with transmission gates, a local clock inverter pair (CLKB and CLKI) and a clocked inverter as the feedback of each latch, and Q is driven by an inverter. Its sizes are the fixed table `terbik::dff_sizes` in `tcl/terbik/common.tcl`, which the sizing never changes. It is drawn by draw::cell with three options. Its tracks are packed, so that nets whose spans do not meet share a track and each spine sits near its net. Its device cells overlap by 0.3 um, where the generators' N-well margins meet. It has no taps, so `PW` and `NW` are labels on its wells instead of spines. `NW` is a port on the N-well, while `PW` is plain text (GDS 40/25) on the P-well, because Magic writes a P-well label only as text. guard8 brings the taps, and signoff checks the dff only inside bbics_guard8. Alone it fails nothing but the latch-up rules LU.a and LU.b of the kit's deck.
 
 | port | function |
@@ -69,4 +71,4 @@ The flip-flop dff is the cell of the guarded region. It is a static master-slave
 
 ## Documents
 
-The sensor's datasheet is `doc/bbics.rst`, and the design review table is in `doc/design_review.rst`. The junction headroom and the well capacitance of bbics_guard8 are in `doc/bbics_guard8_headroom.rst`.
+The sensor's datasheet is `doc/bbics.rst`, that of the block with its guarded region is `doc/bbics_guard8.rst`, with the junction headroom and the well capacitance of the block in `doc/bbics_guard8_headroom.rst`, and the design review table is in `doc/design_review.rst`.
