@@ -35,16 +35,7 @@ proc ::terbik::threshold::main {argv} {
     }
     set well [dict get $options --well]
     check_well $well
-    set corner [dict get $options --corner]
-    terbik::corner $corner
-    set design [terbik::read_design [dict get $options --design]]
-    set dir [dict get $options --dir]
-    if {$dir eq ""} {
-        set dir [file join $terbik::root build threshold ${corner}_$well]
-    }
-    set boxes [terbik::cell_boxes [terbik::read_boxes [dict get $options --boxes]] bbics]
-    set setup [dict create netlist [file normalize $netlist] corner $corner \
-        loads [terbik::design_loads $design] boxes $boxes dir $dir]
+    set setup [run_setup $options $well]
     if {[dict get $options --pulse] ne ""} {
         set pulse [dict get $options --pulse]
         if {![string is double -strict $pulse] || $pulse <= 0} {
@@ -61,6 +52,20 @@ proc ::terbik::threshold::main {argv} {
     }
     set ith [find $setup $well]
     puts [format "ith_%s_ua = %.4g" $well [expr {$ith * 1e6}]]
+}
+
+# netlist, corner, design loads, boxes and run folder of a command line
+proc ::terbik::threshold::run_setup {options name} {
+    set corner [dict get $options --corner]
+    terbik::corner $corner
+    set design [terbik::read_design [dict get $options --design]]
+    set dir [dict get $options --dir]
+    if {$dir eq ""} {
+        set dir [file join $terbik::root build threshold ${corner}_$name]
+    }
+    set boxes [terbik::cell_boxes [terbik::read_boxes [dict get $options --boxes]] bbics]
+    return [dict create netlist [file normalize [dict get $options --netlist]] corner $corner \
+        loads [terbik::design_loads $design] boxes $boxes dir $dir]
 }
 
 proc ::terbik::threshold::check_well {well} {
@@ -391,16 +396,7 @@ proc ::terbik::threshold::hit_main {options} {
             terbik::fail "$option applies to the well runs, not to --hit"
         }
     }
-    set corner [dict get $options --corner]
-    terbik::corner $corner
-    set design [terbik::read_design [dict get $options --design]]
-    set dir [dict get $options --dir]
-    if {$dir eq ""} {
-        set dir [file join $terbik::root build threshold ${corner}_hit_$drain]
-    }
-    set boxes [terbik::cell_boxes [terbik::read_boxes [dict get $options --boxes]] bbics]
-    set setup [dict create netlist [file normalize [dict get $options --netlist]] corner $corner \
-        loads [terbik::design_loads $design] boxes $boxes dir $dir]
+    set setup [run_setup $options hit_$drain]
 
     set result [hit_sweep $setup $drain]
     puts [format "%-8s %10s %8s  %s" hit_ua out_set_v out_v cleared]
