@@ -69,7 +69,7 @@ A hit on OUT's N+ drain with the flag set pulls OUT below VSS, and most of its c
      - none
      - none
 
-The first trial with mpa at 3.0/0.5 um passed these sweeps but lost the flag at ss_cold in 16 of 50 mismatch samples of the extracted sensor, to 300 uA and 500 uA into OUT. OUT sat at -0.43 V, which overdrives mpb, while PW reached only 0.54 V, so OUTB rose to 0.65 V, where mpa is off, and mna held OUT low after the hit. mpa at L = 0.25 um sources the hit until PW is high enough for Mn1 to keep OUTB low.
+The first trial with mpa at 3.0/0.5 um passed these sweeps but lost the flag at ss_cold in 16 of 50 mismatch samples of the extracted sensor in ``signoff run signoff/bbics.toml`` (on the uncommitted tree of that trial; the waveforms are from its run of ss_cold sample 8), to 300 uA and 500 uA into OUT. OUT sat at -0.43 V, which overdrives mpb, while PW reached only 0.54 V, so OUTB rose to 0.65 V, where mpa is off, and mna held OUT low after the hit. mpa at L = 0.25 um sources the hit until PW is high enough for Mn1 to keep OUTB low.
 
 Thresholds
 ----------

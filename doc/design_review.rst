@@ -75,7 +75,7 @@ The table holds every finding against the plan of the sensor and its read path, 
    * - T1
      - A hit on the latch's own drains cleared a set flag unseen. With the flag set, a 60 ns current into OUT's N+ drain (OUT to PW) drives OUT below VSS, and the current that reaches PW stays below both thresholds. On the schematic of the sizes before this change, ``bin/terbik threshold --hit out`` cleared the flag from 100 uA at tt, 50 uA at ss_hot and 200 uA at ff_cold, and a hit out of OUTB's drain (NW to OUTB) cleared it at 100 uA at ff_cold.
      - high
-     - mpa at 3.0/0.25 um and mnb at 2.0/0.5 um hold the set state, and Mn0 and Mp1 at 4.0/0.13 um keep the reset ahead of them. None of the four sets a threshold. The first trial with mpa at 3.0/0.5 um still lost the flag at ss_cold in 16 of 50 samples of the extracted sensor, to 300 uA into OUT: OUT sat at -0.43 V, which overdrives mpb, while PW reached only 0.54 V, so OUTB rose to 0.65 V, where mpa is off and mna holds OUT low after the hit. mpa at L = 0.25 um sources the hit until PW is high enough for Mn1 to keep OUTB low.
+     - mpa at 3.0/0.25 um and mnb at 2.0/0.5 um hold the set state, and Mn0 and Mp1 at 4.0/0.13 um keep the reset ahead of them. None of the four sets a threshold. The first trial with mpa at 3.0/0.5 um still lost the flag at ss_cold in 16 of 50 samples of the extracted sensor in ``signoff run signoff/bbics.toml`` on the uncommitted tree of that trial, to 300 uA into OUT (waveforms of its ss_cold sample 8): OUT sat at -0.43 V, which overdrives mpb, while PW reached only 0.54 V, so OUTB rose to 0.65 V, where mpa is off and mna holds OUT low after the hit. mpa at L = 0.25 um sources the hit until PW is high enough for Mn1 to keep OUTB low.
      - Rows hold_set and hold_set_mc (bench hold: 10 uA to 5 mA into OUT's drain and out of OUTB's drain on a set flag, 7 corners and 50 samples) and reset_set and reset_set_mc (a 20 ns reset of the set flag) in ``signoff run``. The sweeps of ``bin/terbik threshold --hit`` on the schematic netlists before and after, at tt, ss_hot and ff_cold (doc/bbics.rst). Tests threshold-6.1 to threshold-8.2.
    * - T2
      - The second method of the laser map at every CI spot would take about 80 minutes on one core.

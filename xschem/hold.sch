@@ -21,21 +21,21 @@ C {lab_pin.sym} 450 330 0 0 {name=l11 sig_type=std_logic lab=0}
 C {vsource.sym} 600 300 0 0 {name=vrst value="pwl(0 \{vdd\} 20n \{vdd\} 20.1n 0 \{trst\} 0 \{trst+0.1n\} \{vdd\} \{trst+20n\} \{vdd\} \{trst+20.1n\} 0)"}
 C {lab_pin.sym} 600 270 0 0 {name=l12 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 600 330 0 0 {name=l13 sig_type=std_logic lab=0}
-C {isource.sym} 750 300 0 0 {name=iout value="pulse(0 \{iout\} 50n 100p 100p 60n 1)"}
-C {lab_pin.sym} 750 270 0 0 {name=l14 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 750 330 0 0 {name=l15 sig_type=std_logic lab=PW}
-C {isource.sym} 900 300 0 0 {name=iset value="pulse(0 1m 25n 100p 100p 10n 1)"}
+C {capa.sym} 750 300 0 0 {name=cpw value=1p m=1}
+C {lab_pin.sym} 750 270 0 0 {name=l14 sig_type=std_logic lab=PW}
+C {lab_pin.sym} 750 330 0 0 {name=l15 sig_type=std_logic lab=0}
+C {capa.sym} 900 300 0 0 {name=cnw value=0.2p m=1}
 C {lab_pin.sym} 900 270 0 0 {name=l16 sig_type=std_logic lab=NW}
-C {lab_pin.sym} 900 330 0 0 {name=l17 sig_type=std_logic lab=VSS}
-C {capa.sym} 1050 300 0 0 {name=cpw value=1p m=1}
-C {lab_pin.sym} 1050 270 0 0 {name=l18 sig_type=std_logic lab=PW}
+C {lab_pin.sym} 900 330 0 0 {name=l17 sig_type=std_logic lab=0}
+C {capa.sym} 1050 300 0 0 {name=cout value=10f m=1}
+C {lab_pin.sym} 1050 270 0 0 {name=l18 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1050 330 0 0 {name=l19 sig_type=std_logic lab=0}
-C {capa.sym} 1200 300 0 0 {name=cnw value=0.2p m=1}
-C {lab_pin.sym} 1200 270 0 0 {name=l20 sig_type=std_logic lab=NW}
-C {lab_pin.sym} 1200 330 0 0 {name=l21 sig_type=std_logic lab=0}
-C {capa.sym} 1350 300 0 0 {name=cout value=10f m=1}
-C {lab_pin.sym} 1350 270 0 0 {name=l22 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1350 330 0 0 {name=l23 sig_type=std_logic lab=0}
+C {isource.sym} 1200 300 0 0 {name=iout value="pulse(0 \{iout\} 50n 100p 100p 60n 1)"}
+C {lab_pin.sym} 1200 270 0 0 {name=l20 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1200 330 0 0 {name=l21 sig_type=std_logic lab=PW}
+C {isource.sym} 1350 300 0 0 {name=iset value="pulse(0 1m 25n 100p 100p 10n 1)"}
+C {lab_pin.sym} 1350 270 0 0 {name=l22 sig_type=std_logic lab=NW}
+C {lab_pin.sym} 1350 330 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {isource.sym} 1500 300 0 0 {name=ioutb value="pulse(0 \{ioutb\} 50n 100p 100p 60n 1)"}
 C {lab_pin.sym} 1500 270 0 0 {name=l24 sig_type=std_logic lab=NW}
 C {lab_pin.sym} 1500 330 0 0 {name=l25 sig_type=std_logic lab=OUTB}

@@ -27,14 +27,14 @@ C {lab_pin.sym} 750 330 0 0 {name=l15 sig_type=std_logic lab=PW}
 C {isource.sym} 900 300 0 0 {name=inw value="pulse(0 \{inw\} 100n 100p 100p 60n 1)"}
 C {lab_pin.sym} 900 270 0 0 {name=l16 sig_type=std_logic lab=NW}
 C {lab_pin.sym} 900 330 0 0 {name=l17 sig_type=std_logic lab=VSS}
-C {capa.sym} 1050 300 0 0 {name=cpw value="\{cpw\}" m=1}
-C {lab_pin.sym} 1050 270 0 0 {name=l18 sig_type=std_logic lab=PW}
+C {capa.sym} 1050 300 0 0 {name=cnw value=0.2p m=1}
+C {lab_pin.sym} 1050 270 0 0 {name=l18 sig_type=std_logic lab=NW}
 C {lab_pin.sym} 1050 330 0 0 {name=l19 sig_type=std_logic lab=0}
-C {capa.sym} 1200 300 0 0 {name=cnw value=0.2p m=1}
-C {lab_pin.sym} 1200 270 0 0 {name=l20 sig_type=std_logic lab=NW}
+C {capa.sym} 1200 300 0 0 {name=cout value=10f m=1}
+C {lab_pin.sym} 1200 270 0 0 {name=l20 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1200 330 0 0 {name=l21 sig_type=std_logic lab=0}
-C {capa.sym} 1350 300 0 0 {name=cout value=10f m=1}
-C {lab_pin.sym} 1350 270 0 0 {name=l22 sig_type=std_logic lab=OUT}
+C {capa.sym} 1350 300 0 0 {name=cpw value="\{cpw\}" m=1}
+C {lab_pin.sym} 1350 270 0 0 {name=l22 sig_type=std_logic lab=PW}
 C {lab_pin.sym} 1350 330 0 0 {name=l23 sig_type=std_logic lab=0}
 C {res.sym} 1500 300 0 0 {name=rsub value="\{rsub\}" m=1}
 C {lab_pin.sym} 1500 270 0 0 {name=l24 sig_type=std_logic lab=PW}

@@ -36,6 +36,9 @@ namespace eval terbik {
 
     # bench loads of PW and NW in pF, the specification's
     variable bench_loads {pw 1 nw 0.2}
+
+    # flip-flops in the guarded region guard8, in its schematic and layout
+    variable region_bits 8
 }
 
 proc terbik::fail {message} {

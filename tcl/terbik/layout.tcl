@@ -70,7 +70,6 @@ namespace eval terbik::layout {
 
     # the guarded region: eight dff in a row with a well tap cell before,
     # between every two and after, all 0.6 um apart so their N-wells merge
-    variable bits 8
     variable row_gap 0.6
     # nBuLay of two boxes 3.2 um apart (NBL.c) with the rings' 1.3 um each
     variable box_gap 6.5
@@ -78,7 +77,7 @@ namespace eval terbik::layout {
 }
 
 proc terbik::layout::region_row {} {
-    variable bits
+    set bits $terbik::region_bits
     set parts [list gtap]
     for {set bit 0} {$bit < $bits} {incr bit} {
         lappend parts [list dff [list D D$bit Q Q$bit]]
@@ -90,7 +89,7 @@ proc terbik::layout::region_row {} {
 }
 
 proc terbik::layout::bit_ports {} {
-    variable bits
+    set bits $terbik::region_bits
     set ports {}
     foreach name {D Q} {
         for {set bit 0} {$bit < $bits} {incr bit} {
@@ -101,7 +100,7 @@ proc terbik::layout::bit_ports {} {
 }
 
 proc terbik::layout::bit_slots {start} {
-    variable bits
+    set bits $terbik::region_bits
     set slots {}
     for {set bit 0} {$bit < $bits} {incr bit} {
         dict set slots D$bit $start

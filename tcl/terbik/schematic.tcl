@@ -81,11 +81,11 @@ proc terbik::schematic::add_region_cells {} {
     set bits {}
     set instances {}
     foreach name {D Q} {
-        for {set bit 0} {$bit < 8} {incr bit} {
+        for {set bit 0} {$bit < $terbik::region_bits} {incr bit} {
             lappend bits $name$bit
         }
     }
-    for {set bit 0} {$bit < 8} {incr bit} {
+    for {set bit 0} {$bit < $terbik::region_bits} {incr bit} {
         lappend instances x$bit dff [list VDD VSS PW NW CLK D$bit Q$bit]
     }
     dict set cells guard8 [dict create ports [concat {VDD VSS PW NW CLK} $bits] instances $instances]
@@ -220,6 +220,17 @@ proc terbik::schematic::cell_sheet {cell body sizes} {
 }
 
 # The benches load the wells with the capacitance the sensor was sized for.
+# the bench parts without the named ones, each of which must be there
+proc terbik::schematic::without {parts args} {
+    foreach name $args {
+        if {![dict exists $parts $name]} {
+            terbik::fail "bench part $name to replace is not there"
+        }
+        set parts [dict remove $parts $name]
+    }
+    return $parts
+}
+
 proc terbik::schematic::bench_sheet {bench loads {all_boxes {}}} {
     variable label_count 0
     variable cells
@@ -238,56 +249,47 @@ proc terbik::schematic::bench_sheet {bench loads {all_boxes {}}} {
         lappend lines [label $px $py $net]
         incr pin
     }
+    # name, then symbol, nets and attributes
     set parts {
-        vdd  vsource {VDD 0}  {value="\{vdd\}"}
-        vss  vsource {VSS 0}  {value=0}
-        vrst vsource {RST 0}  {value="pulse(\{vdd\} 0 20n 100p 100p 1 2)"}
-        ipw  isource {VDD PW} {value="pulse(0 \{ipw\} 100n 100p 100p 60n 1)"}
-        inw  isource {NW VSS} {value="pulse(0 \{inw\} 100n 100p 100p 60n 1)"}
-        cpw  capa    {PW 0}   {value=@PWp m=1}
-        cnw  capa    {NW 0}   {value=@NWp m=1}
-        cout capa    {OUT 0}  {value=10f m=1}
+        vdd  {vsource {VDD 0}  {value="\{vdd\}"}}
+        vss  {vsource {VSS 0}  {value=0}}
+        vrst {vsource {RST 0}  {value="pulse(\{vdd\} 0 20n 100p 100p 1 2)"}}
+        ipw  {isource {VDD PW} {value="pulse(0 \{ipw\} 100n 100p 100p 60n 1)"}}
+        inw  {isource {NW VSS} {value="pulse(0 \{inw\} 100n 100p 100p 60n 1)"}}
+        cpw  {capa    {PW 0}   {value=@PWp m=1}}
+        cnw  {capa    {NW 0}   {value=@NWp m=1}}
+        cout {capa    {OUT 0}  {value=10f m=1}}
     }
     set parts [string map [list @PW [dict get $loads pw] @NW [dict get $loads nw]] $parts]
 
     # The hold bench sets the flag with 1 mA out of NW, hits the latch's own
     # drains from 50 ns, and pulses RST at trst.
     if {$bench eq "hold"} {
-        set parts [string map [list \
-            {ipw  isource {VDD PW} {value="pulse(0 \{ipw\} 100n 100p 100p 60n 1)"}} \
-            {iout isource {OUT PW} {value="pulse(0 \{iout\} 50n 100p 100p 60n 1)"}} \
-            {inw  isource {NW VSS} {value="pulse(0 \{inw\} 100n 100p 100p 60n 1)"}} \
-            {iset isource {NW VSS} {value="pulse(0 1m 25n 100p 100p 10n 1)"}} \
-            {vrst vsource {RST 0}  {value="pulse(\{vdd\} 0 20n 100p 100p 1 2)"}} \
-            {vrst vsource {RST 0}  {value="pwl(0 \{vdd\} 20n \{vdd\} 20.1n 0 \{trst\} 0 \{trst+0.1n\} \{vdd\} \{trst+20n\} \{vdd\} \{trst+20.1n\} 0)"}}] $parts]
-        lappend parts ioutb isource {NW OUTB} {value="pulse(0 \{ioutb\} 50n 100p 100p 60n 1)"}
+        set parts [without $parts ipw inw]
+        dict set parts vrst [list vsource {RST 0} {value="pwl(0 \{vdd\} 20n \{vdd\} 20.1n 0 \{trst\} 0 \{trst+0.1n\} \{vdd\} \{trst+20n\} \{vdd\} \{trst+20.1n\} 0)"}]
+        dict set parts iout [list isource {OUT PW} {value="pulse(0 \{iout\} 50n 100p 100p 60n 1)"}]
+        dict set parts iset [list isource {NW VSS} {value="pulse(0 1m 25n 100p 100p 10n 1)"}]
+        dict set parts ioutb [list isource {NW OUTB} {value="pulse(0 \{ioutb\} 50n 100p 100p 60n 1)"}]
     }
 
     # The block bench loads the wells with the extracted block and its
     # boxes alone, and takes the small-signal load of each well first.
     if {$bench eq "pulse_block"} {
-        set parts [string map [list \
-            {ipw  isource {VDD PW} {value="pulse(0 \{ipw\} 100n 100p 100p 60n 1)"}} \
-            {ipw  isource {VDD PW} {value="dc 0 ac \{apw\} pulse(0 \{ipw\} 100n 100p 100p 60n 1)"}} \
-            {inw  isource {NW VSS} {value="pulse(0 \{inw\} 100n 100p 100p 60n 1)"}} \
-            {inw  isource {NW VSS} {value="dc 0 ac \{anw\} pulse(0 \{inw\} 100n 100p 100p 60n 1)"}}] $parts]
-        set kept {}
-        foreach {name symbol nets attributes} $parts {
-            if {$name ni {cpw cnw}} {
-                lappend kept $name $symbol $nets $attributes
-            }
-        }
-        set parts $kept
+        set parts [without $parts cpw cnw]
+        dict set parts ipw [list isource {VDD PW} {value="dc 0 ac \{apw\} pulse(0 \{ipw\} 100n 100p 100p 60n 1)"}]
+        dict set parts inw [list isource {NW VSS} {value="dc 0 ac \{anw\} pulse(0 \{inw\} 100n 100p 100p 60n 1)"}]
     }
 
     # The region bench swaps the P-well load and adds the substrate path to
     # the VSS taps of other blocks, both as parameters of its runs.
     if {$bench eq "region"} {
-        set parts [string map [list "value=[dict get $loads pw]p m=1" {value="\{cpw\}" m=1}] $parts]
-        lappend parts rsub res {PW VSS} {value="\{rsub\}" m=1}
+        set parts [without $parts cpw]
+        dict set parts cpw {capa {PW 0} {value="\{cpw\}" m=1}}
+        dict set parts rsub {res {PW VSS} {value="\{rsub\}" m=1}}
     }
     set index 0
-    foreach {name symbol nets attributes} $parts {
+    dict for {name part} $parts {
+        lassign $part symbol nets attributes
         set x [expr {300 + 150 * $index}]
         lappend lines "C {$symbol.sym} $x 300 0 0 {name=$name $attributes}"
         lappend lines [label $x 270 [lindex $nets 0]]

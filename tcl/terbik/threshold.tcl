@@ -99,7 +99,6 @@ proc ::terbik::threshold::deck {setup well amplitude} {
     variable delay_ns
     variable edge_ns
     variable read_after_ns
-    variable out_load
     set width [expr {[dict exists $setup pulse_ns] ? [dict get $setup pulse_ns] : $pulse_ns}]
     set read [expr {$delay_ns + 2 * $edge_ns + $width + $read_after_ns}]
     set where [expr {$well eq "pw" ? "into the P-well" : "out of the N-well"}]
@@ -116,10 +115,7 @@ proc ::terbik::threshold::deck {setup well amplitude} {
     if {[dict exists $setup shunt_ohm]} {
         lappend lines [format "rshunt PW VSS %g" [dict get $setup shunt_ohm]]
     }
-    lappend lines {*}[box_lines $setup]
-    lappend lines "cpw PW 0 [dict get $setup loads pw]p" \
-        "cnw NW 0 [dict get $setup loads nw]p" \
-        "cout OUT 0 $out_load" \
+    lappend lines {*}[deck_loads $setup] \
         ".control" \
         [format "tran 0.1n %gn" [expr {$read + 1.0}]] \
         [format "meas tran out_v find v(out) at=%gn" $read] \
@@ -144,6 +140,13 @@ proc ::terbik::threshold::box_lines {setup} {
             [dict get $box l] [dict get $box w]]
     }
     return $lines
+}
+
+# the boxes and the bench loads of PW, NW and OUT
+proc ::terbik::threshold::deck_loads {setup} {
+    variable out_load
+    return [concat [box_lines $setup] [list "cpw PW 0 [dict get $setup loads pw]p" \
+        "cnw NW 0 [dict get $setup loads nw]p" "cout OUT 0 $out_load"]]
 }
 
 # 1 when the flag is set, 0 when not. A failed run or a missing value is
@@ -269,7 +272,6 @@ proc ::terbik::threshold::hit_deck {setup drain amplitude} {
     variable pulse_ns
     variable edge_ns
     variable read_after_ns
-    variable out_load
     variable hit_ns
     variable set_ns
     variable set_width_ns
@@ -288,10 +290,7 @@ proc ::terbik::threshold::hit_deck {setup drain amplitude} {
         lappend lines "ioutb NW OUTB $hit"
     }
 
-    lappend lines {*}[box_lines $setup]
-    lappend lines "cpw PW 0 [dict get $setup loads pw]p" \
-        "cnw NW 0 [dict get $setup loads nw]p" \
-        "cout OUT 0 $out_load" \
+    lappend lines {*}[deck_loads $setup] \
         ".control" \
         [format "tran 0.1n %gn" [expr {$read + 1.0}]] \
         [format "meas tran out_set_v find v(out) at=%gn" $set_read_ns] \

@@ -143,4 +143,10 @@ test bench-figures {the pulse bench measures every figure of its rows} -body {
 foreach name {missing garbled written} {
     file delete -force [file join [temporaryDirectory] $name]
 }
+test schematic-9.1 {a bench part to replace that is not there fails by name, one that is goes} -body {
+    set parts {vdd {vsource {VDD 0} {value=1}} cpw {capa {PW 0} {value=1p}}}
+    list [dict keys [terbik::schematic::without $parts cpw]] \
+        [catch {terbik::schematic::without $parts cnw} message] $message
+} -result {vdd 1 {bench part cnw to replace is not there}}
+
 cleanupTests

@@ -597,7 +597,11 @@ proc ::draw::top {cell parts ports gap {options {}}} {
     }
     set boxed [expr {[dict exists $options boxed] ? [dict get $options boxed] : 0}]
     if {$boxed eq "1"} {
-        set groups [list [lsearch -all [lrepeat [llength $parts] x] x]]
+        set group {}
+        for {set index 0} {$index < [llength $parts]} {incr index} {
+            lappend group $index
+        }
+        set groups [list $group]
     } elseif {$boxed eq "0"} {
         set groups {}
     } else {
