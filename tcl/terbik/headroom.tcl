@@ -318,10 +318,11 @@ proc ::terbik::headroom::depletion {part reverse} {
     return [expr {[dict get $part c] / (1.0 + $reverse / [dict get $part v]) ** [dict get $part m]}]
 }
 
-# Capacitance of a well at rest (PW at 0 V, NW at VDD), pF. A node off the
-# rails counts at half VDD, since its logic state is not known here, and
-# every other net, the far well too, is an AC ground at 1 MHz.
-proc ::terbik::headroom::hand_capacitance {circuit well boxes vdd} {
+# Capacitance of a well at rest (PW at 0 V, NW at VDD), or moved off its
+# rail by shift volts, pF. A node off the rails counts at half VDD, since
+# its logic state is not known here, and every other net, the far well
+# too, is an AC ground at 1 MHz.
+proc ::terbik::headroom::hand_capacitance {circuit well boxes vdd {shift 0.0}} {
     variable wells
     variable juncap
     variable gate
@@ -333,7 +334,7 @@ proc ::terbik::headroom::hand_capacitance {circuit well boxes vdd} {
     foreach junction [junctions $circuit $well] {
         set node [dict get $junction node]
         set level [expr {$node eq "VDD" ? $vdd : ($node eq "VSS" ? 0.0 : $vdd / 2.0)}]
-        set reverse [expr {$well eq "pw" ? $level : $vdd - $level}]
+        set reverse [expr {$well eq "pw" ? $level - $shift : $vdd - $shift - $level}]
         set width [dict get $junction width]
         set sti [expr {max([dict get $junction perimeter] - $width, 0.0)}]
         set junction_ff [expr {$junction_ff + [dict get $junction area] * [depletion [dict get $parameters bot] $reverse] \
@@ -380,7 +381,7 @@ proc ::terbik::headroom::hand_capacitance {circuit well boxes vdd} {
         }
     }
 
-    set box_pf [terbik::model::box_load $boxes $well 0.0 $vdd]
+    set box_pf [terbik::model::box_load $boxes $well $shift $vdd]
     set result [dict create box $box_pf junctions [expr {$junction_ff / 1e3}] \
         wiring [expr {$wiring_ff / 1e3}] substrate [expr {$substrate_ff / 1e3}] gates [expr {$gate_ff / 1e3}]]
     dict set result region [expr {[dict get $result junctions] + [dict get $result wiring] + [dict get $result gates]}]

@@ -46,10 +46,13 @@ namespace eval ::terbik::size {
     # refinement by bisection on the schematic netlist at the typical corner
     variable rounds 6
     variable refine_tolerance 0.02
+
+    # a charge floor this close to the target is refused
+    variable floor_margin 0.20
 }
 
 proc ::terbik::size::usage {} {
-    return "usage: terbik size ?--target UA? ?--pw-load PF? ?--nw-load PF? ?--design DIR? ?--work DIR? ?--boxes FILE? ?--hand-only?\n       (--boxes defaults to boxes.tcl in the design folder)"
+    return "usage: terbik size ?--target UA? ?--pw-load PF? ?--nw-load PF? ?--region CELL? ?--design DIR? ?--work DIR? ?--boxes FILE? ?--hand-only?\n       (--boxes defaults to boxes.tcl in the design folder; --region reads regions/CELL.tcl there and writes bbics_CELL.tcl)"
 }
 
 proc ::terbik::size::main {argv} {
@@ -59,18 +62,33 @@ proc ::terbik::size::main {argv} {
     set options [terbik::options [dict create --target $default_target \
         --pw-load [dict get $terbik::model::loads pw] --nw-load [dict get $terbik::model::loads nw] \
         --design [file join $terbik::root design] --work [file join $terbik::root build size] \
-        --boxes ""] $argv [usage] --hand-only]
+        --boxes "" --region ""] $argv [usage] --hand-only]
     set target [check_target [dict get $options --target]]
-    set loads {}
-    foreach well {pw nw} {
-        dict set loads $well [check_load --$well-load [dict get $options --$well-load]]
-    }
+    set region [dict get $options --region]
     set design [file normalize [dict get $options --design]]
     set work [file normalize [dict get $options --work]]
     set hand_only [dict get $options --hand-only]
 
     if {![file isdirectory $design]} {
         terbik::fail "design folder $design not found"
+    }
+    if {$region eq ""} {
+        set loads {}
+        foreach well {pw nw} {
+            dict set loads $well [check_load --$well-load [dict get $options --$well-load]]
+        }
+        set output bbics.tcl
+        set name "the region"
+    } else {
+        foreach option {--pw-load --nw-load} {
+            if {$option in $argv} {
+                terbik::fail "$option cannot be given with --region, whose loads come from its region file"
+            }
+        }
+        source [file join $terbik::here region.tcl]
+        set loads [dict get [terbik::region::read [file join $design regions $region.tcl]] loads]
+        set output bbics_$region.tcl
+        set name "region $region"
     }
     set process [terbik::model::read_process [file join $design process.tcl]]
 
@@ -82,7 +100,8 @@ proc ::terbik::size::main {argv} {
     }
     set boxes [terbik::cell_boxes [terbik::read_boxes $boxes_path] bbics]
 
-    set sizes [hand_sizes [dict get $process $typical] $target $loads $boxes]
+    check_floor [charge_floor $process [switch_sizes [dict get $process $typical]] $loads $boxes] $target $name
+    set sizes [hand_sizes [dict get $process $typical] $target [load_at $loads $typical] $boxes]
 
     # checks
     terbik::check_sizes $sizes "sizing"
@@ -104,44 +123,50 @@ proc ::terbik::size::main {argv} {
             $round [dict get $reached pw] [dict get $reached nw] $typical]
     }
 
-    set path [file join $design bbics.tcl]
-    terbik::write_file $path [design_text $sizes $target $loads $hand_only $note]
+    set path [file join $design $output]
+    terbik::write_file $path [design_text $sizes $target [load_at $loads $typical] $hand_only $note $region]
     puts [format "loads %g pF on PW, %g pF on NW, and %d isolated P-well box(es)" \
-        [dict get $loads pw] [dict get $loads nw] [llength $boxes]]
+        [dict get [load_at $loads $typical] pw] [dict get [load_at $loads $typical] nw] [llength $boxes]]
     puts "hand model at the final sizes:"
     puts [format_table $table]
     puts $note
     puts "wrote $path"
 }
 
-# The width of Mn2 (Mp2) is scaled by the target over the bisected
-# threshold, which grows with that width; the settling term makes the
-# growth a little slower than linear, so the loop closes from both sides.
+# The threshold grows with W/L of Mn2 (Mp2), but only slowly near the
+# charge floor, where scaling W by target over threshold closes the gap by
+# little more than floor/target a round. So W/L is solved by the secant
+# method on log(W/L) against log(threshold): the first step takes the
+# slope as one, every later one the slope of the last two rounds.
 proc ::terbik::size::refine {sizes target loads work {boxes {}}} {
     variable rounds
     variable refine_tolerance
     variable typical
     set reached {}
+    set history {pw {} nw {}}
     set pending {pw mn2 nw mp2}
+    set tt_loads [load_at $loads $typical]
     for {set round 1} {$round <= $rounds} {incr round} {
         set dir [file join $work round$round]
         file delete -force $dir
         file mkdir $dir
-        terbik::write_file [file join $dir bbics.tcl] [design_text $sizes $target $loads 0 "round $round"]
+        terbik::write_file [file join $dir bbics.tcl] [design_text $sizes $target $tt_loads 0 "round $round"]
         terbik::schematic::main [list --design [file join $dir bbics.tcl] --sheets [file join $dir xschem] \
             --netlists [file join $dir netlist] --benches [file join $dir benches]]
         set netlist [file join $dir netlist bbics.spice]
 
         set next {}
         foreach {well device} $pending {
-            set setup [dict create netlist $netlist corner $typical loads $loads boxes $boxes \
+            set setup [dict create netlist $netlist corner $typical loads $tt_loads boxes $boxes \
                 dir [file join $dir $well]]
             set ith [expr {[terbik::threshold::find $setup $well] * 1e6}]
             dict set reached $well $ith
             puts [format "round %d: %s threshold %.2f uA with %s at %s/%s" $round $well $ith $device \
                 [dict get $sizes $device w] [dict get $sizes $device l]]
             if {abs($ith / $target - 1.0) > $refine_tolerance} {
-                set ratio [expr {[terbik::model::ratio $sizes $device] * $target / $ith}]
+                set point [list [expr {log([terbik::model::ratio $sizes $device])}] [expr {log($ith / $target)}]]
+                dict lappend history $well $point
+                set ratio [expr {exp([secant_step [dict get $history $well]])}]
                 dict set sizes $device [device_size $ratio 1]
                 lappend next $well $device
             }
@@ -159,6 +184,74 @@ proc ::terbik::size::refine {sizes target loads work {boxes {}}} {
         $target [expr {100 * $refine_tolerance}] $rounds [join $misses {, }]]
 }
 
+# Next log(W/L) from the points {log(W/L) log(threshold/target)} so far.
+# A slope that is not positive, or comes from two points of one size,
+# falls back to one; a step is kept within a factor of four in W/L.
+proc ::terbik::size::secant_step {points} {
+    lassign [lindex $points end] x f
+    set slope 1.0
+    if {[llength $points] >= 2} {
+        lassign [lindex $points end-1] x0 f0
+        if {abs($x - $x0) > 1e-9} {
+            set trial [expr {($f - $f0) / ($x - $x0)}]
+            if {[terbik::finite $trial] && $trial > 0.02} {
+                set slope $trial
+            }
+        }
+    }
+    set step [expr {-$f / $slope}]
+    set limit [expr {log(4.0)}]
+    return [expr {$x + max(-$limit, min($limit, $step))}]
+}
+
+# the loads of one corner, from a plain {pw C nw C} or from loads by corner
+proc ::terbik::size::load_at {loads corner} {
+    if {[dict exists $loads $corner]} {
+        return [dict get $loads $corner]
+    }
+    return $loads
+}
+
+# The charge floor C V_trip / 60 ns of each well at the coldest corners,
+# where V_trip is highest, with the box of the sensor in C. The largest is
+# returned as {uA well corner}.
+proc ::terbik::size::charge_floor {process sizes loads boxes} {
+    set coldest [tcl::mathfunc::min {*}[lmap corner [dict keys $terbik::corners] {
+        dict get $terbik::corners $corner temp
+    }]]
+    set worst {}
+    foreach corner [dict keys $terbik::corners] {
+        if {[dict get $terbik::corners $corner temp] != $coldest} continue
+        set parameters [dict get $process $corner]
+        foreach well {pw nw} {
+            set vtrip [dict get [terbik::model::trip $parameters $sizes $well] vtrip]
+            set load [dict get [load_at $loads $corner] $well]
+            set box [terbik::model::box_load $boxes $well $vtrip [dict get $parameters vdd]]
+            set floor [expr {1e6 * ($load + $box) * 1e-12 * $vtrip / ($terbik::model::pulse_ns * 1e-9)}]
+            if {$worst eq {} || $floor > [lindex $worst 0]} {
+                set worst [list $floor $well $corner]
+            }
+        }
+    }
+    return $worst
+}
+
+# A region whose floor comes within the margin of the target cannot be
+# sensed by one front end; the count is the fewest that put each share of
+# the region below the margin.
+proc ::terbik::size::check_floor {floor target name} {
+    variable floor_margin
+    lassign $floor current well corner
+    set allowed [expr {(1.0 - $floor_margin) * $target}]
+    if {$current >= $allowed} {
+        set count [expr {int(floor($current / $allowed)) + 1}]
+        terbik::fail [format "%s is refused: the charge floor C V_trip / %g ns of %s at %s is %.1f uA,\
+            within %.0f%% of the target %.1f uA. Split it among %d front ends (sensor grid)." \
+            $name $terbik::model::pulse_ns [string toupper $well] $corner $current \
+            [expr {100 * $floor_margin}] $target $count]
+    }
+}
+
 proc ::terbik::size::check_target {value} {
     if {![terbik::finite $value] || $value <= 0} {
         terbik::fail "target '$value' is not a positive current in uA"
@@ -173,21 +266,24 @@ proc ::terbik::size::check_load {option value} {
     return [expr {double($value)}]
 }
 
-proc ::terbik::size::hand_sizes {process target {loads ""} {boxes {}}} {
+# Mn1 and Mp0 from the holding current of the latch, which set the trip
+proc ::terbik::size::switch_sizes {process} {
     variable fixed
     variable overdrive
-    variable length
     set sizes $fixed
-    if {$loads eq ""} {
-        set loads $terbik::model::loads
-    }
-
-    # Mn1 and Mp0 from the holding current of the latch
     foreach {well device type} {pw mn1 nmos nw mp0 pmos} {
         set hold [terbik::model::holding_current $process $sizes $well]
         set k [dict get $process $type k_sat]
         dict set sizes $device [device_size [expr {2.0 * $hold / ($k * $overdrive ** 2)}]]
     }
+    return $sizes
+}
+
+proc ::terbik::size::hand_sizes {process target {loads ""} {boxes {}}} {
+    if {$loads eq ""} {
+        set loads $terbik::model::loads
+    }
+    set sizes [switch_sizes $process]
 
     # Mn2 and Mp2 for the target threshold
     foreach {well device} {pw mn2 nw mp2} {
@@ -288,7 +384,8 @@ proc ::terbik::size::corner_table {process sizes loads {boxes {}}} {
     set table [dict create]
     foreach name [dict keys $terbik::corners] {
         foreach well {pw nw} {
-            if {[catch {terbik::model::well [dict get $process $name] $sizes $well [dict get $loads $well] $boxes} \
+            if {[catch {terbik::model::well [dict get $process $name] $sizes $well \
+                    [dict get [load_at $loads $name] $well] $boxes} \
                     result options]} {
                 if {[dict get $options -errorcode] ne "TERBIK"} {
                     return -options $options $result
@@ -312,11 +409,15 @@ proc ::terbik::size::format_table {table} {
     return [join $lines \n]
 }
 
-proc ::terbik::size::design_text {sizes target loads {hand_only 0} {note ""}} {
+proc ::terbik::size::design_text {sizes target loads {hand_only 0} {note ""} {region ""}} {
     set command "bin/terbik size --target [format %g $target]"
-    foreach well {pw nw} {
-        if {[dict get $loads $well] != [dict get $terbik::model::loads $well]} {
-            append command " --$well-load [format %g [dict get $loads $well]]"
+    if {$region ne ""} {
+        append command " --region $region"
+    } else {
+        foreach well {pw nw} {
+            if {[dict get $loads $well] != [dict get $terbik::model::loads $well]} {
+                append command " --$well-load [format %g [dict get $loads $well]]"
+            }
         }
     }
     if {$hand_only} {
@@ -325,6 +426,9 @@ proc ::terbik::size::design_text {sizes target loads {hand_only 0} {note ""}} {
     set lines [list "# generated by `terbik size`; remake with: $command"]
     if {$note ne ""} {
         lappend lines "# $note"
+    }
+    if {$region ne ""} {
+        lappend lines "set region $region"
     }
     lappend lines "set target_ua [format %.1f $target]"
     lappend lines "set loads_pf {pw [format %g [dict get $loads pw]] nw [format %g [dict get $loads nw]]}"

@@ -13,6 +13,7 @@ namespace eval terbik {
         characterise {characterise.tcl terbik::characterise::main}
         dff-check  {dff.tcl       terbik::dff::main}
         headroom   {headroom.tcl  terbik::headroom::main}
+        region     {region.tcl    terbik::region::main}
     }
 }
 

@@ -167,15 +167,51 @@ test refine-2.5 {an N-well 2.1% off in the last round fails while the P-well is 
     }
 } -match glob -output "*round 6: nw threshold 64.32 uA*" -result {TERBIK {refinement missed 63.0 uA within 2% after 6 rounds (pw 63.0 uA, nw 64.3 uA); design left untouched}}
 
-# Terbik architecture, section Sizing, asks for a secant on log W/L here.
-# refine scales W/L by the target over the bisected threshold instead,
-# which leaves both wells at 60.7 uA after 6 rounds.
-test refine-2.6 {with a charge floor at 90% of the target and a first guess at half the W/L, refine reaches 2% within 6 rounds} -constraints knownBug -body {
+test refine-2.6 {with a charge floor at 90% of the target and a first guess at half the W/L, refine reaches 2% within 6 rounds} -body {
     floored {
         lassign [terbik::size::refine $hand 63.0 $loads [scratch floor]] sizes reached round
     }
-    list [within [dict get $reached pw]] [within [dict get $reached nw]]
-} -output "*round*" -match glob -result {1 1}
+    list [within [dict get $reached pw]] [within [dict get $reached nw]] [expr {$round <= 6}]
+} -output "*round*" -match glob -result {1 1 1}
+
+# plain scaling by target over threshold on the same floor, for comparison
+test refine-2.7 {on that floor, scaling W/L by target over threshold is still more than 2% off after 6 rounds} -body {
+    set ratio [terbik::model::ratio $hand mn2]
+    for {set round 1} {$round <= 6} {incr round} {
+        set ith [expr {63.0 * (0.9 + 0.1 * $ratio / (2.0 * [terbik::model::ratio $hand mn2]))}]
+        set ratio [expr {$ratio * 63.0 / $ith}]
+    }
+    expr {$ith / 63.0 < 0.98}
+} -result 1
+
+test refine-3.1 {the first step takes the slope as one} -body {
+    format %.4f [terbik::size::secant_step {{0.0 0.1}}]
+} -result -0.1000
+
+test refine-3.2 {a later step takes the slope of the last two points} -body {
+    format %.4f [terbik::size::secant_step {{9.0 9.0} {0.0 -0.2} {1.0 0.3}}]
+} -result 0.4000
+
+test refine-3.3 {a slope that is not positive, or two points of one size, fall back to one} -body {
+    list [format %.4f [terbik::size::secant_step {{0.0 -0.2} {1.0 -0.3}}]] \
+        [format %.4f [terbik::size::secant_step {{1.0 -0.2} {1.0 0.1}}]]
+} -result {1.3000 0.9000}
+
+test refine-3.4 {a step is kept within a factor of four in W/L, each way} -body {
+    list [format %.4f [expr {exp([terbik::size::secant_step {{0.0 -0.1} {0.01 -0.0995}}])}]] \
+        [format %.4f [expr {exp([terbik::size::secant_step {{0.0 3.0}}])}]]
+} -result {4.0402 0.2500}
+
+# Finding T3 of the review: 8.5 pF on PW. At 63 uA such a region is
+# refused, so the target is 100 uA, with the floor near 60% of it at tt.
+test refine-4.1 {a region of 8.5 pF on PW is sized on the schematic within 2% in at most 6 rounds} -body {
+    set dir [scratch region85]
+    file copy [file join $root design process.tcl] [file join $root design boxes.tcl] $dir
+    terbik::size::main [list --design $dir --work [file join $dir work] --target 100 --pw-load 8.5]
+    set text [terbik::read_file [file join $dir bbics.tcl]]
+    regexp {refined in ([0-9]+) rounds to ([0-9.]+) uA on PW and ([0-9.]+) uA on NW} $text -> round pw nw
+    list [expr {$round <= 6}] [expr {abs($pw / 100.0 - 1) <= 0.02}] [expr {abs($nw / 100.0 - 1) <= 0.02}]
+} -output "*round 1: pw threshold*" -match glob -result {1 1 1}
 
 if {$::tcltest::numTests(Failed) == 0} {
     foreach dir [glob -nocomplain -directory [temporaryDirectory] refine_*] {
