@@ -1,7 +1,8 @@
+SHELL := /bin/bash
 TERBIK := bin/terbik
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all build size netlists layouts check-region signoff test process characterise headroom stretch clean
+.PHONY: all build size netlists layouts check-region signoff test process characterise headroom stretch block clean
 
 all: build signoff
 
@@ -54,6 +55,29 @@ stretch:
 		--netlists $(STRETCH)/netlist --benches $(STRETCH)/benches
 	$(TERBIK) characterise --netlist $(STRETCH)/netlist/bbics.spice --design $(STRETCH)/design/bbics.tcl \
 		--only corners --name stretch --work $(STRETCH)/characterise
+
+# The weekly flow for one guarded region: its layout and netlist, its well
+# loads, a sensor sized for them, the block drawn and checked, the whole
+# sign-off, and the block's datasheet doc/bbics_$(REGION).rst. It ends with
+# the verdict of signoff run and its status.
+REGION ?= guard8
+BLOCK_LOG := build/block/$(REGION)
+block:
+	mkdir -p $(BLOCK_LOG)
+	$(TERBIK) schematic
+	$(TERBIK) layout --cells $(REGION)
+	$(TERBIK) region $(REGION)
+	$(TERBIK) size --region $(REGION)
+	$(TERBIK) schematic
+	$(TERBIK) layout
+	{ python3 checks/ring.py build/gds/bbics_$(REGION).gds && \
+		python3 checks/taps.py build/gds/bbics_$(REGION).gds; } > $(BLOCK_LOG)/region_check.txt 2>&1; \
+		status=$$?; cat $(BLOCK_LOG)/region_check.txt; exit $$status
+	$(TERBIK) headroom --region $(REGION)
+	set -o pipefail; signoff run signoff/bbics.toml 2>&1 | tee $(BLOCK_LOG)/signoff.log; \
+		status=$$?; \
+		$(TERBIK) datasheet $(REGION) --region-check $(BLOCK_LOG)/region_check.txt || status=1; \
+		tail -n 1 $(BLOCK_LOG)/signoff.log; exit $$status
 
 # one-off device extraction behind design/process.tcl
 process:

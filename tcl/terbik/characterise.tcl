@@ -118,7 +118,7 @@ proc ::terbik::characterise::tasks {{only all}} {
 # Runs the bisections as separate terbik processes, a few at a time, each
 # in its own folder. A task may name its own design file after the shunt,
 # in place of the common one. Any failure stops the whole characterisation.
-proc ::terbik::characterise::run {tasks netlist work jobs {design ""} {boxes ""}} {
+proc ::terbik::characterise::run {tasks netlist work jobs {design ""} {boxes ""} {extra {}}} {
     variable state
     variable outputs
     array unset outputs
@@ -140,6 +140,7 @@ proc ::terbik::characterise::run {tasks netlist work jobs {design ""} {boxes ""}
             if {$boxes ne ""} {
                 lappend command --boxes $boxes
             }
+            lappend command {*}$extra
             set channel [open "|[join [lmap word $command {list $word}] { }] 2>@1" r]
             fconfigure $channel -blocking 0
             set outputs($channel) ""

@@ -41,6 +41,19 @@ namespace eval terbik {
     variable region_bits 8
 }
 
+# The pulse bench and the row names of a region's block. guard8's block
+# keeps the bench and rows of the locked specification.
+proc terbik::block_bench {region} {
+    return [expr {$region eq "guard8" ? "pulse_block" : "pulse_$region"}]
+}
+
+proc terbik::block_rows {region} {
+    set suffix [expr {$region eq "guard8" ? "block" : $region}]
+    return [lmap row {detect_pw detect_nw quiet_pw quiet_nw quiet_reset delay_pw delay_nw} {
+        string cat $row _ $suffix
+    }]
+}
+
 proc terbik::fail {message} {
     return -code error -errorcode TERBIK $message
 }

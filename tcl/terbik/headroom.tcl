@@ -2,6 +2,7 @@ source [file join $terbik::here model.tcl]
 
 namespace eval ::terbik::headroom {
     variable cell bbics_guard8
+    variable bench pulse_block
 
     # largest junction current, as a share of the threshold
     variable limit 0.10
@@ -57,17 +58,26 @@ namespace eval ::terbik::headroom {
 }
 
 proc ::terbik::headroom::usage {} {
-    return "usage: terbik headroom ?--netlist FILE? ?--bench-output FILE? ?--check CORNER? ?--design FILE? ?--boxes FILE? ?--process FILE? ?--out FILE? ?--work DIR?"
+    return "usage: terbik headroom ?--region NAME? ?--netlist FILE? ?--bench-output FILE? ?--check CORNER? ?--design FILE? ?--boxes FILE? ?--process FILE? ?--out FILE? ?--work DIR?\n       (the block is bbics_NAME, guard8 by default, with its design in design/bbics_NAME.tcl)"
 }
 
 proc ::terbik::headroom::main {argv} {
     variable cell
-    set options [terbik::options [dict create --netlist "" --bench-output "" --check "" \
-        --design [file join $terbik::root design bbics.tcl] \
+    variable bench
+    set options [terbik::options [dict create --region guard8 --netlist "" --bench-output "" --check "" \
+        --design "" --out "" \
         --boxes [file join $terbik::root design boxes.tcl] \
         --process [file join $terbik::root design process.tcl] \
-        --out [file join $terbik::root doc ${cell}_headroom.rst] \
-        --work [file join $terbik::root build headroom]] $argv [usage]]
+        --work ""] $argv [usage]]
+    set region [dict get $options --region]
+    set cell bbics_$region
+    set bench [terbik::block_bench $region]
+    foreach {key default} [list --design [file join $terbik::root design $cell.tcl] \
+            --out [file join $terbik::root doc ${cell}_headroom.rst] --work [file join $terbik::root build headroom $region]] {
+        if {[dict get $options $key] eq ""} {
+            dict set options $key $default
+        }
+    }
     set check [dict get $options --check]
     if {$check ne ""} {
         terbik::corner $check
@@ -607,8 +617,9 @@ proc ::terbik::headroom::compare_block {row figures corner} {
     return $checked
 }
 
-# c_pw_pf and c_nw_pf of pulse_block at tt
+# c_pw_pf and c_nw_pf of the block's pulse bench at tt
 proc ::terbik::headroom::bench_capacitance {saved log} {
+    variable bench
     if {$saved ne ""} {
         set output [terbik::read_file $saved]
     } else {
@@ -617,46 +628,48 @@ proc ::terbik::headroom::bench_capacitance {saved log} {
         }
         set here [pwd]
         cd $terbik::root
-        set status [catch {exec signoff sim signoff/bbics.toml pulse_block --corner tt 2>@1} output]
+        set status [catch {exec signoff sim signoff/bbics.toml $bench --corner tt 2>@1} output]
         cd $here
         terbik::write_file $log $output\n
         if {$status} {
-            terbik::fail "signoff sim of pulse_block failed: [lindex [split [string trim $output] \n] end]"
+            terbik::fail "signoff sim of $bench failed: [lindex [split [string trim $output] \n] end]"
         }
     }
     return [read_bench $output]
 }
 
 proc ::terbik::headroom::read_bench {output} {
+    variable bench
     set found ""
     foreach line [split $output \n] {
-        if {[regexp {^\s*pulse_block tt:\s*(.*)$} $line -> figures]} {
+        if {[regexp "^\\s*$bench tt:\\s*(.*)\$" $line -> figures]} {
             if {$found ne ""} {
-                terbik::fail "signoff sim printed pulse_block tt twice"
+                terbik::fail "signoff sim printed $bench tt twice"
             }
             set found $figures
         }
     }
     if {$found eq ""} {
-        terbik::fail "signoff sim printed no figures of pulse_block at tt"
+        terbik::fail "signoff sim printed no figures of $bench at tt"
     }
     set lines [lmap item [split $found ,] {string trim $item}]
     set figures [terbik::read_figures [join $lines \n] {c_pw_pf c_nw_pf}]
     dict for {name value} $figures {
         if {!($value > 0)} {
-            terbik::fail "pulse_block gives $name = $value, not a capacitance"
+            terbik::fail "$bench gives $name = $value, not a capacitance"
         }
     }
     return [dict create pw [dict get $figures c_pw_pf] nw [dict get $figures c_nw_pf]]
 }
 
-proc ::terbik::headroom::compare_capacitance {capacitance bench} {
+proc ::terbik::headroom::compare_capacitance {capacitance figures} {
     variable capacitance_tolerance
+    variable bench
     set compared [dict create]
     set failed {}
     foreach well {pw nw} {
         set hand [dict get $capacitance $well total]
-        set measured [dict get $bench $well]
+        set measured [dict get $figures $well]
         set ratio [expr {$hand / $measured}]
         dict set compared $well [dict merge [dict get $capacitance $well] [dict create bench $measured ratio $ratio]]
         if {abs($ratio - 1.0) > $capacitance_tolerance} {
@@ -664,8 +677,8 @@ proc ::terbik::headroom::compare_capacitance {capacitance bench} {
         }
     }
     if {[llength $failed]} {
-        terbik::fail [format "the hand capacitance at tt is more than %g %% from pulse_block\n%s" \
-            [expr {$capacitance_tolerance * 100}] [join $failed \n]]
+        terbik::fail [format "the hand capacitance at tt is more than %g %% from %s\n%s" \
+            [expr {$capacitance_tolerance * 100}] $bench [join $failed \n]]
     }
     return $compared
 }
@@ -707,10 +720,11 @@ proc ::terbik::headroom::report_check {checked} {
 }
 
 proc ::terbik::headroom::report_capacitance {compared} {
+    variable bench
     set lines {}
     foreach well {pw nw} {
         set item [dict get $compared $well]
-        lappend lines [format "%s at tt: pulse_block %.4f pF, hand %.4f pF (boxes %.4f, junctions %.4f, wiring %.4f, gates %.4f), ratio %.3f" \
+        lappend lines [format "%s at tt: $bench %.4f pF, hand %.4f pF (boxes %.4f, junctions %.4f, wiring %.4f, gates %.4f), ratio %.3f" \
             [string toupper $well] [dict get $item bench] [dict get $item total] [dict get $item box] \
             [dict get $item junctions] [dict get $item wiring] [dict get $item gates] [dict get $item ratio]]
     }
@@ -722,7 +736,8 @@ proc ::terbik::headroom::table {rows checked compared netlist} {
     variable agreement
     variable capacitance_tolerance
     variable cell
-    set lines [list ".. generated by `terbik headroom` on $netlist; do not edit" ""]
+    variable bench
+    set lines [list ".. generated by `terbik headroom` on $netlist; remake with: bin/terbik headroom --region [string range $cell 6 end]" ""]
     lappend lines "Junction headroom" "-----------------" ""
     lappend lines [format "When a well moves to its trip voltage, the junctions on it whose other side sits at the rail are forward-biased, the N+ at VSS in PW and the P+ at VDD in NW. Their current is summed over the areas, perimeters and widths of the extracted %s. The kit's junction model gives the current per um2 of bottom, per um of STI edge, per um of gate edge and per finger, from an operating point of four reference devices at the trip voltage of each corner. The threshold is that of the hand model with the boxes of the block and the region's own capacitance at tt from the table below. The sizing fails where the junction current exceeds %g %% of the threshold." \
         $cell [expr {$limit * 100}]] ""
@@ -748,10 +763,10 @@ proc ::terbik::headroom::table {rows checked compared netlist} {
         [expr {$agreement * 100}]] ""
 
     lappend lines "Well capacitance" "----------------" ""
-    lappend lines [format "The bench pulse_block gives the small-signal capacitance of PW and NW at 1 MHz on the extracted block at tt, with PW at 0 V and NW at VDD. The hand sum adds the isolbox of every box at that bias and the junctions of the devices on the well, with the kit's capacitance at 21 C and every node other than a rail at half VDD. It adds every extracted wiring capacitance of the well, because every other net is an AC ground at 1 MHz, and an estimate of the gates, which is the depletion layer under every gate over the well and the overlaps of every gate on it. The hand sum must lie within %g %% of the bench." \
+    lappend lines [format "The bench $bench gives the small-signal capacitance of PW and NW at 1 MHz on the extracted block at tt, with PW at 0 V and NW at VDD. The hand sum adds the isolbox of every box at that bias and the junctions of the devices on the well, with the kit's capacitance at 21 C and every node other than a rail at half VDD. It adds every extracted wiring capacitance of the well, because every other net is an AC ground at 1 MHz, and an estimate of the gates, which is the depletion layer under every gate over the well and the overlaps of every gate on it. The hand sum must lie within %g %% of the bench." \
         [expr {$capacitance_tolerance * 100}]] ""
     lappend lines ".. list-table:: Capacitance of the wells at tt (pF)" "   :header-rows: 1" "" \
-        "   * - well" "     - pulse_block" "     - hand sum" "     - boxes" "     - junctions" \
+        "   * - well" "     - $bench" "     - hand sum" "     - boxes" "     - junctions" \
         "     - wiring" "     - of it to the substrate" "     - gates" "     - hand against bench"
     foreach well {pw nw} {
         set item [dict get $compared $well]

@@ -271,6 +271,9 @@ proc ::terbik::region::read {path} {
             }
             dict set region $name [$child eval [list set $name]]
         }
+        if {!$status && [$child eval {info exists hand_tt_pf}]} {
+            dict set region hand_tt_pf [$child eval {set hand_tt_pf}]
+        }
     }
     interp delete $child
     if {$status} {

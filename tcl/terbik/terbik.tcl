@@ -14,6 +14,7 @@ namespace eval terbik {
         dff-check  {dff.tcl       terbik::dff::main}
         headroom   {headroom.tcl  terbik::headroom::main}
         region     {region.tcl    terbik::region::main}
+        datasheet  {datasheet.tcl terbik::datasheet::main}
     }
 }
 

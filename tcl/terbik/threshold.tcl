@@ -15,12 +15,12 @@ namespace eval ::terbik::threshold {
 }
 
 proc ::terbik::threshold::usage {} {
-    return "usage: terbik threshold --netlist FILE --corner NAME --well pw|nw ?--pulse NS? ?--shunt OHM? ?--dir DIR? ?--design FILE? ?--boxes FILE?\n       terbik threshold --hit out|outb --netlist FILE --corner NAME ?--dir DIR? ?--design FILE? ?--boxes FILE?\n       terbik threshold --bench   (the thr bench under signoff)"
+    return "usage: terbik threshold --netlist FILE --corner NAME --well pw|nw ?--cell NAME? ?--pulse NS? ?--shunt OHM? ?--dir DIR? ?--design FILE? ?--boxes FILE?\n       (a --cell other than bbics is a block, whose wells carry no bench load)\n       terbik threshold --hit out|outb --netlist FILE --corner NAME ?--dir DIR? ?--design FILE? ?--boxes FILE?\n       terbik threshold --bench   (the thr bench under signoff)"
 }
 
 proc ::terbik::threshold::main {argv} {
     set options [terbik::options [dict create --netlist "" --corner tt --well "" --hit "" --pulse "" \
-        --dir "" --shunt "" --design [file join $terbik::root design bbics.tcl] \
+        --dir "" --shunt "" --cell bbics --design [file join $terbik::root design bbics.tcl] \
         --boxes [file join $terbik::root design boxes.tcl]] $argv [usage] --bench]
     if {[dict get $options --bench]} {
         return [bench [dict get $options --design]]
@@ -63,9 +63,40 @@ proc ::terbik::threshold::run_setup {options name} {
     if {$dir eq ""} {
         set dir [file join $terbik::root build threshold ${corner}_$name]
     }
-    set boxes [terbik::cell_boxes [terbik::read_boxes [dict get $options --boxes]] bbics]
-    return [dict create netlist [file normalize [dict get $options --netlist]] corner $corner \
+    set cell [dict get $options --cell]
+    set boxes [terbik::cell_boxes [terbik::read_boxes [dict get $options --boxes]] $cell]
+    set netlist [file normalize [dict get $options --netlist]]
+    set setup [dict create netlist $netlist corner $corner \
         loads [terbik::design_loads $design] boxes $boxes dir $dir]
+    if {$cell ne "bbics"} {
+        if {![llength $boxes]} {
+            terbik::fail "[dict get $options --boxes] holds no isolated P-well box for $cell"
+        }
+        dict set setup cell $cell
+        dict set setup ports [cell_ports $netlist $cell]
+        dict set setup loads {}
+    }
+    return $setup
+}
+
+# ports of a block, which must hold those of the sensor
+proc ::terbik::threshold::cell_ports {netlist cell} {
+    set ports {}
+    foreach line [split [terbik::read_file $netlist] \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> name rest] && $name eq $cell} {
+            set ports [regexp -all -inline {\S+} $rest]
+            break
+        }
+    }
+    if {![llength $ports]} {
+        terbik::fail "$netlist holds no subcircuit $cell"
+    }
+    foreach port {VDD VSS PW NW RST OUT OUTB} {
+        if {$port ni $ports} {
+            terbik::fail "$cell in $netlist has no port $port"
+        }
+    }
+    return $ports
 }
 
 proc ::terbik::threshold::check_well {well} {
@@ -84,9 +115,19 @@ proc ::terbik::threshold::deck_head {setup title} {
         set corner [dict get $setup corner]
         lappend lines [terbik::model_lines $corner] ".param vdd=[dict get [terbik::corner $corner] vdd]"
     }
-    lappend lines ".include [dict get $setup netlist]" \
-        "xdut VDD VSS PW NW RST OUT OUTB bbics" \
-        "vdd VDD 0 {vdd}" \
+    lappend lines ".include [dict get $setup netlist]"
+    if {[dict exists $setup cell]} {
+        # the region idles: its inputs low, its outputs loaded lightly
+        lappend lines "xdut [dict get $setup ports] [dict get $setup cell]"
+        foreach port [dict get $setup ports] {
+            if {$port ni {VDD VSS PW NW RST OUT OUTB}} {
+                lappend lines "rtie_$port $port VSS 10k"
+            }
+        }
+    } else {
+        lappend lines "xdut VDD VSS PW NW RST OUT OUTB bbics"
+    }
+    lappend lines "vdd VDD 0 {vdd}" \
         "vss VSS 0 0" \
         "vrst RST 0 pulse({vdd} 0 20n 100p 100p 1 2)"
     return $lines
@@ -142,11 +183,15 @@ proc ::terbik::threshold::box_lines {setup} {
     return $lines
 }
 
-# the boxes and the bench loads of PW, NW and OUT
+# the boxes and the bench loads of PW, NW and OUT; a block's wells carry
+# its region and no bench load
 proc ::terbik::threshold::deck_loads {setup} {
     variable out_load
-    return [concat [box_lines $setup] [list "cpw PW 0 [dict get $setup loads pw]p" \
-        "cnw NW 0 [dict get $setup loads nw]p" "cout OUT 0 $out_load"]]
+    set lines [box_lines $setup]
+    if {[dict size [dict get $setup loads]]} {
+        lappend lines "cpw PW 0 [dict get $setup loads pw]p" "cnw NW 0 [dict get $setup loads nw]p"
+    }
+    return [concat $lines [list "cout OUT 0 $out_load"]]
 }
 
 # 1 when the flag is set, 0 when not. A failed run or a missing value is
