@@ -140,7 +140,7 @@ test region-3.1 {the committed region file of guard8 reads} -body {
 test region-3.2 {a region file without a corner, with a garbled load or with a script error fails} -body {
     set good [terbik::read_file [file join $root design regions guard8.tcl]]
     list [failure {terbik::region::read [region_file no_corner [regsub -line {^\s*ss_hot .*$} $good {}]]}] \
-        [failure {terbik::region::read [region_file garbled_load [regsub {tt +\{pw [0-9.]+} $good {tt {pw abc}]]}] \
+        [failure {terbik::region::read [region_file garbled_load [regsub {(tt +.pw )[0-9.]+} $good {\1abc}]]}] \
         [failure {terbik::region::read [region_file script "set loads \{\n"]}] \
         [failure {terbik::region::read [file join [scratch missing] guard8.tcl]}]
 } -match glob -result {{TERBIK {*has no loads at ss_hot}} {TERBIK {*the pw load at tt is not a positive capacitance in pF}} {TERBIK {cannot read *}} {TERBIK {*guard8.tcl not found}}}

@@ -32,14 +32,18 @@ The PDK is read from `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to /opt/pdk). N
 |---|---|
 | `bin/terbik process` | extracts V_T, k' and the body-effect slope of single devices at every corner into `design/process.tcl` |
 | `bin/terbik size` | sizes the sensor from the hand model and refines Mn2 and Mp2 by bisection on the schematic at tt, into `design/bbics.tcl`; `--target UA` sets the threshold (63 uA by default), `--pw-load PF` and `--nw-load PF` the well capacitance of the guarded region (1 pF and 0.2 pF by default), `--hand-only` skips the refinement. The junctions of the sensor's box, from `design/boxes.tcl`, are added to both loads |
+| `bin/terbik region CELL` | extracts the guarded region CELL through `signoff extract` (the cell must be listed in `signoff/bbics.toml`), measures the small-signal capacitance of `PW` and `NW` at every corner at 1 MHz with one kit `isolbox` per box, each well at the hand trip voltage and the other at its rail, sums the junctions on the far rail of each well, and writes `design/regions/CELL.tcl`. It stops, writing nothing, when the layout or the schematic netlist is missing, when the region has no `PW` or `NW` port or lies in no box, when the extraction fails or shorts a well to a rail (a tap on a rail inside the box), and when the capacitance at tt lies more than 20% from the hand sum of the extracted devices and the box |
+| `bin/terbik size --region CELL` | sizes the sensor against the loads of `design/regions/CELL.tcl` at every corner into `design/bbics_CELL.tcl`, which the block bbics_CELL is drawn from. The refinement solves W/L of Mn2 and Mp2 by the secant method on log(W/L). Every sizing refuses a region whose charge floor C V_trip / 60 ns at the coldest corners comes within 20% of the target, and names the floor and the number of front ends that would share it |
 | `bin/terbik schematic` | writes the xschem schematics, symbols and testbenches, and netlists them into `build/netlist` and `benches` |
 | `bin/terbik layout` | writes the Magic scripts in `layout` and runs them into `build/gds`, and records the length and width of every isolated P-well box it draws in `design/boxes.tcl`, which the sizing and the benches read |
-| `bin/terbik threshold` | bisects the threshold of one well on a netlist at a corner; with `--bench` it is the thr bench under signoff; with `--hit out` or `--hit outb` it sweeps a hit on the latch's own drains with the flag set and prints the smallest current that clears it |
+| `bin/terbik threshold` | bisects the threshold of one well on a netlist at a corner (with `--cell bbics_REGION` on a block, whose wells carry only the region and one kit `isolbox` per box, with the region's other ports tied to VSS through 10 kOhm); with `--bench` it is the thr bench under signoff; with `--hit out` or `--hit outb` it sweeps a hit on the latch's own drains with the flag set and prints the smallest current that clears it |
 | `make check-region` | the region check on the built `bbics.gds` and `bbics_guard8.gds`: the ring check `checks/ring.py` (every P-well over nBuLay inside an unbroken N-well ring at least 0.62 um wide; it prints each gap with its place) and the tap check `checks/taps.py` (no tap inside a box on VSS or VDD; it prints each offending tap with its net and place) |
 | `make characterise` | thresholds over corners, against a resistor from PW to VSS and against the pulse length, the box's capacitance at every corner (AC run of the kit's isolbox beside the hand figure) and the peak well voltages of 1 mA and 5 mA pulses, on the extracted sensor, into `doc/characterisation.rst` and `doc/bbics_thresholds.png` (needs gnuplot, outside CI) |
 | `make stretch` | the stretch sizing near 35 uA on the schematic netlist, into `doc/stretch.rst` |
 | `benches/review/run CORNER...` | the threshold against a large P-well load and against a resistor from PW to VSS, on the schematic netlist (design review S1 and S2) |
-| `bin/terbik headroom` | on the extracted bbics_guard8, the current of the junctions that forward-bias at the hand V_trip of each well, against the hand threshold at every corner, and the capacitance of PW and NW at tt against a hand sum, into `doc/bbics_guard8_headroom.rst` (also `make headroom`). It fails where a junction current exceeds 10% of the threshold, where the hand current lies more than 20% from an operating point of the extracted block, or where the hand capacitance lies more than 20% from bench pulse_block, which it runs through `signoff sim` unless `--bench-output` names a saved output |
+| `bin/terbik datasheet REGION --region-check FILE` | bisects both thresholds at every corner on the extracted block bbics_REGION, beside the hand model with the region's loads, and writes the block's datasheet `doc/bbics_REGION.rst` from the region file, the design file, the last `signoff run` (`build/signoff/bbics`), the headroom report and the region check's output in FILE |
+| `make block REGION=guard32` | the weekly flow for one region: its layout and netlist, `terbik region`, `terbik size --region`, the block's netlists and layout, the region check, `terbik headroom --region`, the whole `signoff run signoff/bbics.toml` and `terbik datasheet`. It ends with the verdict line of `signoff run` and exits with its status |
+| `bin/terbik headroom` | on the extracted bbics_guard8 (or bbics_REGION with `--region REGION`), the current of the junctions that forward-bias at the hand V_trip of each well, against the hand threshold at every corner, and the capacitance of PW and NW at tt against a hand sum, into `doc/bbics_guard8_headroom.rst` (also `make headroom`). It fails where a junction current exceeds 10% of the threshold, where the hand current lies more than 20% from an operating point of the extracted block, or where the hand capacitance lies more than 20% from bench pulse_block, which it runs through `signoff sim` unless `--bench-output` names a saved output |
 | `bin/terbik dff-check` | the function bench of the flip-flop dff at tt, ss_cold and ff_hot on `build/netlist/dff.spice`, or on the netlist given with `--netlist`; it fails unless Q captures and holds both values at every corner |
 
 Files under `design`, `xschem`, `benches` and `layout` are written by these commands and are committed. Each says in its first line which command made it, except the xschem files, whose first line is xschem's own version line. GDS, waveforms, extraction output and logs stay in `build` and are never committed.
