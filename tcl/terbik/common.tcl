@@ -37,8 +37,16 @@ namespace eval terbik {
     # bench loads of PW and NW in pF, the specification's
     variable bench_loads {pw 1 nw 0.2}
 
-    # flip-flops in the guarded region guard8, in its schematic and layout
-    variable region_bits 8
+    # Guarded regions: rows of dff and their bits in all, and the bench of
+    # the block bbics_REGION. guard8's bench keeps the name that the locked
+    # rows of the specification give it.
+    variable regions {
+        guard8  {rows 1 bits 8 bench pulse_block}
+        guard32 {rows 4 bits 32 bench pulse_guard32}
+    }
+
+    # the devices that a block's own design sizes; the latch is shared
+    variable frontend_devices {mn2 mp2 mn1 mp0}
 }
 
 proc terbik::fail {message} {
@@ -301,6 +309,68 @@ proc terbik::check_sizes {sizes source} {
             fail "$source: $device is below the kit's minimum of W 0.15 um per finger, L 0.13 um"
         }
     }
+}
+
+proc terbik::region {name} {
+    variable regions
+    if {![dict exists $regions $name]} {
+        fail "unknown region '$name' (known: [join [dict keys $regions] {, }])"
+    }
+    set shape [dict get $regions $name]
+    foreach key {rows bits} {
+        if {![dict exists $shape $key] || ![string is integer -strict [dict get $shape $key]]
+                || [dict get $shape $key] < 1} {
+            fail "region $name: $key is not a whole number above 0"
+        }
+    }
+    if {[dict get $shape bits] % [dict get $shape rows] != 0} {
+        fail "region $name: [dict get $shape bits] bits do not fill [dict get $shape rows] equal rows"
+    }
+    return $shape
+}
+
+# the design of the block bbics_REGION, beside the sensor's own
+proc terbik::region_design_path {design region} {
+    return [file join [file dirname $design] bbics_$region.tcl]
+}
+
+# The regions whose blocks the writers can make from the designs beside
+# the sensor's; each block without its design file is named as left out.
+proc terbik::regions_with_designs {design} {
+    variable regions
+    set found {}
+    foreach region [dict keys $regions] {
+        set path [region_design_path $design $region]
+        if {[file exists $path]} {
+            lappend found $region
+        } else {
+            puts "bbics_$region left out: its design file $path is not there (bin/terbik size --region $region writes it)"
+        }
+    }
+    return $found
+}
+
+# The sizes of the block bbics_REGION from its own design file. Only the
+# front end may differ from the sensor's sizes, because every block draws
+# the one latch bbics_latch from those.
+proc terbik::region_sizes {design region sizes} {
+    variable devices
+    variable frontend_devices
+    region $region
+    set path [region_design_path $design $region]
+    if {![file exists $path]} {
+        fail "bbics_$region needs its design file $path, which is not there (bin/terbik size --region $region writes it)"
+    }
+    set own [dict get [read_design $path] sizes]
+    foreach device $devices {
+        if {$device in $frontend_devices} continue
+        foreach key {w l nf} {
+            if {[dict get $own $device $key] != [dict get $sizes $device $key]} {
+                fail "$path sizes $device otherwise than $design, whose latch bbics_$region shares"
+            }
+        }
+    }
+    return $own
 }
 
 # The well loads the sensor was sized for, which the benches take too:

@@ -56,9 +56,11 @@ namespace eval terbik::layout {
     }
 
     # A part is a cell, or a cell and a map of its ports to the top's. gap
-    # is one spacing or one per joint, boxed 1 or groups of part indices
-    # for one isolated P-well box each, and slots puts ports of different
-    # parts on one bar height.
+    # is one spacing or one per joint in a row, boxed 1 or groups of part
+    # indices for one isolated P-well box each, slots puts ports of
+    # different parts on one bar height, and rows starts further rows
+    # (draw::top). A cell with a region takes its sizes from that region's
+    # design file.
     variable tops {
         bbics {
             ports {VDD VSS PW NW RST OUT OUTB}
@@ -68,28 +70,47 @@ namespace eval terbik::layout {
         }
     }
 
-    # the guarded region: eight dff in a row with a well tap cell before,
-    # between every two and after, all 0.6 um apart so their N-wells merge
+    # a guarded region's rows of dff, with a well tap cell before, between
+    # every two and after, all 0.6 um apart so their N-wells merge
     variable row_gap 0.6
     # nBuLay of two boxes 3.2 um apart (NBL.c) with the rings' 1.3 um each
     variable box_gap 6.5
     variable magicrc {ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc}
 }
 
-proc terbik::layout::region_row {} {
-    set bits $terbik::region_bits
-    set parts [list gtap]
-    for {set bit 0} {$bit < $bits} {incr bit} {
-        lappend parts [list dff [list D D$bit Q Q$bit]]
-        if {$bit % 2 == 1} {
-            lappend parts gtap
+proc terbik::layout::region_rows {region} {
+    set shape [terbik::region $region]
+    set per_row [expr {[dict get $shape bits] / [dict get $shape rows]}]
+    set rows {}
+    for {set row 0} {$row < [dict get $shape rows]} {incr row} {
+        set parts [list gtap]
+        for {set column 0} {$column < $per_row} {incr column} {
+            set bit [expr {$row * $per_row + $column}]
+            lappend parts [list dff [list D D$bit Q Q$bit]]
+            if {$column % 2 == 1 || $column == $per_row - 1} {
+                lappend parts gtap
+            }
         }
+        lappend rows $parts
     }
-    return $parts
+    return $rows
 }
 
-proc terbik::layout::bit_ports {} {
-    set bits $terbik::region_bits
+# The rows in one list of parts from index first on, and the row starts of
+# draw::top: every row after the first starts under the region's first part.
+proc terbik::layout::join_rows {rows first} {
+    set parts {}
+    set starts {}
+    foreach row $rows {
+        if {[llength $parts]} {
+            lappend starts [list [expr {$first + [llength $parts]}] $first]
+        }
+        lappend parts {*}$row
+    }
+    return [list $parts $starts]
+}
+
+proc terbik::layout::bit_ports {bits} {
     set ports {}
     foreach name {D Q} {
         for {set bit 0} {$bit < $bits} {incr bit} {
@@ -99,8 +120,7 @@ proc terbik::layout::bit_ports {} {
     return $ports
 }
 
-proc terbik::layout::bit_slots {start} {
-    set bits $terbik::region_bits
+proc terbik::layout::bit_slots {bits start} {
     set slots {}
     for {set bit 0} {$bit < $bits} {incr bit} {
         dict set slots D$bit $start
@@ -109,31 +129,57 @@ proc terbik::layout::bit_slots {start} {
     return $slots
 }
 
-proc terbik::layout::add_region_tops {} {
+# For every region R: its front end bbics_fe_R, drawn from the block's own
+# design, the region cell R and the block bbics_R, the sensor's parts in
+# one box beside the region's box.
+proc terbik::layout::add_regions {} {
+    variable cells
     variable tops
     variable row_gap
     variable box_gap
-    set row [region_row]
-    # NW's bar sits above the bit lines, where it crosses the sides of the
-    # rings of both boxes
-    dict set tops guard8 [dict create \
-        ports [concat {VDD VSS PW NW CLK} [bit_ports]] \
-        parts $row gap $row_gap boxed 1 slots [dict merge {VDD 0 VSS 1 CLK 2 PW 3 NW 6} [bit_slots 4]]]
     set sensor [dict get $tops bbics]
-    set gaps [concat [dict get $sensor gap] $box_gap [lrepeat [expr {[llength $row] - 1}] $row_gap]]
-    set first [llength [dict get $sensor parts]]
-    set last [expr {$first + [llength $row] - 1}]
-    set region {}
-    for {set index $first} {$index <= $last} {incr index} {
-        lappend region $index
+    dict for {region shape} $terbik::regions {
+        set rows [region_rows $region]
+        set bits [dict get $shape bits]
+        dict set cells bbics_fe_$region [dict merge [dict get $cells bbics_fe] [list region $region]]
+
+        # NW's bar sits above the bit lines, where it crosses the sides of
+        # the rings of both boxes
+        lassign [join_rows $rows 0] parts starts
+        set body [dict create ports [concat {VDD VSS PW NW CLK} [bit_ports $bits]] \
+            parts $parts gap $row_gap boxed 1 \
+            slots [dict merge {VDD 0 VSS 1 CLK 2 PW 3 NW 6} [bit_slots $bits 4]]]
+        if {[llength $starts]} {
+            dict set body rows $starts
+        }
+        dict set tops $region $body
+
+        set front [lmap part [dict get $sensor parts] {
+            expr {$part eq "bbics_fe" ? "bbics_fe_$region" : $part}
+        }]
+        set first [llength $front]
+        lassign [join_rows $rows $first] parts starts
+        set joints [expr {[llength $parts] - 1 - [llength $starts]}]
+        set gaps [concat [dict get $sensor gap] $box_gap [lrepeat $joints $row_gap]]
+        set groups {}
+        foreach {low count} [list 0 $first $first [llength $parts]] {
+            set group {}
+            for {set index $low} {$index < $low + $count} {incr index} {
+                lappend group $index
+            }
+            lappend groups $group
+        }
+        set body [dict create ports [concat [dict get $sensor ports] CLK [bit_ports $bits]] \
+            parts [concat $front $parts] gap $gaps boxed $groups \
+            slots [dict merge {VDD 0 VSS 1 RST 2 CLK 2 PW 3 OUT 4 OUTB 5 NW 6} [bit_slots $bits 4]] \
+            region $region]
+        if {[llength $starts]} {
+            dict set body rows $starts
+        }
+        dict set tops bbics_$region $body
     }
-    dict set tops bbics_guard8 [dict create \
-        ports [concat [dict get $sensor ports] CLK [bit_ports]] \
-        parts [concat [dict get $sensor parts] $row] gap $gaps \
-        boxed [list {0 1} $region] \
-        slots [dict merge {VDD 0 VSS 1 RST 2 CLK 2 PW 3 OUT 4 OUTB 5 NW 6} [bit_slots 4]]]
 }
-terbik::layout::add_region_tops
+terbik::layout::add_regions
 
 proc terbik::layout::usage {} {
     return "usage: terbik layout ?--design FILE? ?--scripts DIR? ?--gds DIR? ?--boxes FILE? ?--cells LIST?"
@@ -147,20 +193,53 @@ proc terbik::layout::main {arguments} {
         --scripts [file join $terbik::root layout] \
         --gds [file join $terbik::root build gds] \
         --boxes [file join $terbik::root design boxes.tcl] \
-        --cells [concat [dict keys $cells] [dict keys $tops]]] $arguments [usage]]
+        --cells {}] $arguments [usage]]
     foreach cell [dict get $options --cells] {
         if {![dict exists $cells $cell] && ![dict exists $tops $cell]} {
             terbik::fail "unknown cell '$cell'"
         }
     }
-    set sizes [dict get [terbik::read_design [dict get $options --design]] sizes]
+    set design [dict get $options --design]
+    set sizes [dict get [terbik::read_design $design] sizes]
     set scripts [dict get $options --scripts]
-    set wanted [needed [dict get $options --cells]]
 
+    # every cell by default, less the blocks whose design file is missing
+    set asked [dict get $options --cells]
+    if {![llength $asked]} {
+        set present [terbik::regions_with_designs $design]
+        foreach name [concat [dict keys $cells] [dict keys $tops]] {
+            if {[region_of $name] in [concat {{}} $present]} {
+                lappend asked $name
+            }
+        }
+    }
+    set wanted [needed $asked]
+
+    set region_sizes {}
     foreach cell $wanted {
-        terbik::write_file [file join $scripts $cell.tcl] [script $cell $sizes]
+        set region [region_of $cell]
+        if {$region ne "" && ![dict exists $region_sizes $region]} {
+            dict set region_sizes $region [terbik::region_sizes $design $region $sizes]
+        }
+    }
+    foreach cell $wanted {
+        set region [region_of $cell]
+        set own [expr {$region eq "" ? $sizes : [dict get $region_sizes $region]}]
+        terbik::write_file [file join $scripts $cell.tcl] [script $cell $own]
     }
     run $wanted $scripts [dict get $options --gds] [dict get $options --boxes]
+}
+
+# the region whose design sizes a cell, or none
+proc terbik::layout::region_of {name} {
+    variable cells
+    variable tops
+    foreach table [list $cells $tops] {
+        if {[dict exists $table $name region]} {
+            return [dict get $table $name region]
+        }
+    }
+    return ""
 }
 
 # a top cell needs its parts drawn in the same Magic run
@@ -196,9 +275,14 @@ proc terbik::layout::item {item side sizes} {
         $drain $gate $source]
 }
 
-# the dff takes its sizes from its own table, every other cell from the design
+# the dff takes its sizes from its own table, a block and its front end
+# from the block's design, every other cell from the sensor's
 proc terbik::layout::origin {cell} {
     variable cells
+    set region [region_of $cell]
+    if {$region ne ""} {
+        return design/bbics_$region.tcl
+    }
     if {![dict exists $cells $cell columns]} {
         return design/bbics.tcl
     }
@@ -246,7 +330,7 @@ proc terbik::layout::script {cell sizes} {
     } else {
         set body [dict get $tops $cell]
         set options {}
-        foreach key {boxed slots} {
+        foreach key {boxed slots rows} {
             if {[dict exists $body $key]} {
                 dict set options $key [dict get $body $key]
             }

@@ -68,33 +68,83 @@ namespace eval terbik::schematic {
             }
         }
     }
-    variable benches {pulse static region hold pulse_block}
+    variable benches {pulse static region hold}
 
     # the cell under test of each bench, bbics where none is named
-    variable bench_cells {pulse_block bbics_guard8}
+    variable bench_cells {}
 }
 
-# The guarded region guard8, eight dff on one clock with their wells on PW
-# and NW, and the block bbics_guard8, the sensor beside it.
-proc terbik::schematic::add_region_cells {} {
+# For every region R: the region cell R of dff on one clock with their
+# wells on PW and NW, the front end bbics_fe_R sized by the block's own
+# design, the block bbics_R of that front end, the latch and R, and the
+# block's pulse bench.
+proc terbik::schematic::add_regions {} {
     variable cells
-    set bits {}
-    set instances {}
-    foreach name {D Q} {
-        for {set bit 0} {$bit < $terbik::region_bits} {incr bit} {
-            lappend bits $name$bit
+    variable benches
+    variable bench_cells
+    dict for {region shape} $terbik::regions {
+        set count [dict get [terbik::region $region] bits]
+        set bits {}
+        set instances {}
+        foreach name {D Q} {
+            for {set bit 0} {$bit < $count} {incr bit} {
+                lappend bits $name$bit
+            }
+        }
+        for {set bit 0} {$bit < $count} {incr bit} {
+            lappend instances x$bit dff [list VDD VSS PW NW CLK D$bit Q$bit]
+        }
+        dict set cells $region [dict create ports [concat {VDD VSS PW NW CLK} $bits] instances $instances]
+        dict set cells bbics_fe_$region [dict merge [dict get $cells bbics_fe] [list region $region]]
+        dict set cells bbics_$region [dict create \
+            ports [concat {VDD VSS PW NW RST OUT OUTB CLK} $bits] \
+            instances [list x1 bbics_fe_$region {VDD VSS PW NW OUT OUTB} \
+                x2 bbics_latch {VDD VSS PW NW RST OUT OUTB} \
+                x3 $region [concat {VDD VSS PW NW CLK} $bits]] \
+            region $region]
+        set bench [dict get $shape bench]
+        if {$bench ni $benches} {
+            lappend benches $bench
+        }
+        dict set bench_cells $bench bbics_$region
+    }
+}
+terbik::schematic::add_regions
+
+# the region whose design sizes a cell or whose block a bench runs, or none
+proc terbik::schematic::region_of {name} {
+    variable cells
+    variable bench_cells
+    if {[dict exists $bench_cells $name]} {
+        set name [dict get $bench_cells $name]
+    }
+    if {[dict exists $cells $name region]} {
+        return [dict get $cells $name region]
+    }
+    return ""
+}
+
+proc terbik::schematic::dut {bench} {
+    variable bench_cells
+    if {[dict exists $bench_cells $bench]} {
+        return [dict get $bench_cells $bench]
+    }
+    return bbics
+}
+
+# the cells and benches the writer makes, less those of blocks without
+# their design file
+proc terbik::schematic::made {present} {
+    variable cells
+    variable benches
+    set names {}
+    foreach name [concat [dict keys $cells] $benches] {
+        if {[region_of $name] in [concat {{}} $present]} {
+            lappend names $name
         }
     }
-    for {set bit 0} {$bit < $terbik::region_bits} {incr bit} {
-        lappend instances x$bit dff [list VDD VSS PW NW CLK D$bit Q$bit]
-    }
-    dict set cells guard8 [dict create ports [concat {VDD VSS PW NW CLK} $bits] instances $instances]
-    dict set cells bbics_guard8 [dict create \
-        ports [concat {VDD VSS PW NW RST OUT OUTB CLK} $bits] \
-        instances [list x1 bbics {VDD VSS PW NW RST OUT OUTB} \
-            x2 guard8 [concat {VDD VSS PW NW CLK} $bits]]]
+    return $names
 }
-terbik::schematic::add_region_cells
 
 proc terbik::schematic::main {arguments} {
     set usage "usage: terbik schematic ?--design FILE? ?--boxes FILE? ?--sheets DIR? ?--netlists DIR? ?--benches DIR? ?--netlist-only?"
@@ -106,24 +156,44 @@ proc terbik::schematic::main {arguments} {
         --benches [file join $terbik::root benches]] $arguments $usage --netlist-only]
     set netlist_only [dict get $options --netlist-only]
     set sheets [dict get $options --sheets]
+    set path [dict get $options --design]
+    set present [terbik::regions_with_designs $path]
+    set names [made $present]
     if {!$netlist_only} {
-        set design [terbik::read_design [dict get $options --design]]
+        set design [terbik::read_design $path]
+        set sizes [dict get $design sizes]
+        set region_sizes {}
+        foreach region $present {
+            dict set region_sizes $region [terbik::region_sizes $path $region $sizes]
+        }
         set boxes [terbik::read_boxes [dict get $options --boxes]]
-        write_all [dict get $design sizes] $sheets [terbik::design_loads $design] $boxes
+        write_all $names $sizes $region_sizes $sheets [terbik::design_loads $design] $boxes
     }
-    netlist_all $sheets [dict get $options --netlists] [dict get $options --benches]
+    netlist_all $names $sheets [dict get $options --netlists] [dict get $options --benches]
 }
 
-# boxes holds the boxes of every cell, as design/boxes.tcl does
-proc terbik::schematic::write_all {sizes sheets loads {boxes {}}} {
+# The named cells and benches, with the sizes of each region's block in
+# region_sizes. boxes holds the boxes of every cell, as design/boxes.tcl
+# does, and a bench whose cell has none there fails, because its wells
+# would miss the load of the box.
+proc terbik::schematic::write_all {names sizes region_sizes sheets loads {boxes {}}} {
     variable cells
     variable benches
     set files [dict create]
-    dict for {cell body} $cells {
+    foreach cell [dict keys $cells] {
+        if {$cell ni $names} continue
+        set region [region_of $cell]
+        set own [expr {$region eq "" ? $sizes : [dict get $region_sizes $region]}]
+        set body [dict get $cells $cell]
         dict set files $cell.sym [symbol $cell [dict get $body ports]]
-        dict set files $cell.sch [cell_sheet $cell $body $sizes]
+        dict set files $cell.sch [cell_sheet $cell $body $own]
     }
     foreach bench $benches {
+        if {$bench ni $names} continue
+        set dut [dut $bench]
+        if {![llength [terbik::cell_boxes $boxes $dut]]} {
+            terbik::fail "the boxes file holds no box of $dut, which bench $bench needs; run bin/terbik layout first"
+        }
         dict set files $bench.sch [bench_sheet $bench $loads $boxes]
     }
     dict for {name text} $files {
@@ -234,8 +304,9 @@ proc terbik::schematic::without {parts args} {
 proc terbik::schematic::bench_sheet {bench loads {all_boxes {}}} {
     variable label_count 0
     variable cells
-    variable bench_cells
-    set dut [expr {[dict exists $bench_cells $bench] ? [dict get $bench_cells $bench] : "bbics"}]
+    set dut [dut $bench]
+    # every block's bench is pulse_block's on its own block
+    set recipe [expr {[region_of $bench] eq "" ? $bench : "pulse_block"}]
     set boxes [terbik::cell_boxes $all_boxes $dut]
     set lines [list [header]]
     lappend lines "C {$dut.sym} 0 0 0 0 {name=xdut}"
@@ -274,7 +345,7 @@ proc terbik::schematic::bench_sheet {bench loads {all_boxes {}}} {
 
     # The block bench loads the wells with the extracted block and its
     # boxes alone, and takes the small-signal load of each well first.
-    if {$bench eq "pulse_block"} {
+    if {$recipe eq "pulse_block"} {
         set parts [without $parts cpw cnw]
         dict set parts ipw [list isource {VDD PW} {value="dc 0 ac \{apw\} pulse(0 \{ipw\} 100n 100p 100p 60n 1)"}]
         dict set parts inw [list isource {NW VSS} {value="dc 0 ac \{anw\} pulse(0 \{inw\} 100n 100p 100p 60n 1)"}]
@@ -306,7 +377,7 @@ proc terbik::schematic::bench_sheet {bench loads {all_boxes {}}} {
         lappend lines [label $x 240 PW] [label $x 300 NW] [label $x 360 0]
         incr index
     }
-    set code [string map {\\ \\\\ \" \\\" \{ \\\{ \} \\\}} [control_$bench $loads]]
+    set code [string map {\\ \\\\ \" \\\" \{ \\\{ \} \\\}} [control_$recipe $loads]]
     lappend lines "C {code_shown.sym} 0 500 0 0 {name=control only_toplevel=false value=\"$code\"}"
     return [join $lines \n]\n
 }
@@ -471,17 +542,21 @@ proc terbik::schematic::xschem_run {sheet netlist_dir top_is_subckt} {
     return $netlist
 }
 
-proc terbik::schematic::netlist_all {sheets netlists benches_dir} {
+proc terbik::schematic::netlist_all {names sheets netlists benches_dir} {
     variable cells
     variable benches
     set scratch [file join $terbik::root build xschem_out]
     file delete -force $scratch
     set made [dict create]
     foreach cell [dict keys $cells] {
-        dict set made [file join $netlists $cell.spice] [xschem_run [file join $sheets $cell.sch] $scratch 1]
+        if {$cell in $names} {
+            dict set made [file join $netlists $cell.spice] [xschem_run [file join $sheets $cell.sch] $scratch 1]
+        }
     }
     foreach bench $benches {
-        dict set made [file join $benches_dir $bench.spice] [xschem_run [file join $sheets $bench.sch] $scratch 0]
+        if {$bench in $names} {
+            dict set made [file join $benches_dir $bench.spice] [xschem_run [file join $sheets $bench.sch] $scratch 0]
+        }
     }
     dict for {target source} $made {
         terbik::write_file $target [tidy [terbik::read_file $source]]

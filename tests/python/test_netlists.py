@@ -5,10 +5,21 @@ import pytest
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rhigh"}
 
 
+# lines with their "+" continuations joined, as xschem breaks long ones
+def joined(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
 def subcircuits(text):
     cells = {}
     name = None
-    for line in text.splitlines():
+    for line in joined(text):
         if line.lower().startswith(".subckt"):
             name = line.split()[1]
             cells[name] = []
@@ -49,7 +60,7 @@ def body_faults(cells):
     return faults
 
 
-@pytest.mark.parametrize("cell", ["bbics_fe", "bbics_latch", "dff", "bbics"])
+@pytest.mark.parametrize("cell", ["bbics_fe", "bbics_latch", "dff", "bbics", "bbics_guard8", "guard32", "bbics_guard32"])
 def test_every_nmos_body_is_pw(root, cell):
     path = root / "build/netlist" / f"{cell}.spice"
     if not path.exists():
@@ -93,3 +104,9 @@ def test_kit_device_with_a_missing_node_is_found():
 def test_instance_without_a_subcircuit_is_found():
     text = ".subckt x VDD VSS PW\nXM1 w=1u\n.ends\n"
     assert body_faults(subcircuits(text)) == ["x: XM1 names no subcircuit"]
+
+
+def test_instance_continued_on_a_plus_line_is_read_whole():
+    text = (".subckt top VDD VSS PW\nx1 VDD VSS\n+ PW part\n.ends\n"
+            ".subckt part VDD VSS PW\nXM1 PW VDD VSS\n+ VSS sg13_lv_nmos w=1u l=1u\n.ends\n")
+    assert body_faults(subcircuits(text)) == ["part: XM1 has its body on VSS"]

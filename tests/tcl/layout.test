@@ -66,7 +66,7 @@ test layout-2.1 {no tap anywhere ties a well to VSS or VDD: NMOS taps are on PW,
         }
     }
     set taps
-} -result {bbics_fe:n:PW bbics_fe:p:NW bbics_latch:n:PW bbics_latch:p:NW gtap:n:PW gtap:p:NW}
+} -result {bbics_fe:n:PW bbics_fe:p:NW bbics_latch:n:PW bbics_latch:p:NW gtap:n:PW gtap:p:NW bbics_fe_guard8:n:PW bbics_fe_guard8:p:NW bbics_fe_guard32:n:PW bbics_fe_guard32:p:NW}
 
 test layout-2.2 {latch units sit dummy A B B A dummy in both wells} -body {
     set order {}
@@ -161,21 +161,27 @@ test layout-4.1 {Magic draws every cell and top cell} -body {
     terbik::layout::main [list --scripts [file join $dir scripts] --gds [file join $dir gds] \
         --boxes [file join $dir boxes.tcl]]
     lsort [lmap path [glob -directory [file join $dir gds] *.gds] {file tail $path}]
-} -output "*layouts written*" -match glob -result {bbics.gds bbics_fe.gds bbics_guard8.gds bbics_latch.gds dff.gds gtap.gds guard8.gds}
+} -output "*layouts written*" -match glob -result {bbics.gds bbics_fe.gds bbics_fe_guard32.gds bbics_fe_guard8.gds bbics_guard32.gds bbics_guard8.gds bbics_latch.gds dff.gds gtap.gds guard32.gds guard8.gds}
 
 # The sensor's box holds the latch (about 20 um wide) and the front end
-# beside it; the region's holds eight dff of about 13.6 um and five taps.
-# The block draws both again, the same size.
-test layout-4.4 {the run records one box for bbics and guard8 each, and both for bbics_guard8} -body {
+# beside it; guard8's holds eight dff of about 13.6 um and five taps.
+# guard32's box is as long and holds four rows 11.8 um apart. Each block
+# draws its two boxes again, the same size.
+test layout-4.4 {the run records one box for bbics and each region, and both for each block} -body {
     set boxes [terbik::read_boxes [file join [temporaryDirectory] layout_run boxes.tcl]]
     set sensor [lindex [dict get $boxes bbics] 0]
     set region [lindex [dict get $boxes guard8] 0]
+    set large [lindex [dict get $boxes guard32] 0]
     list [lsort [dict keys $boxes]] [llength [dict get $boxes bbics]] [llength [dict get $boxes guard8]] \
+        [llength [dict get $boxes guard32]] \
         [expr {[dict get $sensor l] > 20 && [dict get $sensor l] < 40}] \
         [expr {[dict get $sensor w] > 10 && [dict get $sensor w] < 30}] \
         [expr {[dict get $region l] > 8 * 13.6 && [dict get $region l] < 8 * 13.6 + 15}] \
-        [expr {[dict get $boxes bbics_guard8] eq [list $sensor $region]}]
-} -result {{bbics bbics_guard8 guard8} 1 1 1 1 1 1}
+        [expr {[dict get $large l] == [dict get $region l]}] \
+        [expr {abs([dict get $large w] - [dict get $region w] - 3 * 11.83) < 0.01}] \
+        [expr {[dict get $boxes bbics_guard8] eq [list $sensor $region]}] \
+        [expr {[dict get $boxes bbics_guard32] eq [list $sensor $large]}]
+} -result {{bbics bbics_guard32 bbics_guard8 guard32 guard8} 1 1 1 1 1 1 1 1 1 1}
 
 test layout-4.5 {a run keeps the boxes of other cells and replaces those of the cells it drew} -body {
     set dir [scratch boxes]
@@ -280,6 +286,10 @@ set guard_cases [list \
     top_gaps {draw::top guard_top_gaps {guard_slot_part guard_slot_part} {A} {1.5 1.5}} \
     slots_meet {draw::top guard_slots_meet {guard_slot_part} {A B} 1.5 {slots {A 0 B 0}}} \
     slots_apart {draw::top guard_slots_apart {guard_slot_part {guard_slot_part {A A1 B B1}}} {A A1 B} 1.5 {slots {A 0 A1 0}}} \
+    rows_start {draw::top guard_rows_start {guard_slot_part guard_slot_part} {A B} 1.5 {rows {{1 1}}}} \
+    rows_gaps {draw::top guard_rows_gaps {guard_slot_part guard_slot_part guard_slot_part} {A} {1.5 1.5} {rows {{2 0}}}} \
+    rows_join {draw::top guard_rows_join {guard_slot_part guard_slot_part guard_slot_part} {A B} 1.5 {rows {{1 0} {2 0}}}} \
+    rows_apart {draw::top guard_rows_apart {guard_slot_part {guard_slot_part {A B B A}}} {A B} 1.5 {rows {{1 0}}}} \
     well_tap_ports {draw::well_tap guard_well_tap guard_slot_part {PW}} \
     box_thin {draw::isolation_box guard_box_thin {{0 0 4 1} {0 2 4 3}} {{0 1.5 4 1.6}} 1.0}]
 
@@ -380,6 +390,16 @@ test layout-5.13 {a top cell with a gap count that does not fit its parts fails}
 test layout-5.14 {bars that share a height must keep apart, and renamed ports of copies may share one} -body {
     list [guard slots_meet] [guard slots_apart]
 } -result {{guard_slots_meet: the bars of A and B share a height and meet} ok}
+
+test layout-5.17 {a row start that is no later part fails, and so does a gap count that does not fit the rows} -body {
+    list [guard rows_start] [guard rows_gaps]
+} -result {{guard_rows_start: row start '1 1' is not a part and an earlier part} {guard_rows_gaps: 2 gaps for 3 parts in 2 rows}}
+
+# The swapped copy carries A on the spine where the first row carries B,
+# so no Metal5 vertical can join the two bars of A.
+test layout-5.18 {rows on the same spines are joined, rows that share no spine of a port fail by name} -body {
+    list [guard rows_join] [guard rows_apart]
+} -result {ok {guard_rows_apart: the rows of A share no spine for a Metal5 join}}
 
 test layout-5.15 {a well tap cell with other ports than PW and NW fails} -body {
     guard well_tap_ports
