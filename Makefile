@@ -16,9 +16,9 @@ netlists: size
 layouts: size
 	$(TERBIK) layout
 
-# the region check on the built sensor and block: every isolated P-well
-# inside an unbroken N-well ring, and no tap inside a box on VSS or VDD
-REGION_CELLS := bbics bbics_guard8
+# the region check on the built sensor, regions and blocks: every isolated
+# P-well inside an unbroken N-well ring, and no tap inside a box on VSS or VDD
+REGION_CELLS := bbics guard8 bbics_guard8 guard32 bbics_guard32
 check-region: layouts
 	for cell in $(REGION_CELLS); do \
 		python3 checks/ring.py build/gds/$$cell.gds && \
