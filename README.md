@@ -32,17 +32,17 @@ The PDK is read from `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to /opt/pdk). N
 |---|---|
 | `bin/terbik process` | extracts V_T, k' and the body-effect slope of single devices at every corner into `design/process.tcl` |
 | `bin/terbik size` | sizes the sensor from the hand model and refines Mn2 and Mp2 by bisection on the schematic at tt, into `design/bbics.tcl`; `--target UA` sets the threshold (63 uA by default), `--pw-load PF` and `--nw-load PF` the well capacitance of the guarded region (1 pF and 0.2 pF by default), `--hand-only` skips the refinement. The junctions of the sensor's box, from `design/boxes.tcl`, are added to both loads |
-| `bin/terbik schematic` | writes the xschem schematics, symbols and testbenches, and netlists them into `build/netlist` and `benches` |
-| `bin/terbik layout` | writes the Magic scripts in `layout` and runs them into `build/gds`, and records the length and width of every isolated P-well box it draws in `design/boxes.tcl`, which the sizing and the benches read |
+| `bin/terbik schematic` | writes the xschem schematics, symbols and testbenches, and netlists them into `build/netlist` and `benches`. The front end, block and bench of each guarded region R take their sizes from `design/bbics_R.tcl` beside the file given with `--design`, and a block whose design file is missing is left out with a line that names the file |
+| `bin/terbik layout` | writes the Magic scripts in `layout` and runs them into `build/gds`, and records the length and width of every isolated P-well box it draws in `design/boxes.tcl`, which the sizing and the benches read. `--cells LIST` draws the cells named and the parts of each. A block asked for without its design file fails with the file's name, and the default set of every cell leaves such a block out with a line that names the file |
 | `bin/terbik threshold` | bisects the threshold of one well on a netlist at a corner; with `--bench` it is the thr bench under signoff; with `--hit out` or `--hit outb` it sweeps a hit on the latch's own drains with the flag set and prints the smallest current that clears it |
-| `make check-region` | the region check on the built `bbics.gds` and `bbics_guard8.gds`: the ring check `checks/ring.py` (every P-well over nBuLay inside an unbroken N-well ring at least 0.62 um wide; it prints each gap with its place) and the tap check `checks/taps.py` (no tap inside a box on VSS or VDD; it prints each offending tap with its net and place) |
+| `make check-region` | the region check on the built `bbics.gds`, `guard8.gds`, `bbics_guard8.gds`, `guard32.gds` and `bbics_guard32.gds`: the ring check `checks/ring.py` (every P-well over nBuLay inside an unbroken N-well ring at least 0.62 um wide; it prints each gap with its place) and the tap check `checks/taps.py` (no tap inside a box on VSS or VDD; it prints each offending tap with its net and place) |
 | `make characterise` | thresholds over corners, against a resistor from PW to VSS and against the pulse length, the box's capacitance at every corner (AC run of the kit's isolbox beside the hand figure) and the peak well voltages of 1 mA and 5 mA pulses, on the extracted sensor, into `doc/characterisation.rst` and `doc/bbics_thresholds.png` (needs gnuplot, outside CI) |
 | `make stretch` | the stretch sizing near 35 uA on the schematic netlist, into `doc/stretch.rst` |
 | `benches/review/run CORNER...` | the threshold against a large P-well load and against a resistor from PW to VSS, on the schematic netlist (design review S1 and S2) |
 | `bin/terbik headroom` | on the extracted bbics_guard8, the current of the junctions that forward-bias at the hand V_trip of each well, against the hand threshold at every corner, and the capacitance of PW and NW at tt against a hand sum, into `doc/bbics_guard8_headroom.rst` (also `make headroom`). It fails where a junction current exceeds 10% of the threshold, where the hand current lies more than 20% from an operating point of the extracted block, or where the hand capacitance lies more than 20% from bench pulse_block, which it runs through `signoff sim` unless `--bench-output` names a saved output |
 | `bin/terbik dff-check` | the function bench of the flip-flop dff at tt, ss_cold and ff_hot on `build/netlist/dff.spice`, or on the netlist given with `--netlist`; it fails unless Q captures and holds both values at every corner |
 
-Files under `design`, `xschem`, `benches` and `layout` are written by these commands and are committed. Each says in its first line which command made it, except the xschem files, whose first line is xschem's own version line. GDS, waveforms, extraction output and logs stay in `build` and are never committed.
+Files under `design`, `xschem`, `benches` and `layout` are written by these commands and are committed. Each says in its first line which command made it, except the xschem files, whose first line is xschem's own version line. `design/bbics_guard8.tcl` and `design/bbics_guard32.tcl` are placeholders copied from `design/bbics.tcl` until `terbik size --region` writes them, as their first lines say. GDS, waveforms, extraction output and logs stay in `build` and are never committed.
 
 ## Layout
 
@@ -54,7 +54,18 @@ The front end bbics_fe is drawn by a procedure of its own (draw::frontend), beca
 
 The latch units are drawn dummy, A, B, B, A, dummy in both wells, with the dummies tied to the body of their well. No cell has a tap on VSS or VDD. The front end and the latch each have a `PW` tap and an N-well tap on `NW`. bbics_fe has no ring of its own, so that front ends can later sit inside the box of a guarded region.
 
-The block bbics_guard8 places the parts of the sensor and the guarded region guard8 side by side in one top cell, each group in its own isolated P-well box with nBuLay 6.5 um apart. guard8 is a row of eight dff with a well tap cell (gtap, one P+ tap on `PW` and one N+ tap on `NW`) before, between every two and after them, so that no device lies more than 20 um from a tap of its well (LU.a and LU.b). The cells sit 0.6 um apart, so that their N-wells merge into one. Magic reads N-well over nBuLay thinner than 2.28 um as the kit's pnpMPA, so the box writer grows every lower N-well inside a box to 2.4 um, and it joins to the ring an N-well that ends less than 0.62 um inside it (NW.b). The Metal4 bars of `VDD`, `VSS`, `PW` and `NW` run across both boxes, which joins the wells of the region and of the sensor in metal and to nothing else. Each dff has its own `D` and `Q` bit ports (D0 to D7 and Q0 to Q7), whose bars share one height, and the region's `CLK` bar shares its height with `RST`. The bench pulse_block runs the pulse rows on the extracted block with one kit `isolbox` per box and no load capacitor on the wells, and prints the small-signal capacitance of `PW` and `NW` at the rest point.
+The guarded regions are listed in `terbik::regions` in `tcl/terbik/common.tcl`, each with its rows of dff, its bits and the bench of its block. For every region R both writers make the region cell R, the front end bbics_fe_R and the block bbics_R. bbics_fe_R is drawn and netlisted as bbics_fe is, from the sizes in `design/bbics_R.tcl`, which has the format of `design/bbics.tcl` and is written by `terbik size --region R`. Only Mn2, Mp2, Mn1 and Mp0 may differ between the two files, because every block holds the one bbics_latch of `design/bbics.tcl`, and a block design that sizes any other device differently is refused. The block places bbics_fe_R and bbics_latch in the sensor's own isolated P-well box beside the box of the region, with nBuLay 6.5 um apart.
+
+| region | rows | dff | box (um) | block | bench of the block |
+|---|---|---|---|---|---|
+| guard8 | 1 | 8 | 118.24 x 8.99 | bbics_guard8, 148.84 x 20.47 um | pulse_block |
+| guard32 | 4 | 32 | 118.24 x 44.48 | bbics_guard32, 148.84 x 47.06 um | pulse_guard32 |
+
+A row of a region is a row of dff with a well tap cell (gtap, one P+ tap on `PW` and one N+ tap on `NW`) before, between every two and after them, so that no device lies more than 20 um from a tap of its well (LU.a and LU.b). The cells sit 0.6 um apart, so that their N-wells merge into one. Magic reads N-well over nBuLay thinner than 2.28 um as the kit's pnpMPA, so the box writer grows every lower N-well inside a box to 2.4 um, and it joins to the ring an N-well that ends less than 0.62 um inside it (NW.b). Every row has its own Metal4 bars. The bars of `VDD`, `VSS`, `PW` and `NW` in the lowest row of a block run across both boxes, which joins the wells of the region and of the sensor in metal and to nothing else. Each dff has its own `D` and `Q` bit ports, numbered along the rows from the bottom, whose bars share one height, and the region's `CLK` bar shares its height with `RST`. The ring taps of each box sit under the `NW` bar of its lowest row.
+
+guard32 holds its four rows of eight dff in one isolated P-well box. The rows are placed by the `rows` option of draw::top, each starting under the region's first gtap and 0.6 um above the parts below it, which gives a pitch of 11.83 um. They are not mirrored, because the Metal2 tracks above and below each row, and not its wells, set the pitch. The bars of a port on several rows are joined by Metal5 verticals, one on every spine of that port that all its rows share, with a via from Metal4 to Metal5 on each bar. In guard32 this gives 34 verticals (8 each for `VDD`, `VSS` and `CLK`, 5 each for `PW` and `NW`), and draw::top fails where the rows of a port share no spine. In bbics_guard32 the sensor sits in the lowest row, so `RST`, `OUT` and `OUTB` have one bar each.
+
+The bench of each block (pulse_block for bbics_guard8, pulse_guard32 for bbics_guard32) runs the pulse rows on the extracted block with one kit `isolbox` per box and no load capacitor on the wells, and prints the small-signal capacitance of `PW` and `NW` at the rest point. The schematic writer fails when `design/boxes.tcl` holds no box of the block, so that a new block is drawn before its bench is written.
 
 The flip-flop dff is the cell of the guarded region. It is a static master-slave flip-flop with transmission gates, a local clock inverter pair (CLKB and CLKI) and a clocked inverter as the feedback of each latch, and Q is driven by an inverter. Its sizes are the fixed table `terbik::dff_sizes` in `tcl/terbik/common.tcl`, which the sizing never changes. It is drawn by draw::cell with three options. Its tracks are packed, so that nets whose spans do not meet share a track and each spine sits near its net. Its device cells overlap by 0.3 um, where the generators' N-well margins meet. It has no taps, so `PW` and `NW` are labels on its wells instead of spines. `NW` is a port on the N-well, while `PW` is plain text (GDS 40/25) on the P-well, because Magic writes a P-well label only as text. guard8 brings the taps, and signoff checks the dff only inside bbics_guard8. Alone it fails nothing but the latch-up rules LU.a and LU.b of the kit's deck.
 
