@@ -70,6 +70,7 @@ proc ::terbik::headroom::main {argv} {
         --process [file join $terbik::root design process.tcl] \
         --work ""] $argv [usage]]
     set region [dict get $options --region]
+    terbik::region $region
     set cell bbics_$region
     set bench [terbik::block_bench $region]
     foreach {key default} [list --design [file join $terbik::root design $cell.tcl] \
