@@ -167,7 +167,7 @@ test layout-4.1 {Magic draws every cell and top cell} -body {
 # beside it; guard8's holds eight dff of about 13.6 um and five taps.
 # guard32's box is as long and holds four rows 11.8 um apart. Each block
 # draws its two boxes again, the same size.
-test layout-4.4 {the run records one box for bbics and each region, and both for each block} -body {
+test layout-4.4 {the run records one box for bbics and each region, and both for each block, whose sensor box differs from bbics' only by its front end} -body {
     set boxes [terbik::read_boxes [file join [temporaryDirectory] layout_run boxes.tcl]]
     set sensor [lindex [dict get $boxes bbics] 0]
     set region [lindex [dict get $boxes guard8] 0]
@@ -179,9 +179,13 @@ test layout-4.4 {the run records one box for bbics and each region, and both for
         [expr {[dict get $region l] > 8 * 13.6 && [dict get $region l] < 8 * 13.6 + 15}] \
         [expr {[dict get $large l] == [dict get $region l]}] \
         [expr {abs([dict get $large w] - [dict get $region w] - 3 * 11.83) < 0.01}] \
-        [expr {[dict get $boxes bbics_guard8] eq [list $sensor $region]}] \
-        [expr {[dict get $boxes bbics_guard32] eq [list $sensor $large]}]
-} -result {{bbics bbics_guard32 bbics_guard8 guard32 guard8} 1 1 1 1 1 1 1 1 1 1}
+        [expr {[lindex [dict get $boxes bbics_guard8] 1] eq $region}] \
+        [expr {[lindex [dict get $boxes bbics_guard32] 1] eq $large}] \
+        [lmap block {bbics_guard8 bbics_guard32} {
+            set own [lindex [dict get $boxes $block] 0]
+            expr {abs([dict get $own l] - [dict get $sensor l]) < 2.0 && [dict get $own w] == [dict get $sensor w]}
+        }]
+} -result {{bbics bbics_guard32 bbics_guard8 guard32 guard8} 1 1 1 1 1 1 1 1 1 1 {1 1}}
 
 test layout-4.5 {a run keeps the boxes of other cells and replaces those of the cells it drew} -body {
     set dir [scratch boxes]
