@@ -86,4 +86,4 @@ The flip-flop dff is the cell of the guarded region. It is a static master-slave
 
 ## Documents
 
-The sensor's datasheet is `doc/bbics.rst`, that of the block with its guarded region is `doc/bbics_guard8.rst`, with the junction headroom and the well capacitance of the block in `doc/bbics_guard8_headroom.rst`, and the design review table is in `doc/design_review.rst`.
+The sensor's datasheet is `doc/bbics.rst`. The datasheets of the blocks, `doc/bbics_guard8.rst` and `doc/bbics_guard32.rst`, are written by `terbik datasheet` at the end of `make block`, with the junction headroom and the well capacitance of each block in `doc/bbics_guard8_headroom.rst` and `doc/bbics_guard32_headroom.rst`. The design review table is in `doc/design_review.rst`.
