@@ -68,8 +68,9 @@ block:
 	$(TERBIK) layout --cells $(REGION)
 	$(TERBIK) region $(REGION)
 	$(TERBIK) size --region $(REGION)
-	$(TERBIK) schematic
 	$(TERBIK) layout
+	# the benches take the boxes that this layout run has just drawn
+	$(TERBIK) schematic
 	{ python3 checks/ring.py build/gds/bbics_$(REGION).gds && \
 		python3 checks/taps.py build/gds/bbics_$(REGION).gds; } > $(BLOCK_LOG)/region_check.txt 2>&1; \
 		status=$$?; cat $(BLOCK_LOG)/region_check.txt; exit $$status

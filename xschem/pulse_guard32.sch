@@ -95,7 +95,7 @@ C {lab_pin.sym} 900 330 0 0 {name=l82 sig_type=std_logic lab=VSS}
 C {capa.sym} 1050 300 0 0 {name=cout value=10f m=1}
 C {lab_pin.sym} 1050 270 0 0 {name=l83 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1050 330 0 0 {name=l84 sig_type=std_logic lab=0}
-C {sg13g2_pr/isolbox.sym} 1200 300 0 0 {name=box1 model=isolbox l=26.730u w=18.520u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 1200 300 0 0 {name=box1 model=isolbox l=26.720u w=18.520u spiceprefix=X}
 C {lab_pin.sym} 1200 240 0 0 {name=l85 sig_type=std_logic lab=PW}
 C {lab_pin.sym} 1200 300 0 0 {name=l86 sig_type=std_logic lab=NW}
 C {lab_pin.sym} 1200 360 0 0 {name=l87 sig_type=std_logic lab=0}
