@@ -112,8 +112,8 @@ proc ::terbik::headroom::main {argv} {
     set checked [check_block $circuit $netlist $rows $check [file join $work block_$check]]
     puts [report_check $checked]
 
-    set bench [bench_capacitance [dict get $options --bench-output] [file join $work bench.log]]
-    set compared [compare_capacitance $capacitance $bench]
+    set figures [bench_capacitance [dict get $options --bench-output] [file join $work bench.log]]
+    set compared [compare_capacitance $capacitance $figures]
     puts [report_capacitance $compared]
 
     set label [string map [list $terbik::root/ {}] $netlist]
