@@ -75,9 +75,13 @@ block:
 		python3 checks/taps.py build/gds/bbics_$(REGION).gds; } > $(BLOCK_LOG)/region_check.txt 2>&1; \
 		status=$$?; cat $(BLOCK_LOG)/region_check.txt; exit $$status
 	$(TERBIK) headroom --region $(REGION)
-	set -o pipefail; signoff run signoff/bbics.toml 2>&1 | tee $(BLOCK_LOG)/signoff.log; \
+	set -o pipefail; \
+		run="commit $$(git rev-parse --short HEAD)"; \
+		[ -z "$$(git status --porcelain --untracked-files=no)" ] || run="$$run with uncommitted changes"; \
+		signoff run signoff/bbics.toml 2>&1 | tee $(BLOCK_LOG)/signoff.log; \
 		status=$$?; \
-		$(TERBIK) datasheet $(REGION) --region-check $(BLOCK_LOG)/region_check.txt || status=1; \
+		$(TERBIK) datasheet $(REGION) --region-check $(BLOCK_LOG)/region_check.txt \
+			--signoff-run "$$run" || status=1; \
 		tail -n 1 $(BLOCK_LOG)/signoff.log; exit $$status
 
 # one-off device extraction behind design/process.tcl

@@ -103,9 +103,11 @@ test datasheet-5.1 {the pins table groups the bits of the region} -body {
     terbik::datasheet::pin_rows {VDD VSS PW NW RST OUT OUTB CLK D0 D1 D2 Q0 Q1 Q2}
 } -match glob -result {*{CLK input *} {{D0 to D2} input *} {{Q0 to Q2} output *}}
 
-test datasheet-5.2 {no region, or no region check, stops it} -body {
-    list [failure {terbik::datasheet::main {}}] [failure {terbik::datasheet::main {guard8}}]
-} -match glob -result {{TERBIK {no region given*}} {TERBIK {no --region-check output given*}}}
+test datasheet-5.2 {no region, no region check, or no name of the signoff run stops it} -body {
+    set check [write check "ring check: 2 boxes, 0 faults\ntap check: 2 boxes, 18 taps, 0 faults\n"]
+    list [failure {terbik::datasheet::main {}}] [failure {terbik::datasheet::main {guard8}}] \
+        [failure {terbik::datasheet::main [list guard8 --region-check $check]}]
+} -match glob -result {{TERBIK {no region given*}} {TERBIK {no --region-check output given*}} {TERBIK {no --signoff-run given*}}}
 
 if {$::tcltest::numTests(Failed) == 0} {
     foreach dir [glob -nocomplain -directory [temporaryDirectory] datasheet_*] {

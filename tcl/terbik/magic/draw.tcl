@@ -971,7 +971,7 @@ proc ::draw::frontend {cell items ports} {
     # PW tap beside Mn2, kept 0.4 um below the N-well (nmosi.c) when a
     # narrow Mn2 would lift it
     set mn2_cy [lindex $mn2_contacts 0 1]
-    set ptap_y [expr {min($mn2_cy, -0.31 - 0.40 - $tap_half)}]
+    set ptap_y [expr {min($mn2_cy, [lindex $nwell 1] - 0.40 - $tap_half)}]
     set pwell_active [list [tap psd $ptap_x $ptap_y]]
     foreach name {mn2 mn1} {
         lassign [dict get $info($name) box] x1 y1 x2 y2
