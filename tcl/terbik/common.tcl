@@ -163,6 +163,17 @@ proc terbik::extract {cell} {
     return $path
 }
 
+# the commit the figures come from, marked when the tree differs from it
+proc terbik::run_name {} {
+    if {[catch {exec git -C $terbik::root rev-parse --short HEAD} commit]} {
+        terbik::fail "no git commit to name the run by: $commit"
+    }
+    if {![catch {exec git -C $terbik::root status --porcelain --untracked-files=no} changes] && $changes ne ""} {
+        append commit " with uncommitted changes"
+    }
+    return "commit $commit"
+}
+
 # a number that is neither NaN nor infinite: both pass "string is double",
 # and NaN compares false against any limit
 proc terbik::finite {value} {

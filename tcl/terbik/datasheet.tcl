@@ -47,7 +47,7 @@ proc ::terbik::datasheet::main {argv} {
     }
 
     # the bisections below run on the tree as it is now
-    set run [run_name]
+    set run [terbik::run_name]
 
     set design_path [file join $terbik::root design $cell.tcl]
     set design [terbik::read_design $design_path]
@@ -85,17 +85,6 @@ proc ::terbik::datasheet::main {argv} {
     terbik::write_file [dict get $options --out] $text
     puts [format_thresholds $thresholds $hand]
     puts "wrote [dict get $options --out]"
-}
-
-# the commit the figures come from, marked when the tree differs from it
-proc ::terbik::datasheet::run_name {} {
-    if {[catch {exec git -C $terbik::root rev-parse --short HEAD} commit]} {
-        terbik::fail "no git commit to name the run by: $commit"
-    }
-    if {![catch {exec git -C $terbik::root status --porcelain --untracked-files=no} changes] && $changes ne ""} {
-        append commit " with uncommitted changes"
-    }
-    return "commit $commit"
 }
 
 # the summary lines of the ring and tap checks, which must both be clean
