@@ -168,7 +168,8 @@ proc terbik::run_name {} {
     if {[catch {exec git -C $terbik::root rev-parse --short HEAD} commit]} {
         terbik::fail "no git commit to name the run by: $commit"
     }
-    if {![catch {exec git -C $terbik::root status --porcelain --untracked-files=no} changes] && $changes ne ""} {
+    # the documents being written are no input of any figure
+    if {![catch {exec git -C $terbik::root status --porcelain --untracked-files=no -- . :!doc} changes] && $changes ne ""} {
         append commit " with uncommitted changes"
     }
     return "commit $commit"
