@@ -2,7 +2,11 @@ SHELL := /bin/bash
 TERBIK := bin/terbik
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all build size netlists layouts check-region signoff test process characterise headroom stretch block clean
+# the project's own Python, for checks/ and tests/python
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+
+.PHONY: all build size netlists layouts venv check-region signoff test process characterise headroom stretch block clean
 
 all: build signoff
 
@@ -17,19 +21,28 @@ netlists: size
 layouts: size
 	$(TERBIK) layout
 
+# made once; the stamp is written only after every package is in
+venv: $(VENV)/.stamp
+$(VENV)/.stamp:
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy klayout
+	touch $@
+
 # the region check on the built sensor, regions and blocks: every isolated
 # P-well inside an unbroken N-well ring, and no tap inside a box on VSS or VDD
 REGION_CELLS := bbics guard8 bbics_guard8 guard32 bbics_guard32
-check-region: layouts
+check-region: layouts venv
 	for cell in $(REGION_CELLS); do \
-		python3 checks/ring.py build/gds/$$cell.gds && \
-		python3 checks/taps.py build/gds/$$cell.gds || exit 1; \
+		$(PYTHON) checks/ring.py build/gds/$$cell.gds && \
+		$(PYTHON) checks/taps.py build/gds/$$cell.gds || exit 1; \
 	done
 
-signoff:
+# the faults ring_gap and vss_tap_in_guard run the checks with the venv's Python
+signoff: venv
 	signoff run signoff/bbics.toml
 
-test: netlists layouts
+test: netlists layouts venv
 	tests/run
 
 # thresholds over corners, substrate resistor and pulse length, the box's
@@ -62,7 +75,7 @@ stretch:
 # the verdict of signoff run and its status.
 REGION ?= guard8
 BLOCK_LOG := build/block/$(REGION)
-block:
+block: venv
 	mkdir -p $(BLOCK_LOG)
 	$(TERBIK) schematic
 	$(TERBIK) layout --cells $(REGION)
@@ -71,8 +84,8 @@ block:
 	$(TERBIK) layout
 	# the benches take the boxes that this layout run has just drawn
 	$(TERBIK) schematic
-	{ python3 checks/ring.py build/gds/bbics_$(REGION).gds && \
-		python3 checks/taps.py build/gds/bbics_$(REGION).gds; } > $(BLOCK_LOG)/region_check.txt 2>&1; \
+	{ $(PYTHON) checks/ring.py build/gds/bbics_$(REGION).gds && \
+		$(PYTHON) checks/taps.py build/gds/bbics_$(REGION).gds; } > $(BLOCK_LOG)/region_check.txt 2>&1; \
 		status=$$?; cat $(BLOCK_LOG)/region_check.txt; exit $$status
 	$(TERBIK) headroom --region $(REGION)
 	set -o pipefail; \

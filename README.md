@@ -11,6 +11,8 @@ On a fresh machine two commands do all the set-up, from the root of a clone:
 
 `make` ends with the verdict of `signoff run signoff/bbics.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints.
 
+Both commands first make the project's own Python environment in `build/venv`, once. The rule `make venv` creates it with `python3 -m venv` and installs pytest, NumPy and the klayout module into it from PyPI, and it writes `build/venv/.stamp` last, so that an install cut short is made again. The checks in `checks`, the tests in `tests/python`, every Makefile rule and the faults of `signoff/bbics.toml` run with its interpreter `build/venv/bin/python`, which also works from a copy of the tree, as signoff makes for a fault. Debian's python3 has the venv module only from the package python3-venv, which `.ci/run` installs where it is missing.
+
 ## Tools
 
 | tool | version found | used for |
@@ -21,7 +23,7 @@ On a fresh machine two commands do all the set-up, from the root of a clone:
 | Magic | 8.3.629 | layout, through the PDK's device generators |
 | KLayout | 0.30.8 | the PDK's DRC deck, run by `signoff` |
 | signoff | as installed on the machine | the project's sign-off: DRC, LVS, extraction and every row of the specification |
-| Python with NumPy, pytest and the klayout module | 3.11 | independent checks only, among them the region check of isolated P-well boxes (`checks/ring.py` and `checks/taps.py`) |
+| Python, in `build/venv` with NumPy, pytest and the klayout module from PyPI | 3.13 (Debian's python3) | independent checks only, among them the region check of isolated P-well boxes (`checks/ring.py` and `checks/taps.py`) |
 | gnuplot | 6.0 (Debian's gnuplot-nox) | the threshold plot of `make characterise` only |
 
 The PDK is read from `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to /opt/pdk). No PDK file is copied into the repository.
