@@ -545,7 +545,8 @@ proc terbik::schematic::xschem_run {sheet netlist_dir top_is_subckt} {
 proc terbik::schematic::netlist_all {names sheets netlists benches_dir} {
     variable cells
     variable benches
-    set scratch [file join $terbik::root build xschem_out]
+    # one folder per process, since the tests run writers side by side
+    set scratch [file join $terbik::root build xschem_out [pid]]
     file delete -force $scratch
     set made [dict create]
     foreach cell [dict keys $cells] {
@@ -561,6 +562,7 @@ proc terbik::schematic::netlist_all {names sheets netlists benches_dir} {
     dict for {target source} $made {
         terbik::write_file $target [tidy [terbik::read_file $source]]
     }
+    file delete -force $scratch
     puts "netlists written to $netlists and $benches_dir"
 }
 

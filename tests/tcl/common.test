@@ -3,8 +3,8 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 lappend auto_path [file join $root tcl]
 package require terbik
-file mkdir [file join $root build tests]
-configure -tmpdir [file join $root build tests]
+# this file's own scratch folder, as the files run side by side
+configure -tmpdir [file join $root build tests [file rootname [file tail [info script]]]]
 
 proc fails {script pattern} {
     if {![catch {uplevel 1 $script} message options]} {
