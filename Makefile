@@ -6,7 +6,7 @@ export PDK_ROOT ?= /opt/pdk
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all build size netlists layouts venv check-region signoff test process characterise headroom stretch block clean
+.PHONY: all build size netlists layouts venv check-region signoff test process characterise headroom stretch block block-run-name clean
 
 all: build signoff
 
@@ -75,8 +75,7 @@ stretch:
 # the verdict of signoff run and its status.
 REGION ?= guard8
 BLOCK_LOG := build/block/$(REGION)
-block: venv
-	mkdir -p $(BLOCK_LOG)
+block: block-run-name venv
 	$(TERBIK) schematic
 	$(TERBIK) layout --cells $(REGION)
 	$(TERBIK) region $(REGION)
@@ -89,13 +88,18 @@ block: venv
 		status=$$?; cat $(BLOCK_LOG)/region_check.txt; exit $$status
 	$(TERBIK) headroom --region $(REGION)
 	set -o pipefail; \
-		run="commit $$(git rev-parse --short HEAD)"; \
-		[ -z "$$(git status --porcelain --untracked-files=no)" ] || run="$$run with uncommitted changes"; \
+		run=$$(cat $(BLOCK_LOG)/run_name.txt) || exit 1; \
 		signoff run signoff/bbics.toml 2>&1 | tee $(BLOCK_LOG)/signoff.log; \
 		status=$$?; \
 		$(TERBIK) datasheet $(REGION) --region-check $(BLOCK_LOG)/region_check.txt \
 			--signoff-run "$$run" || status=1; \
 		tail -n 1 $(BLOCK_LOG)/signoff.log; exit $$status
+
+# The name of the block's run, taken from the tree before the flow rewrites
+# any committed file, and read back when it signs off.
+block-run-name:
+	mkdir -p $(BLOCK_LOG)
+	$(TERBIK) run-name > $(BLOCK_LOG)/run_name.txt
 
 # one-off device extraction behind design/process.tcl
 process:

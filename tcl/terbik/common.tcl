@@ -169,10 +169,21 @@ proc terbik::run_name {} {
         terbik::fail "no git commit to name the run by: $commit"
     }
     # the documents being written are no input of any figure
-    if {![catch {exec git -C $terbik::root status --porcelain --untracked-files=no -- . :!doc} changes] && $changes ne ""} {
+    if {[catch {exec git -C $terbik::root status --porcelain --untracked-files=no -- . :!doc} changes]} {
+        terbik::fail "git status failed on the tree: $changes"
+    }
+    if {$changes ne ""} {
         append commit " with uncommitted changes"
     }
     return "commit $commit"
+}
+
+# bin/terbik run-name
+proc terbik::print_run_name {arguments} {
+    if {[llength $arguments]} {
+        fail "usage: terbik run-name"
+    }
+    puts [run_name]
 }
 
 # a number that is neither NaN nor infinite: both pass "string is double",

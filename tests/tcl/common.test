@@ -189,8 +189,65 @@ test dispatch-load {every command loads through the dispatcher with its entry an
     string trim [exec tclsh << $script]
 } -result {}
 
+# A repository of its own with the Makefile, bin and tcl of this tree and a
+# document under doc, committed. make block-run-name there writes the name
+# that make block gives its run.
+proc run_repository {name} {
+    set dir [file join [temporaryDirectory] run_name_$name]
+    file delete -force $dir
+    file mkdir $dir
+    foreach path {Makefile bin tcl} {
+        file copy [file join $::root $path] $dir
+    }
+    terbik::write_file [file join $dir doc notes.rst] "Notes\n"
+    exec git -C $dir init --quiet
+    exec git -C $dir add .
+    exec git -C $dir -c user.name=terbik -c user.email=terbik@localhost commit --quiet -m "run name test"
+    return $dir
+}
+
+# the name with the commit shown as COMMIT, or the line that stops it
+proc block_run_name {dir} {
+    set path [file join $dir build block guard8 run_name.txt]
+    file delete $path
+    if {[catch {exec make -s -C $dir block-run-name REGION=guard8 2>@1} output]} {
+        regexp -line {terbik run-name: .*} $output output
+        return [list stopped $output]
+    }
+    set commit [exec git -C $dir rev-parse --short HEAD]
+    return [string map [list $commit COMMIT] [string trim [terbik::read_file $path]]]
+}
+
+test run-name-clean {a clean tree names its run by the commit alone} -body {
+    block_run_name [run_repository clean]
+} -result {commit COMMIT}
+
+test run-name-changes {one changed line in a committed file outside doc marks the run, staged or not; a document or an untracked file does not} -body {
+    set dir [run_repository changes]
+    set names {}
+    terbik::write_file [file join $dir doc notes.rst] "Notes\nchanged\n"
+    lappend names [block_run_name $dir]
+    terbik::write_file [file join $dir tcl untracked.tcl] "# not committed\n"
+    lappend names [block_run_name $dir]
+    set makefile [file join $dir Makefile]
+    terbik::write_file $makefile "[terbik::read_file $makefile]\n"
+    lappend names [block_run_name $dir]
+    exec git -C $dir add Makefile
+    lappend names [block_run_name $dir]
+} -result {{commit COMMIT} {commit COMMIT} {commit COMMIT with uncommitted changes} {commit COMMIT with uncommitted changes}}
+
+test run-name-broken {no commit, a HEAD on a commit that is not there, or an argument stops it} -body {
+    set empty [run_repository empty]
+    file delete -force [file join $empty .git]
+    exec git -C $empty init --quiet
+    set garbled [run_repository garbled]
+    terbik::write_file [file join $garbled .git HEAD] "[string repeat 0123456789 4]\n"
+    set status [catch {exec tclsh [file join $root bin terbik] run-name extra 2>@1} output]
+    list [block_run_name $empty] [block_run_name $garbled] $status [lindex [split $output \n] 0]
+} -match glob -result {{stopped {terbik run-name: no git commit to name the run by: *}} {stopped {terbik run-name: git status failed on the tree: *bad object HEAD*}} 1 {terbik run-name: usage: terbik run-name}}
+
 if {$::tcltest::numTests(Failed) == 0} {
-    foreach dir [glob -nocomplain -directory [temporaryDirectory] ngspice_*] {
+    foreach dir [glob -nocomplain -directory [temporaryDirectory] ngspice_* run_name_*] {
         file delete -force $dir
     }
 }

@@ -45,8 +45,9 @@ The PDK is read from `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to /opt/pdk). N
 | `make characterise` | thresholds over corners, against a resistor from PW to VSS and against the pulse length, the box's capacitance at every corner (AC run of the kit's isolbox beside the hand figure) and the peak well voltages of 1 mA and 5 mA pulses, on the extracted sensor, into `doc/characterisation.rst` and `doc/bbics_thresholds.png` (needs gnuplot, outside CI) |
 | `make stretch` | the stretch sizing near 35 uA on the schematic netlist, into `doc/stretch.rst` |
 | `benches/review/run CORNER...` | the threshold against a large P-well load and against a resistor from PW to VSS, on the schematic netlist (design review S1 and S2) |
-| `bin/terbik datasheet REGION --region-check FILE --signoff-run TEXT` | bisects both thresholds at every corner on the extracted block bbics_REGION, beside the hand model with the region's loads, and writes the block's datasheet `doc/bbics_REGION.rst` from the region file, the design file, the last `signoff run` (`build/signoff/bbics`, named by TEXT, which `make block` takes from the commit it ran at), the headroom report and the region check's output in FILE |
-| `make block REGION=guard32` | the weekly flow for one region: its layout and netlist, `terbik region`, `terbik size --region`, the block's netlists and layout, the region check, `terbik headroom --region`, the whole `signoff run signoff/bbics.toml` and `terbik datasheet`. It ends with the verdict line of `signoff run` and exits with its status |
+| `bin/terbik datasheet REGION --region-check FILE --signoff-run TEXT` | bisects both thresholds at every corner on the extracted block bbics_REGION, beside the hand model with the region's loads, and writes the block's datasheet `doc/bbics_REGION.rst` from the region file, the design file, the last `signoff run` (`build/signoff/bbics`, named by TEXT, which `make block` takes with `bin/terbik run-name` before it writes anything), the headroom report and the region check's output in FILE |
+| `bin/terbik run-name` | prints the name of a run on the tree as it is, `commit HASH`, followed by `with uncommitted changes` where a committed file outside `doc` differs from the commit. It fails where the tree has no commit or git cannot read it |
+| `make block REGION=guard32` | the weekly flow for one region: first the run's name into `build/block/REGION/run_name.txt` (`make block-run-name`), before the flow rewrites any committed file, then its layout and netlist, `terbik region`, `terbik size --region`, the block's netlists and layout, the region check, `terbik headroom --region`, the whole `signoff run signoff/bbics.toml` and `terbik datasheet`. It ends with the verdict line of `signoff run` and exits with its status |
 | `bin/terbik headroom` | on the extracted bbics_guard8 (or bbics_REGION with `--region REGION`), the current of the junctions that forward-bias at the hand V_trip of each well, against the hand threshold at every corner, and the capacitance of PW and NW at tt against a hand sum, into `doc/bbics_guard8_headroom.rst` (also `make headroom`). It fails where a junction current exceeds 10% of the threshold, where the hand current lies more than 20% from an operating point of the extracted block, or where the hand capacitance lies more than 20% from bench pulse_block, which it runs through `signoff sim` unless `--bench-output` names a saved output |
 | `bin/terbik dff-check` | the function bench of the flip-flop dff at tt, ss_cold and ff_hot on `build/netlist/dff.spice`, or on the netlist given with `--netlist`; it fails unless Q captures and holds both values at every corner |
 
