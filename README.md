@@ -11,7 +11,7 @@ On a fresh machine two commands do all the set-up, from the root of a clone:
 
 `make` ends with the verdict of `signoff run signoff/bbics.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints.
 
-Both commands first make the project's own Python environment in `build/venv`, once. The rule `make venv` creates it with `python3 -m venv` and installs pytest, NumPy and the klayout module into it from PyPI, and it writes `build/venv/.stamp` last, so that an install cut short is made again. The checks in `checks`, the tests in `tests/python`, every Makefile rule and the faults of `signoff/bbics.toml` run with its interpreter `build/venv/bin/python`, which also works from a copy of the tree, as signoff makes for a fault. Debian's python3 has the venv module only from the package python3-venv, which `.ci/run` installs where it is missing.
+Both commands make the project's own Python environment in `build/venv`, once. The rule `make venv` creates it with `python3 -m venv` and installs pytest, NumPy and the klayout module into it from PyPI, and it writes `build/venv/.stamp` last, so that an install cut short is made again. The checks in `checks`, the tests in `tests/python`, every Makefile rule and the faults of `signoff/bbics.toml` run with its interpreter `build/venv/bin/python`, which also works from a copy of the tree, as signoff makes for a fault. Debian's python3 has the venv module only from the package python3-venv, which `.ci/run` installs where it is missing.
 
 `tests/run` runs every Tcl test file in a tclsh of its own and pytest beside them, as many at once as `nproc` gives. Each test file has its scratch folder `build/tests/NAME`, and each log is kept in `build/tests/logs` and printed whole when its file ends. The tests marked knownBug run once more after their file and are listed as misses, which do not fail the run.
 
