@@ -15,6 +15,7 @@ namespace eval terbik {
         headroom   {headroom.tcl  terbik::headroom::main}
         region     {region.tcl    terbik::region::main}
         datasheet  {datasheet.tcl terbik::datasheet::main}
+        numerics   {numerics.tcl  terbik::numerics::main}
         run-name   {common.tcl    terbik::print_run_name}
     }
 }

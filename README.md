@@ -50,6 +50,7 @@ The PDK is read from `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to /opt/pdk). N
 | `make block REGION=guard32` | the weekly flow for one region: first the run's name into `build/block/REGION/run_name.txt` (`make block-run-name`), before the flow rewrites any committed file, then its layout and netlist, `terbik region`, `terbik size --region`, the block's netlists and layout, the region check, `terbik headroom --region`, the whole `signoff run signoff/bbics.toml` and `terbik datasheet`. It ends with the verdict line of `signoff run` and exits with its status |
 | `bin/terbik headroom` | on the extracted bbics_guard8 (or bbics_REGION with `--region REGION`), the current of the junctions that forward-bias at the hand V_trip of each well, against the hand threshold at every corner, and the capacitance of PW and NW at tt against a hand sum, into `doc/bbics_guard8_headroom.rst` (also `make headroom`). It fails where a junction current exceeds 10% of the threshold, where the hand current lies more than 20% from an operating point of the extracted block, or where the hand capacitance lies more than 20% from bench pulse_block, which it runs through `signoff sim` unless `--bench-output` names a saved output |
 | `bin/terbik dff-check` | the function bench of the flip-flop dff at tt, ss_cold and ff_hot on `build/netlist/dff.spice`, or on the netlist given with `--netlist`; it fails unless Q captures and holds both values at every corner |
+| `bin/terbik numerics` | a study of bench numerics. `run NAME --bench BENCH --deck DECK` runs one bench of `signoff/bbics.toml` on DECK (a file, or `REV:PATH` as git shows it) through `signoff sim`, after each `--edit` sed expression in turn (an edit that changes nothing fails), with `--samples` (50 by default) and `--corner` passed on. It writes the study's configuration and deck, the output of signoff in `sim.log`, the figures of every run in `figures.tsv`, the runs voided by an ngspice error or a time step too small in `voids.tsv`, and the runs, voided runs and CPU time of each corner in `summary.txt`, all under `build/numerics/NAME`. `compare REF NAME` prints the largest shift of each figure between two studies over the runs that neither voided. A figure may move by 1%, one under 0.1 by 1 mV, and one in ns by 0.05 ns or 1% where that is more. It exits with status 1 where a figure moves further or is missing |
 
 Files under `design`, `xschem`, `benches` and `layout` are written by these commands and are committed. Each says in its first line which command made it, except the xschem files, whose first line is xschem's own version line. GDS, waveforms, extraction output and logs stay in `build` and are never committed.
 
