@@ -18,7 +18,7 @@ C {lab_pin.sym} 300 330 0 0 {name=l9 sig_type=std_logic lab=0}
 C {vsource.sym} 450 300 0 0 {name=vss value=0}
 C {lab_pin.sym} 450 270 0 0 {name=l10 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 450 330 0 0 {name=l11 sig_type=std_logic lab=0}
-C {vsource.sym} 600 300 0 0 {name=vrst value="pwl(0 \{vdd\} 20n \{vdd\} 20.1n 0 \{trst\} 0 \{trst+0.1n\} \{vdd\} \{trst+20n\} \{vdd\} \{trst+20.1n\} 0)"}
+C {vsource.sym} 600 300 0 0 {name=vrst value="pwl(0 0 \{trst\} 0 \{trst+0.1n\} \{vdd\} \{trst+20n\} \{vdd\} \{trst+20.1n\} 0)"}
 C {lab_pin.sym} 600 270 0 0 {name=l12 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 600 330 0 0 {name=l13 sig_type=std_logic lab=0}
 C {capa.sym} 750 300 0 0 {name=cpw value=1p m=1}
@@ -30,28 +30,26 @@ C {lab_pin.sym} 900 330 0 0 {name=l17 sig_type=std_logic lab=0}
 C {capa.sym} 1050 300 0 0 {name=cout value=10f m=1}
 C {lab_pin.sym} 1050 270 0 0 {name=l18 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1050 330 0 0 {name=l19 sig_type=std_logic lab=0}
-C {isource.sym} 1200 300 0 0 {name=iout value="pulse(0 \{iout\} 50n 100p 100p 60n 1)"}
+C {isource.sym} 1200 300 0 0 {name=iout value="pulse(0 \{iout\} 5n 100p 100p 60n 1)"}
 C {lab_pin.sym} 1200 270 0 0 {name=l20 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1200 330 0 0 {name=l21 sig_type=std_logic lab=PW}
-C {isource.sym} 1350 300 0 0 {name=iset value="pulse(0 1m 25n 100p 100p 10n 1)"}
+C {isource.sym} 1350 300 0 0 {name=ioutb value="pulse(0 \{ioutb\} 5n 100p 100p 60n 1)"}
 C {lab_pin.sym} 1350 270 0 0 {name=l22 sig_type=std_logic lab=NW}
-C {lab_pin.sym} 1350 330 0 0 {name=l23 sig_type=std_logic lab=VSS}
-C {isource.sym} 1500 300 0 0 {name=ioutb value="pulse(0 \{ioutb\} 50n 100p 100p 60n 1)"}
-C {lab_pin.sym} 1500 270 0 0 {name=l24 sig_type=std_logic lab=NW}
-C {lab_pin.sym} 1500 330 0 0 {name=l25 sig_type=std_logic lab=OUTB}
-C {sg13g2_pr/isolbox.sym} 1650 300 0 0 {name=box1 model=isolbox l=26.730u w=18.520u spiceprefix=X}
-C {lab_pin.sym} 1650 240 0 0 {name=l26 sig_type=std_logic lab=PW}
-C {lab_pin.sym} 1650 300 0 0 {name=l27 sig_type=std_logic lab=NW}
-C {lab_pin.sym} 1650 360 0 0 {name=l28 sig_type=std_logic lab=0}
-C {code_shown.sym} 0 500 0 0 {name=control only_toplevel=false value=".param ipw=0 inw=0 iout=0 ioutb=0 trst=1
+C {lab_pin.sym} 1350 330 0 0 {name=l23 sig_type=std_logic lab=OUTB}
+C {sg13g2_pr/isolbox.sym} 1500 300 0 0 {name=box1 model=isolbox l=26.730u w=18.520u spiceprefix=X}
+C {lab_pin.sym} 1500 240 0 0 {name=l24 sig_type=std_logic lab=PW}
+C {lab_pin.sym} 1500 300 0 0 {name=l25 sig_type=std_logic lab=NW}
+C {lab_pin.sym} 1500 360 0 0 {name=l26 sig_type=std_logic lab=0}
+C {code_shown.sym} 0 500 0 0 {name=control only_toplevel=false value=".nodeset v(pw)=0 v(nw)=\{vdd\} v(out)=\{vdd\} v(outb)=0
+.param ipw=0 inw=0 iout=0 ioutb=0 trst=1
 .control
 set lowest = 10
 foreach amplitude 10u 30u 100u 300u 1m 5m
   foreach source iout ioutb
     alterparam $source = $amplitude
     reset
-    tran 0.1n 211n
-    meas tran hit_v find v(out) at=210.2n
+    tran 1n 166n
+    meas tran hit_v find v(out) at=165.2n
     if hit_v < $lowest
       set lowest = $&hit_v
     end
@@ -59,8 +57,8 @@ foreach amplitude 10u 30u 100u 300u 1m 5m
   end
 end
 echo out_hit_v = $lowest
-alterparam trst=250n
+alterparam trst=5n
 reset
-tran 0.1n 311n
-meas tran out_reset_v find v(out) at=310.2n
+tran 0.1n 66n
+meas tran out_reset_v find v(out) at=65.2n
 .endc"}

@@ -35,13 +35,13 @@ C {lab_pin.sym} 300 330 0 0 {name=l26 sig_type=std_logic lab=0}
 C {vsource.sym} 450 300 0 0 {name=vss value=0}
 C {lab_pin.sym} 450 270 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 450 330 0 0 {name=l28 sig_type=std_logic lab=0}
-C {vsource.sym} 600 300 0 0 {name=vrst value="pulse(\{vdd\} 0 20n 100p 100p 1 2)"}
+C {vsource.sym} 600 300 0 0 {name=vrst value="pulse(\{vdd\} 0 5n 100p 100p 1 2)"}
 C {lab_pin.sym} 600 270 0 0 {name=l29 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 600 330 0 0 {name=l30 sig_type=std_logic lab=0}
-C {isource.sym} 750 300 0 0 {name=ipw value="dc 0 ac \{apw\} pulse(0 \{ipw\} 100n 100p 100p 60n 1)"}
+C {isource.sym} 750 300 0 0 {name=ipw value="dc 0 ac \{apw\} pulse(0 \{ipw\} 25n 100p 100p 60n 1)"}
 C {lab_pin.sym} 750 270 0 0 {name=l31 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 750 330 0 0 {name=l32 sig_type=std_logic lab=PW}
-C {isource.sym} 900 300 0 0 {name=inw value="dc 0 ac \{anw\} pulse(0 \{inw\} 100n 100p 100p 60n 1)"}
+C {isource.sym} 900 300 0 0 {name=inw value="dc 0 ac \{anw\} pulse(0 \{inw\} 25n 100p 100p 60n 1)"}
 C {lab_pin.sym} 900 270 0 0 {name=l33 sig_type=std_logic lab=NW}
 C {lab_pin.sym} 900 330 0 0 {name=l34 sig_type=std_logic lab=VSS}
 C {capa.sym} 1050 300 0 0 {name=cout value=10f m=1}
@@ -55,7 +55,8 @@ C {sg13g2_pr/isolbox.sym} 1350 300 0 0 {name=box2 model=isolbox l=118.240u w=8.9
 C {lab_pin.sym} 1350 240 0 0 {name=l40 sig_type=std_logic lab=PW}
 C {lab_pin.sym} 1350 300 0 0 {name=l41 sig_type=std_logic lab=NW}
 C {lab_pin.sym} 1350 360 0 0 {name=l42 sig_type=std_logic lab=0}
-C {code_shown.sym} 0 500 0 0 {name=control only_toplevel=false value=".param ipw=0 inw=0 apw=0 anw=0
+C {code_shown.sym} 0 500 0 0 {name=control only_toplevel=false value=".nodeset v(pw)=0 v(nw)=\{vdd\} v(out)=0 v(outb)=\{vdd\}
+.param ipw=0 inw=0 apw=0 anw=0
 .control
 alterparam apw=1
 reset
@@ -71,46 +72,45 @@ print c_nw_pf
 alterparam anw=0
 alterparam ipw=200u
 reset
-tran 0.1n 265n
-meas tran out_pw200_v find v(out) at=260.2n
+tran 0.1n 186n
+meas tran out_pw200_v find v(out) at=185.2n
 alterparam ipw=0
 alterparam inw=200u
 reset
-tran 0.1n 265n
-meas tran out_nw200_v find v(out) at=260.2n
+tran 0.1n 186n
+meas tran out_nw200_v find v(out) at=185.2n
 alterparam inw=0
 alterparam ipw=20u
 reset
-tran 0.1n 361n
-meas tran peak_pw20_v max v(out) from=100n to=360.2n
+tran 1n 286n
+meas tran peak_pw20_v max v(out) from=25n to=285.2n
 alterparam ipw=0
 alterparam inw=20u
 reset
-tran 0.1n 361n
-meas tran peak_nw20_v max v(out) from=100n to=360.2n
+tran 1n 286n
+meas tran peak_nw20_v max v(out) from=25n to=285.2n
 alterparam inw=0
 reset
-tran 0.1n 520.2n
-meas tran peak_reset_v max v(out) from=20.2n to=520.2n
-alterparam ipw=60u
+tran 0.1n 20n
+meas tran peak_edge_v max v(out) from=5.2n to=20n
+set peak_edge = $&peak_edge_v
 reset
-tran 0.1n 265n
-meas tran out_pw60_v find v(out) at=260.2n
-alterparam ipw=0
-alterparam inw=60u
-reset
-tran 0.1n 265n
-meas tran out_nw60_v find v(out) at=260.2n
-alterparam inw=0
+tran 1n 505.2n
+meas tran peak_rest_v max v(out) from=20n to=505.2n
+let peak_reset_v = peak_rest_v
+if $peak_edge > peak_rest_v
+  let peak_reset_v = $peak_edge
+end
+print peak_reset_v
 alterparam ipw=1m
 reset
-tran 0.1n 170n
-let since_onset_ns = time * 1e9 - 100
-meas tran t_pw1m_ns find since_onset_ns when v(out)=0.9 rise=1 from=100n
+tran 0.1n 55n
+let since_onset_ns = time * 1e9 - 25
+meas tran t_pw1m_ns find since_onset_ns when v(out)=0.9 rise=1 from=25n
 alterparam ipw=0
 alterparam inw=1m
 reset
-tran 0.1n 170n
-let since_onset_ns = time * 1e9 - 100
-meas tran t_nw1m_ns find since_onset_ns when v(out)=0.9 rise=1 from=100n
+tran 0.1n 55n
+let since_onset_ns = time * 1e9 - 25
+meas tran t_nw1m_ns find since_onset_ns when v(out)=0.9 rise=1 from=25n
 .endc"}

@@ -18,13 +18,13 @@ C {lab_pin.sym} 300 330 0 0 {name=l9 sig_type=std_logic lab=0}
 C {vsource.sym} 450 300 0 0 {name=vss value=0}
 C {lab_pin.sym} 450 270 0 0 {name=l10 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 450 330 0 0 {name=l11 sig_type=std_logic lab=0}
-C {vsource.sym} 600 300 0 0 {name=vrst value="pulse(\{vdd\} 0 20n 100p 100p 1 2)"}
+C {vsource.sym} 600 300 0 0 {name=vrst value="pulse(\{vdd\} 0 5n 100p 100p 1 2)"}
 C {lab_pin.sym} 600 270 0 0 {name=l12 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 600 330 0 0 {name=l13 sig_type=std_logic lab=0}
-C {isource.sym} 750 300 0 0 {name=ipw value="pulse(0 \{ipw\} 100n 100p 100p 60n 1)"}
+C {isource.sym} 750 300 0 0 {name=ipw value="pulse(0 \{ipw\} 25n 100p 100p 60n 1)"}
 C {lab_pin.sym} 750 270 0 0 {name=l14 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 750 330 0 0 {name=l15 sig_type=std_logic lab=PW}
-C {isource.sym} 900 300 0 0 {name=inw value="pulse(0 \{inw\} 100n 100p 100p 60n 1)"}
+C {isource.sym} 900 300 0 0 {name=inw value="pulse(0 \{inw\} 25n 100p 100p 60n 1)"}
 C {lab_pin.sym} 900 270 0 0 {name=l16 sig_type=std_logic lab=NW}
 C {lab_pin.sym} 900 330 0 0 {name=l17 sig_type=std_logic lab=VSS}
 C {capa.sym} 1050 300 0 0 {name=cpw value=1p m=1}
@@ -40,9 +40,10 @@ C {sg13g2_pr/isolbox.sym} 1500 300 0 0 {name=box1 model=isolbox l=26.730u w=18.5
 C {lab_pin.sym} 1500 240 0 0 {name=l24 sig_type=std_logic lab=PW}
 C {lab_pin.sym} 1500 300 0 0 {name=l25 sig_type=std_logic lab=NW}
 C {lab_pin.sym} 1500 360 0 0 {name=l26 sig_type=std_logic lab=0}
-C {code_shown.sym} 0 500 0 0 {name=control only_toplevel=false value=".param ipw=0 inw=0
+C {code_shown.sym} 0 500 0 0 {name=control only_toplevel=false value=".nodeset v(pw)=0 v(nw)=\{vdd\} v(out)=0 v(outb)=\{vdd\}
+.param ipw=0 inw=0
 .control
-tran 0.1n 500n
+tran 1n 500n
 meas tran idd_a avg i(vdd) from=400n to=500n
 let idd_ua = -idd_a * 1e6
 print idd_ua

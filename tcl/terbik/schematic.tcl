@@ -324,31 +324,30 @@ proc terbik::schematic::bench_sheet {bench loads {all_boxes {}}} {
     set parts {
         vdd  {vsource {VDD 0}  {value="\{vdd\}"}}
         vss  {vsource {VSS 0}  {value=0}}
-        vrst {vsource {RST 0}  {value="pulse(\{vdd\} 0 20n 100p 100p 1 2)"}}
-        ipw  {isource {VDD PW} {value="pulse(0 \{ipw\} 100n 100p 100p 60n 1)"}}
-        inw  {isource {NW VSS} {value="pulse(0 \{inw\} 100n 100p 100p 60n 1)"}}
+        vrst {vsource {RST 0}  {value="pulse(\{vdd\} 0 5n 100p 100p 1 2)"}}
+        ipw  {isource {VDD PW} {value="pulse(0 \{ipw\} 25n 100p 100p 60n 1)"}}
+        inw  {isource {NW VSS} {value="pulse(0 \{inw\} 25n 100p 100p 60n 1)"}}
         cpw  {capa    {PW 0}   {value=@PWp m=1}}
         cnw  {capa    {NW 0}   {value=@NWp m=1}}
         cout {capa    {OUT 0}  {value=10f m=1}}
     }
     set parts [string map [list @PW [dict get $loads pw] @NW [dict get $loads nw]] $parts]
 
-    # The hold bench sets the flag with 1 mA out of NW, hits the latch's own
-    # drains from 50 ns, and pulses RST at trst.
+    # The hold bench starts from a set flag, hits the latch's own drains
+    # from 5 ns, and pulses RST at trst.
     if {$bench eq "hold"} {
         set parts [without $parts ipw inw]
-        dict set parts vrst [list vsource {RST 0} {value="pwl(0 \{vdd\} 20n \{vdd\} 20.1n 0 \{trst\} 0 \{trst+0.1n\} \{vdd\} \{trst+20n\} \{vdd\} \{trst+20.1n\} 0)"}]
-        dict set parts iout [list isource {OUT PW} {value="pulse(0 \{iout\} 50n 100p 100p 60n 1)"}]
-        dict set parts iset [list isource {NW VSS} {value="pulse(0 1m 25n 100p 100p 10n 1)"}]
-        dict set parts ioutb [list isource {NW OUTB} {value="pulse(0 \{ioutb\} 50n 100p 100p 60n 1)"}]
+        dict set parts vrst [list vsource {RST 0} {value="pwl(0 0 \{trst\} 0 \{trst+0.1n\} \{vdd\} \{trst+20n\} \{vdd\} \{trst+20.1n\} 0)"}]
+        dict set parts iout [list isource {OUT PW} {value="pulse(0 \{iout\} 5n 100p 100p 60n 1)"}]
+        dict set parts ioutb [list isource {NW OUTB} {value="pulse(0 \{ioutb\} 5n 100p 100p 60n 1)"}]
     }
 
     # The block bench loads the wells with the extracted block and its
     # boxes alone, and takes the small-signal load of each well first.
     if {$recipe eq "pulse_block"} {
         set parts [without $parts cpw cnw]
-        dict set parts ipw [list isource {VDD PW} {value="dc 0 ac \{apw\} pulse(0 \{ipw\} 100n 100p 100p 60n 1)"}]
-        dict set parts inw [list isource {NW VSS} {value="dc 0 ac \{anw\} pulse(0 \{inw\} 100n 100p 100p 60n 1)"}]
+        dict set parts ipw [list isource {VDD PW} {value="dc 0 ac \{apw\} pulse(0 \{ipw\} 25n 100p 100p 60n 1)"}]
+        dict set parts inw [list isource {NW VSS} {value="dc 0 ac \{anw\} pulse(0 \{inw\} 25n 100p 100p 60n 1)"}]
     }
 
     # The region bench swaps the P-well load and adds the substrate path to
@@ -382,72 +381,109 @@ proc terbik::schematic::bench_sheet {bench loads {all_boxes {}}} {
     return [join $lines \n]\n
 }
 
-# The delay is read off a time axis in ns from the onset, so that a pulse
-# that never sets the flag leaves only its own figure missing. Every run
-# steps at most 0.1 ns, the pulses' edge: with 1 ns steps, Newton stalled
-# (timestep too small) in about 9% of the mismatch runs once the box's
-# isolbox was added, each time within a few ns of a pulse edge.
+# The operating point that starts each run is seeded with the wells at
+# their rails and the flag clear (or set, for the hold bench). Unseeded,
+# ngspice found points with PW near -4 V to -9 V and NW above VDD in 91 of
+# 357 runs of the pulse bench (most at the cold corners), from which every
+# transient had to recover first.
+proc terbik::schematic::nodeset {{flag clear}} {
+    if {$flag eq "set"} {
+        return {.nodeset v(pw)=0 v(nw)={vdd} v(out)={vdd} v(outb)=0}
+    }
+    return {.nodeset v(pw)=0 v(nw)={vdd} v(out)=0 v(outb)={vdd}}
+}
+
 # The pulses run one after another in one ngspice run, so that one
-# mismatch sample serves every figure. RST is released at 20 ns and every
-# pulse starts at 100 ns and lasts 60 ns.
+# mismatch sample serves every figure. RST is released at 5 ns and every
+# pulse starts at 25 ns and lasts 60 ns.
+# A run in which the latch may regenerate steps at most 0.1 ns. With
+# coarser steps Newton stalls (timestep too small) in the isolbox diodes
+# while the latch flips, in 1 to 8% of the runs at 0.2 ns to 1 ns
+# (doc/bench_numerics.rst). The 20 uA runs and the reset run set no flag
+# and step 1 ns, and the edge of the reset is taken again at 0.1 ns,
+# whose peak the 1 ns run misses by up to 3 mV.
+# The delay is read off a time axis in ns from the onset, so that a pulse
+# that never sets the flag leaves only its own figure missing.
 proc terbik::schematic::control_pulse {{loads {}}} {
-    return {.param ipw=0 inw=0
+    return "[nodeset]
+.param ipw=0 inw=0
 .control
-alterparam ipw=200u
+[pulse_runs]
+.endc"
+}
+
+proc terbik::schematic::pulse_runs {{amplitudes {200u 20u reset 60u 1m}}} {
+    set runs {}
+    foreach amplitude $amplitudes {
+        lappend runs [dict get [pulse_run_texts] $amplitude]
+    }
+    return [join $runs \n]
+}
+
+proc terbik::schematic::pulse_run_texts {} {
+    return {
+200u {alterparam ipw=200u
 reset
-tran 0.1n 265n
-meas tran out_pw200_v find v(out) at=260.2n
+tran 0.1n 186n
+meas tran out_pw200_v find v(out) at=185.2n
 alterparam ipw=0
 alterparam inw=200u
 reset
-tran 0.1n 265n
-meas tran out_nw200_v find v(out) at=260.2n
-alterparam inw=0
-alterparam ipw=20u
+tran 0.1n 186n
+meas tran out_nw200_v find v(out) at=185.2n
+alterparam inw=0}
+20u {alterparam ipw=20u
 reset
-tran 0.1n 361n
-meas tran peak_pw20_v max v(out) from=100n to=360.2n
+tran 1n 286n
+meas tran peak_pw20_v max v(out) from=25n to=285.2n
 alterparam ipw=0
 alterparam inw=20u
 reset
-tran 0.1n 361n
-meas tran peak_nw20_v max v(out) from=100n to=360.2n
-alterparam inw=0
+tran 1n 286n
+meas tran peak_nw20_v max v(out) from=25n to=285.2n
+alterparam inw=0}
+reset {reset
+tran 0.1n 20n
+meas tran peak_edge_v max v(out) from=5.2n to=20n
+set peak_edge = $&peak_edge_v
 reset
-tran 0.1n 520.2n
-meas tran peak_reset_v max v(out) from=20.2n to=520.2n
-alterparam ipw=60u
+tran 1n 505.2n
+meas tran peak_rest_v max v(out) from=20n to=505.2n
+let peak_reset_v = peak_rest_v
+if $peak_edge > peak_rest_v
+  let peak_reset_v = $peak_edge
+end
+print peak_reset_v}
+60u {alterparam ipw=60u
 reset
-tran 0.1n 265n
-meas tran out_pw60_v find v(out) at=260.2n
+tran 0.1n 186n
+meas tran out_pw60_v find v(out) at=185.2n
 alterparam ipw=0
 alterparam inw=60u
 reset
-tran 0.1n 265n
-meas tran out_nw60_v find v(out) at=260.2n
-alterparam inw=0
-alterparam ipw=1m
+tran 0.1n 186n
+meas tran out_nw60_v find v(out) at=185.2n
+alterparam inw=0}
+1m {alterparam ipw=1m
 reset
-tran 0.1n 170n
-let since_onset_ns = time * 1e9 - 100
-meas tran t_pw1m_ns find since_onset_ns when v(out)=0.9 rise=1 from=100n
+tran 0.1n 55n
+let since_onset_ns = time * 1e9 - 25
+meas tran t_pw1m_ns find since_onset_ns when v(out)=0.9 rise=1 from=25n
 alterparam ipw=0
 alterparam inw=1m
 reset
-tran 0.1n 170n
-let since_onset_ns = time * 1e9 - 100
-meas tran t_nw1m_ns find since_onset_ns when v(out)=0.9 rise=1 from=100n
-.endc}
+tran 0.1n 55n
+let since_onset_ns = time * 1e9 - 25
+meas tran t_nw1m_ns find since_onset_ns when v(out)=0.9 rise=1 from=25n}
+}
 }
 
-# 200 uA into the P-well with 3 kOhm from PW to VSS, then with 30 pF on PW
-# and the path open: the two cases of the second review of the plan
-# The pulse runs of the pulse bench, after an AC run at the rest point
-# that gives the capacitance of each well: 1 uA into PW, then out of NW.
+# The pulse runs of the pulse bench but the 60 uA ones, whose stretch
+# rows only the pulse bench holds, after an AC run at the rest point that
+# gives the capacitance of each well: 1 uA into PW, then out of NW.
 proc terbik::schematic::control_pulse_block {{loads {}}} {
-    set pulse [control_pulse]
-    set runs [string range $pulse [string first "alterparam ipw=200u" $pulse] end]
-    return ".param ipw=0 inw=0 apw=0 anw=0
+    return "[nodeset]
+.param ipw=0 inw=0 apw=0 anw=0
 .control
 alterparam apw=1
 reset
@@ -461,29 +497,38 @@ ac lin 1 1meg 1meg
 let c_nw_pf = imag(-1 / v(nw)) / (2 * pi * 1e6) * 1e12
 print c_nw_pf
 alterparam anw=0
-$runs"
+[pulse_runs {200u 20u reset 1m}]
+.endc"
 }
 
+# 200 uA into the P-well with 3 kOhm from PW to VSS, then with 30 pF on PW
+# and the path open: the two cases of the second review of the plan
 proc terbik::schematic::control_region {loads} {
-    return [string map [list @PW [dict get $loads pw]] {.param ipw=0 inw=0 cpw=@PWp rsub=1e12
+    return "[nodeset]
+[string map [list @PW [dict get $loads pw]] {.param ipw=0 inw=0 cpw=@PWp rsub=1e12
 .control
 alterparam ipw=200u
 alterparam rsub=3k
 reset
-tran 0.1n 265n
-meas tran out_pw200_shunt3k_v find v(out) at=260.2n
+tran 0.1n 186n
+meas tran out_pw200_shunt3k_v find v(out) at=185.2n
 alterparam rsub=1e12
 alterparam cpw=30p
 reset
-tran 0.1n 265n
-meas tran out_pw200_c30p_v find v(out) at=260.2n
-.endc}]
+tran 0.1n 186n
+meas tran out_pw200_c30p_v find v(out) at=185.2n
+.endc}]"
 }
 
 # Every hit from 10 uA to 5 mA, into OUT's drain and out of OUTB's, on a
 # set flag; the lowest OUT 100 ns after the hit ends. Then a reset of the
-# set flag by RST at 250 ns.
+# set flag by RST at 5 ns. The hits step 1 ns, because a latch that holds
+# does not regenerate; the reset, which flips it, steps 0.1 ns.
 proc terbik::schematic::control_hold {{loads {}}} {
+    return "[nodeset set]\n[hold_runs]"
+}
+
+proc terbik::schematic::hold_runs {} {
     return {.param ipw=0 inw=0 iout=0 ioutb=0 trst=1
 .control
 set lowest = 10
@@ -491,8 +536,8 @@ foreach amplitude 10u 30u 100u 300u 1m 5m
   foreach source iout ioutb
     alterparam $source = $amplitude
     reset
-    tran 0.1n 211n
-    meas tran hit_v find v(out) at=210.2n
+    tran 1n 166n
+    meas tran hit_v find v(out) at=165.2n
     if hit_v < $lowest
       set lowest = $&hit_v
     end
@@ -500,23 +545,23 @@ foreach amplitude 10u 30u 100u 300u 1m 5m
   end
 end
 echo out_hit_v = $lowest
-alterparam trst=250n
+alterparam trst=5n
 reset
-tran 0.1n 311n
-meas tran out_reset_v find v(out) at=310.2n
+tran 0.1n 66n
+meas tran out_reset_v find v(out) at=65.2n
 .endc}
 }
 
-# at most 0.1 ns steps, as in the pulse bench: with 1 ns steps one mismatch
-# run in 350 stopped at its initial timepoint
+# the current at rest, 395 ns after the release of RST
 proc terbik::schematic::control_static {{loads {}}} {
-    return {.param ipw=0 inw=0
+    return "[nodeset]
+.param ipw=0 inw=0
 .control
-tran 0.1n 500n
+tran 1n 500n
 meas tran idd_a avg i(vdd) from=400n to=500n
 let idd_ua = -idd_a * 1e6
 print idd_ua
-.endc}
+.endc"
 }
 
 proc terbik::schematic::xschem_run {sheet netlist_dir top_is_subckt} {

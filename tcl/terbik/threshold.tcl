@@ -127,9 +127,11 @@ proc ::terbik::threshold::deck_head {setup title} {
     } else {
         lappend lines "xdut VDD VSS PW NW RST OUT OUTB bbics"
     }
+    # the operating point seeded with the flag clear, as in the benches
     lappend lines "vdd VDD 0 {vdd}" \
         "vss VSS 0 0" \
-        "vrst RST 0 pulse({vdd} 0 20n 100p 100p 1 2)"
+        "vrst RST 0 pulse({vdd} 0 20n 100p 100p 1 2)" \
+        ".nodeset v(pw)=0 v(nw)={vdd} v(out)=0 v(outb)={vdd}"
     return $lines
 }
 

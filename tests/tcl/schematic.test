@@ -78,9 +78,33 @@ test bench-timing {detection is read 100 ns after the pulse ends, and every run 
             lappend short $name
         }
     }
-    list $short [regexp {out_pw200_v find v\(out\) at=260.2n} $control] \
-        [regexp {peak_pw20_v max v\(out\) from=100n to=360.2n} $control]
-} -result {{} 1 1}
+    list $short [regexp {out_pw200_v find v\(out\) at=185.2n} $control] \
+        [regexp {peak_pw20_v max v\(out\) from=25n to=285.2n} $control] \
+        [regexp {pulse\(0 \\\{ipw\\\} 25n 100p 100p 60n 1\)} [terbik::schematic::bench_sheet pulse {pw 1 nw 0.2}]]
+} -result {{} 1 1 1}
+
+test bench-steps {a run that may set the flag steps 0.1 ns, and only the 20 uA and reset runs step 1 ns} -body {
+    set coarse {}
+    set read {}
+    foreach line [split [terbik::schematic::control_pulse] \n] {
+        if {[regexp {^tran (\S+) } $line -> step]} {
+            continue
+        }
+        if {[regexp {^meas tran (\S+) } $line -> name] && $step ne "0.1n"} {
+            lappend coarse $name
+        }
+    }
+    set coarse
+} -result {peak_pw20_v peak_nw20_v peak_rest_v}
+
+test bench-nodeset {every bench seeds its operating point with the wells at their rails, the hold bench with the flag set} -body {
+    set clear {.nodeset v(pw)=0 v(nw)={vdd} v(out)=0 v(outb)={vdd}}
+    set set {.nodeset v(pw)=0 v(nw)={vdd} v(out)={vdd} v(outb)=0}
+    list [string first $clear [terbik::schematic::control_pulse]] \
+        [string first $clear [terbik::schematic::control_pulse_block]] \
+        [string first $clear [terbik::schematic::control_static]] \
+        [string first $set [terbik::schematic::control_hold]]
+} -result {0 0 0 0}
 
 test bench-region {the region bench swaps the P-well load and adds the substrate path, and prints its two rows} -body {
     set text [terbik::schematic::bench_sheet region {pw 1 nw 0.2}]
@@ -133,7 +157,7 @@ test bench-current-sense {P-well pulses flow from VDD into PW, N-well pulses fro
 test bench-figures {the pulse bench measures every figure of its rows} -body {
     set missing {}
     foreach figure {out_pw200_v out_nw200_v peak_pw20_v peak_nw20_v peak_reset_v t_pw1m_ns t_nw1m_ns out_pw60_v out_nw60_v} {
-        if {![regexp "meas tran $figure " $pulse]} {
+        if {![regexp "meas tran $figure " $pulse] && ![regexp "\nprint $figure\n" $pulse]} {
             lappend missing $figure
         }
     }
