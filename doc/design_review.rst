@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds every finding against the plan of the sensor and its read path, with the case that showed it, the change made and the test or run that covers it. Findings R1 to R10 come from the review of the plan before any design work. Findings S1 and S2 come from a second review of the plan and the specification. Each was tested here on the first sizing, and each names the run that gave its figures. Findings T1 to T4 come from the review of the change that put the sensor in an isolated P-well box.
+The table holds every finding against the plan of the sensor and its read path, with the case that showed it, the change made and the test or run that covers it. Findings R1 to R10 come from the review of the plan before any design work. Findings S1 and S2 come from a second review of the plan and the specification. Each was tested here on the first sizing, and each names the run that gave its figures. Findings T1 to T4 come from the review of the change that put the sensor in an isolated P-well box. Findings C1 and C2 were found when CI was tried as a new user would.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ The table holds every finding against the plan of the sensor and its read path, 
      - The rule LU.b wants a P-well tie within 20 um of every N+ active, so a tapless flip-flop or a latch without a tap fails DRC alone.
      - medium
      - The latch carries its own PW tap and N-well tap, the latter on NW since the sensor moved into its box. The flip-flop and guard8 are checked only inside bbics_guard8.
-     - DRC of bbics_latch by signoff on the layout from ``terbik layout``. The flip-flop, guard8 and bbics_guard8 are not drawn yet.
+     - DRC by ``signoff run signoff/bbics.toml`` of bbics_latch, guard8, bbics_guard8, guard32 and bbics_guard32 as drawn by ``terbik layout``. The flip-flop dff has no taps and is not in the library of signoff, so the kit's deck judges it only inside guard8, guard32 and their blocks. Alone it fails LU.a and LU.b and nothing else.
    * - R8
      - The VSS taps of other blocks reach PW through the substrate with a few kOhm, in parallel with Mn2 (about 6.5 kOhm), which can raise the threshold in silicon 2 to 3.5 times. Extraction does not see that path.
      - high
@@ -86,7 +86,7 @@ The table holds every finding against the plan of the sensor and its read path, 
      - Scaling the width of the sense device by target over simulated threshold converges only slowly near the charge floor, so a region of 8.5 pF on PW ends the refinement 4% off.
      - medium
      - Secant on log(W/L), and a refusal when the floor at the coldest corner comes within 20% of the target.
-     - Not built yet. Test refine-2.6 stays listed as a known miss, and the regions as an input of the tool are a later issue.
+     - ``terbik size`` and ``terbik size --region`` solve for W/L by the secant on log(W/L). Tests refine-2.6 (a charge floor at 90% of the target and a first guess at half the W/L reach 2% within 6 rounds) and refine-2.7 (plain scaling on that floor is still more than 2% off), refine-3.1 to refine-3.4 (the secant step, its fallback and its limit), refine-4.1 (a region of 8.5 pF on PW sized on the schematic within 2% in at most 6 rounds), and size-6.1 to size-6.3 (the floor at the coldest corner in either order, and the refusal 0.1% past 80% of the target).
    * - T4
      - A resistor from the isolbox's substrate terminal to VSS can never fail a row, because that terminal touches only the reverse-biased junction under the buried layer. A broken ring brings the path back and passes the kit's deck, LVS and extraction.
      - low
