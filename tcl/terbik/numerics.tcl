@@ -127,8 +127,36 @@ proc ::terbik::numerics::bench_entry {text bench source} {
     terbik::fail "unknown bench '$bench' ($source has [join $known {, }])"
 }
 
+# The [[spec]] entries of the source whose figure the bench prints, in
+# their order. The locked limits hold the rows of the pulse, static and
+# thr benches, the source the rest (hold, region and the block benches),
+# which a study of those benches would otherwise run at tt alone.
+proc ::terbik::numerics::spec_entries {text bench source} {
+    set entries {}
+    set inside 0
+    set number 0
+    set keys [dict create]
+    foreach line [concat [split $text \n] {[end]}] {
+        incr number
+        if {[regexp {^\s*\[} $line]} {
+            if {$inside && [dict exists $keys figure] && [string match "\"$bench.*" [dict get $keys figure]]} {
+                lappend entries $keys
+            }
+            set inside [regexp {^\s*\[\[spec\]\]\s*(#.*)?$} $line]
+            set keys [dict create]
+            continue
+        }
+        if {!$inside || [regexp {^\s*(#.*)?$} $line]} continue
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$} $line -> key value]} {
+            terbik::fail "$source line $number: '$line' is not one key of a row"
+        }
+        dict set keys $key $value
+    }
+    return $entries
+}
+
 # The configuration up to its first bench, named after the study, and the
-# one bench on the study's deck. The name must come before the first
+# one bench on the study's deck with the rows of the source that read it. The name must come before the first
 # table, so it follows the include line.
 proc ::terbik::numerics::config_text {text name entry deck source} {
     set lines {}
@@ -155,6 +183,12 @@ proc ::terbik::numerics::config_text {text name entry deck source} {
             set value "\"$deck\""
         }
         lappend lines "$key = $value"
+    }
+    foreach row [spec_entries $text [string trim [dict get $entry name] \"] $source] {
+        lappend lines {} {[[spec]]}
+        dict for {key value} $row {
+            lappend lines "$key = $value"
+        }
     }
     return [join $lines \n]\n
 }

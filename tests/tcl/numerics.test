@@ -261,4 +261,25 @@ if {$::tcltest::numTests(Failed) == 0} {
     }
 }
 
+test numerics-3.9 {the rows of the bench under study come along, whichever bench's rows come first} -body {
+    set hold {[[spec]]
+name = "hold_set"
+figure = "hold.out_hit_v"
+min = 0.9}
+    set pulse {[[spec]]
+name = "detect_pw"
+figure = "pulse.out_pw200_v"
+min = 0.9}
+    set bench "\[\[bench\]\]\nname = \"hold\"\ndeck = \"benches/hold.spice\""
+    set rows {}
+    foreach text [list "$bench\n$hold\n$pulse" "$bench\n$pulse\n$hold"] {
+        lappend rows [lmap row [terbik::numerics::spec_entries $text hold source] {dict get $row name}]
+    }
+    set rows
+} -result {{{"hold_set"}} {{"hold_set"}}}
+
+test numerics-3.10 {a row line that is not one key fails with its line} -body {
+    fails {terbik::numerics::spec_entries "\[\[spec\]\]\nname = \"a\"\nfigure" hold source} "source line 3: 'figure' is not one key of a row"
+} -result ok
+
 cleanupTests

@@ -75,7 +75,7 @@ A row of a region is a row of dff with a well tap cell (gtap, one P+ tap on `PW`
 
 guard32 holds its four rows of eight dff in one isolated P-well box. The rows are placed by the `rows` option of draw::top, each starting under the region's first gtap and 0.6 um above the parts below it, which gives a pitch of 11.83 um. They are not mirrored, because the Metal2 tracks above and below each row, and not its wells, set the pitch. The bars of a port on several rows are joined by Metal5 verticals, one on every spine of that port that all its rows share, with a via from Metal4 to Metal5 on each bar. In guard32 this gives 34 verticals (8 each for `VDD`, `VSS` and `CLK`, 5 each for `PW` and `NW`), and draw::top fails where the rows of a port share no spine. In bbics_guard32 the sensor sits in the lowest row, so `RST`, `OUT` and `OUTB` have one bar each.
 
-The bench of each block (pulse_block for bbics_guard8, pulse_guard32 for bbics_guard32) runs the pulse rows on the extracted block with one kit `isolbox` per box and no load capacitor on the wells, and prints the small-signal capacitance of `PW` and `NW` at the rest point. The schematic writer fails when `design/boxes.tcl` holds no box of the block, so that a new block is drawn before its bench is written.
+The bench of each block (pulse_block for bbics_guard8, pulse_guard32 for bbics_guard32) runs the pulse runs but the 60 uA ones on the extracted block with one kit `isolbox` per box and no load capacitor on the wells, and prints the small-signal capacitance of `PW` and `NW` at the rest point. The schematic writer fails when `design/boxes.tcl` holds no box of the block, so that a new block is drawn before its bench is written.
 
 The flip-flop dff is the cell of the guarded region. It is a static master-slave flip-flop with transmission gates, a local clock inverter pair (CLKB and CLKI) and a clocked inverter as the feedback of each latch, and Q is driven by an inverter. Its sizes are the fixed table `terbik::dff_sizes` in `tcl/terbik/common.tcl`, which the sizing never changes. It is drawn by draw::cell with three options. Its tracks are packed, so that nets whose spans do not meet share a track and each spine sits near its net. Its device cells overlap by 0.3 um, where the generators' N-well margins meet. It has no taps, so `PW` and `NW` are labels on its wells instead of spines. `NW` is a port on the N-well, while `PW` is plain text (GDS 40/25) on the P-well, because Magic writes a P-well label only as text. guard8 brings the taps, and signoff checks the dff only inside bbics_guard8. Alone it fails nothing but the latch-up rules LU.a and LU.b of the kit's deck.
 
@@ -90,6 +90,22 @@ The flip-flop dff is the cell of the guarded region. It is a static master-slave
 
 `bin/terbik dff-check` holds `PW` at VSS and `NW` at VDD, clocks the cell at 10 ns with 100 ps edges and loads Q with 5 fF. D changes at least 1 ns away from every clock edge, twice in each phase of a hold window. Q must capture 1, then 0, then 1 again, and must hold each value from 2 ns after its capture until the edge that captures the other, with high levels at or above 90% of VDD and low levels at or below 10%. The clock-to-Q delays of the rising and the falling capture must lie between 0 and 5 ns.
 
+## Benches
+
+The benches are written by `terbik schematic` as xschem testbenches and netlisted into `benches`. Each runs its transients one after another in one ngspice run, so that one mismatch sample serves every figure. RST is high at the operating point and falls at 5 ns, and every pulse starts at 25 ns and lasts 60 ns with 100 ps edges. The hold bench starts from a set flag instead and hits the latch's drains from 5 ns.
+
+| run | step | read |
+|---|---|---|
+| 200 uA and 60 uA into PW or out of NW | 0.1 ns | OUT 100 ns after the pulse ends |
+| 20 uA into PW or out of NW | 1 ns | highest OUT until 200 ns after the pulse ends |
+| reset | 0.1 ns to 20 ns, then 1 ns to 505.2 ns | highest OUT after RST falls, the larger of the two runs |
+| 1 mA into PW or out of NW | 0.1 ns | time from the onset until OUT reaches 0.9 V |
+| hold, each hit | 1 ns | OUT 100 ns after the hit ends |
+| hold, reset of the set flag | 0.1 ns | OUT 40 ns after RST falls |
+| static | 1 ns | mean VDD current from 400 ns to 500 ns |
+
+Every bench and every deck of `terbik threshold` seeds its operating point with `.nodeset`, with PW at VSS, NW at VDD and the flag clear (set in the hold bench). Without it ngspice found operating points with PW between -4 V and -9 V and NW above VDD in many runs at the cold corners. A run in which the latch may regenerate steps at most 0.1 ns, because coarser steps void runs with "Timestep too small" in the diodes of the kit's `isolbox` while the latch flips. The study behind these choices, with its voided runs, CPU time and figure shifts, is `doc/bench_numerics.rst`, made with `bin/terbik numerics`.
+
 ## Documents
 
-The sensor's datasheet is `doc/bbics.rst`. The datasheets of the blocks, `doc/bbics_guard8.rst` and `doc/bbics_guard32.rst`, are written by `terbik datasheet` at the end of `make block`, with the junction headroom and the well capacitance of each block in `doc/bbics_guard8_headroom.rst` and `doc/bbics_guard32_headroom.rst`. The design review table is in `doc/design_review.rst`.
+The sensor's datasheet is `doc/bbics.rst`. The datasheets of the blocks, `doc/bbics_guard8.rst` and `doc/bbics_guard32.rst`, are written by `terbik datasheet` at the end of `make block`, with the junction headroom and the well capacitance of each block in `doc/bbics_guard8_headroom.rst` and `doc/bbics_guard32_headroom.rst`. The design review table is in `doc/design_review.rst`, and the study of bench numerics in `doc/bench_numerics.rst`.
