@@ -104,6 +104,7 @@ C {lab_pin.sym} 1350 240 0 0 {name=l88 sig_type=std_logic lab=PW}
 C {lab_pin.sym} 1350 300 0 0 {name=l89 sig_type=std_logic lab=NW}
 C {lab_pin.sym} 1350 360 0 0 {name=l90 sig_type=std_logic lab=0}
 C {code_shown.sym} 0 500 0 0 {name=control only_toplevel=false value=".nodeset v(pw)=0 v(nw)=\{vdd\} v(out)=0 v(outb)=\{vdd\}
+.option klu
 .param ipw=0 inw=0 apw=0 anw=0
 .control
 alterparam apw=1

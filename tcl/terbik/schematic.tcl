@@ -481,8 +481,12 @@ meas tran t_nw1m_ns find since_onset_ns when v(out)=0.9 rise=1 from=25n}
 # The pulse runs of the pulse bench but the 60 uA ones, whose stretch
 # rows only the pulse bench holds, after an AC run at the rest point that
 # gives the capacitance of each well: 1 uA into PW, then out of NW.
+# The blocks use the KLU solver. With ngspice's default one, a 200 uA run
+# out of NW of bbics_guard32 at ss_cold took 502 s against 26 s, with the
+# same waveforms to ten digits.
 proc terbik::schematic::control_pulse_block {{loads {}}} {
     return "[nodeset]
+.option klu
 .param ipw=0 inw=0 apw=0 anw=0
 .control
 alterparam apw=1

@@ -117,8 +117,9 @@ proc ::terbik::threshold::deck_head {setup title} {
     }
     lappend lines ".include [dict get $setup netlist]"
     if {[dict exists $setup cell]} {
-        # the region idles: its inputs low, its outputs loaded lightly
-        lappend lines "xdut [dict get $setup ports] [dict get $setup cell]"
+        # the region idles: its inputs low, its outputs loaded lightly; a
+        # block solves with KLU, as its bench does
+        lappend lines ".option klu" "xdut [dict get $setup ports] [dict get $setup cell]"
         foreach port [dict get $setup ports] {
             if {$port ni {VDD VSS PW NW RST OUT OUTB}} {
                 lappend lines "rtie_$port $port VSS 10k"
