@@ -92,3 +92,13 @@ The table holds every finding against the plan of the sensor and its read path, 
      - low
      - No such row. The ring check guards the box, and the stretch row with 3 kOhm straight from PW to VSS stays as the case of a leaky box.
      - ``checks/ring.py`` through ``make check-ring`` in CI (on the built bbics: "ring check: 1 boxes, 0 faults"), its tests in tests/python/test_ring.py, and the fault ring_gap (the top side of the ring left out), which the ring check catches with "ring gap at (...) in bbics". The pending row terbik:drc:isolation_ring states that the kit's deck and LVS pass the broken ring.
+   * - C1
+     - CI ran past its limit on 2 cores. On a clean clone of ebb94bb ``.ci/run`` took 2094 s on 8 cores and 165 minutes of CPU, near 90 minutes on 2 cores, with 1440 s in the spec check. Every bench stepped 0.1 ns, a run of pulse_guard32 at ss_cold took about 1000 s, and the Tcl test files ran one after another. Behind the 0.1 ns step, 91 of 357 runs of the pulse bench started from an operating point with PW between -4 V and -9.3 V, and coarser steps void runs in the isolbox diodes while the latch regenerates.
+     - high
+     - Every bench seeds its operating point, starts its pulses 20 ns after RST falls and steps 1 ns in the runs that set no flag. The hold bench starts from a set flag, the block benches use the KLU solver and drop the 60 uA runs, and the Tcl test files run one process each, as many at once as there are cores.
+     - doc/bench_numerics.rst (studies of ``bin/terbik numerics`` on every bench, with voided runs, CPU time and figure shifts). ``.ci/run`` on a clean clone of 4e77d9b under ``taskset -c 0,1``, with other studies on the remaining six cores: green in 2904 s, of which tests 472 s, build 78 s, region check 73 s, spec 2224 s and faults 56 s, with no voided run.
+   * - C2
+     - With Debian's python3 first on PATH, the first step of ``.ci/run`` stopped, because pip refuses to install into an externally managed environment.
+     - medium
+     - ``make`` and ``make test`` create the project's own environment build/venv with ``python3 -m venv`` and install pytest, numpy and klayout into it, and ``.ci/run`` installs Debian's python3-venv where the module is missing. The checks, pytest and the two check faults run with its python.
+     - ``.ci/run`` with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME, as in the run of C1.
