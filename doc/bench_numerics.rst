@@ -8,7 +8,7 @@ Causes
 
 **A wrong operating point.** Every transient starts from an operating point that ngspice finds with RST high. In 91 of the 357 runs of the pulse bench at ebb94bb (study pulse_ref) that point had PW at -4 V to -9.3 V and NW up to 4.5 V, far outside the rails: 31 of 51 runs at ff_cold, 36 at tt_cold, 23 at ss_cold and 1 at tt_hot (sample 27, PW at -9.3 V and 0.23 A from VDD). The count takes the first initial transient solution of each run log with PW more than 50 mV from VSS. The transient then had to recover from that point, with large currents in the first nanoseconds, which gave a wrong peak_reset_v (10.3 mV instead of 5.5 mV in tt_hot sample 27) and made the first steps hard to converge. A ``.nodeset`` of PW at VSS, NW at VDD, OUT at VSS and OUTB at VDD (OUT at VDD and OUTB at VSS in the hold bench, which starts from a set flag) removes every such point, and the decks of ``terbik threshold`` carry the same seed.
 
-**Newton stalls while the latch regenerates.** With the operating point seeded, steps of 0.2 ns and more still void runs. Every voided run stops in one of the diodes of the isolbox between PW and NW (dinner, dinneredge or dinrevl, all of the subcircuit dpwdnw), in a transient that sets the flag (200 uA, 60 uA or 1 mA), 1 ns to 17 ns after the onset, while OUT and OUTB swing. Once a step fails, ngspice cuts it by 8 down to 1e-21 s without converging again. No option tried removes it: trapezoidal and Gear integration and the KLU solver all void runs at 1 ns. The 20 uA runs, the reset run and the hits of the hold bench, in which the latch does not flip, never voided at 1 ns.
+**Newton stalls while the latch regenerates.** With the operating point seeded, steps of 0.2 ns and more still void runs. Every voided run stops in one of the diodes of the isolbox between PW and NW (dinner, dinneredge or dinrevl, all of the subcircuit dpwdnw), in a transient that sets the flag (200 uA, 60 uA or 1 mA), 1 ns to 17 ns after the onset, while OUT and OUTB swing. Once a step fails, ngspice cuts it by 8 down to 1e-21 s without converging again. No option tried removes it: trapezoidal and Gear integration and the KLU solver all void runs at 1 ns. The 20 uA runs, the reset run and the hits of the hold bench, in which the latch does not flip, never voided at 1 ns in these studies (pulse_ref_nodeset_1n and hold_new).
 
 Studies of the pulse bench
 --------------------------
@@ -91,7 +91,7 @@ Every bench seeds its operating point. RST falls at 5 ns instead of 20 ns and ev
      - 419.0 s and 131.4 s
      - peak_pw20_v by 0.13 mV (ss_hot), t_pw1m_ns by 0.0004 ns (ss_hot), over the six corners where the reference ran
 
-The new benches of the blocks no longer print out_pw60_v and out_nw60_v, which ``compare`` reports as missing in every run. The reference of pulse_guard32 is the deck of ebb94bb with the KLU solver added (edit ``.option klu``), because with ngspice's default solver its run at ss_cold alone took about 1000 s in CI. It voided its run at tt at its initial timepoint (a step of 1e-22 s at 1.9 ps, in dinneredge), which is the wrong operating point again. At tt the new deck agrees with the same deck under the default solver to every printed digit, in the ``signoff run`` of ``.ci/run`` on a clean clone of d0ff442. The longest run of guard32_new took 141 s (ss_cold), so no bench needs splitting to stay under 5 minutes a run.
+The new benches of the blocks no longer print out_pw60_v and out_nw60_v, which ``compare`` reports as missing in every run. The reference of pulse_guard32 is the deck of ebb94bb with the KLU solver added (edit ``.option klu``), because with ngspice's default solver its run at ss_cold alone took about 1000 s in CI. It voided its run at tt at its initial timepoint (a step of 1e-22 s at 1.9 ps, in dinneredge), from a wrong operating point again (PW at -9.75 V and NW at VSS in its initial solution). At tt the new deck agrees with the same deck under the default solver to every printed digit, in the ``signoff run`` of ``.ci/run`` on a clean clone of d0ff442. The longest run of guard32_new took 141 s (ss_cold), so no bench needs splitting to stay under 5 minutes a run.
 
 The block benches solve with KLU, since ngspice's default solver spent 0.12 s an iteration on bbics_guard32 at ss_cold. A 200 uA run out of NW at ss_cold took 502 s there and 26 s with KLU, with the same waveforms to ten digits (runs of the ss_cold deck of that CI run by hand, not through ``bin/terbik numerics``). The sensor's own benches keep the default solver.
 
