@@ -107,6 +107,18 @@ proc terbik::model_lines {corner} {
     return [join $lines \n]
 }
 
+# The operating point that starts each run is seeded with the wells at
+# their rails and the flag clear (or set). Unseeded, ngspice found points
+# with PW near -4 V to -9 V and NW above VDD in 91 of 357 runs of the
+# pulse bench (most at the cold corners), from which every transient had
+# to recover first.
+proc terbik::nodeset_line {{flag clear}} {
+    if {$flag eq "set"} {
+        return {.nodeset v(pw)=0 v(nw)={vdd} v(out)={vdd} v(outb)=0}
+    }
+    return {.nodeset v(pw)=0 v(nw)={vdd} v(out)=0 v(outb)={vdd}}
+}
+
 # ngspice loads the compiled PSP and R3 models from .spiceinit, so every
 # run folder gets its own copy with one thread and the fixed seed.
 proc terbik::write_spiceinit {dir {seed ""}} {

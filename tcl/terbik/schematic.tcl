@@ -381,31 +381,19 @@ proc terbik::schematic::bench_sheet {bench loads {all_boxes {}}} {
     return [join $lines \n]\n
 }
 
-# The operating point that starts each run is seeded with the wells at
-# their rails and the flag clear (or set, for the hold bench). Unseeded,
-# ngspice found points with PW near -4 V to -9 V and NW above VDD in 91 of
-# 357 runs of the pulse bench (most at the cold corners), from which every
-# transient had to recover first.
-proc terbik::schematic::nodeset {{flag clear}} {
-    if {$flag eq "set"} {
-        return {.nodeset v(pw)=0 v(nw)={vdd} v(out)={vdd} v(outb)=0}
-    }
-    return {.nodeset v(pw)=0 v(nw)={vdd} v(out)=0 v(outb)={vdd}}
-}
-
 # The pulses run one after another in one ngspice run, so that one
 # mismatch sample serves every figure. RST is released at 5 ns and every
 # pulse starts at 25 ns and lasts 60 ns.
 # A run in which the latch may regenerate steps at most 0.1 ns. With
 # coarser steps Newton stalls (timestep too small) in the isolbox diodes
-# while the latch flips, in 1 to 8% of the runs at 0.2 ns to 1 ns
-# (doc/bench_numerics.rst). The 20 uA runs and the reset run set no flag
+# while the latch flips, in 1 of 357 runs at 0.2 ns and 17 to 49 of 357
+# at 1 ns (doc/bench_numerics.rst). The 20 uA runs and the reset run set no flag
 # and step 1 ns, and the edge of the reset is taken again at 0.1 ns,
 # whose peak the 1 ns run misses by up to 3 mV.
 # The delay is read off a time axis in ns from the onset, so that a pulse
 # that never sets the flag leaves only its own figure missing.
 proc terbik::schematic::control_pulse {{loads {}}} {
-    return "[nodeset]
+    return "[terbik::nodeset_line]
 .param ipw=0 inw=0
 .control
 [pulse_runs]
@@ -485,7 +473,7 @@ meas tran t_nw1m_ns find since_onset_ns when v(out)=0.9 rise=1 from=25n}
 # out of NW of bbics_guard32 at ss_cold took 502 s against 26 s, with the
 # same waveforms to ten digits.
 proc terbik::schematic::control_pulse_block {{loads {}}} {
-    return "[nodeset]
+    return "[terbik::nodeset_line]
 .option klu
 .param ipw=0 inw=0 apw=0 anw=0
 .control
@@ -508,7 +496,7 @@ alterparam anw=0
 # 200 uA into the P-well with 3 kOhm from PW to VSS, then with 30 pF on PW
 # and the path open: the two cases of the second review of the plan
 proc terbik::schematic::control_region {loads} {
-    return "[nodeset]
+    return "[terbik::nodeset_line]
 [string map [list @PW [dict get $loads pw]] {.param ipw=0 inw=0 cpw=@PWp rsub=1e12
 .control
 alterparam ipw=200u
@@ -529,11 +517,7 @@ meas tran out_pw200_c30p_v find v(out) at=185.2n
 # set flag by RST at 5 ns. The hits step 1 ns, because a latch that holds
 # does not regenerate; the reset, which flips it, steps 0.1 ns.
 proc terbik::schematic::control_hold {{loads {}}} {
-    return "[nodeset set]\n[hold_runs]"
-}
-
-proc terbik::schematic::hold_runs {} {
-    return {.param ipw=0 inw=0 iout=0 ioutb=0 trst=1
+    set runs {.param ipw=0 inw=0 iout=0 ioutb=0 trst=1
 .control
 set lowest = 10
 foreach amplitude 10u 30u 100u 300u 1m 5m
@@ -554,11 +538,12 @@ reset
 tran 0.1n 66n
 meas tran out_reset_v find v(out) at=65.2n
 .endc}
+    return "[terbik::nodeset_line set]\n$runs"
 }
 
 # the current at rest, 395 ns after the release of RST
 proc terbik::schematic::control_static {{loads {}}} {
-    return "[nodeset]
+    return "[terbik::nodeset_line]
 .param ipw=0 inw=0
 .control
 tran 1n 500n

@@ -132,7 +132,7 @@ proc ::terbik::threshold::deck_head {setup title} {
     lappend lines "vdd VDD 0 {vdd}" \
         "vss VSS 0 0" \
         "vrst RST 0 pulse({vdd} 0 20n 100p 100p 1 2)" \
-        ".nodeset v(pw)=0 v(nw)={vdd} v(out)=0 v(outb)={vdd}"
+        [terbik::nodeset_line]
     return $lines
 }
 
