@@ -6,7 +6,7 @@ export PDK_ROOT ?= /opt/pdk
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all build size netlists layouts venv check-region signoff test process characterise headroom stretch block block-run-name clean
+.PHONY: all build size netlists layouts venv check-region signoff test process characterise headroom stretch map block block-run-name clean
 
 all: build signoff
 
@@ -51,6 +51,12 @@ test: netlists layouts venv
 # needs gnuplot
 characterise: layouts
 	$(TERBIK) characterise
+
+# the laser map over bbics_guard8: every spot of the full grid at 1, 3 and
+# 10 times the map strength, each compared with its bisected threshold,
+# into doc/laser_map.rst and doc/laser_map.png; outside CI, needs gnuplot
+map: layouts
+	$(TERBIK) map --doc doc
 
 # junction current against the threshold at every corner and the well
 # capacitance against pulse_block, on the extracted bbics_guard8, into

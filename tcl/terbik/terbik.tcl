@@ -16,6 +16,7 @@ namespace eval terbik {
         region     {region.tcl    terbik::region::main}
         datasheet  {datasheet.tcl terbik::datasheet::main}
         numerics   {numerics.tcl  terbik::numerics::main}
+        map        {map.tcl       terbik::map::main}
         run-name   {common.tcl    terbik::print_run_name}
     }
 }
