@@ -6,7 +6,7 @@ export PDK_ROOT ?= /opt/pdk
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all build size netlists layouts venv check-region signoff test process characterise headroom stretch map block block-run-name clean
+.PHONY: all build size netlists layouts venv check-region signoff test process characterise headroom stretch map readpath block block-run-name clean
 
 all: build signoff
 
@@ -51,6 +51,11 @@ test: netlists layouts venv
 # needs gnuplot
 characterise: layouts
 	$(TERBIK) characterise
+
+# the read devices of rdsense from the hand model, refined by a sweep of
+# the bit resistance on the schematic at tt, into design/rdsense.tcl
+readpath:
+	$(TERBIK) readpath
 
 # the laser map over bbics_guard8: every spot of the full grid at 1, 3 and
 # 10 times the map strength, each compared with its bisected threshold,

@@ -17,6 +17,7 @@ namespace eval terbik {
         datasheet  {datasheet.tcl terbik::datasheet::main}
         numerics   {numerics.tcl  terbik::numerics::main}
         map        {map.tcl       terbik::map::main}
+        readpath   {readpath.tcl  terbik::readpath::main}
         run-name   {common.tcl    terbik::print_run_name}
     }
 }

@@ -1,0 +1,458 @@
+source [file join $terbik::here model.tcl]
+
+namespace eval ::terbik::readpath {
+    # the bit's two states, Ohm, and the spread of every junction (sigma
+    # over value)
+    variable r_p 5000.0
+    variable r_ap 12500.0
+    variable spread 0.10
+
+    # each state's margin to the trip point, in sigma of the combined
+    # junction spread, at least
+    variable min_margin_sigma 3.5
+
+    # MnRd2 is set to this on-resistance at tt; both read devices keep
+    # this length
+    variable r_on2 1000.0
+    variable read_length 0.5
+    variable width_grid 0.01
+    variable min_width 0.15
+
+    # the devices other than the read pair, which the sizing keeps
+    variable fixed {
+        mnl {w 1.000 l 0.250 nf 1}
+        mpl {w 0.500 l 0.250 nf 1}
+        mpc {w 0.500 l 0.130 nf 1}
+        mni {w 0.300 l 0.130 nf 1}
+        mpi {w 0.450 l 0.130 nf 1}
+    }
+    variable devices {mnrd1 mnrd2 mnl mpl mpc mni mpi}
+    variable ports {VDD VSS RD OUT OUTB BIT BITN REF REFN FLAG FLAGB}
+
+    # refinement on the schematic at tt
+    variable typical tt
+    variable rounds 6
+    variable refine_tolerance 0.005
+    variable bisect_steps 12
+
+    # RD rises at rd_ns and stays high for read_ns. The flag is sampled
+    # sense_after_ns after RD crosses half supply.
+    variable rd_ns 5.0
+    variable edge_ns 0.1
+    variable read_ns 20.0
+    variable sense_after_ns 5.0
+    variable band 0.1
+
+    variable sweep_ohm {5000 6000 7000 7500 7750 8000 8250 8500 9000 10000 12500}
+}
+
+proc ::terbik::readpath::usage {} {
+    return "usage: terbik readpath ?--design FILE? ?--process FILE? ?--work DIR? ?--hand-only?\n       terbik readpath --bench   (the read bench under signoff)"
+}
+
+proc ::terbik::readpath::main {argv} {
+    set options [terbik::options [dict create \
+        --design [file join $terbik::root design rdsense.tcl] \
+        --process [file join $terbik::root design process.tcl] \
+        --work [file join $terbik::root build readpath]] $argv [usage] {--bench --hand-only}]
+    if {[dict get $options --bench]} {
+        return [bench]
+    }
+    size $options
+}
+
+proc ::terbik::readpath::reference_ohm {} {
+    variable r_p
+    variable r_ap
+    # two series pairs of R_P and R_AP in parallel
+    return [expr {($r_p + $r_ap) / 2.0}]
+}
+
+proc ::terbik::readpath::target_ohm {} {
+    variable r_p
+    variable r_ap
+    return [expr {sqrt($r_p * $r_ap)}]
+}
+
+# sigma of ln(R_bit / R_ref) from the spread of the five junctions
+proc ::terbik::readpath::sigma_log {} {
+    variable r_p
+    variable r_ap
+    variable spread
+    set pair [expr {hypot($spread * $r_p, $spread * $r_ap) / ($r_p + $r_ap)}]
+    set reference [expr {$pair / sqrt(2.0)}]
+    return [expr {hypot($spread, $reference)}]
+}
+
+# margins of both states to a trip point, in sigma
+proc ::terbik::readpath::margins {trip} {
+    variable r_p
+    variable r_ap
+    if {![terbik::finite $trip] || $trip <= 0} {
+        terbik::fail "trip point '$trip' is not a resistance"
+    }
+    set sigma [sigma_log]
+    return [dict create ap [expr {log($r_ap / $trip) / $sigma}] p [expr {log($trip / $r_p) / $sigma}]]
+}
+
+# The sizing's own check: the bit's read device is the weaker one, and
+# the trip point leaves each state its margin.
+proc ::terbik::readpath::check {sizes trip} {
+    variable min_margin_sigma
+    set bit [terbik::model::ratio $sizes mnrd1]
+    set reference [terbik::model::ratio $sizes mnrd2]
+    if {$bit >= $reference} {
+        terbik::fail [format "MnRd1 (W/L %.3f) in the bit branch is not weaker than MnRd2 (W/L %.3f), which moves the trip point above the reference" \
+            $bit $reference]
+    }
+    dict for {state margin} [margins $trip] {
+        if {$margin < $min_margin_sigma} {
+            terbik::fail [format "the trip point %.0f Ohm leaves the %s state %.2f sigma, below the %.1f sigma required" \
+                $trip [string toupper $state] $margin $min_margin_sigma]
+        }
+    }
+}
+
+# on-resistance near zero drain voltage, Ohm
+proc ::terbik::readpath::on_resistance {parameters vdd ratio} {
+    set overdrive [expr {$vdd - [dict get $parameters vt0]}]
+    if {$overdrive <= 0} {
+        terbik::fail "a read device is off at VDD = $vdd V"
+    }
+    return [expr {1e6 / ([dict get $parameters k_lin] * $ratio * $overdrive)}]
+}
+
+# The bit branch wins where R_bit + R_on1 < R_ref + R_on2, so the trip
+# point is R_ref + R_on2 - R_on1.
+proc ::terbik::readpath::hand_trip {process sizes} {
+    set nmos [dict get $process nmos]
+    set vdd [dict get $process vdd]
+    return [expr {[reference_ohm] + [on_resistance $nmos $vdd [terbik::model::ratio $sizes mnrd2]]
+        - [on_resistance $nmos $vdd [terbik::model::ratio $sizes mnrd1]]}]
+}
+
+proc ::terbik::readpath::read_size {ratio} {
+    variable read_length
+    variable width_grid
+    variable min_width
+    if {![terbik::finite $ratio] || $ratio <= 0} {
+        terbik::fail "W/L '$ratio' is not a positive ratio"
+    }
+    set width [expr {max($min_width, round($ratio * $read_length / $width_grid) * $width_grid)}]
+    return [list w [format %.3f $width] l [format %.3f $read_length] nf 1]
+}
+
+# MnRd2 at its on-resistance, and MnRd1 weaker by R_ref minus the target
+proc ::terbik::readpath::hand_sizes {process} {
+    variable r_on2
+    variable fixed
+    set nmos [dict get $process nmos]
+    set vdd [dict get $process vdd]
+    set unit [on_resistance $nmos $vdd 1.0]
+    set r_on1 [expr {$r_on2 + [reference_ohm] - [target_ohm]}]
+    return [dict merge $fixed [dict create mnrd1 [read_size [expr {$unit / $r_on1}]] \
+        mnrd2 [read_size [expr {$unit / $r_on2}]]]]
+}
+
+proc ::terbik::readpath::read_sizes {path} {
+    variable devices
+    set text [terbik::read_file $path]
+    set child [interp create -safe]
+    set status [catch {$child eval $text} message]
+    if {!$status && ![$child eval {info exists sizes}]} {
+        set status 1
+        set message "it sets no sizes"
+    }
+    if {!$status} {
+        set sizes [$child eval {set sizes}]
+    }
+    interp delete $child
+    if {$status} {
+        terbik::fail "cannot read $path: $message"
+    }
+    terbik::check_sizes $sizes $path $devices
+    return $sizes
+}
+
+# One read of the bit in one state. With spread on, each of the five
+# junctions is drawn by agauss from the run's seed in the same order for
+# both states, so that the two reads of a sample see the same chip.
+proc ::terbik::readpath::deck {setup state spread} {
+    variable r_p
+    variable r_ap
+    variable ports
+    variable rd_ns
+    variable edge_ns
+    variable read_ns
+    variable sense_after_ns
+    variable band
+    variable spread_value
+    if {$state ni {p ap}} {
+        terbik::fail "state '$state' is neither p nor ap"
+    }
+    set rbit [expr {[dict exists $setup rbit] ? [dict get $setup rbit] : ($state eq "p" ? $r_p : $r_ap)}]
+    set vdd [dict get $setup vdd]
+    set lines [list [format "* read of a bit of %g Ohm (%s state)%s" $rbit [string toupper $state] \
+        [expr {$spread ? ", junctions spread" : ""}]]]
+    if {[dict exists $setup header]} {
+        lappend lines ".include [dict get $setup header]"
+    } else {
+        set corner [dict get $setup corner]
+        lappend lines [terbik::model_lines $corner] ".param vdd=[dict get [terbik::corner $corner] vdd]"
+    }
+    lappend lines ".include [dict get $setup netlist]" \
+        "xdut $ports rdsense" \
+        "vdd VDD 0 {vdd}" "vss VSS 0 0" \
+        [format "vrd RD 0 pulse(0 {vdd} %gn %gn %gn %gn 1)" $rd_ns $edge_ns $edge_ns $read_ns]
+    if {$spread} {
+        lappend lines [format ".param rbit='agauss(%g, %g, 1)'" $rbit [expr {$spread_value * $rbit}]]
+        foreach pair {1 2} {
+            lappend lines [format ".param rp%d='agauss(%g, %g, 1)' rap%d='agauss(%g, %g, 1)'" \
+                $pair $r_p [expr {$spread_value * $r_p}] $pair $r_ap [expr {$spread_value * $r_ap}]]
+        }
+    } else {
+        lappend lines [format ".param rbit=%g rp1=%g rap1=%g rp2=%g rap2=%g" $rbit $r_p $r_ap $r_p $r_ap]
+    }
+    set half [expr {$rd_ns + $edge_ns / 2.0}]
+    set sense [expr {$half + $sense_after_ns}]
+    set end [expr {$rd_ns + $edge_ns + $read_ns}]
+    set level [expr {$state eq "p" ? (1.0 - $band) * $vdd : $band * $vdd}]
+    lappend lines "rbit BIT BITN {rbit}" \
+        "rref_p1 REF ref1 {rp1}" "rref_ap1 ref1 REFN {rap1}" \
+        "rref_p2 REF ref2 {rp2}" "rref_ap2 ref2 REFN {rap2}" \
+        ".control" \
+        [format "tran 10p %gn" [expr {$end + 1.0}]] \
+        [format "meas tran flag_v find v(flag) at=%gn" $sense] \
+        [format "meas tran out_v find v(out) at=%gn" $sense] \
+        [format "meas tran outb_v find v(outb) at=%gn" $sense] \
+        [format "let outside = time * (v(flag) %s %g)" [expr {$state eq "p" ? "lt" : "gt"}] $level] \
+        [format "meas tran last_s max outside from=%gn to=%gn" $half $end] \
+        [format "if last_s > %ge-9" $half] \
+        [format "meas tran settle_s when v(flag)=%g cross=last from=%gn to=%gn" $level $half $end] \
+        "else" "let settle_s = 0" "print settle_s" "end" \
+        "print @rbit\[r\] @rref_p1\[r\] @rref_ap1\[r\] @rref_p2\[r\] @rref_ap2\[r\]" \
+        ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+namespace eval ::terbik::readpath {
+    variable spread_value $spread
+}
+
+# Figures of one read: whether the flag reads the state, the differential
+# of the latch at the sense instant (positive where it leans the right
+# way, mV), and the time from RD at half supply until the flag settles in
+# the band of its rail (ns). A flag that never left its band settled at 0.
+proc ::terbik::readpath::read_figures {output state vdd} {
+    variable band
+    variable rd_ns
+    variable edge_ns
+    variable read_ns
+    set figures [terbik::read_figures $output {flag_v out_v outb_v}]
+    dict with figures {}
+    if {$state eq "p"} {
+        set ok [expr {$flag_v >= (1.0 - $band) * $vdd}]
+        set dv [expr {($outb_v - $out_v) * 1e3}]
+    } else {
+        set ok [expr {$flag_v <= $band * $vdd}]
+        set dv [expr {($out_v - $outb_v) * 1e3}]
+    }
+    set half [expr {$rd_ns + $edge_ns / 2.0}]
+    set end [expr {$rd_ns + $edge_ns + $read_ns}]
+    set times [terbik::read_figures $output {last_s settle_s}]
+    # the last crossing into the band, 0 where the flag never left it
+    set t_ns [expr {max(0.0, [dict get $times settle_s] * 1e9 - $half)}]
+    if {[dict get $times last_s] * 1e9 >= $end - 0.011} {
+        # still outside at the end of the read
+        set t_ns $read_ns
+    }
+    return [dict create ok $ok dv_mv $dv t_ns $t_ns flag_v $flag_v]
+}
+
+proc ::terbik::readpath::run {setup state spread name} {
+    set dir [file join [dict get $setup dir] $name]
+    file delete -force $dir
+    file mkdir $dir
+    if {[dict exists $setup header]} {
+        # the seed comes from the header's .option seed
+        terbik::write_file [file join $dir .spiceinit] [spiceinit]
+    } else {
+        terbik::write_spiceinit $dir
+    }
+    set path [file join $dir run.sp]
+    terbik::write_file $path [deck $setup $state $spread]
+    return [read_figures [terbik::ngspice $path] $state [dict get $setup vdd]]
+}
+
+proc ::terbik::readpath::spiceinit {} {
+    set osdi [file join [terbik::pdk_dir] libs.tech ngspice osdi]
+    set lines [list "set num_threads=1"]
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+        lappend lines "osdi '$osdi/$model.osdi'"
+    }
+    return [join $lines \n]\n
+}
+
+# 1 where a bit of R_bit reads as the low-resistance state (flag high)
+proc ::terbik::readpath::reads_low {setup rbit name} {
+    set figures [run [dict merge $setup [dict create rbit $rbit]] p 0 $name]
+    return [dict get $figures ok]
+}
+
+# Trip point by bisection of the bit resistance on its logarithm, between
+# the two states, which must read as themselves first.
+proc ::terbik::readpath::trip {setup} {
+    variable r_p
+    variable r_ap
+    variable bisect_steps
+    file mkdir [dict get $setup dir]
+    if {![reads_low $setup $r_p low]} {
+        terbik::fail [format "a bit of %g Ohm does not read as the low-resistance state" $r_p]
+    }
+    if {[reads_low $setup $r_ap high]} {
+        terbik::fail [format "a bit of %g Ohm reads as the low-resistance state" $r_ap]
+    }
+    set lower $r_p
+    set upper $r_ap
+    for {set step 1} {$step <= $bisect_steps} {incr step} {
+        set middle [expr {sqrt($lower * $upper)}]
+        if {[reads_low $setup $middle [format step%02d $step]]} {
+            set lower $middle
+        } else {
+            set upper $middle
+        }
+    }
+    return [expr {sqrt($lower * $upper)}]
+}
+
+proc ::terbik::readpath::sweep {setup} {
+    variable sweep_ohm
+    set rows {}
+    foreach rbit $sweep_ohm {
+        set figures [run [dict merge $setup [dict create rbit $rbit]] p 0 sweep_$rbit]
+        lappend rows [list $rbit [dict get $figures flag_v]]
+    }
+    return $rows
+}
+
+# The netlist of trial sizes, through the schematic writer
+proc ::terbik::readpath::netlist {sizes dir} {
+    file delete -force $dir
+    file mkdir [file join $dir design]
+    file copy [file join $terbik::root design bbics.tcl] [file join $dir design bbics.tcl]
+    terbik::write_file [file join $dir design rdsense.tcl] [design_text $sizes {}]
+    source [file join $terbik::here schematic.tcl]
+    terbik::schematic::main [list --design [file join $dir design bbics.tcl] \
+        --boxes [file join $terbik::root design boxes.tcl] --sheets [file join $dir xschem] \
+        --netlists [file join $dir netlist] --benches [file join $dir benches] --cells rdsense]
+    return [file join $dir netlist rdsense.spice]
+}
+
+# Secant on log(W/L) of MnRd1 until the trip point at tt lies within the
+# tolerance of the geometric mean of the two states.
+proc ::terbik::readpath::refine {sizes work} {
+    variable typical
+    variable rounds
+    variable refine_tolerance
+    source [file join $terbik::here size.tcl]
+    set target [target_ohm]
+    set history {}
+    set vdd [dict get [terbik::corner $typical] vdd]
+    for {set round 1} {$round <= $rounds} {incr round} {
+        set dir [file join $work round$round]
+        set path [netlist $sizes $dir]
+        set setup [dict create netlist $path corner $typical vdd $vdd dir [file join $dir trip]]
+        set trip [trip $setup]
+        puts [format "round %d: trip point %.0f Ohm with mnrd1 at %s/%s" $round $trip \
+            [dict get $sizes mnrd1 w] [dict get $sizes mnrd1 l]]
+        if {abs($trip / $target - 1.0) <= $refine_tolerance} {
+            return [dict create sizes $sizes trip $trip round $round setup $setup]
+        }
+        lappend history [list [expr {log([terbik::model::ratio $sizes mnrd1])}] [expr {log($trip / $target)}]]
+        dict set sizes mnrd1 [read_size [expr {exp([terbik::size::secant_step $history])}]]
+    }
+    terbik::fail [format "refinement missed the trip point %.0f Ohm within %g%% after %d rounds; design left untouched" \
+        $target [expr {100 * $refine_tolerance}] $rounds]
+}
+
+proc ::terbik::readpath::design_text {sizes notes} {
+    variable r_p
+    variable r_ap
+    set lines [list "# generated by `terbik readpath`; remake with: bin/terbik readpath"]
+    foreach note $notes {
+        lappend lines "# $note"
+    }
+    lappend lines "set r_p_ohm [format %g $r_p]" "set r_ap_ohm [format %g $r_ap]" "set sizes \{"
+    dict for {device size} $sizes {
+        lappend lines "    $device [list $size]"
+    }
+    lappend lines "\}"
+    return [join $lines \n]\n
+}
+
+proc ::terbik::readpath::size {options} {
+    variable typical
+    set process [terbik::model::read_process [dict get $options --process]]
+    if {![dict exists $process $typical]} {
+        terbik::fail "[dict get $options --process] has no corner $typical"
+    }
+    set parameters [dict get $process $typical]
+    set sizes [hand_sizes $parameters]
+    set hand [hand_trip $parameters $sizes]
+    puts [format "hand: mnrd1 %s/%s, mnrd2 %s/%s, trip point %.0f Ohm" \
+        [dict get $sizes mnrd1 w] [dict get $sizes mnrd1 l] [dict get $sizes mnrd2 w] [dict get $sizes mnrd2 l] $hand]
+    set notes [list [format "hand trip point %.0f Ohm at %s" $hand $typical]]
+    set trip $hand
+    if {![dict get $options --hand-only]} {
+        set result [refine $sizes [dict get $options --work]]
+        set sizes [dict get $result sizes]
+        set trip [dict get $result trip]
+        lappend notes [format "refined in %d rounds to a trip point of %.0f Ohm at %s (schematic)" \
+            [dict get $result round] $trip $typical]
+        set setup [dict get $result setup]
+        dict set setup dir [file join [dict get $options --work] sweep]
+        set rows [sweep $setup]
+        terbik::write_file [file join [dict get $options --work] sweep.tsv] \
+            [join [concat [list "# r_bit_ohm flag_v"] [lmap row $rows {join $row " "}]] \n]\n
+    }
+    check $sizes $trip
+    set margins [margins $trip]
+    lappend notes [format "margins %.2f sigma to R_AP and %.2f sigma to R_P (sigma of ln R %.4f)" \
+        [dict get $margins ap] [dict get $margins p] [sigma_log]]
+    terbik::write_file [dict get $options --design] [design_text $sizes $notes]
+    puts "wrote [dict get $options --design]"
+}
+
+# The read bench under signoff: one read in each state, with the
+# junctions spread only where the header brings the kit's mismatch.
+proc ::terbik::readpath::bench {} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            terbik::fail "$name is not set; the read bench runs under signoff"
+        }
+    }
+    set vdd $::env(SIGNOFF_VDD)
+    if {![terbik::finite $vdd] || $vdd <= 0} {
+        terbik::fail "SIGNOFF_VDD is '$vdd', not a supply"
+    }
+    set header [terbik::read_file $::env(SIGNOFF_HEADER)]
+    set spread [regexp {_mismatch\M} $header]
+    set setup [dict create header $::env(SIGNOFF_HEADER) netlist $::env(SIGNOFF_NETLIST) vdd $vdd \
+        dir [file join $::env(SIGNOFF_DIR) read]]
+    set runs [dict create]
+    foreach state {ap p} {
+        dict set runs $state [run $setup $state $spread $state]
+    }
+    print_figures $runs
+}
+
+proc ::terbik::readpath::print_figures {runs} {
+    foreach state {ap p} {
+        puts [format "ok_%s = %d" $state [dict get $runs $state ok]]
+    }
+    foreach state {ap p} {
+        puts [format "dv_%s_mv = %.1f" $state [dict get $runs $state dv_mv]]
+    }
+    set slowest [expr {max([dict get $runs ap t_ns], [dict get $runs p t_ns])}]
+    puts [format "t_read_ns = %.4g" $slowest]
+}
