@@ -47,6 +47,10 @@ namespace eval terbik {
 
     # the devices that a block's own design sizes; the latch is shared
     variable frontend_devices {mn2 mp2 mn1 mp0}
+
+    # read devices, latch pairs, precharge devices and flag inverters of
+    # the read path's sense amplifier rdsense
+    variable rdsense_devices {mnrd1 mnrd2 mnl mpl mpc mni mpi}
 }
 
 # The pulse bench and the row names of a region's block. guard8's block
@@ -278,6 +282,48 @@ proc terbik::read_design {path} {
     return $design
 }
 
+# The sizes of rdsense from design/rdsense.tcl. Its other "set" lines
+# belong to the read path's sizing and are not read here.
+proc terbik::read_rdsense_sizes {path} {
+    variable rdsense_devices
+    set text [read_file $path]
+    set child [interp create -safe]
+    set status [catch {$child eval $text} message]
+    if {!$status && ![$child eval {info exists sizes}]} {
+        set status 1
+        set message "it sets no sizes"
+    }
+    if {!$status && [$child eval {array exists sizes}]} {
+        set status 1
+        set message "its sizes are an array"
+    }
+    if {!$status} {
+        set sizes [$child eval {set sizes}]
+    }
+    interp delete $child
+    if {$status} {
+        fail "cannot read $path: $message"
+    }
+    check_sizes $sizes $path $rdsense_devices
+    return $sizes
+}
+
+# the read path's design file, beside the sensor's
+proc terbik::rdsense_path {design} {
+    return [file join [file dirname $design] rdsense.tcl]
+}
+
+# whether the writers can make rdsense; they leave it out with a line
+# that names its design file where that is missing
+proc terbik::rdsense_present {design} {
+    set path [rdsense_path $design]
+    if {[file exists $path]} {
+        return 1
+    }
+    puts "rdsense left out: its design file $path is not there (bin/terbik readpath writes it)"
+    return 0
+}
+
 # design/boxes.tcl, written by the layout writer, sets boxes to a dict of
 # cell and list of {l L w W} in um, one for each isolated P-well box drawn.
 # The kit's isolbox subtracts 2.1 um from each side length.
@@ -327,12 +373,16 @@ proc terbik::cell_boxes {boxes cell} {
 }
 
 # The kit's minimum width holds for each finger, and w is the total width.
-proc terbik::check_sizes {sizes source} {
+# names lists the devices that must be sized, the sensor's by default.
+proc terbik::check_sizes {sizes source {names {}}} {
     variable devices
+    if {![llength $names]} {
+        set names $devices
+    }
     if {[catch {dict size $sizes}]} {
         fail "$source: the sizes are not a list of devices and sizes"
     }
-    foreach device $devices {
+    foreach device $names {
         if {![dict exists $sizes $device]} {
             fail "$source has no size for $device"
         }

@@ -1,11 +1,13 @@
 namespace eval terbik::layout {
     # Columns hold an NMOS item below and a PMOS item above. A device item
     # is {NAME SIZE DRAIN GATE SOURCE}; {tap NET} is a well tap and - is empty.
-    # Every NMOS body is PW and every PMOS body NW, so a cell has no tap on
-    # VSS or VDD. The top cell puts its parts in one isolated P-well box.
-    # Drain and source are the even and odd contacts of a device; the two
-    # are the same terminal to the models and to LVS. The front end is drawn
-    # by a procedure of its own from the same items (style frontend).
+    # In the sensor's cells every NMOS body is PW and every PMOS body NW, so
+    # they have no tap on VSS or VDD. The top cell puts its parts in one
+    # isolated P-well box. The read path's rdsense sits in the substrate,
+    # with its taps on VSS and VDD, and takes its sizes from its own design
+    # file. Drain and source are the even and odd contacts of a device; the
+    # two are the same terminal to the models and to LVS. The front end is
+    # drawn by a procedure of its own from the same items (style frontend).
     variable cells {
         bbics_fe {
             ports {VDD VSS PW NW OUT OUTB}
@@ -52,6 +54,20 @@ namespace eval terbik::layout {
             style welltap
             like dff
             columns {{{tap PW} {tap NW}}}
+        }
+        rdsense {
+            ports {VDD VSS RD OUT OUTB BIT BITN REF REFN FLAG FLAGB}
+            design rdsense
+            options {packed 1}
+            columns {
+                {{tap VSS} {tap VDD}}
+                {{mnf mni FLAG OUT VSS} {mpf mpi FLAG OUT VDD}}
+                {{mnrd1 mnrd1 BITN RD VSS} {mpc1 mpc OUT RD VDD}}
+                {{mna mnl OUT OUTB BIT} {mpa mpl OUT OUTB VDD}}
+                {{mnb mnl REF OUT OUTB} {mpb mpl VDD OUT OUTB}}
+                {{mnrd2 mnrd2 VSS RD REFN} {mpc2 mpc VDD RD OUTB}}
+                {{mnfb mni VSS OUTB FLAGB} {mpfb mpi VDD OUTB FLAGB}}
+            }
         }
     }
 
@@ -203,31 +219,53 @@ proc terbik::layout::main {arguments} {
     set sizes [dict get [terbik::read_design $design] sizes]
     set scripts [dict get $options --scripts]
 
-    # every cell by default, less the blocks whose design file is missing
     set asked [dict get $options --cells]
     if {![llength $asked]} {
-        set present [terbik::regions_with_designs $design]
-        foreach name [concat [dict keys $cells] [dict keys $tops]] {
-            if {[region_of $name] in [concat {{}} $present]} {
-                lappend asked $name
-            }
-        }
+        set asked [default_cells $design]
     }
     set wanted [needed $asked]
 
     set region_sizes {}
+    set read_sizes {}
     foreach cell $wanted {
         set region [region_of $cell]
         if {$region ne "" && ![dict exists $region_sizes $region]} {
             dict set region_sizes $region [terbik::region_sizes $design $region $sizes]
         }
+        if {[design_of $cell] eq "rdsense" && ![dict size $read_sizes]} {
+            set path [terbik::rdsense_path $design]
+            if {![file exists $path]} {
+                terbik::fail "$cell needs its design file $path, which is not there (bin/terbik readpath writes it)"
+            }
+            set read_sizes [terbik::read_rdsense_sizes $path]
+        }
     }
     foreach cell $wanted {
         set region [region_of $cell]
         set own [expr {$region eq "" ? $sizes : [dict get $region_sizes $region]}]
+        if {[design_of $cell] eq "rdsense"} {
+            set own $read_sizes
+        }
         terbik::write_file [file join $scripts $cell.tcl] [script $cell $own]
     }
     run $wanted $scripts [dict get $options --gds] [dict get $options --boxes]
+}
+
+# every cell, less the blocks whose design file is missing and rdsense
+# without its own, each named in a line
+proc terbik::layout::default_cells {design} {
+    variable cells
+    variable tops
+    set present [terbik::regions_with_designs $design]
+    set read [terbik::rdsense_present $design]
+    set names {}
+    foreach name [concat [dict keys $cells] [dict keys $tops]] {
+        if {[design_of $name] eq "rdsense" && !$read} continue
+        if {[region_of $name] in [concat {{}} $present]} {
+            lappend names $name
+        }
+    }
+    return $names
 }
 
 # the region whose design sizes a cell, or none
@@ -238,6 +276,15 @@ proc terbik::layout::region_of {name} {
         if {[dict exists $table $name region]} {
             return [dict get $table $name region]
         }
+    }
+    return ""
+}
+
+# the cell sized by a design file of its own beside the sensor's, or none
+proc terbik::layout::design_of {name} {
+    variable cells
+    if {[dict exists $cells $name design]} {
+        return [dict get $cells $name design]
     }
     return ""
 }
@@ -276,12 +323,16 @@ proc terbik::layout::item {item side sizes} {
 }
 
 # the dff takes its sizes from its own table, a block and its front end
-# from the block's design, every other cell from the sensor's
+# from the block's design, rdsense from its own, every other cell from
+# the sensor's
 proc terbik::layout::origin {cell} {
     variable cells
     set region [region_of $cell]
     if {$region ne ""} {
         return design/bbics_$region.tcl
+    }
+    if {[design_of $cell] ne ""} {
+        return design/[design_of $cell].tcl
     }
     if {![dict exists $cells $cell columns]} {
         return design/bbics.tcl

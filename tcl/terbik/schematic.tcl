@@ -1,7 +1,8 @@
 namespace eval terbik::schematic {
     variable version {v {xschem version=3.4.7 file_version=1.2}}
 
-    # cell: ports, then instance name, device, size key and d g s b
+    # cell: ports, then instance name, device, size key and d g s b; design
+    # names a design file of its own beside the sensor's
     variable cells {
         bbics_fe {
             ports {VDD VSS PW NW OUT OUTB}
@@ -65,6 +66,24 @@ namespace eval terbik::schematic {
             instances {
                 x1 bbics_fe {VDD VSS PW NW OUT OUTB}
                 x2 bbics_latch {VDD VSS PW NW RST OUT OUTB}
+            }
+        }
+        rdsense {
+            ports {VDD VSS RD OUT OUTB BIT BITN REF REFN FLAG FLAGB}
+            design rdsense
+            devices {
+                MPC1  pmos mpc   {OUT RD VDD VDD}
+                MPC2  pmos mpc   {OUTB RD VDD VDD}
+                MPA   pmos mpl   {OUT OUTB VDD VDD}
+                MPB   pmos mpl   {OUTB OUT VDD VDD}
+                MNA   nmos mnl   {OUT OUTB BIT VSS}
+                MNB   nmos mnl   {OUTB OUT REF VSS}
+                MNRD1 nmos mnrd1 {BITN RD VSS VSS}
+                MNRD2 nmos mnrd2 {REFN RD VSS VSS}
+                MPF   pmos mpi   {FLAG OUT VDD VDD}
+                MNF   nmos mni   {FLAG OUT VSS VSS}
+                MPFB  pmos mpi   {FLAGB OUTB VDD VDD}
+                MNFB  nmos mni   {FLAGB OUTB VSS VSS}
             }
         }
     }
@@ -132,13 +151,23 @@ proc terbik::schematic::dut {bench} {
     return bbics
 }
 
+# the cell sized by a design file of its own beside the sensor's, or none
+proc terbik::schematic::design_of {name} {
+    variable cells
+    if {[dict exists $cells $name design]} {
+        return [dict get $cells $name design]
+    }
+    return ""
+}
+
 # the cells and benches the writer makes, less those of blocks without
-# their design file
-proc terbik::schematic::made {present} {
+# their design file, and less rdsense unless read is 1
+proc terbik::schematic::made {present {read 0}} {
     variable cells
     variable benches
     set names {}
     foreach name [concat [dict keys $cells] $benches] {
+        if {[design_of $name] eq "rdsense" && !$read} continue
         if {[region_of $name] in [concat {{}} $present]} {
             lappend names $name
         }
@@ -158,7 +187,8 @@ proc terbik::schematic::main {arguments} {
     set sheets [dict get $options --sheets]
     set path [dict get $options --design]
     set present [terbik::regions_with_designs $path]
-    set names [made $present]
+    set read [terbik::rdsense_present $path]
+    set names [made $present $read]
     if {!$netlist_only} {
         set design [terbik::read_design $path]
         set sizes [dict get $design sizes]
@@ -166,17 +196,21 @@ proc terbik::schematic::main {arguments} {
         foreach region $present {
             dict set region_sizes $region [terbik::region_sizes $path $region $sizes]
         }
+        set read_sizes {}
+        if {$read} {
+            set read_sizes [terbik::read_rdsense_sizes [terbik::rdsense_path $path]]
+        }
         set boxes [terbik::read_boxes [dict get $options --boxes]]
-        write_all $names $sizes $region_sizes $sheets [terbik::design_loads $design] $boxes
+        write_all $names $sizes $region_sizes $sheets [terbik::design_loads $design] $boxes $read_sizes
     }
     netlist_all $names $sheets [dict get $options --netlists] [dict get $options --benches]
 }
 
 # The named cells and benches, with the sizes of each region's block in
-# region_sizes. boxes holds the boxes of every cell, as design/boxes.tcl
-# does, and a bench whose cell has none there fails, because its wells
-# would miss the load of the box.
-proc terbik::schematic::write_all {names sizes region_sizes sheets loads {boxes {}}} {
+# region_sizes and those of rdsense in read_sizes. boxes holds the boxes
+# of every cell, as design/boxes.tcl does, and a bench whose cell has none
+# there fails, because its wells would miss the load of the box.
+proc terbik::schematic::write_all {names sizes region_sizes sheets loads {boxes {}} {read_sizes {}}} {
     variable cells
     variable benches
     set files [dict create]
@@ -184,6 +218,12 @@ proc terbik::schematic::write_all {names sizes region_sizes sheets loads {boxes 
         if {$cell ni $names} continue
         set region [region_of $cell]
         set own [expr {$region eq "" ? $sizes : [dict get $region_sizes $region]}]
+        if {[design_of $cell] eq "rdsense"} {
+            if {![dict size $read_sizes]} {
+                terbik::fail "rdsense is to be written without its sizes"
+            }
+            set own $read_sizes
+        }
         set body [dict get $cells $cell]
         dict set files $cell.sym [symbol $cell [dict get $body ports]]
         dict set files $cell.sch [cell_sheet $cell $body $own]

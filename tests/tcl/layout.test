@@ -52,9 +52,11 @@ test layout-1.2 {a doubled width in the design reaches the script} -body {
     string match "*mos mn2 sg13_lv_nmos [dict get $wide mn2 w] *" $text
 } -result 1
 
-test layout-2.1 {no tap anywhere ties a well to VSS or VDD: NMOS taps are on PW, PMOS taps on NW} -body {
+test layout-2.1 {no tap of the sensor's cells ties a well to VSS or VDD: NMOS taps are on PW, PMOS taps on NW} -body {
     set taps {}
     dict for {cell body} $terbik::layout::cells {
+        # the read path sits in the substrate, with its taps on the rails
+        if {[terbik::layout::design_of $cell] eq "rdsense"} continue
         foreach column [dict get $body columns] {
             lassign $column nmos pmos
             if {[lindex $nmos 0] eq "tap"} {
@@ -117,10 +119,10 @@ proc wiring_of_schematic {cell} {
 }
 
 test layout-2.4 {every cell wires the same devices as its schematic} -body {
-    lmap cell {bbics_fe bbics_latch dff} {
+    lmap cell {bbics_fe bbics_latch dff rdsense} {
         expr {[wiring_of_layout $cell] eq [wiring_of_schematic $cell]}
     }
-} -result {1 1 1}
+} -result {1 1 1 1}
 
 test layout-3.1 {an unknown cell fails} -body {
     failure {terbik::layout::main {--cells nosuch}}
@@ -161,7 +163,7 @@ test layout-4.1 {Magic draws every cell and top cell} -body {
     terbik::layout::main [list --scripts [file join $dir scripts] --gds [file join $dir gds] \
         --boxes [file join $dir boxes.tcl]]
     lsort [lmap path [glob -directory [file join $dir gds] *.gds] {file tail $path}]
-} -output "*layouts written*" -match glob -result {bbics.gds bbics_fe.gds bbics_fe_guard32.gds bbics_fe_guard8.gds bbics_guard32.gds bbics_guard8.gds bbics_latch.gds dff.gds gtap.gds guard32.gds guard8.gds}
+} -output "*layouts written*" -match glob -result {bbics.gds bbics_fe.gds bbics_fe_guard32.gds bbics_fe_guard8.gds bbics_guard32.gds bbics_guard8.gds bbics_latch.gds dff.gds gtap.gds guard32.gds guard8.gds rdsense.gds}
 
 # The sensor's box holds the latch (about 20 um wide) and the front end
 # beside it; guard8's holds eight dff of about 13.6 um and five taps.
@@ -295,6 +297,13 @@ set guard_cases [list \
     rows_join {draw::top guard_rows_join {guard_slot_part guard_slot_part guard_slot_part} {A B} 1.5 {rows {{1 0} {2 0}}}} \
     rows_apart {draw::top guard_rows_apart {guard_slot_part {guard_slot_part {A B B A}}} {A B} 1.5 {rows {{1 0}}}} \
     well_tap_ports {draw::well_tap guard_well_tap guard_slot_part {PW}} \
+    gap_kept {
+        draw::cell guard_gap_own {{{tap A} {tap B}} {{tap A} {tap B}}} {A B} {gap 1.0}
+        set width [dict get [draw::cell guard_gap_after {{{tap A} {tap B}} {{tap A} {tap B}}} {A B}] width]
+        if {abs($width - 1.32) > 1e-6} {
+            error "the cell after is $width um wide"
+        }
+    } \
     box_thin {draw::isolation_box guard_box_thin {{0 0 4 1} {0 2 4 3}} {{0 1.5 4 1.6}} 1.0}]
 
 # the results of every case, from one Magic run shared by the tests below
@@ -408,6 +417,12 @@ test layout-5.18 {rows on the same spines are joined, rows that share no spine o
 test layout-5.15 {a well tap cell with other ports than PW and NW fails} -body {
     guard well_tap_ports
 } -result {guard_well_tap: a well tap cell has the ports PW NW, not PW}
+
+# Two tap columns 0.4 um apart are 1.32 um wide, whatever gap the cell
+# drawn before them took.
+test layout-5.19 {the gap of one cell does not carry over to the next} -body {
+    guard gap_kept
+} -result ok
 
 # An N-well 0.1 um tall between two actives 1 um apart has no room to grow
 # to 2.4 um clear of them.

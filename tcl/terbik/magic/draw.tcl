@@ -261,8 +261,10 @@ proc ::draw::cell {cell columns ports {options {}}} {
     variable pad
     set wells [expr {[dict exists $options wells] ? [dict get $options wells] : {}}]
     set packed [expr {[dict exists $options packed] && [dict get $options packed]}]
+    # the gap of one cell leaves the default to the cells drawn after it
+    set gap $device_gap
     if {[dict exists $options gap]} {
-        set device_gap [dict get $options gap]
+        set gap [dict get $options gap]
     }
 
     # devices, each in a cell of its own
@@ -330,9 +332,9 @@ proc ::draw::cell {cell columns ports {options {}}} {
                 }
             }
         }
-        set x [expr {$x + $width + $device_gap}]
+        set x [expr {$x + $width + $gap}]
     }
-    set right [expr {$x - $device_gap}]
+    set right [expr {$x - $gap}]
 
     # channel: gate tracks of the NMOS row, then of the PMOS row
     set groups {below {} nchannel {} pchannel {} above {}}
