@@ -38,9 +38,13 @@ check-region: layouts venv
 		$(PYTHON) checks/taps.py build/gds/$$cell.gds || exit 1; \
 	done
 
-# the faults ring_gap and vss_tap_in_guard run the checks with the venv's Python
+# the faults ring_gap and vss_tap_in_guard run the checks with the venv's Python;
+# the read path runs even where the sensor fails, and either fails the target
 signoff: venv
-	signoff run signoff/bbics.toml
+	status=0; \
+		signoff run signoff/bbics.toml || status=1; \
+		signoff run signoff/readpath.toml || status=1; \
+		exit $$status
 
 test: netlists layouts venv
 	tests/run

@@ -9,7 +9,7 @@ On a fresh machine two commands do all the set-up, from the root of a clone:
     make          # sizes the sensor, writes schematics, netlists and layouts, and signs them off
     make test     # Tcl tests and the independent Python checks; ends with "tests: N passed, N failed"
 
-`make` ends with the verdict of `signoff run signoff/bbics.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints.
+`make` ends with the verdicts of `signoff run signoff/bbics.toml` and `signoff run signoff/readpath.toml`, the read path's last, and fails where either fails. Only a line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints.
 
 Both commands make the project's own Python environment in `build/venv`, once. The rule `make venv` creates it with `python3 -m venv` and installs pytest, NumPy and the klayout module into it from PyPI, and it writes `build/venv/.stamp` last, so that an install cut short is made again. The checks in `checks`, the tests in `tests/python`, every Makefile rule and the faults of `signoff/bbics.toml` run with its interpreter `build/venv/bin/python`, which also works from a copy of the tree, as signoff makes for a fault. Debian's python3 has the venv module only from the package python3-venv, which `.ci/run` installs where it is missing.
 
@@ -38,8 +38,8 @@ The PDK is read from `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to /opt/pdk). N
 | `bin/terbik size` | sizes the sensor from the hand model and refines Mn2 and Mp2 by bisection on the schematic at tt, into `design/bbics.tcl`; `--target UA` sets the threshold (63 uA by default), `--pw-load PF` and `--nw-load PF` the well capacitance of the guarded region (1 pF and 0.2 pF by default), `--hand-only` skips the refinement. The junctions of the sensor's box, from `design/boxes.tcl`, are added to both loads |
 | `bin/terbik region CELL` | extracts the guarded region CELL through `signoff extract` (the cell must be listed in `signoff/bbics.toml`), measures the small-signal capacitance of `PW` and `NW` at every corner at 1 MHz with one kit `isolbox` per box, each well at the hand trip voltage and the other at its rail, sums the junctions on the far rail of each well, and writes `design/regions/CELL.tcl`. It stops, writing nothing, when the layout or the schematic netlist is missing, when the region has no `PW` or `NW` port or lies in no box, when the extraction fails or shorts a well to a rail (a tap on a rail inside the box), and when the capacitance at tt lies more than 20% from the hand sum of the extracted devices and the box |
 | `bin/terbik size --region CELL` | sizes the sensor against the loads of `design/regions/CELL.tcl` at every corner into `design/bbics_CELL.tcl`, which the block bbics_CELL is drawn from. The refinement solves W/L of Mn2 and Mp2 by the secant method on log(W/L). Every sizing refuses a region whose charge floor C V_trip / 60 ns at the coldest corners comes within 20% of the target, and names the floor and the number of front ends that would share it |
-| `bin/terbik schematic` | writes the xschem schematics, symbols and testbenches, and netlists them into `build/netlist` and `benches`. The front end, block and bench of each guarded region R take their sizes from `design/bbics_R.tcl` beside the file given with `--design`, and a block whose design file is missing is left out with a line that names the file |
-| `bin/terbik layout` | writes the Magic scripts in `layout` and runs them into `build/gds`, and records the length and width of every isolated P-well box it draws in `design/boxes.tcl`, which the sizing and the benches read. `--cells LIST` draws the cells named and the parts of each. A block asked for without its design file fails with the file's name, and the default set of every cell leaves such a block out with a line that names the file |
+| `bin/terbik schematic` | writes the xschem schematics, symbols and testbenches, and netlists them into `build/netlist` and `benches`. The front end, block and bench of each guarded region R take their sizes from `design/bbics_R.tcl` beside the file given with `--design`, and a block whose design file is missing is left out with a line that names the file. The read path's sense amplifier rdsense takes its sizes from `design/rdsense.tcl` beside it and is left out in the same way where that file is missing |
+| `bin/terbik layout` | writes the Magic scripts in `layout` and runs them into `build/gds`, and records the length and width of every isolated P-well box it draws in `design/boxes.tcl`, which the sizing and the benches read. `--cells LIST` draws the cells named and the parts of each. A block or rdsense asked for without its design file fails with the file's name, and the default set of every cell leaves such a cell out with a line that names the file |
 | `bin/terbik threshold` | bisects the threshold of one well on a netlist at a corner (with `--cell bbics_REGION` on a block, whose wells carry only the region and one kit `isolbox` per box, with the region's other ports tied to VSS through 10 kOhm); with `--bench` it is the thr bench under signoff; with `--hit out` or `--hit outb` it sweeps a hit on the latch's own drains with the flag set and prints the smallest current that clears it |
 | `make check-region` | the region check on the built `bbics.gds`, `guard8.gds`, `bbics_guard8.gds`, `guard32.gds` and `bbics_guard32.gds`: the ring check `checks/ring.py` (every P-well over nBuLay inside an unbroken N-well ring at least 0.62 um wide; it prints each gap with its place) and the tap check `checks/taps.py` (no tap inside a box on VSS or VDD; it prints each offending tap with its net and place) |
 | `make characterise` | thresholds over corners, against a resistor from PW to VSS and against the pulse length, the box's capacitance at every corner (AC run of the kit's isolbox beside the hand figure) and the peak well voltages of 1 mA and 5 mA pulses, on the extracted sensor, into `doc/characterisation.rst` and `doc/bbics_thresholds.png` (needs gnuplot, outside CI) |
@@ -62,9 +62,11 @@ Each cell is drawn by Magic from `layout/CELL.tcl`, which `terbik layout` writes
 
 The top cell also draws the isolated P-well box (tcl/terbik/magic/box.tcl). Magic's `dnwell` (nBuLay in GDS) lies under both parts, 1.24 um past the outermost P-well active (rule nmosi.b). The N-well ring over its edge is 0.85 um wide, its inner edge 0.39 um from every P-well active (nmosi.c) or on the edge of an N-well inside the box that reaches further, with which it merges. The ring is painted as four rectangles, because N-well painted over a device would turn its diffusion. Its two N+ taps, 0.34 um wide in the middle of the ring (NW.e), sit on the left and right sides under the `NW` bar and join it through a via stack. The box enters no schematic, since the kit's `isolbox` is not a device that LVS matches. Instead the layout writer records it in `design/boxes.tcl`, and the pulse, static, region, hold and thr benches add one kit `isolbox` per box between `PW`, `NW` and the substrate. The kit's deck and LVS both pass a ring with a side missing, so the ring check guards it.
 
+The read path's sense amplifier rdsense is drawn by draw::cell with packed tracks from the sizes in `design/rdsense.tcl`, and signed off by `signoff/readpath.toml`. Unlike the sensor's cells it sits in the substrate, with every NMOS body on VSS through a P+ tap and every PMOS body on VDD through an N+ tap in its N-well. Its flag inverters on OUT and OUTB sit at the two ends, mirrored about the cross-coupled pairs, which keeps the wiring of the two nodes alike. At the first sizes of `design/rdsense.tcl` it is 12.3 um wide and 10.05 um tall.
+
 The front end bbics_fe is drawn by a procedure of its own (draw::frontend), because the rows and channel take about half the height in tracks, which a cell of four devices cannot afford. Mp0 and Mp2 share one N-well with its tap on `NW`, and Mn2 and Mn1 sit below it with the `PW` tap beside them. Its ports get Metal3 spines in the same way.
 
-The latch units are drawn dummy, A, B, B, A, dummy in both wells, with the dummies tied to the body of their well. No cell has a tap on VSS or VDD. The front end and the latch each have a `PW` tap and an N-well tap on `NW`. bbics_fe has no ring of its own, so that front ends can later sit inside the box of a guarded region.
+The latch units are drawn dummy, A, B, B, A, dummy in both wells, with the dummies tied to the body of their well. No cell of the sensor has a tap on VSS or VDD. The front end and the latch each have a `PW` tap and an N-well tap on `NW`. bbics_fe has no ring of its own, so that front ends can later sit inside the box of a guarded region.
 
 The guarded regions are listed in `terbik::regions` in `tcl/terbik/common.tcl`, each with its rows of dff, its bits and the bench of its block. For every region R both writers make the region cell R, the front end bbics_fe_R and the block bbics_R. bbics_fe_R is drawn and netlisted as bbics_fe is, from the sizes in `design/bbics_R.tcl`, which has the format of `design/bbics.tcl` and is written by `terbik size --region R`. Only Mn2, Mp2, Mn1 and Mp0 may differ between the two files, because every block holds the one bbics_latch of `design/bbics.tcl`, and a block design that sizes any other device differently is refused. The block places bbics_fe_R and bbics_latch in the sensor's own isolated P-well box beside the box of the region, with nBuLay 6.5 um apart.
 
