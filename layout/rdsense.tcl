@@ -2,9 +2,9 @@
 draw::cell rdsense {
     {{tap VSS} {tap VDD}}
     {{mos mnf sg13_lv_nmos 0.300 0.130 1 FLAG OUT VSS} {mos mpf sg13_lv_pmos 0.450 0.130 1 FLAG OUT VDD}}
-    {{mos mnrd1 sg13_lv_nmos 1.350 0.500 1 BITN RD VSS} {mos mpc1 sg13_lv_pmos 0.500 0.130 1 OUT RD VDD}}
-    {{mos mna sg13_lv_nmos 1.000 0.250 1 OUT OUTB BIT} {mos mpa sg13_lv_pmos 0.500 0.250 1 OUT OUTB VDD}}
-    {{mos mnb sg13_lv_nmos 1.000 0.250 1 REF OUT OUTB} {mos mpb sg13_lv_pmos 0.500 0.250 1 VDD OUT OUTB}}
-    {{mos mnrd2 sg13_lv_nmos 1.820 0.500 1 VSS RD REFN} {mos mpc2 sg13_lv_pmos 0.500 0.130 1 VDD RD OUTB}}
+    {{mos mnrd1 sg13_lv_nmos 0.840 0.500 1 BITN RD VSS} {mos mpc1 sg13_lv_pmos 2.000 0.500 1 OUT PRE VDD}}
+    {{mos mna sg13_lv_nmos 2.000 0.500 1 OUT OUTB BIT} {mos mpa sg13_lv_pmos 1.000 0.500 1 OUT OUTB VDD}}
+    {{mos mnb sg13_lv_nmos 2.000 0.500 1 REF OUT OUTB} {mos mpb sg13_lv_pmos 1.000 0.500 1 VDD OUT OUTB}}
+    {{mos mnrd2 sg13_lv_nmos 1.820 0.500 1 VSS RD REFN} {mos mpc2 sg13_lv_pmos 2.000 0.500 1 VDD PRE OUTB}}
     {{mos mnfb sg13_lv_nmos 0.300 0.130 1 VSS OUTB FLAGB} {mos mpfb sg13_lv_pmos 0.450 0.130 1 VDD OUTB FLAGB}}
-} {VDD VSS RD OUT OUTB BIT BITN REF REFN FLAG FLAGB} {packed 1}
+} {VDD VSS RD PRE OUT OUTB BIT BITN REF REFN FLAG FLAGB} {packed 1}

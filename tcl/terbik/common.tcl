@@ -163,14 +163,14 @@ proc terbik::ngspice {deck} {
 }
 
 # the flat netlist of a cell as signoff extracts it from the layout
-proc terbik::extract {cell} {
+proc terbik::extract {cell {config signoff/bbics.toml}} {
     variable root
     if {[auto_execok signoff] eq ""} {
         fail "signoff not found on PATH"
     }
     set here [pwd]
     cd $root
-    set status [catch {exec signoff extract signoff/bbics.toml $cell 2>@1} output]
+    set status [catch {exec signoff extract $config $cell 2>@1} output]
     cd $here
     set path [file join $root build extracted $cell.spice]
     if {$status || ![file exists $path]} {

@@ -56,16 +56,16 @@ namespace eval terbik::layout {
             columns {{{tap PW} {tap NW}}}
         }
         rdsense {
-            ports {VDD VSS RD OUT OUTB BIT BITN REF REFN FLAG FLAGB}
+            ports {VDD VSS RD PRE OUT OUTB BIT BITN REF REFN FLAG FLAGB}
             design rdsense
             options {packed 1}
             columns {
                 {{tap VSS} {tap VDD}}
                 {{mnf mni FLAG OUT VSS} {mpf mpi FLAG OUT VDD}}
-                {{mnrd1 mnrd1 BITN RD VSS} {mpc1 mpc OUT RD VDD}}
+                {{mnrd1 mnrd1 BITN RD VSS} {mpc1 mpc OUT PRE VDD}}
                 {{mna mnl OUT OUTB BIT} {mpa mpl OUT OUTB VDD}}
                 {{mnb mnl REF OUT OUTB} {mpb mpl VDD OUT OUTB}}
-                {{mnrd2 mnrd2 VSS RD REFN} {mpc2 mpc VDD RD OUTB}}
+                {{mnrd2 mnrd2 VSS RD REFN} {mpc2 mpc VDD PRE OUTB}}
                 {{mnfb mni VSS OUTB FLAGB} {mpfb mpi VDD OUTB FLAGB}}
             }
         }

@@ -18,16 +18,18 @@ namespace eval ::terbik::readpath {
     variable width_grid 0.01
     variable min_width 0.15
 
-    # the devices other than the read pair, which the sizing keeps
+    # The devices other than the read pair, which the sizing keeps. The
+    # latch pairs and the precharge devices are long, because their
+    # mismatch shifts the trip point, and with the shorter devices of the
+    # first sizing 3 of 150 samples read a low-resistance bit wrong.
     variable fixed {
-        mnl {w 1.000 l 0.250 nf 1}
-        mpl {w 0.500 l 0.250 nf 1}
-        mpc {w 0.500 l 0.130 nf 1}
+        mnl {w 2.000 l 0.500 nf 1}
+        mpl {w 1.000 l 0.500 nf 1}
+        mpc {w 2.000 l 0.500 nf 1}
         mni {w 0.300 l 0.130 nf 1}
         mpi {w 0.450 l 0.130 nf 1}
     }
-    variable devices {mnrd1 mnrd2 mnl mpl mpc mni mpi}
-    variable ports {VDD VSS RD OUT OUTB BIT BITN REF REFN FLAG FLAGB}
+    variable ports {VDD VSS RD PRE OUT OUTB BIT BITN REF REFN FLAG FLAGB}
 
     # refinement on the schematic at tt
     variable typical tt
@@ -35,9 +37,14 @@ namespace eval ::terbik::readpath {
     variable refine_tolerance 0.005
     variable bisect_steps 12
 
-    # RD rises at rd_ns and stays high for read_ns. The flag is sampled
+    # RD rises at rd_ns and stays high for read_ns. PRE releases OUT and
+    # OUTB pre_after_ns later, once the read devices are fully on, because
+    # a latch released on RD's own edge decided while their on-resistance
+    # still followed the edge (trip point 8.2 kOhm at 50 ps, 6.8 kOhm at
+    # 300 ps, and a bit of R_P read wrong at 1 ns). The flag is sampled
     # sense_after_ns after RD crosses half supply.
     variable rd_ns 5.0
+    variable pre_after_ns 1.0
     variable edge_ns 0.1
     variable read_ns 20.0
     variable sense_after_ns 5.0
@@ -47,16 +54,19 @@ namespace eval ::terbik::readpath {
 }
 
 proc ::terbik::readpath::usage {} {
-    return "usage: terbik readpath ?--design FILE? ?--process FILE? ?--work DIR? ?--hand-only?\n       terbik readpath --bench   (the read bench under signoff)"
+    return "usage: terbik readpath ?--design FILE? ?--process FILE? ?--work DIR? ?--hand-only?\n       terbik readpath --trip NETLIST ?--corner NAME? ?--work DIR?   (the trip point of a netlist)\n       terbik readpath --bench   (the read bench under signoff)"
 }
 
 proc ::terbik::readpath::main {argv} {
     set options [terbik::options [dict create \
         --design [file join $terbik::root design rdsense.tcl] \
         --process [file join $terbik::root design process.tcl] \
-        --work [file join $terbik::root build readpath]] $argv [usage] {--bench --hand-only}]
+        --work [file join $terbik::root build readpath] --trip "" --corner tt] $argv [usage] {--bench --hand-only}]
     if {[dict get $options --bench]} {
         return [bench]
+    }
+    if {[dict get $options --trip] ne ""} {
+        return [print_trip [dict get $options --trip] [dict get $options --corner] [dict get $options --work]]
     }
     size $options
 }
@@ -155,23 +165,7 @@ proc ::terbik::readpath::hand_sizes {process} {
 }
 
 proc ::terbik::readpath::read_sizes {path} {
-    variable devices
-    set text [terbik::read_file $path]
-    set child [interp create -safe]
-    set status [catch {$child eval $text} message]
-    if {!$status && ![$child eval {info exists sizes}]} {
-        set status 1
-        set message "it sets no sizes"
-    }
-    if {!$status} {
-        set sizes [$child eval {set sizes}]
-    }
-    interp delete $child
-    if {$status} {
-        terbik::fail "cannot read $path: $message"
-    }
-    terbik::check_sizes $sizes $path $devices
-    return $sizes
+    return [terbik::read_rdsense_sizes $path]
 }
 
 # One read of the bit in one state. With spread on, each of the five
@@ -182,6 +176,7 @@ proc ::terbik::readpath::deck {setup state spread} {
     variable r_ap
     variable ports
     variable rd_ns
+    variable pre_after_ns
     variable edge_ns
     variable read_ns
     variable sense_after_ns
@@ -203,7 +198,9 @@ proc ::terbik::readpath::deck {setup state spread} {
     lappend lines ".include [dict get $setup netlist]" \
         "xdut $ports rdsense" \
         "vdd VDD 0 {vdd}" "vss VSS 0 0" \
-        [format "vrd RD 0 pulse(0 {vdd} %gn %gn %gn %gn 1)" $rd_ns $edge_ns $edge_ns $read_ns]
+        [format "vrd RD 0 pulse(0 {vdd} %gn %gn %gn %gn 1)" $rd_ns $edge_ns $edge_ns $read_ns] \
+        [format "vpre PRE 0 pulse(0 {vdd} %gn %gn %gn %gn 1)" [expr {$rd_ns + $pre_after_ns}] $edge_ns $edge_ns \
+            [expr {$read_ns - $pre_after_ns}]]
     if {$spread} {
         lappend lines [format ".param rbit='agauss(%g, %g, 1)'" $rbit [expr {$spread_value * $rbit}]]
         foreach pair {1 2} {
@@ -227,7 +224,8 @@ proc ::terbik::readpath::deck {setup state spread} {
         [format "meas tran outb_v find v(outb) at=%gn" $sense] \
         [format "let outside = time * (v(flag) %s %g)" [expr {$state eq "p" ? "lt" : "gt"}] $level] \
         [format "meas tran last_s max outside from=%gn to=%gn" $half $end] \
-        [format "if last_s > %ge-9" $half] \
+        [format "meas tran top_v max v(flag) from=%gn to=%gn" $half $end] \
+        [format "if top_v > %g" $level] \
         [format "meas tran settle_s when v(flag)=%g cross=last from=%gn to=%gn" $level $half $end] \
         "else" "let settle_s = 0" "print settle_s" "end" \
         "print @rbit\[r\] @rref_p1\[r\] @rref_ap1\[r\] @rref_p2\[r\] @rref_ap2\[r\]" \
@@ -344,7 +342,7 @@ proc ::terbik::readpath::netlist {sizes dir} {
     source [file join $terbik::here schematic.tcl]
     terbik::schematic::main [list --design [file join $dir design bbics.tcl] \
         --boxes [file join $terbik::root design boxes.tcl] --sheets [file join $dir xschem] \
-        --netlists [file join $dir netlist] --benches [file join $dir benches] --cells rdsense]
+        --netlists [file join $dir netlist] --benches [file join $dir benches]]
     return [file join $dir netlist rdsense.spice]
 }
 
@@ -372,6 +370,51 @@ proc ::terbik::readpath::refine {sizes work} {
         dict set sizes mnrd1 [read_size [expr {exp([terbik::size::secant_step $history])}]]
     }
     terbik::fail [format "refinement missed the trip point %.0f Ohm within %g%% after %d rounds; design left untouched" \
+        $target [expr {100 * $refine_tolerance}] $rounds]
+}
+
+# The trip point of the extracted layout moves from that of the schematic,
+# because the wiring couples PRE more strongly into OUTB than into OUT.
+# MnRd1 is trimmed by the same secant on the layout drawn and extracted
+# for each trial, at tt with the bench's edges.
+proc ::terbik::readpath::refine_layout {sizes work} {
+    variable typical
+    variable rounds
+    variable refine_tolerance
+    source [file join $terbik::here size.tcl]
+    source [file join $terbik::here schematic.tcl]
+    source [file join $terbik::here layout.tcl]
+    set target [target_ohm]
+    set history {}
+    set vdd [dict get [terbik::corner $typical] vdd]
+    for {set round 1} {$round <= $rounds} {incr round} {
+        set dir [file join $work layout$round]
+        file delete -force $dir
+        file mkdir [file join $dir design]
+        foreach path [glob [file join $terbik::root design *.tcl]] {
+            file copy $path [file join $dir design]
+        }
+        terbik::write_file [file join $dir design rdsense.tcl] [design_text $sizes {}]
+        set design [file join $dir design bbics.tcl]
+
+        # signoff holds the layout to the schematic netlist in build/netlist
+        terbik::schematic::main [list --design $design --boxes [file join $dir design boxes.tcl] \
+            --sheets [file join $dir xschem] --benches [file join $dir benches]]
+        terbik::layout::main [list --design $design --cells rdsense \
+            --scripts [file join $dir layout] --boxes [file join $dir design boxes.tcl]]
+        set extracted [file join $dir rdsense.spice]
+        file copy -force [terbik::extract rdsense signoff/readpath.toml] $extracted
+        set setup [dict create netlist $extracted corner $typical vdd $vdd dir [file join $dir trip]]
+        set trip [trip $setup]
+        puts [format "layout round %d: trip point %.0f Ohm with mnrd1 at %s/%s" $round $trip \
+            [dict get $sizes mnrd1 w] [dict get $sizes mnrd1 l]]
+        if {abs($trip / $target - 1.0) <= $refine_tolerance} {
+            return [dict create sizes $sizes trip $trip round $round setup $setup]
+        }
+        lappend history [list [expr {log([terbik::model::ratio $sizes mnrd1])}] [expr {log($trip / $target)}]]
+        dict set sizes mnrd1 [read_size [expr {exp([terbik::size::secant_step $history])}]]
+    }
+    terbik::fail [format "the trim on the layout missed the trip point %.0f Ohm within %g%% after %d rounds; design left untouched" \
         $target [expr {100 * $refine_tolerance}] $rounds]
 }
 
@@ -406,8 +449,12 @@ proc ::terbik::readpath::size {options} {
     if {![dict get $options --hand-only]} {
         set result [refine $sizes [dict get $options --work]]
         set sizes [dict get $result sizes]
-        set trip [dict get $result trip]
         lappend notes [format "refined in %d rounds to a trip point of %.0f Ohm at %s (schematic)" \
+            [dict get $result round] [dict get $result trip] $typical]
+        set result [refine_layout $sizes [dict get $options --work]]
+        set sizes [dict get $result sizes]
+        set trip [dict get $result trip]
+        lappend notes [format "trimmed in %d rounds to a trip point of %.0f Ohm at %s (extracted layout)" \
             [dict get $result round] $trip $typical]
         set setup [dict get $result setup]
         dict set setup dir [file join [dict get $options --work] sweep]
@@ -455,4 +502,18 @@ proc ::terbik::readpath::print_figures {runs} {
     }
     set slowest [expr {max([dict get $runs ap t_ns], [dict get $runs p t_ns])}]
     puts [format "t_read_ns = %.4g" $slowest]
+}
+
+proc ::terbik::readpath::print_trip {netlist corner work} {
+    if {![file exists $netlist]} {
+        terbik::fail "netlist $netlist not found"
+    }
+    set vdd [dict get [terbik::corner $corner] vdd]
+    set setup [dict create netlist [file normalize $netlist] corner $corner vdd $vdd \
+        dir [file join $work trip_$corner]]
+    set trip [trip $setup]
+    set margins [margins $trip]
+    puts [format "trip_ohm = %.0f" $trip]
+    puts [format "margin_ap_sigma = %.2f" [dict get $margins ap]]
+    puts [format "margin_p_sigma = %.2f" [dict get $margins p]]
 }

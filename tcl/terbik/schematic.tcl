@@ -69,11 +69,11 @@ namespace eval terbik::schematic {
             }
         }
         rdsense {
-            ports {VDD VSS RD OUT OUTB BIT BITN REF REFN FLAG FLAGB}
+            ports {VDD VSS RD PRE OUT OUTB BIT BITN REF REFN FLAG FLAGB}
             design rdsense
             devices {
-                MPC1  pmos mpc   {OUT RD VDD VDD}
-                MPC2  pmos mpc   {OUTB RD VDD VDD}
+                MPC1  pmos mpc   {OUT PRE VDD VDD}
+                MPC2  pmos mpc   {OUTB PRE VDD VDD}
                 MPA   pmos mpl   {OUT OUTB VDD VDD}
                 MPB   pmos mpl   {OUTB OUT VDD VDD}
                 MNA   nmos mnl   {OUT OUTB BIT VSS}

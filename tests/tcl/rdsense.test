@@ -152,14 +152,14 @@ set netlist [terbik::read_file $dir/netlists/rdsense.spice]
 
 test rdsense-netlist-ports {the subcircuit has its ports in their order} -body {
     regexp -inline -line {^\.subckt .*$} $netlist
-} -result {{.subckt rdsense VDD VSS RD OUT OUTB BIT BITN REF REFN FLAG FLAGB}}
+} -result {{.subckt rdsense VDD VSS RD PRE OUT OUTB BIT BITN REF REFN FLAG FLAGB}}
 
 test rdsense-netlist-devices {every device with its nets and size} -body {
     lmap line [split $netlist \n] {
         if {![string match X* $line]} continue
         set line
     }
-} -result {{XMPC1 OUT RD VDD VDD sg13_lv_pmos w=0.550u l=0.150u ng=1 m=1} {XMPC2 OUTB RD VDD VDD sg13_lv_pmos w=0.550u l=0.150u ng=1 m=1} {XMPA OUT OUTB VDD VDD sg13_lv_pmos w=0.440u l=0.240u ng=1 m=1} {XMPB OUTB OUT VDD VDD sg13_lv_pmos w=0.440u l=0.240u ng=1 m=1} {XMNA OUT OUTB BIT VSS sg13_lv_nmos w=1.330u l=0.230u ng=1 m=1} {XMNB OUTB OUT REF VSS sg13_lv_nmos w=1.330u l=0.230u ng=1 m=1} {XMNRD1 BITN RD VSS VSS sg13_lv_nmos w=1.110u l=0.510u ng=1 m=1} {XMNRD2 REFN RD VSS VSS sg13_lv_nmos w=1.220u l=0.520u ng=1 m=1} {XMPF FLAG OUT VDD VDD sg13_lv_pmos w=0.770u l=0.170u ng=2 m=1} {XMNF FLAG OUT VSS VSS sg13_lv_nmos w=0.660u l=0.160u ng=1 m=1} {XMPFB FLAGB OUTB VDD VDD sg13_lv_pmos w=0.770u l=0.170u ng=2 m=1} {XMNFB FLAGB OUTB VSS VSS sg13_lv_nmos w=0.660u l=0.160u ng=1 m=1}}
+} -result {{XMPC1 OUT PRE VDD VDD sg13_lv_pmos w=0.550u l=0.150u ng=1 m=1} {XMPC2 OUTB PRE VDD VDD sg13_lv_pmos w=0.550u l=0.150u ng=1 m=1} {XMPA OUT OUTB VDD VDD sg13_lv_pmos w=0.440u l=0.240u ng=1 m=1} {XMPB OUTB OUT VDD VDD sg13_lv_pmos w=0.440u l=0.240u ng=1 m=1} {XMNA OUT OUTB BIT VSS sg13_lv_nmos w=1.330u l=0.230u ng=1 m=1} {XMNB OUTB OUT REF VSS sg13_lv_nmos w=1.330u l=0.230u ng=1 m=1} {XMNRD1 BITN RD VSS VSS sg13_lv_nmos w=1.110u l=0.510u ng=1 m=1} {XMNRD2 REFN RD VSS VSS sg13_lv_nmos w=1.220u l=0.520u ng=1 m=1} {XMPF FLAG OUT VDD VDD sg13_lv_pmos w=0.770u l=0.170u ng=2 m=1} {XMNF FLAG OUT VSS VSS sg13_lv_nmos w=0.660u l=0.160u ng=1 m=1} {XMPFB FLAGB OUTB VDD VDD sg13_lv_pmos w=0.770u l=0.170u ng=2 m=1} {XMNFB FLAGB OUTB VSS VSS sg13_lv_nmos w=0.660u l=0.160u ng=1 m=1}}
 
 test rdsense-netlist-only-kit {the cell holds kit transistors and nothing else} -body {
     lmap line [split $netlist \n] {

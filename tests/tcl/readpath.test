@@ -126,13 +126,13 @@ test readpath-4.1 {a sizes file without a device, with a garbled size or under t
 test readpath-4.2 {the committed design of the read path reads and passes its own check at its recorded trip} -body {
     set path [file join $root design rdsense.tcl]
     set sizes [terbik::readpath::read_sizes $path]
-    list [regexp {trip point of (\d+) Ohm} [terbik::read_file $path] -> recorded] \
+    list [regexp {trimmed in \d+ rounds to a trip point of (\d+) Ohm} [terbik::read_file $path] -> recorded] \
         [terbik::readpath::check $sizes $recorded]
 } -result {1 {}}
 
 set setup [dict create netlist /nowhere/rdsense.spice corner tt vdd 1.2 dir [temporaryDirectory]]
 
-test readpath-5.1 {a read takes R_P or R_AP, RD rising at 5 ns, and samples 5 ns after half supply} -body {
+test readpath-5.1 {a read takes R_P or R_AP, RD rising at 5 ns and PRE 1 ns later, and samples 5 ns after RD's half supply} -body {
     set p [terbik::readpath::deck $setup p 0]
     set ap [terbik::readpath::deck $setup ap 0]
     list [regexp {\.param rbit=5000 rp1=5000 rap1=12500 rp2=5000 rap2=12500\n} $p] \
