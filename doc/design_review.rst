@@ -21,7 +21,7 @@ The table holds every finding against the plan of the sensor and its read path, 
      - A stronger read transistor in the bit branch moves the trip point to about 9.6 kOhm, which leaves the high-resistance state 2.2 sigma of margin, so read_ap_mc fails with a probability of 39% to 85%.
      - high
      - MnRd1 in the bit branch is weaker than MnRd2 by about 0.84 kOhm, which puts the trip point near 7.9 kOhm.
-     - Not built yet. The read path issue adds the sweep of the bit resistance at tt, a test with the two read devices in both orders and rows read_ap_mc and read_p_mc.
+     - ``terbik readpath`` sizes MnRd1 weaker and refines the trip point by bisection of the bit resistance at tt, on the schematic and then on the extracted layout (7868 Ohm at tt, 4.07 and 3.98 sigma, doc/rdsense.rst). Tests readpath-2.1 to readpath-2.3 (a trip point just inside and just past each margin, and the two read devices in both orders) and readpath-3.3 (swapped devices move the hand trip point above the reference). Rows read_ap_mc and read_p_mc in ``signoff run signoff/readpath.toml`` pass in 150 samples each. The case itself came back on the first layout, whose latch decided on RD's own edge: the extracted trip point lay at 9.59 kOhm, 2.33 sigma from R_AP, which PRE and the trim on the layout mended (doc/rdsense.rst, design history).
    * - R3
      - Multiplying the width of Mn2 by simulated over target threshold squares the error each round. The bisection had no bracket check and a failed simulation counted as unflagged.
      - high

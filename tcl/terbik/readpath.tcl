@@ -54,16 +54,24 @@ namespace eval ::terbik::readpath {
 }
 
 proc ::terbik::readpath::usage {} {
-    return "usage: terbik readpath ?--design FILE? ?--process FILE? ?--work DIR? ?--hand-only?\n       terbik readpath --trip NETLIST ?--corner NAME? ?--work DIR?   (the trip point of a netlist)\n       terbik readpath --bench   (the read bench under signoff)"
+    return "usage: terbik readpath ?--design FILE? ?--process FILE? ?--work DIR? ?--hand-only?\n       terbik readpath --trip NETLIST ?--corner NAME? ?--edge NS? ?--work DIR?   (the trip point of a netlist)\n       terbik readpath --bench   (the read bench under signoff)"
 }
 
 proc ::terbik::readpath::main {argv} {
     set options [terbik::options [dict create \
         --design [file join $terbik::root design rdsense.tcl] \
         --process [file join $terbik::root design process.tcl] \
-        --work [file join $terbik::root build readpath] --trip "" --corner tt] $argv [usage] {--bench --hand-only}]
+        --work [file join $terbik::root build readpath] --trip "" --corner tt --edge ""] $argv [usage] {--bench --hand-only}]
     if {[dict get $options --bench]} {
         return [bench]
+    }
+    if {[dict get $options --edge] ne ""} {
+        variable edge_ns
+        set edge [dict get $options --edge]
+        if {[dict get $options --trip] eq "" || ![terbik::finite $edge] || $edge <= 0} {
+            terbik::fail "--edge takes a positive time in ns, with --trip"
+        }
+        set edge_ns $edge
     }
     if {[dict get $options --trip] ne ""} {
         return [print_trip [dict get $options --trip] [dict get $options --corner] [dict get $options --work]]

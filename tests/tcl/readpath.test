@@ -202,6 +202,10 @@ test readpath-6.6 {the bench refuses to run outside signoff} -body {
     set answer
 } -match glob -result {TERBIK {SIGNOFF_HEADER is not set*}}
 
+test readpath-6.7 {an edge that is no positive time, or one without --trip, fails} -body {
+    list [failure {terbik::readpath::main {--trip x.spice --edge 0}}] [failure {terbik::readpath::main {--edge 0.1}}]
+} -match glob -result {{TERBIK {--edge takes a positive time*}} {TERBIK {--edge takes a positive time*}}}
+
 # The read time of the bench against a second run of the same read,
 # measured by ngspice itself from RD's own half-supply crossing to FLAG's
 # crossing of 90% of the supply. A swapped edge or a lost factor of 2
