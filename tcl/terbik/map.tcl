@@ -16,10 +16,10 @@ namespace eval ::terbik::map {
 
     variable patch_um 1.0
     variable margin_um 10.0
-    # At most 400 spots in the full map (finding R10). The bench's 64 keep
-    # its runs near 7 minutes on two cores.
+    # At most 400 spots in the full map (finding R10). The bench's limit
+    # of 40 keeps its 84 runs near 6 minutes on two cores.
     variable spots 400
-    variable bench_spots 64
+    variable bench_spots 40
     variable grid_steps_um 0.5
     variable strengths {1 3 10}
 

@@ -127,6 +127,39 @@ test map-3.3 {a missing layout fails} -body {
     failure {terbik::map::read_body [file join [temporaryDirectory] none.gds] bbics_guard8 [temporaryDirectory]}
 } -match glob -result {TERBIK {layout *none.gds not found}}
 
+# The body that Magic reads from the built block against the boxes that
+# the layout writer recorded: the buried layer of each box is l by w, and
+# the ring takes a band of its width along the edge.
+test map-3.4 {the built bbics_guard8 holds the recorded boxes, and its faces add up by hand} -body {
+    set body [terbik::map::read_body [file join $root build gds bbics_guard8.gds] bbics_guard8 \
+        [file join [temporaryDirectory] body]]
+    set boxes [terbik::cell_boxes [terbik::read_boxes [file join $root design boxes.tcl]] bbics_guard8]
+    set recorded 0.0
+    set band 0.0
+    set ring [terbik::map::ring_width]
+    foreach box $boxes {
+        set l [dict get $box l]
+        set w [dict get $box w]
+        set recorded [expr {$recorded + $l * $w}]
+        set band [expr {$band + 2.0 * ($l + $w) * $ring - 4.0 * $ring ** 2}]
+    }
+    set drawn 0.0
+    foreach rect [dict get $body buried] {
+        lassign $rect x1 y1 x2 y2
+        set drawn [expr {$drawn + ($x2 - $x1) * ($y2 - $y1)}]
+    }
+    set pw 0.0
+    set substrate 0.0
+    foreach patch [terbik::map::patches $body $ring] {
+        set pw [expr {$pw + [lindex $patch 2]}]
+        set substrate [expr {$substrate + [lindex $patch 3]}]
+    }
+    list [llength [dict get $body buried]] [expr {abs($drawn / $recorded - 1) < 1e-3}] \
+        [expr {abs($pw / ($recorded - $band) - 1) < 1e-3}] [expr {abs($substrate / ($recorded + $band) - 1) < 1e-3}]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] body]
+} -result {2 1 1 1}
+
 test map-4.1 {the grid over guard8's box and 10 um keeps 360 spots for 400 and 100 for 100} -body {
     set box {29.28 -1.24 147.52 7.75}
     set full [terbik::map::grid $box 10 400]
