@@ -113,4 +113,4 @@ Every bench and every deck of `terbik threshold` seeds its operating point with 
 
 ## Documents
 
-The sensor's datasheet is `doc/bbics.rst`. The datasheets of the blocks, `doc/bbics_guard8.rst` and `doc/bbics_guard32.rst`, are written by `terbik datasheet` at the end of `make block`, with the junction headroom and the well capacitance of each block in `doc/bbics_guard8_headroom.rst` and `doc/bbics_guard32_headroom.rst`. The design review table is in `doc/design_review.rst`, the study of bench numerics in `doc/bench_numerics.rst`, and the laser map of bbics_guard8 in `doc/laser_map.rst`.
+The sensor's datasheet is `doc/bbics.rst`, and the read path's `doc/rdsense.rst`. The datasheets of the blocks, `doc/bbics_guard8.rst` and `doc/bbics_guard32.rst`, are written by `terbik datasheet` at the end of `make block`, with the junction headroom and the well capacitance of each block in `doc/bbics_guard8_headroom.rst` and `doc/bbics_guard32_headroom.rst`. The design review table is in `doc/design_review.rst`, the study of bench numerics in `doc/bench_numerics.rst`, and the laser map of bbics_guard8 in `doc/laser_map.rst`.
