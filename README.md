@@ -1,6 +1,6 @@
 # Terbik
 
-Terbik sizes, draws and signs off a bulk built-in current sensor (BBICS) for a region guarded against laser fault injection on IHP SG13G2. Every cell uses the 1.2 V devices sg13_lv_nmos and sg13_lv_pmos only. The kit's rhigh was studied for a smaller threshold spread and is in no cell. The sensor ties every NMOS body of the guarded region to the P-well sense net `PW` and every PMOS body to the N-well sense net `NW`. The sensor sits in its own isolated P-well box (an N-well ring over a buried N layer), so `PW` is apart from the chip's substrate, and its flag latch has its bodies on `PW` and `NW` too. A photocurrent raises `PW` (or lowers `NW`) across a triode sense device until a pull device flips a latch, which holds the flag `OUT` until `RST` is asserted.
+Terbik sizes, draws and signs off a bulk built-in current sensor (BBICS) for a region guarded against laser fault injection on IHP SG13G2. Every cell uses the 1.2 V devices sg13_lv_nmos and sg13_lv_pmos only. The kit's rhigh was studied for a smaller threshold spread and is in no cell. The sensor ties every NMOS body of the guarded region to the P-well sense net `PW` and every PMOS body to the N-well sense net `NW`. The sensor sits in its own isolated P-well box (an N-well ring over a buried N layer), so `PW` is apart from the chip's substrate, and its flag latch has its bodies on `PW` and `NW` too. A photocurrent raises `PW` (or lowers `NW`) across a triode sense device until a pull device flips a latch, which holds the flag `OUT` until `RST` is asserted. The read path rdsense reads the resistive bit that keeps the tamper flag against a midpoint reference, and the laser map (`terbik map`) shows where a laser spot over the guarded region sets the flag.
 
 ## Set-up
 
