@@ -341,80 +341,58 @@ proc ::terbik::readpath::sweep {setup} {
     return $rows
 }
 
-# The netlist of trial sizes, through the schematic writer
-proc ::terbik::readpath::netlist {sizes dir} {
-    file delete -force $dir
-    file mkdir [file join $dir design]
-    file copy [file join $terbik::root design bbics.tcl] [file join $dir design bbics.tcl]
-    terbik::write_file [file join $dir design rdsense.tcl] [design_text $sizes {}]
+# The schematic netlist of trial sizes
+proc ::terbik::readpath::schematic_netlist {sizes dir} {
     source [file join $terbik::here schematic.tcl]
-    terbik::schematic::main [list --design [file join $dir design bbics.tcl] \
-        --boxes [file join $terbik::root design boxes.tcl] --sheets [file join $dir xschem] \
-        --netlists [file join $dir netlist] --benches [file join $dir benches]]
+    set design [trial_design $sizes $dir]
+    terbik::schematic::main [list --design $design --boxes [file join $dir design boxes.tcl] \
+        --sheets [file join $dir xschem] --netlists [file join $dir netlist] --benches [file join $dir benches]]
     return [file join $dir netlist rdsense.spice]
 }
 
-# Secant on log(W/L) of MnRd1 until the trip point at tt lies within the
-# tolerance of the geometric mean of the two states.
-proc ::terbik::readpath::refine {sizes work} {
-    variable typical
-    variable rounds
-    variable refine_tolerance
-    source [file join $terbik::here size.tcl]
-    set target [target_ohm]
-    set history {}
-    set vdd [dict get [terbik::corner $typical] vdd]
-    for {set round 1} {$round <= $rounds} {incr round} {
-        set dir [file join $work round$round]
-        set path [netlist $sizes $dir]
-        set setup [dict create netlist $path corner $typical vdd $vdd dir [file join $dir trip]]
-        set trip [trip $setup]
-        puts [format "round %d: trip point %.0f Ohm with mnrd1 at %s/%s" $round $trip \
-            [dict get $sizes mnrd1 w] [dict get $sizes mnrd1 l]]
-        if {abs($trip / $target - 1.0) <= $refine_tolerance} {
-            return [dict create sizes $sizes trip $trip round $round setup $setup]
-        }
-        lappend history [list [expr {log([terbik::model::ratio $sizes mnrd1])}] [expr {log($trip / $target)}]]
-        dict set sizes mnrd1 [read_size [expr {exp([terbik::size::secant_step $history])}]]
-    }
-    terbik::fail [format "refinement missed the trip point %.0f Ohm within %g%% after %d rounds; design left untouched" \
-        $target [expr {100 * $refine_tolerance}] $rounds]
-}
-
-# The trip point of the extracted layout moves from that of the schematic,
-# because the wiring couples PRE more strongly into OUTB than into OUT.
-# MnRd1 is trimmed by the same secant on the layout drawn and extracted
-# for each trial, at tt with the bench's edges.
-proc ::terbik::readpath::refine_layout {sizes work} {
-    variable typical
-    variable rounds
-    variable refine_tolerance
-    source [file join $terbik::here size.tcl]
+# The extracted layout of trial sizes. signoff holds the layout to the
+# schematic netlist in build/netlist, so both are written there.
+proc ::terbik::readpath::extracted_netlist {sizes dir} {
     source [file join $terbik::here schematic.tcl]
     source [file join $terbik::here layout.tcl]
+    set design [trial_design $sizes $dir]
+    terbik::schematic::main [list --design $design --boxes [file join $dir design boxes.tcl] \
+        --sheets [file join $dir xschem] --benches [file join $dir benches]]
+    terbik::layout::main [list --design $design --cells rdsense \
+        --scripts [file join $dir layout] --boxes [file join $dir design boxes.tcl]]
+    set path [file join $dir rdsense.spice]
+    file copy -force [terbik::extract rdsense signoff/readpath.toml] $path
+    return $path
+}
+
+# the design files beside the trial sizes, in a folder of the trial's own
+proc ::terbik::readpath::trial_design {sizes dir} {
+    file delete -force $dir
+    file mkdir [file join $dir design]
+    foreach path [glob [file join $terbik::root design *.tcl]] {
+        file copy $path [file join $dir design]
+    }
+    terbik::write_file [file join $dir design rdsense.tcl] [design_text $sizes {}]
+    return [file join $dir design bbics.tcl]
+}
+
+# Secant on log(W/L) of MnRd1 until the trip point at tt of the netlist
+# that maker writes lies within the tolerance of the geometric mean of
+# the two states.
+proc ::terbik::readpath::refine {sizes work maker label} {
+    variable typical
+    variable rounds
+    variable refine_tolerance
+    source [file join $terbik::here size.tcl]
     set target [target_ohm]
     set history {}
     set vdd [dict get [terbik::corner $typical] vdd]
     for {set round 1} {$round <= $rounds} {incr round} {
-        set dir [file join $work layout$round]
-        file delete -force $dir
-        file mkdir [file join $dir design]
-        foreach path [glob [file join $terbik::root design *.tcl]] {
-            file copy $path [file join $dir design]
-        }
-        terbik::write_file [file join $dir design rdsense.tcl] [design_text $sizes {}]
-        set design [file join $dir design bbics.tcl]
-
-        # signoff holds the layout to the schematic netlist in build/netlist
-        terbik::schematic::main [list --design $design --boxes [file join $dir design boxes.tcl] \
-            --sheets [file join $dir xschem] --benches [file join $dir benches]]
-        terbik::layout::main [list --design $design --cells rdsense \
-            --scripts [file join $dir layout] --boxes [file join $dir design boxes.tcl]]
-        set extracted [file join $dir rdsense.spice]
-        file copy -force [terbik::extract rdsense signoff/readpath.toml] $extracted
-        set setup [dict create netlist $extracted corner $typical vdd $vdd dir [file join $dir trip]]
+        set dir [file join $work $label$round]
+        set path [$maker $sizes $dir]
+        set setup [dict create netlist $path corner $typical vdd $vdd dir [file join $dir trip]]
         set trip [trip $setup]
-        puts [format "layout round %d: trip point %.0f Ohm with mnrd1 at %s/%s" $round $trip \
+        puts [format "%s round %d: trip point %.0f Ohm with mnrd1 at %s/%s" $label $round $trip \
             [dict get $sizes mnrd1 w] [dict get $sizes mnrd1 l]]
         if {abs($trip / $target - 1.0) <= $refine_tolerance} {
             return [dict create sizes $sizes trip $trip round $round setup $setup]
@@ -422,8 +400,8 @@ proc ::terbik::readpath::refine_layout {sizes work} {
         lappend history [list [expr {log([terbik::model::ratio $sizes mnrd1])}] [expr {log($trip / $target)}]]
         dict set sizes mnrd1 [read_size [expr {exp([terbik::size::secant_step $history])}]]
     }
-    terbik::fail [format "the trim on the layout missed the trip point %.0f Ohm within %g%% after %d rounds; design left untouched" \
-        $target [expr {100 * $refine_tolerance}] $rounds]
+    terbik::fail [format "the %s missed the trip point %.0f Ohm within %g%% after %d rounds; design left untouched" \
+        $label $target [expr {100 * $refine_tolerance}] $rounds]
 }
 
 proc ::terbik::readpath::design_text {sizes notes} {
@@ -455,11 +433,15 @@ proc ::terbik::readpath::size {options} {
     set notes [list [format "hand trip point %.0f Ohm at %s" $hand $typical]]
     set trip $hand
     if {![dict get $options --hand-only]} {
-        set result [refine $sizes [dict get $options --work]]
+        set result [refine $sizes [dict get $options --work] schematic_netlist schematic]
         set sizes [dict get $result sizes]
         lappend notes [format "refined in %d rounds to a trip point of %.0f Ohm at %s (schematic)" \
             [dict get $result round] [dict get $result trip] $typical]
-        set result [refine_layout $sizes [dict get $options --work]]
+
+        # The wiring of the layout couples PRE and RD unequally into the
+        # two sides and moves the trip point, so MnRd1 is trimmed again on
+        # the layout drawn and extracted for each trial.
+        set result [refine $sizes [dict get $options --work] extracted_netlist layout]
         set sizes [dict get $result sizes]
         set trip [dict get $result trip]
         lappend notes [format "trimmed in %d rounds to a trip point of %.0f Ohm at %s (extracted layout)" \
