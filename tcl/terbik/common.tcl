@@ -282,28 +282,35 @@ proc terbik::read_design {path} {
     return $design
 }
 
-# The sizes of rdsense from design/rdsense.tcl. Its other "set" lines
-# belong to the read path's sizing and are not read here.
-proc terbik::read_rdsense_sizes {path} {
-    variable rdsense_devices
+# One variable that a Tcl file sets, read in a safe interpreter so that
+# a damaged file cannot run anything
+proc terbik::read_setting {path name} {
     set text [read_file $path]
     set child [interp create -safe]
     set status [catch {$child eval $text} message]
-    if {!$status && ![$child eval {info exists sizes}]} {
+    if {!$status && ![$child eval [list info exists $name]]} {
         set status 1
-        set message "it sets no sizes"
+        set message "it sets no $name"
     }
-    if {!$status && [$child eval {array exists sizes}]} {
+    if {!$status && [$child eval [list array exists $name]]} {
         set status 1
-        set message "its sizes are an array"
+        set message "its $name is an array"
     }
     if {!$status} {
-        set sizes [$child eval {set sizes}]
+        set value [$child eval [list set $name]]
     }
     interp delete $child
     if {$status} {
         fail "cannot read $path: $message"
     }
+    return $value
+}
+
+# The sizes of rdsense from design/rdsense.tcl. Its other "set" lines
+# belong to the read path's sizing and are not read here.
+proc terbik::read_rdsense_sizes {path} {
+    variable rdsense_devices
+    set sizes [read_setting $path sizes]
     check_sizes $sizes $path $rdsense_devices
     return $sizes
 }
@@ -328,20 +335,7 @@ proc terbik::rdsense_present {design} {
 # cell and list of {l L w W} in um, one for each isolated P-well box drawn.
 # The kit's isolbox subtracts 2.1 um from each side length.
 proc terbik::read_boxes {path} {
-    set text [read_file $path]
-    set child [interp create -safe]
-    set status [catch {$child eval $text} message]
-    if {!$status && ![$child eval {info exists boxes}]} {
-        set status 1
-        set message "it sets no boxes"
-    }
-    if {!$status} {
-        set boxes [$child eval {set boxes}]
-    }
-    interp delete $child
-    if {$status} {
-        fail "cannot read $path: $message"
-    }
+    set boxes [read_setting $path boxes]
     if {[catch {dict size $boxes}]} {
         fail "$path: boxes is not a list of cells and boxes"
     }
