@@ -92,6 +92,8 @@ namespace eval terbik::layout {
     # nBuLay of two boxes 3.2 um apart (NBL.c) with the rings' 1.3 um each
     variable box_gap 6.5
     variable magicrc {ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc}
+    # the Magic writer in tcl/terbik/magic, sourced in this order
+    variable magic_files {primitives.tcl router.tcl cell.tcl frontend.tcl top.tcl box.tcl}
 }
 
 proc terbik::layout::region_rows {region} {
@@ -391,6 +393,14 @@ proc terbik::layout::script {cell sizes} {
     return [join $lines \n]\n
 }
 
+# a source command for each file of the Magic writer
+proc terbik::layout::magic_sources {} {
+    variable magic_files
+    return [lmap name $magic_files {
+        list source [file join $terbik::here magic $name]
+    }]
+}
+
 # One Magic run draws every cell asked for and writes the GDS of each, in a
 # work folder beside the GDS folder. Nothing is copied to the GDS folder
 # unless every cell was written. The boxes drawn replace those of the same
@@ -407,8 +417,7 @@ proc terbik::layout::run {names scripts gds boxes} {
     set dir [file join [file dirname [file normalize $gds]] layout]
     file delete -force $dir
     file mkdir $dir
-    set body [list "source [list [file join $terbik::here magic draw.tcl]]" \
-        "source [list [file join $terbik::here magic box.tcl]]"]
+    set body [magic_sources]
     foreach name $names {
         lappend body "source [list [file normalize [file join $scripts $name.tcl]]]"
     }

@@ -219,7 +219,7 @@ test dff-5.2 {netgen matches the extracted dff with its schematic, sizes include
 # Guards of the options of draw::cell that the dff takes, in one Magic run
 proc guard_results {} {
     set dir [scratch guards]
-    set lines [list [list source [file join $terbik::here magic draw.tcl]] {
+    set lines [concat [terbik::layout::magic_sources] [list {
         proc try_case {name script} {
             if {[catch {uplevel #0 $script} message]} {
                 puts "case $name: [lindex [split $message \n] 0]"
@@ -227,7 +227,7 @@ proc guard_results {} {
                 puts "case $name: ok"
             }
         }
-    }]
+    }]]
     foreach {name script} {
         packed_fit {draw::cell guard_packed_fit {{{tap A} {tap B}} {{tap C} {tap D}} {{tap E} {tap F}}} {A B C D} {packed 1}}
         packed_past {draw::cell guard_packed_past {{{tap A} {tap B}} {{tap C} {tap D}}} {A B C} {packed 1}}

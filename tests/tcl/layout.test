@@ -224,9 +224,9 @@ test layout-4.3 {the front end refuses devices wired otherwise than it is drawn 
         [string match "*draw::frontend bbics_fe*" $text]
 } -result {TERBIK 1 1}
 
-# Guards of draw.tcl, each tried in turn in one Magic run. The stand-in
-# generators label only the terminals they are given, since the kit's own
-# generators label every terminal.
+# Guards of the Magic writer, each tried in turn in one Magic run. The
+# stand-in generators label only the terminals they are given, since the
+# kit's own generators label every terminal.
 set guard_script {
     proc stand_in {type labels} {
         proc ::sg13g2::${type}_defaults {} {return {}}
@@ -314,8 +314,7 @@ proc guards {} {
     }
     set dir [scratch guards]
     set rc [file join [terbik::pdk_dir] {*}[lrange $terbik::layout::magicrc 1 end]]
-    set lines [list [list source [file join $terbik::here magic draw.tcl]] \
-        [list source [file join $terbik::here magic box.tcl]] $guard_script]
+    set lines [concat [terbik::layout::magic_sources] [list $guard_script]]
     foreach {name script} $guard_cases {
         lappend lines [list try_case $name $script]
     }

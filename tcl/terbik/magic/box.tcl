@@ -1,4 +1,4 @@
-# Runs inside Magic after draw.tcl. Coordinates are in um.
+# Runs inside Magic after primitives.tcl. Coordinates are in um.
 
 namespace eval ::draw {
     # kit rules nmosi.b, nmosi.c, nmosi.d and NW.e, with the probe's margins
