@@ -61,6 +61,8 @@ Files under `design`, `xschem`, `benches` and `layout` are written by these comm
 
 Each cell is drawn by Magic from `layout/CELL.tcl`, which `terbik layout` writes from the sizes in `design/bbics.tcl`. Every transistor comes from the PDK's device generator (`sg13g2::sg13_lv_nmos_draw` and `sg13g2::sg13_lv_pmos_draw`) without its Metal2 vias, in a cell of its own. The NMOS row has its gates up and the PMOS row its gates down, into a channel between them. Every contact has a Metal1 stub to a horizontal Metal2 track of its net, and a Metal3 spine over the full height joins the tracks of a net and carries its port label. The top cell bbics places bbics_fe and bbics_latch side by side and joins their equal ports with Metal4 bars.
 
+The layout writer that runs inside Magic lies in `tcl/terbik/magic`, split by what it draws, and `terbik layout` sources its files in the order of `terbik::layout::magic_files`. `primitives.tcl` holds the grid, the routing pitches and the primitives: rectangles, vias and via stacks, taps, port labels, one transistor from the kit's generator in a cell of its own, and the GDS writer. `router.tcl` places the Metal3 spines of a cell and gives each net its Metal2 track in every group, on a track of its own or, packed, on one it shares. `cell.tcl` draws a cell of two rows and the channel between them (draw::cell) and the well tap cell (draw::well_tap). `frontend.tcl` draws the front end (draw::frontend). `top.tcl` places the parts of a top cell in rows, joins their ports with Metal4 bars and Metal5 verticals, and has a box drawn around each group of parts (draw::top). `box.tcl` draws the isolated P-well box.
+
 The top cell also draws the isolated P-well box (tcl/terbik/magic/box.tcl). Magic's `dnwell` (nBuLay in GDS) lies under both parts, 1.24 um past the outermost P-well active (rule nmosi.b). The N-well ring over its edge is 0.85 um wide, its inner edge 0.39 um from every P-well active (nmosi.c) or on the edge of an N-well inside the box that reaches further, with which it merges. The ring is painted as four rectangles, because N-well painted over a device would turn its diffusion. Its two N+ taps, 0.34 um wide in the middle of the ring (NW.e), sit on the left and right sides under the `NW` bar and join it through a via stack. The box enters no schematic, since the kit's `isolbox` is not a device that LVS matches. Instead the layout writer records it in `design/boxes.tcl`, and the pulse, static, region, hold and thr benches add one kit `isolbox` per box between `PW`, `NW` and the substrate. The kit's deck and LVS both pass a ring with a side missing, so the ring check guards it.
 
 The read path's sense amplifier rdsense is drawn by draw::cell with packed tracks from the sizes in `design/rdsense.tcl`, and signed off by `signoff/readpath.toml`. Unlike the sensor's cells it sits in the substrate, with every NMOS body on VSS through a P+ tap and every PMOS body on VDD through an N+ tap in its N-well. Its flag inverters on OUT and OUTB sit at the two ends, mirrored about the cross-coupled pairs. The packed tracks still couple PRE and RD more strongly into one side than the other, which moves the trip point of the extracted layout from that of the schematic; `terbik readpath` trims MnRd1 on the extracted layout for it, and `doc/rdsense.rst` gives the offset.
