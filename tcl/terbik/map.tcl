@@ -44,7 +44,7 @@ namespace eval ::terbik::map {
 }
 
 proc ::terbik::map::usage {} {
-    return "usage: terbik map ?--region NAME? ?--corner NAME? ?--spots N? ?--compare all|three? ?--jobs N? ?--work DIR? ?--doc DIR?\n       terbik map --bench   (the map bench under signoff: one strength, three spots compared)\n       terbik map alpha DISTANCE...   (the topology factor at each distance in um)"
+    return "usage: terbik map ?--region NAME? ?--corner NAME? ?--spots N? ?--compare all|three? ?--jobs N? ?--work DIR? ?--doc DIR? ?--resume?\n       terbik map --bench   (the map bench under signoff: one strength, three spots compared)\n       terbik map alpha DISTANCE...   (the topology factor at each distance in um)"
 }
 
 proc ::terbik::map::main {argv} {
@@ -59,7 +59,7 @@ proc ::terbik::map::main {argv} {
         return
     }
     set options [terbik::options [dict create --region guard8 --corner tt --spots "" --compare all \
-        --jobs [cores] --work [file join $terbik::root build map] --doc ""] $argv [usage] --bench]
+        --jobs [cores] --work [file join $terbik::root build map] --doc ""] $argv [usage] {--bench --resume}]
     if {[dict get $options --bench]} {
         return [bench]
     }
@@ -449,6 +449,8 @@ namespace eval ::terbik::map::pool {
     variable failures {}
     variable outputs
     variable done 0
+    variable resume 0
+    variable reused 0
 }
 
 proc ::terbik::map::pool::submit {dir deck callback {first 0}} {
@@ -484,6 +486,12 @@ proc ::terbik::map::pool::run {jobs} {
 proc ::terbik::map::pool::start {dir deck callback} {
     variable running
     variable outputs
+    variable resume
+    if {$resume && [reusable $dir $deck]} {
+        incr running
+        after 0 [list ::terbik::map::pool::finish $dir $callback [terbik::read_file [file join $dir run.out]] 0 1]
+        return
+    }
     file delete -force $dir
     file mkdir $dir
     terbik::write_spiceinit $dir
@@ -496,11 +504,21 @@ proc ::terbik::map::pool::start {dir deck callback} {
     incr running
 }
 
+# A run of a map cut short is taken again where its folder holds the same
+# deck and an output that gives a flag.
+proc ::terbik::map::pool::reusable {dir deck} {
+    set path [file join $dir run.out]
+    if {![file exists [file join $dir run.sp]] || ![file exists $path]} {
+        return 0
+    }
+    if {[terbik::read_file [file join $dir run.sp]] ne $deck} {
+        return 0
+    }
+    return [expr {![catch {::terbik::map::flag_of [terbik::read_file $path] 0}]}]
+}
+
 proc ::terbik::map::pool::collect {channel dir callback} {
-    variable running
     variable outputs
-    variable failures
-    variable done
     append outputs($channel) [read $channel]
     if {![eof $channel]} {
         return
@@ -509,8 +527,17 @@ proc ::terbik::map::pool::collect {channel dir callback} {
     set output $outputs($channel)
     unset outputs($channel)
     set status [catch {close $channel} message]
-    incr running -1
     terbik::write_file [file join $dir run.out] $output
+    finish $dir $callback $output $status 0
+}
+
+proc ::terbik::map::pool::finish {dir callback output status reuse} {
+    variable running
+    variable failures
+    variable done
+    variable reused
+    incr running -1
+    incr reused $reuse
     if {[catch {::terbik::map::flag_of $output $status} flag]} {
         lappend failures "$dir: $flag"
     } elseif {[catch {uplevel #0 [list {*}$callback $flag]} message]} {
@@ -835,6 +862,8 @@ proc ::terbik::map::full {options} {
         terbik::fail "--jobs '$jobs' is not a positive count"
     }
     set work [dict get $options --work]
+    set pool::resume [dict get $options --resume]
+    set pool::reused 0
     set started [clock seconds]
     set name [terbik::run_name]
     set geometry [geometry $region $cell $work $limit]
@@ -845,10 +874,11 @@ proc ::terbik::map::full {options} {
     write_table [file join $work spots.tsv] $result $geometry $strengths
     print_figures $result $geometry $strengths
     puts "map_seconds = $seconds"
+    puts "map_runs_reused = $pool::reused"
     if {[dict get $options --doc] ne ""} {
         write_doc [dict get $options --doc] $result $geometry $strengths \
             [dict create name $name seconds $seconds jobs $jobs corner [dict get $options --corner] \
-                region $region cell $cell compare $compare work $work limit $limit]
+                region $region cell $cell compare $compare work $work limit $limit reused $pool::reused]
     }
 }
 
@@ -920,6 +950,10 @@ proc ::terbik::map::doc_text {result geometry strengths run} {
     set region [dict get $run region]
     set runline [format "``make map`` at %s, %d s on %d cores at %s" [dict get $run name] \
         [dict get $run seconds] [dict get $run jobs] [dict get $run corner]]
+    if {[dict exists $run reused] && [dict get $run reused] > 0} {
+        set runline [format "``bin/terbik map --doc doc --resume`` at %s, %d s on %d cores at %s, which took %d runs from the folders of an earlier run cut short" \
+            [dict get $run name] [dict get $run seconds] [dict get $run jobs] [dict get $run corner] [dict get $run reused]]
+    }
     lassign [dict get $geometry box] bx1 by1 bx2 by2
     set area_pw 0.0
     set area_sub 0.0

@@ -293,6 +293,24 @@ test map-9.2 {the bench refuses to run outside signoff} -body {
     set answer
 } -match glob -result {TERBIK {SIGNOFF_HEADER is not set*}}
 
+test map-9.4 {a run is taken again only with the same deck and an output that gives a flag} -body {
+    set dir [file join [temporaryDirectory] reuse]
+    file mkdir $dir
+    terbik::write_file [file join $dir run.sp] "deck one\n"
+    terbik::write_file [file join $dir run.out] "out_v = 1.1\n"
+    set same [terbik::map::pool::reusable $dir "deck one\n"]
+    set other [terbik::map::pool::reusable $dir "deck two\n"]
+    terbik::write_file [file join $dir run.out] "Error: Could not find include file x.spice\n"
+    set failed [terbik::map::pool::reusable $dir "deck one\n"]
+    terbik::write_file [file join $dir run.out] "no figure\n"
+    set silent [terbik::map::pool::reusable $dir "deck one\n"]
+    file delete [file join $dir run.out]
+    set missing [terbik::map::pool::reusable $dir "deck one\n"]
+    list $same $other $failed $silent $missing
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] reuse]
+} -result {1 0 0 0 0}
+
 test map-9.3 {alpha from the command line, and none given fails} -body {
     list [exec [file join $root bin terbik] map alpha 0 1] \
         [catch {exec [file join $root bin terbik] map alpha} message] [string match "*no distance given*" $message]
