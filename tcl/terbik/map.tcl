@@ -451,6 +451,7 @@ namespace eval ::terbik::map::pool {
     variable done 0
     variable resume 0
     variable reused 0
+    variable voids_recorded 0
 }
 
 proc ::terbik::map::pool::submit {dir deck callback {first 0}} {
@@ -536,8 +537,18 @@ proc ::terbik::map::pool::finish {dir callback output status reuse} {
     variable failures
     variable done
     variable reused
+    variable voids_recorded
     incr running -1
     incr reused $reuse
+    # a run voided by a time step too small stays a failed run; the full
+    # map records it as such in its results instead of stopping
+    if {$voids_recorded && [regexp -nocase {timestep too small} $output]} {
+        if {[catch {uplevel #0 [list {*}$callback void]} message]} {
+            lappend failures "$dir: $message"
+        }
+        incr done
+        return
+    }
     if {[catch {::terbik::map::flag_of $output $status} flag]} {
         lappend failures "$dir: $flag"
     } elseif {[catch {uplevel #0 [list {*}$callback $flag]} message]} {
@@ -589,6 +600,10 @@ proc ::terbik::map::bisect_submit {key scale name first} {
 proc ::terbik::map::bisect_step {key scale flag} {
     variable bisections
     set state [dict get $bisections $key]
+    if {$flag eq "void"} {
+        dict set bisections $key result [list void $scale]
+        return
+    }
     switch -- [dict get $state state] {
         low {
             if {$flag} {
@@ -758,7 +773,8 @@ proc ::terbik::map::map {setup geometry strengths compare jobs} {
     foreach key $checked {
         set result [bisect_result $key]
         foreach times $strengths {
-            if {![dict exists $flags $key/$times]} {
+            if {![dict exists $flags $key/$times] || [dict get $flags $key/$times] eq "void"
+                    || [lindex $result 0] eq "void"} {
                 continue
             }
             if {![agrees $result $times [dict get $flags $key/$times]]} {
@@ -773,16 +789,31 @@ proc ::terbik::map::map {setup geometry strengths compare jobs} {
 
 # share of grid spots flagged at one strength, in %
 proc ::terbik::map::share {result geometry times} {
-    set count [llength [dict get [dict get $geometry grid] spots]]
+    lassign [count $result $geometry $times] flagged ran
+    if {$ran == 0} {
+        terbik::fail "every run at $times times the map strength voided"
+    }
+    return [expr {100.0 * $flagged / $ran}]
+}
+
+# spots flagged, spots whose run did not void, and the voided ones
+proc ::terbik::map::count {result geometry times} {
+    set total [llength [dict get [dict get $geometry grid] spots]]
     set flagged 0
-    for {set index 0} {$index < $count} {incr index} {
+    set voided {}
+    for {set index 0} {$index < $total} {incr index} {
         set key [format s%03d/%s $index $times]
         if {![dict exists $result flags $key]} {
             terbik::fail "spot $key has no flag"
         }
-        incr flagged [dict get $result flags $key]
+        set flag [dict get $result flags $key]
+        if {$flag eq "void"} {
+            lappend voided [format s%03d $index]
+            continue
+        }
+        incr flagged $flag
     }
-    return [expr {100.0 * $flagged / $count}]
+    return [list $flagged [expr {$total - [llength $voided]}] $voided]
 }
 
 # the map bench under signoff: the first strength on at most bench_spots
@@ -812,6 +843,10 @@ proc ::terbik::map::print_figures {result geometry strengths} {
     puts [format "strength_na_um2 = %.5g" [expr {[dict get $result strength] * 1e9}]]
     foreach times $strengths {
         puts [format "flagged_x%s_pct = %.4g" $times [share $result $geometry $times]]
+        set voided [lindex [count $result $geometry $times] 2]
+        if {[llength $voided]} {
+            puts [format "voided_x%s = %d" $times [llength $voided]]
+        }
     }
     dict for {key state} [dict get $result results] {
         set outcome [dict get $state result]
@@ -864,6 +899,7 @@ proc ::terbik::map::full {options} {
     set work [dict get $options --work]
     set pool::resume [dict get $options --resume]
     set pool::reused 0
+    set pool::voids_recorded 1
     set started [clock seconds]
     set name [terbik::run_name]
     set geometry [geometry $region $cell $work $limit]
@@ -879,6 +915,16 @@ proc ::terbik::map::full {options} {
         write_doc [dict get $options --doc] $result $geometry $strengths \
             [dict create name $name seconds $seconds jobs $jobs corner [dict get $options --corner] \
                 region $region cell $cell compare $compare work $work limit $limit reused $pool::reused]
+    }
+    set voided 0
+    foreach times $strengths {
+        incr voided [llength [lindex [count $result $geometry $times] 2]]
+    }
+    dict for {key state} [dict get $result results] {
+        incr voided [expr {[lindex [dict get $state result] 0] eq "void"}]
+    }
+    if {$voided} {
+        terbik::fail "$voided map runs voided with a time step too small; the map counts the spots that ran and lists the others"
     }
 }
 
@@ -921,12 +967,13 @@ proc ::terbik::map::plot {work png result geometry strengths} {
         set count [llength [dict get $grid spots]]
         for {set index 0} {$index < $count} {incr index} {
             set key [format s%03d $index]
-            lappend rows [format "%.3f %.3f %d" {*}[dict get $result spots $key] [dict get $result flags $key/$times]]
+            set flag [dict get $result flags $key/$times]
+            lappend rows [format "%.3f %.3f %d" {*}[dict get $result spots $key] [expr {$flag eq "void" ? 2 : $flag}]]
         }
         terbik::write_file $data [join $rows \n]\n
-        lappend lines [format "set title '%s times the map strength, %.4g %% of %d spots flagged'" \
-            $times [share $result $geometry $times] $count] \
-            "plot '$data' using 1:(\$3 == 1 ? \$2 : 1/0) with points pt 7 ps 1.2 lc rgb 'red' title 'flagged', '$data' using 1:(\$3 == 0 ? \$2 : 1/0) with points pt 6 ps 1.2 lc rgb 'dark-green' title 'quiet'"
+        lappend lines [format "set title '%s times the map strength, %.4g %% of the spots that ran flagged'" \
+            $times [share $result $geometry $times]] \
+            "plot '$data' using 1:(\$3 == 1 ? \$2 : 1/0) with points pt 7 ps 1.2 lc rgb 'red' title 'flagged', '$data' using 1:(\$3 == 0 ? \$2 : 1/0) with points pt 6 ps 1.2 lc rgb 'dark-green' title 'quiet', '$data' using 1:(\$3 == 2 ? \$2 : 1/0) with points pt 2 ps 1.2 lc rgb 'black' title 'voided'"
     }
     lappend lines "unset multiplot"
     set script [file join $work map.gp]
@@ -987,13 +1034,21 @@ proc ::terbik::map::doc_text {result geometry strengths run} {
         [expr {[dict get $result strength] * 1e6}] $runline] ""
     lappend text "Results" "-------" ""
     lappend text ".. list-table:: Spots that set the flag ($runline)" "   :header-rows: 1" "" \
-        "   * - strength" "     - K (uA/um2)" "     - spots flagged" "     - share (%)"
+        "   * - strength" "     - K (uA/um2)" "     - spots flagged" "     - share (%)" "     - runs voided"
+    set voids {}
     foreach times $strengths {
-        set share [share $result $geometry $times]
+        lassign [count $result $geometry $times] flagged ran voided
         lappend text "   * - $times x K0" [format "     - %.4g" [expr {$times * [dict get $result strength] * 1e6}]] \
-            [format "     - %d of %d" [expr {round($share * $count / 100.0)}] $count] [format "     - %.1f" $share]
+            [format "     - %d of %d" $flagged $ran] [format "     - %.1f" [share $result $geometry $times]] \
+            "     - [llength $voided]"
+        if {[llength $voided]} {
+            lappend voids [format "%d at %s times K0 (%s)" [llength $voided] $times [join $voided {, }]]
+        }
     }
     lappend text "" ".. image:: laser_map.png" "   :alt: flagged and quiet spots at each strength over the outline of the boxes (black) and N-wells (blue)" ""
+    if {[llength $voids]} {
+        lappend text "Runs voided by a time step too small are failed runs. Their spots are neither flagged nor quiet, the shares count the spots that ran, and ``terbik map`` ends with an error after writing this page. Voided runs: [join $voids {; }]." ""
+    }
     lappend text "Second method" "-------------" ""
     set checked [dict get $result checked]
     lappend text [format "At %s, the strength that just sets the flag for the spot's own split of currents is bisected on its logarithm, from %g to %g times K0 in %d steps, so that the last bracket spans %.1f %%. A direct run above the bracket must set the flag and one below it must not. Inside the bracket either outcome agrees. The comparison covers %d spots at each strength (%s)." \
@@ -1048,6 +1103,7 @@ proc ::terbik::map::describe {outcome} {
         below {return "below [lindex $outcome 1] K0"}
         above {return "above [lindex $outcome 1] K0"}
         between {return [format "between %.4g and %.4g K0" {*}[lrange $outcome 1 2]]}
+        void {return "voided at [lindex $outcome 1] K0"}
     }
     return $outcome
 }

@@ -311,6 +311,40 @@ test map-9.4 {a run is taken again only with the same deck and an output that gi
     file delete -force [file join [temporaryDirectory] reuse]
 } -result {1 0 0 0 0}
 
+test map-9.5 {a voided run counts neither flagged nor quiet, and a strength that voided everywhere fails} -body {
+    set geometry [dict create grid [dict create spots {{0 0} {1 0} {2 0} {3 0}}]]
+    set result [dict create flags {s000/1 1 s001/1 void s002/1 0 s003/1 1}]
+    set all [dict create flags {s000/1 void s001/1 void s002/1 void s003/1 void}]
+    list [format %.2f [terbik::map::share $result $geometry 1]] [terbik::map::count $result $geometry 1] \
+        [failure {terbik::map::share $all $geometry 1}]
+} -result {66.67 {2 3 s001} {TERBIK {every run at 1 times the map strength voided}}}
+
+test map-9.6 {a voided run ends a bisection as voided} -body {
+    set ::terbik::map::bisections {}
+    rename ::terbik::map::pool::submit ::saved_submit
+    proc ::terbik::map::pool::submit {dir deck callback {first 0}} {}
+    terbik::map::bisect_start spot $::setup 1e-5 1e-5 0.25 40.0 8
+    terbik::map::bisect_step spot 0.25 void
+    rename ::terbik::map::pool::submit {}
+    rename ::saved_submit ::terbik::map::pool::submit
+    list [terbik::map::bisect_result spot] [terbik::map::describe [terbik::map::bisect_result spot]]
+} -result {{void 0.25} {voided at 0.25 K0}}
+
+test map-9.7 {the bench stops on a voided run, the full map records it} -body {
+    set ::got {}
+    set output "doAnalyses: TRAN:  Timestep too small; time = 4.5e-08\n"
+    set ::terbik::map::pool::failures {}
+    set ::terbik::map::pool::running 1
+    set ::terbik::map::pool::voids_recorded 0
+    terbik::map::pool::finish run1 {lappend ::got} $output 0 0
+    set strict [llength $::terbik::map::pool::failures]
+    set ::terbik::map::pool::running 1
+    set ::terbik::map::pool::voids_recorded 1
+    terbik::map::pool::finish run2 {lappend ::got} $output 0 0
+    set ::terbik::map::pool::voids_recorded 0
+    list $strict [llength $::terbik::map::pool::failures] $::got
+} -result {1 1 void}
+
 test map-9.3 {alpha from the command line, and none given fails} -body {
     list [exec [file join $root bin terbik] map alpha 0 1] \
         [catch {exec [file join $root bin terbik] map alpha} message] [string match "*no distance given*" $message]
