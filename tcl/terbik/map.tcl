@@ -1047,7 +1047,7 @@ proc ::terbik::map::doc_text {result geometry strengths run} {
     }
     lappend text "" ".. image:: laser_map.png" "   :alt: flagged and quiet spots at each strength over the outline of the boxes (black) and N-wells (blue)" ""
     if {[llength $voids]} {
-        lappend text "Runs voided by a time step too small are failed runs. Their spots are neither flagged nor quiet, the shares count the spots that ran, and ``terbik map`` ends with an error after writing this page. Voided runs: [join $voids {; }]." ""
+        lappend text "Runs voided by a time step too small are failed runs. Their spots are neither flagged nor quiet, the shares count the spots that ran, the second method is not compared there, and ``terbik map`` ends with an error after writing this page. Voided runs: [join $voids {; }]." ""
     }
     lappend text "Second method" "-------------" ""
     set checked [dict get $result checked]
