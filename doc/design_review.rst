@@ -61,7 +61,7 @@ The table holds every finding against the plan of the sensor and its read path, 
      - At a 2 um step the map grid over the guarded region and its margin holds 560 to 750 spots, not 400.
      - low
      - The step is chosen to keep at most 400 spots, and 100 in CI.
-     - Not built yet. The laser map and its test on the spot count do not exist.
+     - Tests map-4.1 and map-4.2 (360 spots at a 3.5 um step for a limit of 400, 100 at 7 um for 100, and the next step for a limit just under). The full map of doc/laser_map.rst has 360 spots. The map bench of CI keeps 39 spots at an 11 um step, so that its 84 runs stay near 6 minutes on two cores.
    * - S1
      - The sizing took only a target current, and the sensor was judged with the bench loads of 1 pF on PW and 0.2 pF on NW, not with the region it guards. With 30 pF on PW, a 60 ns P-well pulse sets the flag only above 245 uA at tt, 276 uA at ff_cold and 203 uA at ss_hot, so a 200 uA pulse is missed. No width of Mn2 helps, because charging 30 pF to V_trip (0.418 V at tt) within 60 ns alone takes 209 uA. A 200 uA pulse still sets the flag with up to 23.3 pF on PW at tt, 19.1 pF at ff_cold and 29.5 pF at ss_hot.
      - high
@@ -81,7 +81,7 @@ The table holds every finding against the plan of the sensor and its read path, 
      - The second method of the laser map at every CI spot would take about 80 minutes on one core.
      - high
      - CI compares the second method at three spots, ``make map`` at every spot.
-     - Not built yet. The laser map is a later issue.
+     - Row map_methods of the map bench compares the centre, a spot over the ring and one outside in every CI run. ``make map`` compared all 363 spots at the three strengths with no disagreement (doc/laser_map.rst). It took 6634 s on 6 cores at commit 98c5353, where 82 runs failed because another extraction removed the netlist for a while, and ``bin/terbik map --doc doc --resume`` at 67949a4 ran those again and finished in 49 s on 8 cores, taking the other 4701 runs from their folders. The map now works on a copy of the netlist of its own.
    * - T3
      - Scaling the width of the sense device by target over simulated threshold converges only slowly near the charge floor, so a region of 8.5 pF on PW ends the refinement 4% off.
      - medium

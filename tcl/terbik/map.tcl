@@ -903,7 +903,10 @@ proc ::terbik::map::full {options} {
     set started [clock seconds]
     set name [terbik::run_name]
     set geometry [geometry $region $cell $work $limit]
-    set netlist [terbik::extract $cell]
+    # a copy of its own, since every later extraction rewrites build/extracted
+    set netlist [file join $work $cell.spice]
+    file mkdir $work
+    file copy -force [terbik::extract $cell] $netlist
     set setup [setup $cell $netlist [dict get $geometry boxes_path] "" [dict get $options --corner] $work]
     set result [map $setup $geometry $strengths $compare $jobs]
     set seconds [expr {[clock seconds] - $started}]
