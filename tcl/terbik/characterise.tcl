@@ -18,7 +18,7 @@ proc ::terbik::characterise::usage {} {
 
 proc ::terbik::characterise::main {argv} {
     variable choices
-    set options [terbik::options [dict create --jobs [cores] --netlist "" --only all \
+    set options [terbik::options [dict create --jobs [terbik::cores] --netlist "" --only all \
         --name characterisation --design [file join $terbik::root design bbics.tcl] \
         --boxes [file join $terbik::root design boxes.tcl] \
         --process [file join $terbik::root design process.tcl] \
@@ -80,13 +80,6 @@ proc ::terbik::characterise::main {argv} {
         plot $results $work [file join $out bbics_thresholds.png]
         puts "wrote [file join $out bbics_thresholds.png]"
     }
-}
-
-proc ::terbik::characterise::cores {} {
-    if {[catch {exec nproc} count] || ![string is integer -strict $count]} {
-        return 1
-    }
-    return $count
 }
 
 # one bisection each: key, corner, well, pulse in ns, shunt

@@ -123,11 +123,25 @@ proc terbik::nodeset_line {{flag clear}} {
     return {.nodeset v(pw)=0 v(nw)={vdd} v(out)=0 v(outb)={vdd}}
 }
 
+# The cores this process may run on. nproc also follows OMP_NUM_THREADS,
+# which signoff sets to 1 for the command it starts.
+proc terbik::cores {} {
+    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count]
+            || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return $count
+}
+
 # ngspice loads the compiled PSP and R3 models from .spiceinit, so every
 # run folder gets its own copy with one thread and the fixed seed.
 proc terbik::write_spiceinit {dir {seed ""}} {
     set osdi [file join [pdk_dir] libs.tech ngspice osdi]
-    set lines [list "set num_threads=1" "set rndseed=[expr {$seed eq {} ? $terbik::seed : $seed}]"]
+    set lines [list "set num_threads=1"]
+    # with seed none, the deck's own .option seed holds
+    if {$seed ne "none"} {
+        lappend lines "set rndseed=[expr {$seed eq {} ? $terbik::seed : $seed}]"
+    }
     foreach model {psp103 psp103_nqs r3_cmc mosvar} {
         lappend lines "osdi '$osdi/$model.osdi'"
     }

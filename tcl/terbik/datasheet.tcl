@@ -29,7 +29,7 @@ proc ::terbik::datasheet::main {argv} {
     set cell bbics_$region
     set options [terbik::options [dict create --region-check "" --signoff-run "" \
         --signoff [file join $terbik::root build signoff bbics] --netlist "" \
-        --jobs [terbik::characterise::cores] \
+        --jobs [terbik::cores] \
         --out [file join $terbik::root doc $cell.rst] \
         --work [file join $terbik::root build datasheet $region]] $argv [usage]]
     set jobs [dict get $options --jobs]

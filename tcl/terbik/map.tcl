@@ -59,20 +59,11 @@ proc ::terbik::map::main {argv} {
         return
     }
     set options [terbik::options [dict create --region guard8 --corner tt --spots "" --compare all \
-        --jobs [cores] --work [file join $terbik::root build map] --doc ""] $argv [usage] {--bench --resume}]
+        --jobs [terbik::cores] --work [file join $terbik::root build map] --doc ""] $argv [usage] {--bench --resume}]
     if {[dict get $options --bench]} {
         return [bench]
     }
     full $options
-}
-
-# The cores this process may run on. nproc also follows OMP_NUM_THREADS,
-# which signoff sets to 1 for the command it starts.
-proc ::terbik::map::cores {} {
-    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count] || ![string is integer -strict $count] || $count < 1} {
-        return 1
-    }
-    return $count
 }
 
 # the coefficient table, checked before any use
@@ -394,25 +385,9 @@ proc ::terbik::map::deck {setup pw_a substrate_a title} {
         }
     }
     set read [expr {$pulse_at_ns + 2 * $edge_ns + $pulse_ns + $read_after_ns}]
-    set lines [list "* $title"]
-    if {[dict exists $setup header]} {
-        lappend lines ".include [dict get $setup header]"
-    } else {
-        set corner [dict get $setup corner]
-        lappend lines [terbik::model_lines $corner] ".param vdd=[dict get [terbik::corner $corner] vdd]"
-    }
-    lappend lines ".include [dict get $setup netlist]" ".option klu" \
-        "xdut [dict get $setup ports] [dict get $setup cell]"
-    foreach port [dict get $setup ports] {
-        if {$port ni {VDD VSS PW NW RST OUT OUTB}} {
-            lappend lines "rtie_$port $port VSS 10k"
-        }
-    }
+    set lines [terbik::threshold::deck_head [dict merge $setup [dict create rst_ns $rst_ns]] "* $title"]
     set pulse [format "%gn %gn %gn %gn 1" $pulse_at_ns $edge_ns $edge_ns $pulse_ns]
-    lappend lines "vdd VDD 0 {vdd}" "vss VSS 0 0" \
-        [format "vrst RST 0 pulse({vdd} 0 %gn 100p 100p 1 2)" $rst_ns] \
-        [terbik::nodeset_line] \
-        [format "ipw NW PW pulse(0 %.6g %s)" $pw_a $pulse] \
+    lappend lines [format "ipw NW PW pulse(0 %.6g %s)" $pw_a $pulse] \
         [format "isub NW 0 pulse(0 %.6g %s)" $substrate_a $pulse] \
         {*}[terbik::threshold::box_lines $setup] \
         "cout OUT 0 $out_load" \
@@ -831,7 +806,7 @@ proc ::terbik::map::bench {} {
     set setup [setup bbics_guard8 $::env(SIGNOFF_NETLIST) [dict get $geometry boxes_path] \
         $::env(SIGNOFF_HEADER) "" $work]
     set times [lindex $strengths 0]
-    set result [map $setup $geometry [list $times] three [cores]]
+    set result [map $setup $geometry [list $times] three [terbik::cores]]
     write_table [file join $work spots.tsv] $result $geometry [list $times]
     print_figures $result $geometry [list $times]
 }

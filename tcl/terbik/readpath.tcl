@@ -172,10 +172,6 @@ proc ::terbik::readpath::hand_sizes {process} {
         mnrd2 [read_size [expr {$unit / $r_on2}]]]]
 }
 
-proc ::terbik::readpath::read_sizes {path} {
-    return [terbik::read_rdsense_sizes $path]
-}
-
 # One read of the bit in one state. With spread on, each of the five
 # junctions is drawn by agauss from the run's seed in the same order for
 # both states, so that the two reads of a sample see the same chip.
@@ -279,24 +275,11 @@ proc ::terbik::readpath::run {setup state spread name} {
     set dir [file join [dict get $setup dir] $name]
     file delete -force $dir
     file mkdir $dir
-    if {[dict exists $setup header]} {
-        # the seed comes from the header's .option seed
-        terbik::write_file [file join $dir .spiceinit] [spiceinit]
-    } else {
-        terbik::write_spiceinit $dir
-    }
+    # under signoff the seed comes from the header's .option seed
+    terbik::write_spiceinit $dir [expr {[dict exists $setup header] ? "none" : ""}]
     set path [file join $dir run.sp]
     terbik::write_file $path [deck $setup $state $spread]
     return [read_figures [terbik::ngspice $path] $state [dict get $setup vdd]]
-}
-
-proc ::terbik::readpath::spiceinit {} {
-    set osdi [file join [terbik::pdk_dir] libs.tech ngspice osdi]
-    set lines [list "set num_threads=1"]
-    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
-        lappend lines "osdi '$osdi/$model.osdi'"
-    }
-    return [join $lines \n]\n
 }
 
 # 1 where a bit of R_bit reads as the low-resistance state (flag high)

@@ -106,7 +106,7 @@ proc ::terbik::threshold::check_well {well} {
 }
 
 # Title, models or the signoff header, the sensor and its supplies, and
-# RST released at 20 ns
+# RST released at 20 ns, or at rst_ns of the setup
 proc ::terbik::threshold::deck_head {setup title} {
     set lines [list $title]
     if {[dict exists $setup header]} {
@@ -131,7 +131,8 @@ proc ::terbik::threshold::deck_head {setup title} {
     # the operating point seeded with the flag clear, as in the benches
     lappend lines "vdd VDD 0 {vdd}" \
         "vss VSS 0 0" \
-        "vrst RST 0 pulse({vdd} 0 20n 100p 100p 1 2)" \
+        [format "vrst RST 0 pulse({vdd} 0 %gn 100p 100p 1 2)" \
+            [expr {[dict exists $setup rst_ns] ? [dict get $setup rst_ns] : 20}]] \
         [terbik::nodeset_line]
     return $lines
 }

@@ -95,7 +95,7 @@ test readpath-3.5 {the hand-only sizing writes a design that reads back} -body {
     set path [file join [temporaryDirectory] hand.tcl]
     file delete $path
     terbik::readpath::main [list --hand-only --design $path]
-    set sizes [terbik::readpath::read_sizes $path]
+    set sizes [terbik::read_rdsense_sizes $path]
     list [lsort [dict keys $sizes]] [dict get $sizes mnrd2 l]
 } -cleanup {
     file delete $path
@@ -114,9 +114,9 @@ test readpath-4.1 {a sizes file without a device, with a garbled size or under t
     set garbled [design_file garbled.tcl "set sizes {[sizes mnrd1 {w 1.2x l 0.5 nf 1}]}"]
     set narrow [design_file narrow.tcl "set sizes {[sizes mni {w 0.149 l 0.13 nf 1}]}"]
     set short [design_file short.tcl "set sizes {[sizes mni {w 0.3 l 0.129 nf 1}]}"]
-    list [failure {terbik::readpath::read_sizes $missing}] [failure {terbik::readpath::read_sizes $garbled}] \
-        [failure {terbik::readpath::read_sizes $narrow}] [failure {terbik::readpath::read_sizes $short}] \
-        [failure {terbik::readpath::read_sizes [file join [temporaryDirectory] nothing.tcl]}]
+    list [failure {terbik::read_rdsense_sizes $missing}] [failure {terbik::read_rdsense_sizes $garbled}] \
+        [failure {terbik::read_rdsense_sizes $narrow}] [failure {terbik::read_rdsense_sizes $short}] \
+        [failure {terbik::read_rdsense_sizes [file join [temporaryDirectory] nothing.tcl]}]
 } -cleanup {
     foreach name {missing garbled narrow short} {
         file delete [file join [temporaryDirectory] $name.tcl]
@@ -125,7 +125,7 @@ test readpath-4.1 {a sizes file without a device, with a garbled size or under t
 
 test readpath-4.2 {the committed design of the read path reads and passes its own check at its recorded trip} -body {
     set path [file join $root design rdsense.tcl]
-    set sizes [terbik::readpath::read_sizes $path]
+    set sizes [terbik::read_rdsense_sizes $path]
     list [regexp {trimmed in \d+ rounds to a trip point of (\d+) Ohm} [terbik::read_file $path] -> recorded] \
         [terbik::readpath::check $sizes $recorded]
 } -result {1 {}}
