@@ -56,8 +56,9 @@ test: netlists layouts venv
 characterise: layouts
 	$(TERBIK) characterise
 
-# the read devices of rdsense from the hand model, refined by a sweep of
-# the bit resistance on the schematic at tt, into design/rdsense.tcl
+# the read devices of rdsense from the hand model, refined by bisection of
+# the bit resistance on the schematic at tt and trimmed on the extracted
+# layout, into design/rdsense.tcl
 readpath:
 	$(TERBIK) readpath
 
