@@ -6,7 +6,7 @@ export PDK_ROOT ?= /opt/pdk
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all build size netlists layouts venv check-region signoff test process characterise headroom stretch map readpath block block-run-name clean
+.PHONY: all build size netlists layouts venv check-region signoff test process characterise headroom stretch map crossings readpath block block-run-name clean
 
 all: build signoff
 
@@ -55,6 +55,13 @@ test: netlists layouts venv
 # needs gnuplot
 characterise: layouts
 	$(TERBIK) characterise
+
+# each block's shortest bench at every corner of the specification and at
+# the crossings of its ranges, on the extracted layouts, with both
+# thresholds bisected at each, into doc/crossings.rst, doc/crossings.tsv
+# and doc/crossings_thresholds.png; outside CI, needs gnuplot
+crossings: build
+	$(TERBIK) crossings --doc doc
 
 # the read devices of rdsense from the hand model, refined by bisection of
 # the bit resistance on the schematic at tt and trimmed on the extracted

@@ -12,6 +12,22 @@ namespace eval terbik {
         ff_hot  {process ff vdd 1.32 temp 125 res bcs}
     }
 
+    # Crossings that the specification's ranges allow beside its corners:
+    # the other end of the supply, and the passives' corners against the
+    # transistors'. They run outside CI (terbik crossings).
+    variable crossings {
+        ss_cold_hv  {process ss vdd 1.32 temp -40 res wcs cap wcs}
+        ss_hot_hv   {process ss vdd 1.32 temp 125 res wcs cap wcs}
+        ff_cold_lv  {process ff vdd 1.08 temp -40 res bcs cap bcs}
+        ff_hot_lv   {process ff vdd 1.08 temp 125 res bcs cap bcs}
+        ss_cold_bcs {process ss vdd 1.08 temp -40 res bcs cap bcs}
+        ss_hot_bcs  {process ss vdd 1.08 temp 125 res bcs cap bcs}
+        ff_cold_wcs {process ff vdd 1.32 temp -40 res wcs cap wcs}
+        ff_hot_wcs  {process ff vdd 1.32 temp 125 res wcs cap wcs}
+        tt_lv       {process tt vdd 1.08 temp 27  res typ cap typ}
+        tt_hv       {process tt vdd 1.32 temp 27  res typ cap typ}
+    }
+
     variable seed 20261222
 
     # front end, latch inverters A (drives OUT) and B (drives OUTB) and
@@ -72,10 +88,19 @@ proc terbik::fail {message} {
 
 proc terbik::corner {name} {
     variable corners
-    if {![dict exists $corners $name]} {
-        fail "unknown corner '$name' (known: [join [dict keys $corners] {, }])"
+    variable crossings
+    if {[dict exists $corners $name]} {
+        return [dict get $corners $name]
     }
-    return [dict get $corners $name]
+    if {[dict exists $crossings $name]} {
+        return [dict get $crossings $name]
+    }
+    fail "unknown corner '$name' (known: [join [concat [dict keys $corners] [dict keys $crossings]] {, }])"
+}
+
+proc terbik::is_crossing {name} {
+    variable crossings
+    return [dict exists $crossings $name]
 }
 
 proc terbik::check_kit {name} {
@@ -533,4 +558,49 @@ proc terbik::options {defaults arguments usage {flags {}}} {
         dict set options $option $value
     }
     return $options
+}
+
+# a reStructuredText list table, its header line first
+proc terbik::list_table {title header rows} {
+    set lines [list ".. list-table:: $title" "   :header-rows: 1" ""]
+    foreach line [concat [list $header] $rows] {
+        set first 1
+        foreach cell $line {
+            lappend lines [expr {$first ? "   * - $cell" : "     - $cell"}]
+            set first 0
+        }
+    }
+    lappend lines ""
+    return $lines
+}
+
+proc terbik::heading {text mark} {
+    return [list $text [string repeat $mark [string length $text]] ""]
+}
+
+# The keys of every [[TABLE]] entry of the text, in their order. A line
+# of an entry that is not one key, such as an array over several lines,
+# fails rather than being copied in part.
+proc terbik::toml_entries {text table what source} {
+    set entries {}
+    set inside 0
+    set number 0
+    set keys [dict create]
+    foreach line [concat [split $text \n] {[end]}] {
+        incr number
+        if {[regexp {^\s*\[} $line]} {
+            if {$inside} {
+                lappend entries $keys
+            }
+            set inside [regexp "^\\s*\\\[\\\[$table\\\]\\\]\\s*(#.*)?\$" $line]
+            set keys [dict create]
+            continue
+        }
+        if {!$inside || [regexp {^\s*(#.*)?$} $line]} continue
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$} $line -> key value]} {
+            fail "$source line $number: '$line' is not one key of a $what"
+        }
+        dict set keys $key $value
+    }
+    return $entries
 }

@@ -22,7 +22,7 @@ namespace eval ::terbik::dff {
 }
 
 proc ::terbik::dff::usage {} {
-    return "usage: terbik dff-check ?--netlist FILE? ?--corners LIST? ?--dir DIR?"
+    return "usage: terbik dff-check ?--netlist FILE? ?--corners LIST? ?--dir DIR?\n       terbik dff-check --bench   (the function bench under signoff)"
 }
 
 proc ::terbik::dff::main {arguments} {
@@ -30,7 +30,11 @@ proc ::terbik::dff::main {arguments} {
     set options [terbik::options [dict create \
         --netlist [file join $terbik::root build netlist dff.spice] \
         --corners $corners \
-        --dir [file join $terbik::root build dff]] $arguments [usage]]
+        --dir [file join $terbik::root build dff]] $arguments [usage] {--bench}]
+    if {[dict get $options --bench]} {
+        bench
+        return
+    }
     set failures [check [dict get $options --netlist] [dict get $options --corners] [dict get $options --dir]]
     if {[llength $failures]} {
         terbik::fail "dff fails its function bench:\n    [join $failures "\n    "]"
@@ -59,6 +63,13 @@ proc ::terbik::dff::d_source {vdd} {
 }
 
 proc ::terbik::dff::deck {netlist corner} {
+    set vdd [dict get [terbik::corner $corner] vdd]
+    return [deck_text "* dff function bench at $corner" \
+        [list [terbik::model_lines $corner] ".param vdd=$vdd" ".include $netlist"] $vdd]
+}
+
+# the bench after its title, models and netlist
+proc ::terbik::dff::deck_text {title head vdd} {
     variable period_ns
     variable edge_ns
     variable load
@@ -66,12 +77,11 @@ proc ::terbik::dff::deck {netlist corner} {
     variable holds
     variable delays
     variable stop_ns
-    set vdd [dict get [terbik::corner $corner] vdd]
     set middle [expr {$vdd / 2.0}]
     set high [expr {$period_ns / 2.0 - $edge_ns}]
 
-    set lines [list "* dff function bench at $corner"]
-    lappend lines [terbik::model_lines $corner] ".param vdd=$vdd" ".include $netlist" \
+    set lines [list $title {*}$head]
+    lappend lines \
         "xdut VDD VSS PW NW CLK D Q dff" \
         "vdd VDD 0 {vdd}" \
         "vss VSS 0 0" \
@@ -116,11 +126,13 @@ proc ::terbik::dff::simulate {netlist corner dir} {
 }
 
 # Every level and delay that misses its limit, as one line each
-proc ::terbik::dff::judge {corner figures} {
+proc ::terbik::dff::judge {corner figures {vdd ""}} {
     variable high_fraction
     variable low_fraction
     variable period_ns
-    set vdd [dict get [terbik::corner $corner] vdd]
+    if {$vdd eq ""} {
+        set vdd [dict get [terbik::corner $corner] vdd]
+    }
     set high [expr {$high_fraction * $vdd}]
     set low [expr {$low_fraction * $vdd}]
     set failures {}
@@ -162,4 +174,36 @@ proc ::terbik::dff::check {netlist corners dir} {
         lappend failures {*}[judge $corner $figures]
     }
     return $failures
+}
+
+# The function bench on the netlist that signoff hands over, at the run's
+# corner: every figure, and the count of levels and delays that miss.
+proc ::terbik::dff::bench {} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            terbik::fail "$name is not set; the dff bench runs under signoff"
+        }
+    }
+    set vdd $::env(SIGNOFF_VDD)
+    if {![terbik::finite $vdd] || $vdd <= 0} {
+        terbik::fail "SIGNOFF_VDD is '$vdd', not a supply"
+    }
+    set corner $::env(SIGNOFF_CORNER)
+    set dir [file join $::env(SIGNOFF_DIR) dff]
+    file delete -force $dir
+    file mkdir $dir
+    terbik::write_spiceinit $dir
+    set path [file join $dir dff.sp]
+    set head [list ".include [file normalize $::env(SIGNOFF_HEADER)]" \
+        ".include [file normalize $::env(SIGNOFF_NETLIST)]"]
+    terbik::write_file $path [deck_text "* dff function bench at $corner" $head $vdd]
+    set figures [figures [terbik::ngspice $path]]
+    foreach name [figure_names] {
+        puts [format "%s = %.5g" $name [dict get $figures $name]]
+    }
+    set failures [judge $corner $figures $vdd]
+    foreach line $failures {
+        puts "# $line"
+    }
+    puts "fails = [llength $failures]"
 }

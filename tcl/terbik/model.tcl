@@ -28,8 +28,11 @@ namespace eval ::terbik::model {
 }
 
 # design/process.tcl, read in a safe interpreter like design/bbics.tcl
-proc ::terbik::model::read_process {path} {
+proc ::terbik::model::read_process {path {names ""}} {
     variable keys
+    if {![llength $names]} {
+        set names [dict keys $terbik::corners]
+    }
     if {![file exists $path]} {
         terbik::fail "$path not found (run terbik process)"
     }
@@ -41,7 +44,7 @@ proc ::terbik::model::read_process {path} {
         terbik::fail "cannot read $path: $message"
     }
     set process [dict create]
-    foreach name [dict keys $terbik::corners] {
+    foreach name $names {
         if {![$child eval [list info exists $name]]} {
             interp delete $child
             terbik::fail "$path has no corner $name"

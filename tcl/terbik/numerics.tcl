@@ -87,37 +87,10 @@ proc ::terbik::numerics::run_options {arguments} {
     return $options
 }
 
-# The keys of every [[TABLE]] entry of the text, in their order. A line
-# of an entry that is not one key, such as an array over several lines,
-# fails rather than being copied in part.
-proc ::terbik::numerics::table_entries {text table what source} {
-    set entries {}
-    set inside 0
-    set number 0
-    set keys [dict create]
-    foreach line [concat [split $text \n] {[end]}] {
-        incr number
-        if {[regexp {^\s*\[} $line]} {
-            if {$inside} {
-                lappend entries $keys
-            }
-            set inside [regexp "^\\s*\\\[\\\[$table\\\]\\\]\\s*(#.*)?\$" $line]
-            set keys [dict create]
-            continue
-        }
-        if {!$inside || [regexp {^\s*(#.*)?$} $line]} continue
-        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$} $line -> key value]} {
-            terbik::fail "$source line $number: '$line' is not one key of a $what"
-        }
-        dict set keys $key $value
-    }
-    return $entries
-}
-
 # the keys of the [[bench]] entry named BENCH
 proc ::terbik::numerics::bench_entry {text bench source} {
     set known {}
-    foreach keys [table_entries $text bench bench $source] {
+    foreach keys [terbik::toml_entries $text bench bench $source] {
         if {![dict exists $keys name] || ![regexp {^"([^"]*)"} [dict get $keys name] -> found]} continue
         lappend known $found
         if {$found ne $bench} continue
@@ -135,7 +108,7 @@ proc ::terbik::numerics::bench_entry {text bench source} {
 # which a study of those benches would otherwise run at tt alone.
 proc ::terbik::numerics::spec_entries {text bench source} {
     set entries {}
-    foreach keys [table_entries $text spec row $source] {
+    foreach keys [terbik::toml_entries $text spec row $source] {
         if {[dict exists $keys figure] && [string match "\"$bench.*" [dict get $keys figure]]} {
             lappend entries $keys
         }

@@ -18,6 +18,7 @@ namespace eval terbik {
         numerics   {numerics.tcl  terbik::numerics::main}
         map        {map.tcl       terbik::map::main}
         readpath   {readpath.tcl  terbik::readpath::main}
+        crossings  {crossings.tcl terbik::crossings::main}
         run-name   {common.tcl    terbik::print_run_name}
     }
 }

@@ -268,6 +268,16 @@ proc ::terbik::threshold::check_run_corner {parameters corner} {
     }
 }
 
+# the corners' process table beside the design, or the crossings' one
+proc ::terbik::threshold::process_table {design_path corner} {
+    set folder [file dirname $design_path]
+    if {[terbik::is_crossing $corner]} {
+        return [terbik::model::read_process [file join $folder process_crossings.tcl] \
+            [dict keys $terbik::crossings]]
+    }
+    return [terbik::model::read_process [file join $folder process.tcl]]
+}
+
 # The thr bench: both thresholds on the netlist that signoff hands over,
 # and the distance of the hand model from each.
 proc ::terbik::threshold::bench {design_path} {
@@ -278,7 +288,7 @@ proc ::terbik::threshold::bench {design_path} {
     }
     set corner $::env(SIGNOFF_CORNER)
     set design [terbik::read_design $design_path]
-    set process [terbik::model::read_process [file join [file dirname $design_path] process.tcl]]
+    set process [process_table $design_path $corner]
     if {![dict exists $process $corner]} {
         terbik::fail "no process parameters for corner $corner"
     }
