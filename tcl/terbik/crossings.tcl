@@ -1,3 +1,5 @@
+source [file join $terbik::here threshold.tcl]
+
 namespace eval ::terbik::crossings {
     # each block's shortest bench, the configuration that holds it, and
     # its mismatch samples at every corner
@@ -158,31 +160,61 @@ proc ::terbik::crossings::write_configs {} {
     }
 }
 
-# the run folders that signoff sim leaves for a bench
-proc ::terbik::crossings::runs_dir {bench} {
+# the folder that signoff sim empties and fills for a bench
+proc ::terbik::crossings::sim_dir {bench} {
     variable benches
     set config [dict get $benches $bench config]
-    return [file join $terbik::root build signoff crossings-$config.sim.$bench spec]
+    return [file join $terbik::root build signoff crossings-$config.sim.$bench]
+}
+
+# where the runs of a bench are kept, a folder for each signoff sim
+proc ::terbik::crossings::runs_dir {bench} {
+    variable work
+    return [file join $terbik::root $work runs $bench]
 }
 
 # One signoff sim over every corner, which shares the runs among the
-# cores itself. A run that fails makes its exit status non-zero; the
-# figures are judged from what the runs left.
+# cores itself. signoff sim runs a row's samples only at the corners that
+# the row names, so a bench with samples takes one signoff sim a corner.
+# A run that fails makes the exit status non-zero; the figures are judged
+# from what the runs left.
 proc ::terbik::crossings::simulate {bench} {
     variable benches
     variable work
-    set config [dict get $benches $bench config]
     set samples [dict get $benches $bench samples]
-    file delete -force [file dirname [runs_dir $bench]]
+    file delete -force [runs_dir $bench]
     set log [file join $terbik::root $work $bench.log]
+    file delete -force $log
     set run [terbik::run_name]
     puts "signoff sim of $bench at [llength [all_corners]] corners, $samples samples each, into $work/$bench.log"
     set start [clock milliseconds]
+    set exit 0
+    if {$samples == 0} {
+        set exit [sim_once $bench $samples "" all $log]
+    } else {
+        foreach corner [all_corners] {
+            set status [sim_once $bench $samples $corner $corner $log]
+            set exit [expr {max($exit, $status)}]
+        }
+    }
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    terbik::write_file [file join $terbik::root $work $bench.run] \
+        [dict create run $run seconds [format %.0f $seconds] cores [terbik::cores] exit $exit]\n
+    puts [format "%s: %.0f s on %d cores, highest signoff sim exit status %d" $bench $seconds [terbik::cores] $exit]
+}
+
+proc ::terbik::crossings::sim_once {bench samples corner name log} {
+    variable benches
+    set config [dict get $benches $bench config]
+    set command [list signoff sim [config_path $config] $bench --samples $samples]
+    if {$corner ne ""} {
+        lappend command --corner $corner
+    }
+    file delete -force [sim_dir $bench]
     set here [pwd]
     cd $terbik::root
-    set status [catch {exec signoff sim [config_path $config] $bench --samples $samples >& $log} message details]
+    set status [catch {exec {*}$command >>& $log} message details]
     cd $here
-    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     set exit 0
     if {$status} {
         set code [dict get $details -errorcode]
@@ -191,9 +223,13 @@ proc ::terbik::crossings::simulate {bench} {
         }
         set exit [lindex $code 2]
     }
-    terbik::write_file [file join $terbik::root $work $bench.run] \
-        [dict create run $run seconds [format %.0f $seconds] cores [terbik::cores] exit $exit]\n
-    puts [format "%s: %.0f s on %d cores, signoff sim exit status %d" $bench $seconds [terbik::cores] $exit]
+    set kept [file join [runs_dir $bench] $name]
+    file mkdir [file dirname $kept]
+    if {![file isdirectory [file join [sim_dir $bench] spec]]} {
+        terbik::fail "signoff sim of $bench left no spec folder (its output is in $log)"
+    }
+    file rename [file join [sim_dir $bench] spec] $kept
+    return $exit
 }
 
 # values.csv of a bench: row, where, value, unit and netlist on each line
@@ -310,9 +346,19 @@ proc ::terbik::crossings::rows {bench} {
 proc ::terbik::crossings::collect {bench} {
     variable benches
     variable work
-    set dir [runs_dir $bench]
-    set values [read_values [file join $dir values.csv]]
-    lassign [read_runs [file join $dir $bench]] figures voids
+    set values {}
+    set figures {}
+    set voids {}
+    set folders [lsort [glob -nocomplain -types d -directory [runs_dir $bench] *]]
+    if {![llength $folders]} {
+        terbik::fail "no runs of $bench in [runs_dir $bench] (run bin/terbik crossings first)"
+    }
+    foreach dir $folders {
+        lappend values {*}[read_values [file join $dir values.csv]]
+        lassign [read_runs [file join $dir $bench]] found void
+        lappend figures {*}$found
+        lappend voids {*}$void
+    }
     set run_path [file join $terbik::root $work $bench.run]
     if {![file exists $run_path]} {
         terbik::fail "$work/$bench.run not found (run bin/terbik crossings first)"
@@ -453,4 +499,391 @@ proc ::terbik::crossings::voided {results} {
         }
     }
     return $lines
+}
+
+# the worst of every row and extra figure at every corner, as the
+# lines of crossings.tsv
+proc ::terbik::crossings::worst_lines {results} {
+    variable extras
+    set lines {}
+    dict for {bench result} $results {
+        foreach corner [all_corners] {
+            foreach row [dict get $result rows] {
+                set values [row_values [dict get $result values] $row $corner]
+                if {[llength $values]} {
+                    lappend lines [join [list $bench $corner [dict get $row name] \
+                        [worst $row $values] [llength $values]] \t]
+                }
+            }
+            if {![dict exists $extras $bench]} continue
+            dict for {figure sense} [dict get $extras $bench] {
+                set value [extra_worst [dict get $result figures] $figure $sense $corner]
+                if {$value ne ""} {
+                    lappend lines [join [list $bench $corner $figure $value 1] \t]
+                }
+            }
+        }
+    }
+    return $lines
+}
+
+proc ::terbik::crossings::run_names {results} {
+    set names {}
+    dict for {bench result} $results {
+        set name [dict get $result run run]
+        if {$name ni $names} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+proc ::terbik::crossings::tsv_text {results} {
+    set lines [list "# generated by bin/terbik crossings (tcl/terbik/crossings.tcl) from the runs at [join [run_names $results] {, }]" \
+        "# the worst value of each row (by its limits) or printed figure at each corner, over its runs" \
+        [join {bench corner figure value runs} \t]]
+    lappend lines {*}[worst_lines $results]
+    return [join $lines \n]\n
+}
+
+# crossings.tsv as a dict keyed by bench, corner and figure
+proc ::terbik::crossings::read_tsv {path} {
+    if {![file exists $path]} {
+        terbik::fail "$path not found (run make crossings)"
+    }
+    set table [dict create]
+    set number 0
+    set header 0
+    foreach line [split [terbik::read_file $path] \n] {
+        incr number
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set fields [split $line \t]
+        if {!$header} {
+            if {$fields ne {bench corner figure value runs}} {
+                terbik::fail "$path line $number: '$line' is not the header"
+            }
+            set header 1
+            continue
+        }
+        lassign $fields bench corner figure value runs
+        if {[llength $fields] != 5 || ![terbik::finite $value] || ![string is integer -strict $runs]} {
+            terbik::fail "$path line $number: '$line' is not a bench, a corner, a figure, a number and a count"
+        }
+        dict set table $bench $corner $figure $value
+    }
+    if {!$header} {
+        terbik::fail "$path has no header"
+    }
+    return $table
+}
+
+proc ::terbik::crossings::plot {results work png} {
+    if {[auto_execok gnuplot] eq ""} {
+        terbik::fail "gnuplot not found on PATH (apt-get install gnuplot-nox)"
+    }
+    set result [dict get $results thr]
+    set data {}
+    set index 0
+    set envelope [dict create]
+    foreach corner [all_corners] {
+        set line [list $index $corner]
+        foreach well {pw nw} {
+            foreach name [list threshold_$well hand_${well}_ua] {
+                if {[string match threshold_* $name]} {
+                    set row [dict create name $name]
+                    set value [worst $row [row_values [dict get $result values] $row $corner]]
+                } else {
+                    set value [extra_worst [dict get $result figures] $name none $corner]
+                }
+                if {$value eq ""} {
+                    terbik::fail "no $name at $corner to plot"
+                }
+                lappend line $value
+                if {[string match threshold_* $name]} {
+                    dict lappend envelope $well $value
+                }
+            }
+        }
+        lappend data [join $line " "]
+        incr index
+    }
+    set path [file join $work thresholds.dat]
+    terbik::write_file $path [join $data \n]\n
+    set right [expr {$index - 0.5}]
+    set split [expr {[dict size $terbik::corners] - 0.5}]
+    set script [list "set terminal pngcairo size 1000,560 noenhanced" "set output '$png'" \
+        "set title 'bbics, extracted layout: thresholds of a 60 ns pulse at the corners and crossings (terbik crossings)'" \
+        "set logscale y" "set yrange \[10:400\]" "set ytics (10, 20, 50, 100, 200, 400)" \
+        "set ylabel 'threshold (uA)'" "set xtics rotate by 45 right" \
+        "set xrange \[-0.5:$right\]" "set grid ytics" "set key bottom right" "set bmargin 7" \
+        "set arrow from $split,10 to $split,400 nohead lc rgb 'gray'" \
+        "set label 'corners' at 0,300" "set label 'crossings' at [expr {$split + 0.7}],300"]
+    foreach well {pw nw} colour {'#1f77b4' '#d62728'} {
+        set sorted [lsort -real [dict get $envelope $well]]
+        foreach value [list [lindex $sorted 0] [lindex $sorted end]] {
+            lappend script "set arrow from -0.5,$value to $right,$value nohead dt 2 lc rgb $colour"
+        }
+    }
+    lappend script "plot '$path' using 1:3:xtic(2) with linespoints pt 7 lc rgb '#1f77b4' title 'P-well, bisected', \
+'' using 1:4 with points pt 6 lc rgb '#1f77b4' title 'P-well, hand', \
+'' using 1:5 with linespoints pt 7 lc rgb '#d62728' title 'N-well, bisected', \
+'' using 1:6 with points pt 6 lc rgb '#d62728' title 'N-well, hand'"
+    terbik::write_file [file join $work thresholds.gp] [join $script \n]\n
+    if {[catch {exec gnuplot [file join $work thresholds.gp] 2>@1} message]} {
+        terbik::fail "gnuplot failed: $message"
+    }
+}
+
+namespace eval ::terbik::crossings {
+    variable titles {
+        pulse         {bbics, the sensor alone (bench pulse)}
+        pulse_block   {bbics_guard8, the sensor beside guard8 (bench pulse_block)}
+        pulse_guard32 {bbics_guard32, the sensor beside guard32 (bench pulse_guard32)}
+        dff           {dff, the flip-flop of the guarded regions (function bench)}
+        read          {rdsense, the read path (bench read, 50 samples at every corner)}
+    }
+}
+
+proc ::terbik::crossings::corner_label {corner} {
+    return [expr {[terbik::is_crossing $corner] ? "$corner (crossing)" : $corner}]
+}
+
+proc ::terbik::crossings::cell {row value} {
+    if {$value eq ""} {
+        return "no figure"
+    }
+    if {[dict exists $row min] || [dict exists $row max]} {
+        if {![met $row $value]} {
+            return "**[number $value]** (missed)"
+        }
+    }
+    return [number $value]
+}
+
+proc ::terbik::crossings::run_sentence {bench result} {
+    set run [dict get $result run]
+    return [format "Run by ``bin/terbik crossings`` at %s, %s s on %s cores (signoff sim exit status %s)." \
+        [dict get $run run] [dict get $run seconds] [dict get $run cores] [dict get $run exit]]
+}
+
+# corners down, the bench's rows and printed figures across
+proc ::terbik::crossings::block_table {bench result} {
+    variable extras
+    set rows [dict get $result rows]
+    set header [list corner]
+    set limits [list limit]
+    foreach row $rows {
+        set unit [dict get $row unit]
+        lappend header [expr {$unit eq "" ? [dict get $row name] : "[dict get $row name] ($unit)"}]
+        lappend limits [limit_text $row]
+    }
+    set figures {}
+    if {[dict exists $extras $bench]} {
+        set figures [dict get $extras $bench]
+    }
+    dict for {figure sense} $figures {
+        lappend header $figure
+        lappend limits [expr {$sense eq "none" ? "printed" : "$sense over the runs"}]
+    }
+    set lines [list $limits]
+    foreach corner [all_corners] {
+        set line [list [corner_label $corner]]
+        foreach row $rows {
+            set values [row_values [dict get $result values] $row $corner]
+            if {![llength $values] && $corner ni [dict get $row corners]} {
+                lappend line "not judged"
+                continue
+            }
+            lappend line [cell $row [worst $row $values]]
+        }
+        dict for {figure sense} $figures {
+            lappend line [number [extra_worst [dict get $result figures] $figure $sense $corner]]
+        }
+        lappend lines $line
+    }
+    return [terbik::list_table "Worst figure at each corner" $header $lines]
+}
+
+# Each row's least and greatest value over the specification's corners
+# and over the crossings. Which end is worst depends on the row (the
+# shortest detect, the longest delay), so both are given.
+proc ::terbik::crossings::summary_rows {bench result} {
+    set lines {}
+    foreach row [dict get $result rows] {
+        if {![dict exists $row min] && ![dict exists $row max]} continue
+        set line [list [dict get $row name] [string trim "[limit_text $row] [dict get $row unit]"]]
+        set status met
+        foreach group {corners crossings} {
+            set found {}
+            foreach corner [dict keys [set terbik::$group]] {
+                foreach value [row_values [dict get $result values] $row $corner] {
+                    lappend found [list $value $corner]
+                    if {![met $row $value]} {
+                        set status [expr {[dict exists $row stretch] ? "missed (stretch)" : "missed"}]
+                    }
+                }
+            }
+            if {![llength $found]} {
+                lappend line "no figure" "no figure"
+                continue
+            }
+            set sorted [lsort -real -index 0 $found]
+            foreach pair [list [lindex $sorted 0] [lindex $sorted end]] {
+                lappend line "[number [lindex $pair 0]] at [lindex $pair 1]"
+            }
+        }
+        lappend line $status
+        lappend lines $line
+    }
+    return $lines
+}
+
+proc ::terbik::crossings::corner_rows {} {
+    set lines {}
+    foreach corner [all_corners] {
+        set parameters [terbik::corner $corner]
+        set cap [expr {[dict exists $parameters cap] ? [dict get $parameters cap] : [dict get $parameters res]}]
+        lappend lines [list $corner [expr {[terbik::is_crossing $corner] ? "crossing" : "specification"}] \
+            mos_[dict get $parameters process] [dict get $parameters vdd] [dict get $parameters temp] \
+            "res_[dict get $parameters res], cap_$cap"]
+    }
+    return $lines
+}
+
+proc ::terbik::crossings::threshold_rows {result} {
+    set lines {}
+    foreach corner [all_corners] {
+        set line [list [corner_label $corner]]
+        foreach well {pw nw} {
+            set row [dict create name threshold_$well]
+            set bisected [worst $row [row_values [dict get $result values] $row $corner]]
+            set hand [extra_worst [dict get $result figures] hand_${well}_ua none $corner]
+            if {$bisected eq "" || $hand eq ""} {
+                lappend line "no figure" "no figure" ""
+                continue
+            }
+            lappend line [format %.1f $bisected] [format %.1f $hand] \
+                [format %+.1f [expr {($hand - $bisected) / $bisected * 100.0}]]
+        }
+        lappend lines $line
+    }
+    return $lines
+}
+
+proc ::terbik::crossings::envelope {result well group} {
+    set values {}
+    foreach corner [dict keys [set terbik::$group]] {
+        set row [dict create name threshold_$well]
+        lappend values {*}[row_values [dict get $result values] $row $corner]
+    }
+    set sorted [lsort -real $values]
+    return [format "%.1f to %.1f uA" [lindex $sorted 0] [lindex $sorted end]]
+}
+
+proc ::terbik::crossings::doc_text {results} {
+    variable titles
+    set lines [terbik::heading "Corner crossings" =]
+    lappend lines "The specification judges the sensor at seven corners and the read path at three. At each of them the supply sits at the end that suits the transistors' corner (1.08 V at ss, 1.32 V at ff) and the resistors and capacitors follow the transistors (wcs at ss, bcs at ff). The ranges of the specification allow more: a supply from 1.08 V to 1.32 V at any process corner, -40 C to 125 C, and the passives at the corner opposite to the transistors. ``bin/terbik crossings`` (``make crossings``) runs each block's shortest bench at the corners and at the crossings below, on the extracted layout through ``signoff sim``, and bisects both thresholds of bbics at each. These runs stay outside CI." ""
+    lappend lines {*}[terbik::list_table "Corners and crossings" {name kind transistors "VDD (V)" "temperature (C)" passives} [corner_rows]]
+    lappend lines "The read path has rows at tt, ss_cold and ff_hot only, so the other four corners of the sensor are crossings for it too. The mismatch samples run only for the read path (50 at every corner and crossing). The sensor's benches run without mismatch here, as its mismatch rows are judged at its seven corners in CI." ""
+    lappend lines "A figure in bold misses its limit. A mismatch row gives the worst of its 50 samples, and a printed figure the worst over the runs in the sense its column names. Rows with a corner list of their own are not judged elsewhere." ""
+
+    foreach bench {pulse pulse_block pulse_guard32 dff read} {
+        set result [dict get $results $bench]
+        lappend lines {*}[terbik::heading [dict get $titles $bench] -]
+        lappend lines [run_sentence $bench $result] ""
+        lappend lines {*}[block_table $bench $result]
+        lappend lines {*}[terbik::list_table "Range of each row" {row limit "least at the corners" "greatest at the corners" "least at the crossings" "greatest at the crossings" status} [summary_rows $bench $result]]
+    }
+
+    set result [dict get $results thr]
+    lappend lines {*}[terbik::heading "Threshold envelope" -]
+    lappend lines "[run_sentence thr $result] Each threshold is the smallest 60 ns pulse that sets the flag, bisected on the extracted bbics with the bench loads, and the hand figure is the model of the sizing with the process parameters of that corner or crossing (design/process.tcl and design/process_crossings.tcl, written by ``bin/terbik process`` and ``bin/terbik process --crossings``)." ""
+    lappend lines [format "Over the specification's corners the P-well threshold spans %s and the N-well threshold %s. Over the crossings they span %s and %s." \
+        [envelope $result pw corners] [envelope $result nw corners] [envelope $result pw crossings] [envelope $result nw crossings]] ""
+    lappend lines ".. image:: crossings_thresholds.png" "   :alt: thresholds of both wells at every corner and crossing" ""
+    lappend lines {*}[terbik::list_table "Thresholds (uA) and the hand model's distance from the bisection (%)" \
+        {corner "PW, bisected" "PW, hand" "PW, hand error" "NW, bisected" "NW, hand" "NW, hand error"} [threshold_rows $result]]
+
+    lappend lines {*}[terbik::heading "Misses" -]
+    set misses [misses $results]
+    if {[llength $misses]} {
+        lappend lines "These rows miss their limits:" ""
+        foreach miss $misses {
+            lappend lines "- $miss"
+        }
+        lappend lines ""
+    } else {
+        lappend lines "No row misses its limit at any corner or crossing." ""
+    }
+    set voided [voided $results]
+    if {[llength $voided]} {
+        lappend lines "These runs gave no figure:" ""
+        foreach line $voided {
+            lappend lines "- $line"
+        }
+        lappend lines ""
+    } else {
+        lappend lines "Every run gave its figures, and none voided." ""
+    }
+    lappend lines "Not run: the skewed process corners (sf, fs), which the specification does not name; the sensor's mismatch at the crossings; the sensor's hold, static and region benches, and the laser map, at the crossings." ""
+    return [join $lines \n]
+}
+
+proc ::terbik::crossings::write_doc {results doc} {
+    variable work
+    set folder [file join $terbik::root $doc]
+    if {![file isdirectory $folder]} {
+        terbik::fail "$doc is not a folder"
+    }
+    plot $results [file join $terbik::root $work] [file join $folder crossings_thresholds.png]
+    terbik::write_file [file join $folder crossings.tsv] [tsv_text $results]
+    terbik::write_file [file join $folder crossings.rst] [doc_text $results]
+}
+
+namespace eval ::terbik::crossings {
+    # the hand threshold's largest distance from the bisection at a crossing
+    variable hand_tolerance_pct 15.0
+}
+
+# The hand model's threshold of a well of bbics, with the process
+# parameters of a corner or crossing, as the thr bench computes it.
+proc ::terbik::crossings::hand_threshold {design_path corner well {parameters ""}} {
+    set design [terbik::read_design $design_path]
+    if {$parameters eq ""} {
+        set process [terbik::threshold::process_table $design_path $corner]
+        if {![dict exists $process $corner]} {
+            terbik::fail "no process parameters for corner $corner"
+        }
+        set parameters [dict get $process $corner]
+    }
+    set loads [terbik::design_loads $design]
+    set boxes [terbik::cell_boxes [terbik::read_boxes [file join [file dirname $design_path] boxes.tcl]] bbics]
+    return [dict get [terbik::model::well $parameters [dict get $design sizes] $well [dict get $loads $well] $boxes] ith_ua]
+}
+
+# The hand thresholds of both wells at one crossing against the bisected
+# ones of crossings.tsv. Each must lie within the tolerance; the list of
+# well, hand, bisected and error is returned.
+proc ::terbik::crossings::hand_check {tsv design_path corner {parameters ""}} {
+    variable hand_tolerance_pct
+    set table [read_tsv $tsv]
+    set found {}
+    foreach well {pw nw} {
+        if {![dict exists $table thr $corner threshold_$well]} {
+            terbik::fail "$tsv has no threshold_$well at $corner"
+        }
+        set bisected [dict get $table thr $corner threshold_$well]
+        if {$bisected <= 0} {
+            terbik::fail "$tsv: threshold_$well at $corner is $bisected uA"
+        }
+        set hand [hand_threshold $design_path $corner $well $parameters]
+        set error [expr {($hand - $bisected) / $bisected * 100.0}]
+        if {abs($error) > $hand_tolerance_pct} {
+            terbik::fail [format "hand %s threshold at %s is %.1f uA, %+.1f%% from the bisected %.1f uA (at most %g%%)" \
+                $well $corner $hand $error $bisected $hand_tolerance_pct]
+        }
+        lappend found [list $well $hand $bisected $error]
+    }
+    return $found
 }
