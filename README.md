@@ -26,7 +26,7 @@ Both commands make the project's own Python environment in `build/venv`, once. T
 | KLayout | 0.30.8 | the PDK's DRC deck, run by `signoff` |
 | signoff | as installed on the machine | the project's sign-off: DRC, LVS, extraction and every row of the specification |
 | Python, in `build/venv` with NumPy, pytest and the klayout module from PyPI | 3.13 (Debian's python3) | independent checks only, among them the region check of isolated P-well boxes (`checks/ring.py` and `checks/taps.py`) |
-| gnuplot | 6.0 (Debian's gnuplot-nox) | the plots of `make characterise` and `make map` only |
+| gnuplot | 6.0 (Debian's gnuplot-nox) | the plots of `make characterise`, `make map` and `make crossings` only |
 
 The PDK is read from `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to /opt/pdk). No PDK file is copied into the repository.
 
@@ -49,10 +49,13 @@ The PDK is read from `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to /opt/pdk). N
 | `bin/terbik run-name` | prints the name of a run on the tree as it is, `commit HASH`, followed by `with uncommitted changes` where a committed file outside `doc` differs from the commit. It fails where the tree has no commit or git cannot read it |
 | `make block REGION=guard32` | the weekly flow for one region: first the run's name into `build/block/REGION/run_name.txt` (`make block-run-name`), before the flow rewrites any committed file, then its layout and netlist, `terbik region`, `terbik size --region`, the block's netlists and layout, the region check, `terbik headroom --region`, the whole `signoff run signoff/bbics.toml` and `terbik datasheet`. It ends with the verdict line of `signoff run` and exits with its status |
 | `bin/terbik headroom` | on the extracted bbics_guard8 (or bbics_REGION with `--region REGION`), the current of the junctions that forward-bias at the hand V_trip of each well, against the hand threshold at every corner, and the capacitance of PW and NW at tt against a hand sum, into `doc/bbics_guard8_headroom.rst` (also `make headroom`). It fails where a junction current exceeds 10% of the threshold, where the hand current lies more than 20% from an operating point of the extracted block, or where the hand capacitance lies more than 20% from bench pulse_block, which it runs through `signoff sim` unless `--bench-output` names a saved output |
-| `bin/terbik dff-check` | the function bench of the flip-flop dff at tt, ss_cold and ff_hot on `build/netlist/dff.spice`, or on the netlist given with `--netlist`; it fails unless Q captures and holds both values at every corner |
+| `bin/terbik dff-check` | the function bench of the flip-flop dff at tt, ss_cold and ff_hot on `build/netlist/dff.spice`, or on the netlist given with `--netlist`; it fails unless Q captures and holds both values at every corner. `--bench` is the same bench under signoff, at the run's corner on the netlist that signoff extracts, printing each figure and `fails`, the count of levels and delays past their limits |
 | `bin/terbik map` | the laser map of bbics_guard8 (`--region REGION` for another block). It flattens the block's GDS in Magic, cuts its buried layer and N-wells into patches of at most 1 um by 1 um, and sums area times the topology factor of "Laser attacks on integrated circuits: from CMOS to FD-SOI" (Eq. 2, Table I) into PW and into the substrate at every spot of a grid over the region's box and 10 um around it (at most 400 spots, `--spots N`). It bisects the block's N-well threshold, sets the map strength so that the centre spot draws it, and runs every spot on the extracted block at 1, 3 and 10 times that strength, `--jobs` runs at a time (all cores by default). At every spot (`--compare three`: the centre, over the ring and outside) it bisects the strength that just sets the flag for the spot's split of currents and lists each direct run that disagrees beyond the bisection's step. With `--doc DIR` it writes `laser_map.rst` and `laser_map.png` there. `terbik map alpha D...` prints the factor at each distance in um, and `--bench` is the map bench under signoff (39 spots at an 11 um step at the first strength, three compared) |
 | `bin/terbik readpath` | sizes the read devices of rdsense (also `make readpath`). MnRd2 is set to 1 kOhm at tt from the process file and MnRd1 made weaker by the reference (8.75 kOhm) less the geometric mean of R_P and R_AP (7.91 kOhm). The width of MnRd1 is then refined by the secant on log(W/L) until the trip point, bisected on the bit resistance of the schematic netlist at tt, lies within 0.5% of the geometric mean, and trimmed the same way on the layout, drawn and extracted for each trial, because the wiring moves the trip point. It fails, writing nothing, where MnRd1 is not the weaker device or either state keeps less than 3.5 sigma of the junction spread, and writes `design/rdsense.tcl` and the sweep of the bit resistance on the extracted layout in `build/readpath/sweep.tsv`. `--hand-only` skips both refinements, `--trip NETLIST --corner NAME` prints the trip point of a netlist and the margins of both states, and `--bench` is the read bench under signoff |
 | `make map` | `bin/terbik map --doc doc`: the full map into `doc/laser_map.rst` and `doc/laser_map.png` (needs gnuplot, outside CI) |
+| `bin/terbik crossings` | each block's shortest bench (pulse, pulse_block, pulse_guard32, the dff function bench and read with 50 samples) and the thr bench, through `signoff sim` on the extracted layouts, at the seven corners of the specification and at the ten crossings of its ranges in `terbik::crossings` (the other end of the supply, the passives against the transistors, tt at both supply ends). It writes the configurations `build/crossings/*.toml`, keeps each run under `build/crossings/runs`, and writes `crossings.rst`, `crossings.tsv` and `crossings_thresholds.png` into `--doc DIR`; `--only BENCH,...` reruns some benches, `--collect` writes the documents from the kept runs. It fails where a run gave no figure and lists every row missed |
+| `make crossings` | `bin/terbik crossings --doc doc` (needs gnuplot, outside CI) |
+| `bin/terbik process --crossings` | the process parameters at the crossings into `design/process_crossings.tcl`, which the thr bench and the hand check of the crossings read |
 | `bin/terbik numerics` | a study of bench numerics. `run NAME --bench BENCH --deck DECK` runs one bench of `signoff/bbics.toml` on DECK (a file, or `REV:PATH` as git shows it) through `signoff sim`, after each `--edit` sed expression in turn (an edit that changes nothing fails), with `--samples` (50 by default) and `--corner` passed on. It writes the study's configuration and deck, the output of signoff in `sim.log`, the figures of every run in `figures.tsv`, the runs voided by an ngspice error or a time step too small in `voids.tsv`, and the runs, voided runs and CPU time of each corner in `summary.txt`, all under `build/numerics/NAME`. `compare REF NAME` prints the largest shift of each figure between two studies over the runs that neither voided. A figure may move by 1%, one under 0.1 by 1 mV, and one in ns by 0.05 ns or 1% where that is more. It exits with status 1 where a figure moves further or is missing |
 
 Files under `design`, `xschem`, `benches` and `layout` are written by these commands and are committed. Each says in its first line which command made it, except the xschem files, whose first line is xschem's own version line. GDS, waveforms, extraction output and logs stay in `build` and are never committed.
@@ -115,4 +118,4 @@ Every bench and every deck of `terbik threshold` seeds its operating point with 
 
 ## Documents
 
-The sensor's datasheet is `doc/bbics.rst`, and the read path's `doc/rdsense.rst`. The datasheets of the blocks, `doc/bbics_guard8.rst` and `doc/bbics_guard32.rst`, are written by `terbik datasheet` at the end of `make block`, with the junction headroom and the well capacitance of each block in `doc/bbics_guard8_headroom.rst` and `doc/bbics_guard32_headroom.rst`. The design review table is in `doc/design_review.rst`, the study of bench numerics in `doc/bench_numerics.rst`, and the laser map of bbics_guard8 in `doc/laser_map.rst`.
+The sensor's datasheet is `doc/bbics.rst`, and the read path's `doc/rdsense.rst`. The datasheets of the blocks, `doc/bbics_guard8.rst` and `doc/bbics_guard32.rst`, are written by `terbik datasheet` at the end of `make block`, with the junction headroom and the well capacitance of each block in `doc/bbics_guard8_headroom.rst` and `doc/bbics_guard32_headroom.rst`. The design review table is in `doc/design_review.rst`, the study of bench numerics in `doc/bench_numerics.rst`, the laser map of bbics_guard8 in `doc/laser_map.rst`, and the corner crossings of every block with the threshold envelope in `doc/crossings.rst`.
