@@ -780,6 +780,14 @@ proc ::terbik::crossings::envelope {result well group} {
     return [format "%.1f to %.1f uA" [lindex $sorted 0] [lindex $sorted end]]
 }
 
+# a list under its lead-in, or the sentence for none
+proc ::terbik::crossings::bullets {items lead none} {
+    if {![llength $items]} {
+        return [list $none ""]
+    }
+    return [list $lead "" {*}[lmap item $items {string cat "- " $item}] ""]
+}
+
 proc ::terbik::crossings::doc_text {results} {
     variable titles
     set lines [terbik::heading "Corner crossings" =]
@@ -806,26 +814,10 @@ proc ::terbik::crossings::doc_text {results} {
         {corner "PW, bisected" "PW, hand" "PW, hand error" "NW, bisected" "NW, hand" "NW, hand error"} [threshold_rows $result]]
 
     lappend lines {*}[terbik::heading "Misses" -]
-    set misses [misses $results]
-    if {[llength $misses]} {
-        lappend lines "These rows miss their limits:" ""
-        foreach miss $misses {
-            lappend lines "- $miss"
-        }
-        lappend lines ""
-    } else {
-        lappend lines "No row misses its limit at any corner or crossing." ""
-    }
-    set voided [voided $results]
-    if {[llength $voided]} {
-        lappend lines "These runs gave no figure:" ""
-        foreach line $voided {
-            lappend lines "- $line"
-        }
-        lappend lines ""
-    } else {
-        lappend lines "Every run gave its figures, and none voided." ""
-    }
+    lappend lines {*}[bullets [misses $results] "These rows miss their limits:" \
+        "No row misses its limit at any corner or crossing."]
+    lappend lines {*}[bullets [voided $results] "These runs gave no figure:" \
+        "Every run gave its figures, and none voided."]
     lappend lines "Not run: the skewed process corners (sf, fs), which the specification does not name; the sensor's mismatch at the crossings; the sensor's hold, static and region benches, and the laser map, at the crossings." ""
     return [join $lines \n]
 }
