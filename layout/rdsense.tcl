@@ -2,7 +2,8 @@
 draw::cell rdsense {
     {{tap VSS} {tap VDD}}
     {{mos mnf sg13_lv_nmos 0.300 0.130 1 FLAG OUT VSS} {mos mpf sg13_lv_pmos 0.450 0.130 1 FLAG OUT VDD}}
-    {{mos mnrd1 sg13_lv_nmos 0.840 0.500 1 BITN RD VSS} {mos mpc1 sg13_lv_pmos 2.000 0.500 1 OUT PRE VDD}}
+    {{res roff rhigh 2.000 0.925 BITN BITD} -}
+    {{mos mnrd1 sg13_lv_nmos 1.410 0.500 1 BITD RD VSS} {mos mpc1 sg13_lv_pmos 2.000 0.500 1 OUT PRE VDD}}
     {{mos mna sg13_lv_nmos 2.000 0.500 1 OUT OUTB BIT} {mos mpa sg13_lv_pmos 1.000 0.500 1 OUT OUTB VDD}}
     {{mos mnb sg13_lv_nmos 2.000 0.500 1 REF OUT OUTB} {mos mpb sg13_lv_pmos 1.000 0.500 1 VDD OUT OUTB}}
     {{mos mnrd2 sg13_lv_nmos 1.820 0.500 1 VSS RD REFN} {mos mpc2 sg13_lv_pmos 2.000 0.500 1 VDD PRE OUTB}}

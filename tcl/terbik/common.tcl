@@ -67,6 +67,11 @@ namespace eval terbik {
     # read devices, latch pairs, precharge devices and flag inverters of
     # the read path's sense amplifier rdsense
     variable rdsense_devices {mnrd1 mnrd2 mnl mpl mpc mni mpi}
+
+    # rhigh resistors of rdsense, and the kit's least width and length
+    # of one (um)
+    variable rdsense_resistors {roff}
+    variable rhigh_minimum {w 0.5 l 0.5}
 }
 
 # The pulse bench and the row names of a region's block. guard8's block
@@ -351,7 +356,33 @@ proc terbik::read_rdsense_sizes {path} {
     variable rdsense_devices
     set sizes [read_setting $path sizes]
     check_sizes $sizes $path $rdsense_devices
+    check_resistors $sizes $path
     return $sizes
+}
+
+proc terbik::check_resistors {sizes source} {
+    variable rdsense_resistors
+    variable rhigh_minimum
+    foreach name $rdsense_resistors {
+        if {![dict exists $sizes $name]} {
+            fail "$source has no size for $name"
+        }
+        if {[catch {dict size [dict get $sizes $name]}]} {
+            fail "$source: the size of $name is not a list of keys and values"
+        }
+        foreach key {w l} {
+            if {![dict exists $sizes $name $key]} {
+                fail "$source: $name has no $key"
+            }
+            set value [dict get $sizes $name $key]
+            if {![finite $value] || $value <= 0} {
+                fail "$source: $name $key is '$value', not a positive number"
+            }
+            if {$value < [dict get $rhigh_minimum $key] - 1e-9} {
+                fail "$source: $name is below the kit's minimum rhigh of W 0.5 um, L 0.5 um"
+            }
+        }
+    }
 }
 
 # the read path's design file, beside the sensor's

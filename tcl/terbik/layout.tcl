@@ -1,6 +1,8 @@
 namespace eval terbik::layout {
     # Columns hold an NMOS item below and a PMOS item above. A device item
     # is {NAME SIZE DRAIN GATE SOURCE}; {tap NET} is a well tap and - is empty.
+    # {rhigh NAME SIZE TOP BOTTOM} is a kit rhigh in the NMOS row, sized by
+    # the w and l of SIZE, with its top end on a channel track.
     # In the sensor's cells every NMOS body is PW and every PMOS body NW, so
     # they have no tap on VSS or VDD. The top cell puts its parts in one
     # isolated P-well box. The read path's rdsense sits in the substrate,
@@ -62,7 +64,8 @@ namespace eval terbik::layout {
             columns {
                 {{tap VSS} {tap VDD}}
                 {{mnf mni FLAG OUT VSS} {mpf mpi FLAG OUT VDD}}
-                {{mnrd1 mnrd1 BITN RD VSS} {mpc1 mpc OUT PRE VDD}}
+                {{rhigh roff roff BITN BITD} -}
+                {{mnrd1 mnrd1 BITD RD VSS} {mpc1 mpc OUT PRE VDD}}
                 {{mna mnl OUT OUTB BIT} {mpa mpl OUT OUTB VDD}}
                 {{mnb mnl REF OUT OUTB} {mpb mpl VDD OUT OUTB}}
                 {{mnrd2 mnrd2 VSS RD REFN} {mpc2 mpc VDD PRE OUTB}}
@@ -94,6 +97,7 @@ namespace eval terbik::layout {
     variable magicrc {ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc}
     # the Magic writer in tcl/terbik/magic, sourced in this order
     variable magic_files {primitives.tcl router.tcl cell.tcl frontend.tcl top.tcl box.tcl}
+    variable implants_script {klayout implants.py}
 }
 
 proc terbik::layout::region_rows {region} {
@@ -317,6 +321,18 @@ proc terbik::layout::item {item side sizes} {
     if {[lindex $item 0] eq "tap"} {
         return [list tap [lindex $item 1]]
     }
+    if {[lindex $item 0] eq "rhigh"} {
+        lassign $item kind name key top bottom
+        if {![dict exists $sizes $key]} {
+            terbik::fail "resistor $name has no size $key"
+        }
+        foreach dimension {w l} {
+            if {![dict exists $sizes $key $dimension]} {
+                terbik::fail "resistor $name: size $key has no $dimension"
+            }
+        }
+        return [list res $name rhigh [dict get $sizes $key w] [dict get $sizes $key l] $top $bottom]
+    }
     lassign $item name key drain gate source
     set type [expr {$side eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
     set size [terbik::device_size $sizes $key]
@@ -425,6 +441,7 @@ proc terbik::layout::run {names scripts gds boxes} {
         lappend body "draw::write $name [list $dir]"
     }
     lappend body "draw::write_boxes [list [file join $dir boxes.txt]]"
+    lappend body "draw::write_rhigh_cells [list [file join $dir rhigh_cells.txt]]"
     lappend body "puts {terbik: layout done}"
     set lines [list "if \{\[catch \{" {*}$body "\} message\]\} \{" \
         "    puts \"terbik: layout error: \$::errorInfo\"" "\}" quit]
@@ -439,16 +456,36 @@ proc terbik::layout::run {names scripts gds boxes} {
         set tail [join [lrange [split [string trim $log] \n] end-15 end] \n]
         terbik::fail "Magic failed in $dir\n$tail"
     }
-    file mkdir $gds
     foreach name $names {
-        set path [file join $dir $name.gds]
-        if {![file exists $path]} {
+        if {![file exists [file join $dir $name.gds]]} {
             terbik::fail "Magic wrote no $name.gds"
         }
-        file copy -force $path [file join $gds $name.gds]
+    }
+    add_implants $dir
+    file mkdir $gds
+    foreach name $names {
+        file copy -force [file join $dir $name.gds] [file join $gds $name.gds]
     }
     puts "layouts written to $gds: [join $names {, }]"
     write_boxes $names [file join $dir boxes.txt] $boxes
+}
+
+# KLayout adds the nSD and EXTBlock that Magic leaves out of a kit rhigh to
+# the GDS in the work folder. A run without an rhigh does not need KLayout.
+proc terbik::layout::add_implants {dir} {
+    variable implants_script
+    if {![llength [terbik::read_file [file join $dir rhigh_cells.txt]]]} {
+        return
+    }
+    if {[auto_execok klayout] eq ""} {
+        terbik::fail "klayout is not on PATH"
+    }
+    set script [file join $terbik::here {*}$implants_script]
+    set log [file join $dir klayout.log]
+    if {[catch {exec klayout -b -r $script -rd folder=$dir > $log 2>@1}]} {
+        set tail [join [lrange [split [string trim [terbik::read_file $log]] \n] end-5 end] \n]
+        terbik::fail "KLayout failed to add the rhigh implants in $dir\n$tail"
+    }
 }
 
 proc terbik::layout::write_boxes {names drawn path} {

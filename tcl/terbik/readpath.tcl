@@ -18,6 +18,22 @@ namespace eval ::terbik::readpath {
     variable width_grid 0.01
     variable min_width 0.15
 
+    # The bit branch carries the offset that puts the trip point below the
+    # reference in two parts: a weaker MnRd1, whose on-resistance rises
+    # with temperature, and the rhigh ROFF, whose resistance falls. The
+    # split cancels the two between tt_cold and tt_hot.
+    variable offset_width 2.0
+    variable length_grid 0.005
+
+    # rhigh as the kit models it (resistors_mod.lib and cornerRES.lib):
+    # sheet resistance by res corner, 160 Ohm um of both heads over w, a
+    # width short by 0.04 um in the subcircuit and again in the model, and
+    # the temperature coefficients about 27 C
+    variable rhigh {
+        sheet {typ 1360.0 bcs 1020.0 wcs 1700.0}
+        heads 160.0 narrowing 0.08 tc1 -2300e-6 tc2 2.1e-6 tnom 27.0
+    }
+
     # The devices other than the read pair, which the sizing keeps. The
     # latch pairs and the precharge devices are long, because their
     # mismatch shifts the trip point, and with the shorter devices of the
@@ -31,7 +47,9 @@ namespace eval ::terbik::readpath {
     }
     variable ports {VDD VSS RD PRE OUT OUTB BIT BITN REF REFN FLAG FLAGB}
 
-    # refinement on the schematic at tt
+    # The trim moves ROFF until the middle of the trip point's spread over
+    # every corner and crossing, in the logarithm, lies within the
+    # tolerance of the geometric mean of the two states.
     variable typical tt
     variable rounds 6
     variable refine_tolerance 0.005
@@ -54,14 +72,16 @@ namespace eval ::terbik::readpath {
 }
 
 proc ::terbik::readpath::usage {} {
-    return "usage: terbik readpath ?--design FILE? ?--process FILE? ?--work DIR? ?--hand-only?\n       terbik readpath --trip NETLIST ?--corner NAME? ?--edge NS? ?--work DIR?   (the trip point of a netlist)\n       terbik readpath --bench   (the read bench under signoff)"
+    return "usage: terbik readpath ?--design FILE? ?--process FILE? ?--crossings-process FILE? ?--work DIR? ?--jobs N? ?--hand-only?\n       terbik readpath --trip NETLIST ?--corner NAME|all? ?--edge NS? ?--work DIR? ?--jobs N?   (the trip point of a netlist)\n       terbik readpath --bench   (the read bench under signoff)"
 }
 
 proc ::terbik::readpath::main {argv} {
     set options [terbik::options [dict create \
         --design [file join $terbik::root design rdsense.tcl] \
         --process [file join $terbik::root design process.tcl] \
-        --work [file join $terbik::root build readpath] --trip "" --corner tt --edge ""] $argv [usage] {--bench --hand-only}]
+        --crossings-process [file join $terbik::root design process_crossings.tcl] \
+        --work [file join $terbik::root build readpath] --trip "" --corner tt --edge "" \
+        --jobs [terbik::cores]] $argv [usage] {--bench --hand-only}]
     if {[dict get $options --bench]} {
         return [bench]
     }
@@ -72,6 +92,13 @@ proc ::terbik::readpath::main {argv} {
             terbik::fail "--edge takes a positive time in ns, with --trip"
         }
         set edge_ns $edge
+    }
+    set jobs [dict get $options --jobs]
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        terbik::fail "--jobs '$jobs' is not a positive count"
+    }
+    if {[dict get $options --trip] ne "" && [dict get $options --corner] eq "all"} {
+        return [print_corners [dict get $options --trip] [dict get $options --work] $jobs [dict get $options --edge]]
     }
     if {[dict get $options --trip] ne ""} {
         return [print_trip [dict get $options --trip] [dict get $options --corner] [dict get $options --work]]
@@ -113,9 +140,32 @@ proc ::terbik::readpath::margins {trip} {
     return [dict create ap [expr {log($r_ap / $trip) / $sigma}] p [expr {log($trip / $r_p) / $sigma}]]
 }
 
+# every corner of the specification, then every crossing
+proc ::terbik::readpath::corners {} {
+    return [concat [dict keys $terbik::corners] [dict keys $terbik::crossings]]
+}
+
+# The least margin over the trip points of several corners, as
+# {corner state sigma}. Of two equal margins the first found stays.
+proc ::terbik::readpath::worst_margin {trips} {
+    if {![dict size $trips]} {
+        terbik::fail "no trip point to judge"
+    }
+    set worst {}
+    dict for {corner trip} $trips {
+        dict for {state margin} [margins $trip] {
+            if {![llength $worst] || $margin < [lindex $worst 2]} {
+                set worst [list $corner $state $margin]
+            }
+        }
+    }
+    return $worst
+}
+
 # The sizing's own check: the bit's read device is the weaker one, and
-# the trip point leaves each state its margin.
-proc ::terbik::readpath::check {sizes trip} {
+# the trip point of every corner and crossing leaves each state its
+# margin.
+proc ::terbik::readpath::check {sizes trips} {
     variable min_margin_sigma
     set bit [terbik::model::ratio $sizes mnrd1]
     set reference [terbik::model::ratio $sizes mnrd2]
@@ -123,11 +173,15 @@ proc ::terbik::readpath::check {sizes trip} {
         terbik::fail [format "MnRd1 (W/L %.3f) in the bit branch is not weaker than MnRd2 (W/L %.3f), which moves the trip point above the reference" \
             $bit $reference]
     }
-    dict for {state margin} [margins $trip] {
-        if {$margin < $min_margin_sigma} {
-            terbik::fail [format "the trip point %.0f Ohm leaves the %s state %.2f sigma, below the %.1f sigma required" \
-                $trip [string toupper $state] $margin $min_margin_sigma]
+    foreach corner [corners] {
+        if {![dict exists $trips $corner]} {
+            terbik::fail "no trip point at $corner"
         }
+    }
+    lassign [worst_margin $trips] corner state margin
+    if {$margin < $min_margin_sigma} {
+        terbik::fail [format "at %s the trip point %.0f Ohm leaves the %s state %.2f sigma, below the %.1f sigma required" \
+            $corner [dict get $trips $corner] [string toupper $state] $margin $min_margin_sigma]
     }
 }
 
@@ -140,13 +194,63 @@ proc ::terbik::readpath::on_resistance {parameters vdd ratio} {
     return [expr {1e6 / ([dict get $parameters k_lin] * $ratio * $overdrive)}]
 }
 
-# The bit branch wins where R_bit + R_on1 < R_ref + R_on2, so the trip
-# point is R_ref + R_on2 - R_on1.
-proc ::terbik::readpath::hand_trip {process sizes} {
-    set nmos [dict get $process nmos]
-    set vdd [dict get $process vdd]
+# resistance of an rhigh of size {w W l L} (um) at a corner, Ohm
+proc ::terbik::readpath::resistor_ohm {size corner} {
+    variable rhigh
+    set parameters [terbik::corner $corner]
+    set res [dict get $parameters res]
+    if {![dict exists $rhigh sheet $res]} {
+        terbik::fail "no rhigh sheet resistance for the res corner '$res' of $corner"
+    }
+    set w [dict get $size w]
+    set l [dict get $size l]
+    set delta [expr {[dict get $parameters temp] - [dict get $rhigh tnom]}]
+    set scale [expr {1.0 + [dict get $rhigh tc1] * $delta + [dict get $rhigh tc2] * $delta ** 2}]
+    return [expr {([dict get $rhigh heads] / $w + [dict get $rhigh sheet $res] * $l / ($w - [dict get $rhigh narrowing])) * $scale}]
+}
+
+# ROFF of the given resistance at tt, on the length grid
+proc ::terbik::readpath::resistor_size {ohm} {
+    variable rhigh
+    variable offset_width
+    variable length_grid
+    set body [expr {$ohm - [dict get $rhigh heads] / $offset_width}]
+    set length [expr {round($body * ($offset_width - [dict get $rhigh narrowing])
+        / [dict get $rhigh sheet typ] / $length_grid) * $length_grid}]
+    if {![terbik::finite $length] || $length < [dict get $terbik::rhigh_minimum l] - 1e-9} {
+        terbik::fail [format "ROFF of %.0f Ohm needs an rhigh %.3f um long at %.1f um wide, below the kit's 0.5 um" \
+            $ohm $length $offset_width]
+    }
+    return [list w [format %.3f $offset_width] l [format %.3f $length]]
+}
+
+# The bit branch wins where R_bit + R_off + R_on1 < R_ref + R_on2, so the
+# trip point is R_ref + R_on2 - R_on1 - R_off. parameters are those of
+# the process file at that corner.
+proc ::terbik::readpath::hand_trip {parameters sizes corner} {
+    set nmos [dict get $parameters nmos]
+    set vdd [dict get $parameters vdd]
     return [expr {[reference_ohm] + [on_resistance $nmos $vdd [terbik::model::ratio $sizes mnrd2]]
-        - [on_resistance $nmos $vdd [terbik::model::ratio $sizes mnrd1]]}]
+        - [on_resistance $nmos $vdd [terbik::model::ratio $sizes mnrd1]] - [resistor_ohm [dict get $sizes roff] $corner]}]
+}
+
+# the hand trip point at every corner and crossing
+proc ::terbik::readpath::hand_trips {process sizes} {
+    set trips [dict create]
+    foreach corner [corners] {
+        if {![dict exists $process $corner]} {
+            terbik::fail "the process parameters have no corner $corner"
+        }
+        dict set trips $corner [hand_trip [dict get $process $corner] $sizes $corner]
+    }
+    return $trips
+}
+
+# the process files of the corners and of the crossings, each of which
+# must hold every one of its own
+proc ::terbik::readpath::read_corners {path crossings_path} {
+    return [dict merge [terbik::model::read_process $path] \
+        [terbik::model::read_process $crossings_path [dict keys $terbik::crossings]]]
 }
 
 proc ::terbik::readpath::read_size {ratio} {
@@ -160,16 +264,33 @@ proc ::terbik::readpath::read_size {ratio} {
     return [list w [format %.3f $width] l [format %.3f $read_length] nf 1]
 }
 
-# MnRd2 at its on-resistance, and MnRd1 weaker by R_ref minus the target
+# MnRd2 at its on-resistance. The offset R_ref minus the target is split
+# between MnRd1 and ROFF in the ratio of their rise and fall from tt_cold
+# to tt_hot, so that the trip point keeps its place over temperature.
 proc ::terbik::readpath::hand_sizes {process} {
     variable r_on2
     variable fixed
-    set nmos [dict get $process nmos]
-    set vdd [dict get $process vdd]
-    set unit [on_resistance $nmos $vdd 1.0]
-    set r_on1 [expr {$r_on2 + [reference_ohm] - [target_ohm]}]
-    return [dict merge $fixed [dict create mnrd1 [read_size [expr {$unit / $r_on1}]] \
-        mnrd2 [read_size [expr {$unit / $r_on2}]]]]
+    variable offset_width
+    set unit [dict create]
+    foreach corner {tt tt_cold tt_hot} {
+        if {![dict exists $process $corner]} {
+            terbik::fail "the process parameters have no corner $corner"
+        }
+        set parameters [dict get $process $corner]
+        dict set unit $corner [on_resistance [dict get $parameters nmos] [dict get $parameters vdd] 1.0]
+    }
+    set rise [expr {([dict get $unit tt_hot] - [dict get $unit tt_cold]) / [dict get $unit tt]}]
+    set probe [list w $offset_width l 1.0]
+    set fall [expr {([resistor_ohm $probe tt_cold] - [resistor_ohm $probe tt_hot]) / [resistor_ohm $probe tt]}]
+    if {!($rise > 0 && $fall > 0)} {
+        terbik::fail [format "no split of the offset cancels over temperature: MnRd1 rises by %.3f and ROFF falls by %.3f" $rise $fall]
+    }
+    set total [expr {[reference_ohm] - [target_ohm]}]
+    set mos [expr {$total * $fall / ($rise + $fall)}]
+    return [dict merge $fixed [dict create \
+        mnrd1 [read_size [expr {[dict get $unit tt] / ($r_on2 + $mos)}]] \
+        mnrd2 [read_size [expr {[dict get $unit tt] / $r_on2}]] \
+        roff [resistor_size [expr {$total - $mos}]]]]
 }
 
 # One read of the bit in one state. With spread on, each of the five
@@ -359,31 +480,118 @@ proc ::terbik::readpath::trial_design {sizes dir} {
     return [file join $dir design bbics.tcl]
 }
 
-# Secant on log(W/L) of MnRd1 until the trip point at tt of the netlist
-# that maker writes lies within the tolerance of the geometric mean of
-# the two states.
-proc ::terbik::readpath::refine {sizes work maker label} {
-    variable typical
+# The trip point of a netlist at every corner and crossing, each bisected
+# by a terbik process of its own in its own folder, jobs at a time
+proc ::terbik::readpath::corner_trips {netlist work jobs {edge ""}} {
+    variable state
+    variable outputs
+    array unset outputs
+    set state [dict create running 0 trips {} failures {}]
+    set queue [corners]
+    set tool [file join $terbik::root bin terbik]
+    while {[llength $queue] || [dict get $state running]} {
+        while {[llength $queue] && [dict get $state running] < $jobs} {
+            set queue [lassign $queue corner]
+            set command [list $tool readpath --trip $netlist --corner $corner --work $work]
+            if {$edge ne ""} {
+                lappend command --edge $edge
+            }
+            set channel [open "|[join [lmap word $command {list $word}] { }] 2>@1" r]
+            fconfigure $channel -blocking 0
+            set outputs($channel) ""
+            fileevent $channel readable [list ::terbik::readpath::collect $channel $corner]
+            dict incr state running
+        }
+        vwait ::terbik::readpath::state
+    }
+    if {[dict size [dict get $state failures]]} {
+        set lines {}
+        dict for {corner message} [dict get $state failures] {
+            lappend lines "$corner: $message"
+        }
+        terbik::fail "the trip point of $netlist failed\n[join $lines \n]"
+    }
+    set trips [dict create]
+    foreach corner [corners] {
+        dict set trips $corner [dict get $state trips $corner]
+    }
+    return $trips
+}
+
+proc ::terbik::readpath::collect {channel corner} {
+    variable state
+    variable outputs
+    append outputs($channel) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set output $outputs($channel)
+    unset outputs($channel)
+    set status [catch {close $channel} message]
+    dict incr state running -1
+    if {$status} {
+        dict set state failures $corner [string trim "$output $message"]
+        return
+    }
+    if {[catch {terbik::read_figures $output trip_ohm} figures]} {
+        dict set state failures $corner "$figures in: [string trim $output]"
+        return
+    }
+    dict set state trips $corner [dict get $figures trip_ohm]
+}
+
+# the middle of the trip points' spread, in the logarithm
+proc ::terbik::readpath::centre {trips} {
+    set values [dict values $trips]
+    return [expr {sqrt([tcl::mathfunc::min {*}$values] * [tcl::mathfunc::max {*}$values])}]
+}
+
+# Next resistance of ROFF from the points {R_off centre} so far. The trip
+# point falls by about one ohm for each ohm of ROFF, which is the slope
+# until two points of different resistance give a secant between -3 and
+# -0.3; a step is kept within 500 Ohm.
+proc ::terbik::readpath::trim_step {points target} {
+    lassign [lindex $points end] x f
+    set slope -1.0
+    if {[llength $points] >= 2} {
+        lassign [lindex $points end-1] x0 f0
+        if {abs($x - $x0) > 1e-6} {
+            set trial [expr {double($f - $f0) / ($x - $x0)}]
+            if {[terbik::finite $trial] && $trial > -3.0 && $trial < -0.3} {
+                set slope $trial
+            }
+        }
+    }
+    set step [expr {($target - $f) / $slope}]
+    return [expr {$x + max(-500.0, min(500.0, $step))}]
+}
+
+# Trims ROFF until the middle of the trip points over every corner and
+# crossing of the netlist that maker writes lies within the tolerance of
+# the geometric mean of the two states.
+proc ::terbik::readpath::refine {sizes work maker label jobs} {
     variable rounds
     variable refine_tolerance
-    source [file join $terbik::here size.tcl]
     set target [target_ohm]
     set history {}
-    set vdd [dict get [terbik::corner $typical] vdd]
     for {set round 1} {$round <= $rounds} {incr round} {
         set dir [file join $work $label$round]
         set path [$maker $sizes $dir]
-        set setup [dict create netlist $path corner $typical vdd $vdd dir [file join $dir trip]]
-        set trip [trip $setup]
-        puts [format "%s round %d: trip point %.0f Ohm with mnrd1 at %s/%s" $label $round $trip \
-            [dict get $sizes mnrd1 w] [dict get $sizes mnrd1 l]]
-        if {abs($trip / $target - 1.0) <= $refine_tolerance} {
-            return [dict create sizes $sizes trip $trip round $round setup $setup]
+        set trips [corner_trips $path [file join $dir trips] $jobs]
+        set middle [centre $trips]
+        lassign [worst_margin $trips] corner state margin
+        puts [format "%s round %d: trip points %.0f to %.0f Ohm, middle %.0f Ohm, least margin %.2f sigma (%s, %s), roff %s/%s" \
+            $label $round [tcl::mathfunc::min {*}[dict values $trips]] [tcl::mathfunc::max {*}[dict values $trips]] \
+            $middle $margin [string toupper $state] $corner [dict get $sizes roff w] [dict get $sizes roff l]]
+        if {abs($middle / $target - 1.0) <= $refine_tolerance} {
+            return [dict create sizes $sizes trips $trips round $round netlist $path]
         }
-        lappend history [list [expr {log([terbik::model::ratio $sizes mnrd1])}] [expr {log($trip / $target)}]]
-        dict set sizes mnrd1 [read_size [expr {exp([terbik::size::secant_step $history])}]]
+        set ohm [resistor_ohm [dict get $sizes roff] tt]
+        lappend history [list $ohm $middle]
+        dict set sizes roff [resistor_size [trim_step $history $target]]
     }
-    terbik::fail [format "the %s missed the trip point %.0f Ohm within %g%% after %d rounds; design left untouched" \
+    terbik::fail [format "the %s missed the middle %.0f Ohm within %g%% after %d rounds; design left untouched" \
         $label $target [expr {100 * $refine_tolerance}] $rounds]
 }
 
@@ -404,43 +612,54 @@ proc ::terbik::readpath::design_text {sizes notes} {
 
 proc ::terbik::readpath::size {options} {
     variable typical
-    set process [terbik::model::read_process [dict get $options --process]]
-    if {![dict exists $process $typical]} {
-        terbik::fail "[dict get $options --process] has no corner $typical"
-    }
-    set parameters [dict get $process $typical]
-    set sizes [hand_sizes $parameters]
-    set hand [hand_trip $parameters $sizes]
-    puts [format "hand: mnrd1 %s/%s, mnrd2 %s/%s, trip point %.0f Ohm" \
-        [dict get $sizes mnrd1 w] [dict get $sizes mnrd1 l] [dict get $sizes mnrd2 w] [dict get $sizes mnrd2 l] $hand]
-    set notes [list [format "hand trip point %.0f Ohm at %s" $hand $typical]]
-    set trip $hand
+    set process [read_corners [dict get $options --process] [dict get $options --crossings-process]]
+    set sizes [hand_sizes $process]
+    set hand [hand_trips $process $sizes]
+    puts [format "hand: mnrd1 %s/%s, mnrd2 %s/%s, roff %s/%s, trip point %.0f Ohm at %s, %.0f to %.0f Ohm over the corners" \
+        [dict get $sizes mnrd1 w] [dict get $sizes mnrd1 l] [dict get $sizes mnrd2 w] [dict get $sizes mnrd2 l] \
+        [dict get $sizes roff w] [dict get $sizes roff l] [dict get $hand $typical] $typical \
+        [tcl::mathfunc::min {*}[dict values $hand]] [tcl::mathfunc::max {*}[dict values $hand]]]
+    set notes [list [format "hand trip point %.0f Ohm at %s, %.0f to %.0f Ohm over the corners and crossings" \
+        [dict get $hand $typical] $typical [tcl::mathfunc::min {*}[dict values $hand]] [tcl::mathfunc::max {*}[dict values $hand]]]]
+    set trips $hand
     if {![dict get $options --hand-only]} {
-        set result [refine $sizes [dict get $options --work] schematic_netlist schematic]
+        set jobs [dict get $options --jobs]
+        set result [refine $sizes [dict get $options --work] schematic_netlist schematic $jobs]
         set sizes [dict get $result sizes]
-        lappend notes [format "refined in %d rounds to a trip point of %.0f Ohm at %s (schematic)" \
-            [dict get $result round] [dict get $result trip] $typical]
+        lappend notes [format "trimmed in %d rounds to a middle of %.0f Ohm (schematic)" \
+            [dict get $result round] [centre [dict get $result trips]]]
 
         # The wiring of the layout couples PRE and RD unequally into the
-        # two sides and moves the trip point, so MnRd1 is trimmed again on
+        # two sides and moves the trip point, so ROFF is trimmed again on
         # the layout drawn and extracted for each trial.
-        set result [refine $sizes [dict get $options --work] extracted_netlist layout]
+        set result [refine $sizes [dict get $options --work] extracted_netlist layout $jobs]
         set sizes [dict get $result sizes]
-        set trip [dict get $result trip]
-        lappend notes [format "trimmed in %d rounds to a trip point of %.0f Ohm at %s (extracted layout)" \
-            [dict get $result round] $trip $typical]
-        set setup [dict get $result setup]
-        dict set setup dir [file join [dict get $options --work] sweep]
+        set trips [dict get $result trips]
+        lappend notes [format "trimmed in %d rounds to a middle of %.0f Ohm (extracted layout)" \
+            [dict get $result round] [centre $trips]]
+        set setup [dict create netlist [dict get $result netlist] corner $typical \
+            vdd [dict get [terbik::corner $typical] vdd] dir [file join [dict get $options --work] sweep]]
         set rows [sweep $setup]
         terbik::write_file [file join [dict get $options --work] sweep.tsv] \
             [join [concat [list "# r_bit_ohm flag_v"] [lmap row $rows {join $row " "}]] \n]\n
+        terbik::write_file [file join [dict get $options --work] corners.tsv] [corners_text $trips]
     }
-    check $sizes $trip
-    set margins [margins $trip]
-    lappend notes [format "margins %.2f sigma to R_AP and %.2f sigma to R_P (sigma of ln R %.4f)" \
-        [dict get $margins ap] [dict get $margins p] [sigma_log]]
+    check $sizes $trips
+    lassign [worst_margin $trips] corner state margin
+    lappend notes [format "trip point %.0f Ohm at %s; least margin %.2f sigma to R_%s at %s (sigma of ln R %.4f)" \
+        [dict get $trips $typical] $typical $margin [string toupper $state] $corner [sigma_log]]
     terbik::write_file [dict get $options --design] [design_text $sizes $notes]
     puts "wrote [dict get $options --design]"
+}
+
+# one line for each corner: trip point and both margins
+proc ::terbik::readpath::corners_text {trips} {
+    set lines [list "# corner trip_ohm margin_ap_sigma margin_p_sigma"]
+    dict for {corner trip} $trips {
+        set margins [margins $trip]
+        lappend lines [format "%s %.0f %.2f %.2f" $corner $trip [dict get $margins ap] [dict get $margins p]]
+    }
+    return [join $lines \n]\n
 }
 
 # The read bench under signoff: one read in each state, with the
@@ -489,4 +708,22 @@ proc ::terbik::readpath::print_trip {netlist corner work} {
     puts [format "trip_ohm = %.0f" $trip]
     puts [format "margin_ap_sigma = %.2f" [dict get $margins ap]]
     puts [format "margin_p_sigma = %.2f" [dict get $margins p]]
+}
+
+# The trip point and both margins of a netlist at every corner and
+# crossing, and the least margin. It fails where that is below the
+# sizing's margin.
+proc ::terbik::readpath::print_corners {netlist work jobs edge} {
+    variable min_margin_sigma
+    if {![file exists $netlist]} {
+        terbik::fail "netlist $netlist not found"
+    }
+    set trips [corner_trips [file normalize $netlist] $work $jobs $edge]
+    puts -nonewline [corners_text $trips]
+    lassign [worst_margin $trips] corner state margin
+    puts [format "least margin %.2f sigma to R_%s at %s" $margin [string toupper $state] $corner]
+    if {$margin < $min_margin_sigma} {
+        terbik::fail [format "at %s the trip point leaves the %s state %.2f sigma, below the %.1f sigma required" \
+            $corner [string toupper $state] $margin $min_margin_sigma]
+    }
 }

@@ -1,7 +1,8 @@
 namespace eval terbik::schematic {
     variable version {v {xschem version=3.4.7 file_version=1.2}}
 
-    # cell: ports, then instance name, device, size key and d g s b; design
+    # cell: ports, then instance name, device, size key and d g s b (an
+    # rhigh's two ends and its body); design
     # names a design file of its own beside the sensor's
     variable cells {
         bbics_fe {
@@ -78,7 +79,8 @@ namespace eval terbik::schematic {
                 MPB   pmos mpl   {OUTB OUT VDD VDD}
                 MNA   nmos mnl   {OUT OUTB BIT VSS}
                 MNB   nmos mnl   {OUTB OUT REF VSS}
-                MNRD1 nmos mnrd1 {BITN RD VSS VSS}
+                ROFF  rhigh roff {BITN BITD VSS}
+                MNRD1 nmos mnrd1 {BITD RD VSS VSS}
                 MNRD2 nmos mnrd2 {REFN RD VSS VSS}
                 MPF   pmos mpi   {FLAG OUT VDD VDD}
                 MNF   nmos mni   {FLAG OUT VSS VSS}
@@ -296,6 +298,11 @@ proc terbik::schematic::cell_sheet {cell body sizes} {
             set x [expr {200 * ($index % 6)}]
             set y [expr {250 * ($index / 6)}]
             set size [terbik::device_size $sizes $size_key]
+            if {$kind eq "rhigh"} {
+                lappend lines {*}[resistor_part $name $x $y $size $nets]
+                incr index
+                continue
+            }
             set model sg13_lv_$kind
             set w [terbik::micron [dict get $size w]]
             set l [terbik::micron [dict get $size l]]
@@ -327,6 +334,16 @@ proc terbik::schematic::cell_sheet {cell body sizes} {
         }
     }
     return [join $lines \n]\n
+}
+
+# The kit's rhigh symbol takes w and l in m and names its body net in an
+# attribute; its ends are the pins P (top) and M (bottom).
+proc terbik::schematic::resistor_part {name x y size nets} {
+    lassign $nets plus minus body
+    set w [format %.3fe-6 [dict get $size w]]
+    set l [format %.3fe-6 [dict get $size l]]
+    return [list "C {sg13g2_pr/rhigh.sym} $x $y 0 0 {name=$name w=$w l=$l model=rhigh body=$body spiceprefix=X b=0 m=1}" \
+        [label $x [expr {$y - 30}] $plus] [label $x [expr {$y + 30}] $minus]]
 }
 
 # The benches load the wells with the capacitance the sensor was sized for.

@@ -64,10 +64,13 @@ test crossings-2.1 {the sensor's configuration adds the ten crossings only} -bod
         [regexp {name = "ss_cold"} $text] [regexp {name = "ff_hot_wcs"} $text]
 } -result {1 10 0 1}
 
+# the read path names tt, ss_cold and ff_hot in its limits and ss_hot in
+# its own configuration, so 13 of the 17 are added
 test crossings-2.2 {the read path's configuration adds the sensor's other corners and the crossings} -body {
     set text [terbik::crossings::config_text readpath]
-    list [regexp -all {\[\[corner\]\]} $text] [regexp {name = "tt_hot"} $text] [regexp {name = "ff_hot"} $text]
-} -result {14 1 0}
+    list [regexp -all {\[\[corner\]\]} $text] [regexp {name = "tt_hot"} $text] [regexp {name = "ff_hot"} $text] \
+        [regexp {name = "ss_hot"} $text]
+} -result {13 1 0 0}
 
 test crossings-2.3 {the flip-flop's configuration holds every corner and its function row} -body {
     set text [terbik::crossings::config_text dff]

@@ -95,12 +95,16 @@ test layout-2.3 {dummies tie drain, gate and source to the body of their well} -
 } -result {{PW PW PW} {PW PW PW} {VDD VDD VDD} {VDD VDD VDD}}
 
 # The layout tables repeat the wiring of the schematic tables in their own
-# order; drain and source may swap, as they do for LVS.
+# order; drain and source may swap, as they do for LVS, and so may the two
+# ends of a resistor, whose body the layout does not name.
 proc wiring_of_layout {cell} {
     set list {}
     foreach column [dict get $terbik::layout::cells $cell columns] {
         foreach item $column {
-            if {[lindex $item 0] ni {tap -}} {
+            if {[lindex $item 0] eq "rhigh"} {
+                lassign $item kind name key top bottom
+                lappend list [list $key {} [lsort [list $top $bottom]]]
+            } elseif {[lindex $item 0] ni {tap -}} {
                 lassign $item name key drain gate source
                 lappend list [list $key $gate [lsort [list $drain $source]]]
             }
@@ -112,6 +116,11 @@ proc wiring_of_layout {cell} {
 proc wiring_of_schematic {cell} {
     set list {}
     foreach {instance type key nets} [dict get $terbik::schematic::cells $cell devices] {
+        if {$type eq "rhigh"} {
+            lassign $nets plus minus
+            lappend list [list $key {} [lsort [list $plus $minus]]]
+            continue
+        }
         lassign $nets drain gate source
         lappend list [list $key $gate [lsort [list $drain $source]]]
     }
@@ -123,6 +132,22 @@ test layout-2.4 {every cell wires the same devices as its schematic} -body {
         expr {[wiring_of_layout $cell] eq [wiring_of_schematic $cell]}
     }
 } -result {1 1 1 1}
+
+# roff sized apart from the design file, so that a size taken from
+# elsewhere shows
+set read_sizes [dict merge [terbik::read_rdsense_sizes [file join $root design rdsense.tcl]] \
+    {roff {w 1.880 l 0.990}}]
+
+test layout-2.5 {the rdsense script puts the resistor with its size in a column of its own beside mnrd1} -body {
+    set lines [split [terbik::layout::script rdsense $read_sizes] \n]
+    set index [lsearch -glob $lines "*res roff *"]
+    list [string trim [lindex $lines $index]] [string match "*mos mnrd1 *" [lindex $lines $index+1]]
+} -result {{{{res roff rhigh 1.880 0.990 BITN BITD} -}} 1}
+
+test layout-2.6 {a resistor without its size, or without a length in it, fails with its name} -body {
+    list [failure {terbik::layout::item {rhigh rx roff A B} n {mnrd1 {w 1.0 l 0.5 nf 1}}}] \
+        [failure {terbik::layout::item {rhigh rx roff A B} n {roff {w 2.000}}}]
+} -result {{TERBIK {resistor rx has no size roff}} {TERBIK {resistor rx: size roff has no l}}}
 
 test layout-3.1 {an unknown cell fails} -body {
     failure {terbik::layout::main {--cells nosuch}}
@@ -297,6 +322,8 @@ set guard_cases [list \
     rows_join {draw::top guard_rows_join {guard_slot_part guard_slot_part guard_slot_part} {A B} 1.5 {rows {{1 0} {2 0}}}} \
     rows_apart {draw::top guard_rows_apart {guard_slot_part {guard_slot_part {A B B A}}} {A B} 1.5 {rows {{1 0}}}} \
     well_tap_ports {draw::well_tap guard_well_tap guard_slot_part {PW}} \
+    resistor_pmos {draw::cell guard_resistor_pmos {{{tap A} {res r1 rhigh 2.0 0.67 A B}}} {A B}} \
+    resistor_label {draw::resistor guard_resistor_label labels_ds 2.0 0.67} \
     gap_kept {
         draw::cell guard_gap_own {{{tap A} {tap B}} {{tap A} {tap B}}} {A B} {gap 1.0}
         set width [dict get [draw::cell guard_gap_after {{{tap A} {tap B}} {{tap A} {tap B}}} {A B}] width]
@@ -416,6 +443,10 @@ test layout-5.18 {rows on the same spines are joined, rows that share no spine o
 test layout-5.15 {a well tap cell with other ports than PW and NW fails} -body {
     guard well_tap_ports
 } -result {guard_well_tap: a well tap cell has the ports PW NW, not PW}
+
+test layout-5.20 {a resistor in the PMOS row fails by name, and so does a generator that leaves out an end's label} -body {
+    list [guard resistor_pmos] [guard resistor_label]
+} -result {{guard_resistor_pmos: resistor r1 is not in the NMOS row} {generator gave guard_resistor_label no label R1}}
 
 # Two tap columns 0.4 um apart are 1.32 um wide, whatever gap the cell
 # drawn before them took.

@@ -43,13 +43,14 @@ set sizes {
     mpc {w 0.500 l 0.130 nf 1}
     mni {w 0.300 l 0.130 nf 1}
     mpi {w 0.450 l 0.130 nf 1}
+    roff {w 2.000 l 0.600}
 }
 
 # sizes reader
 test rdsense-sizes-read {a valid file reads, and the committed one too} -body {
     list [expr {[terbik::read_rdsense_sizes [sizes_file valid $sizes]] eq $sizes}] \
         [lsort [dict keys [terbik::read_rdsense_sizes [file join $root design rdsense.tcl]]]]
-} -result {1 {mni mnl mnrd1 mnrd2 mpc mpi mpl}}
+} -result {1 {mni mnl mnrd1 mnrd2 mpc mpi mpl roff}}
 
 test rdsense-sizes-minimum {sizes at the kit's minimum read} -body {
     set small $sizes
@@ -144,6 +145,7 @@ set own {
     mpc {w 0.550 l 0.150 nf 1}
     mni {w 0.660 l 0.160 nf 1}
     mpi {w 0.770 l 0.170 nf 2}
+    roff {w 1.880 l 0.990}
 }
 set dir [scratch netlist]
 terbik::schematic::write_all {rdsense} {} {} $dir/sheets {pw 1 nw 0.2} {} $own
@@ -159,9 +161,9 @@ test rdsense-netlist-devices {every device with its nets and size} -body {
         if {![string match X* $line]} continue
         set line
     }
-} -result {{XMPC1 OUT PRE VDD VDD sg13_lv_pmos w=0.550u l=0.150u ng=1 m=1} {XMPC2 OUTB PRE VDD VDD sg13_lv_pmos w=0.550u l=0.150u ng=1 m=1} {XMPA OUT OUTB VDD VDD sg13_lv_pmos w=0.440u l=0.240u ng=1 m=1} {XMPB OUTB OUT VDD VDD sg13_lv_pmos w=0.440u l=0.240u ng=1 m=1} {XMNA OUT OUTB BIT VSS sg13_lv_nmos w=1.330u l=0.230u ng=1 m=1} {XMNB OUTB OUT REF VSS sg13_lv_nmos w=1.330u l=0.230u ng=1 m=1} {XMNRD1 BITN RD VSS VSS sg13_lv_nmos w=1.110u l=0.510u ng=1 m=1} {XMNRD2 REFN RD VSS VSS sg13_lv_nmos w=1.220u l=0.520u ng=1 m=1} {XMPF FLAG OUT VDD VDD sg13_lv_pmos w=0.770u l=0.170u ng=2 m=1} {XMNF FLAG OUT VSS VSS sg13_lv_nmos w=0.660u l=0.160u ng=1 m=1} {XMPFB FLAGB OUTB VDD VDD sg13_lv_pmos w=0.770u l=0.170u ng=2 m=1} {XMNFB FLAGB OUTB VSS VSS sg13_lv_nmos w=0.660u l=0.160u ng=1 m=1}}
+} -result {{XMPC1 OUT PRE VDD VDD sg13_lv_pmos w=0.550u l=0.150u ng=1 m=1} {XMPC2 OUTB PRE VDD VDD sg13_lv_pmos w=0.550u l=0.150u ng=1 m=1} {XMPA OUT OUTB VDD VDD sg13_lv_pmos w=0.440u l=0.240u ng=1 m=1} {XMPB OUTB OUT VDD VDD sg13_lv_pmos w=0.440u l=0.240u ng=1 m=1} {XMNA OUT OUTB BIT VSS sg13_lv_nmos w=1.330u l=0.230u ng=1 m=1} {XMNB OUTB OUT REF VSS sg13_lv_nmos w=1.330u l=0.230u ng=1 m=1} {XROFF BITN BITD VSS rhigh w=1.880e-6 l=0.990e-6 m=1 b=0} {XMNRD1 BITD RD VSS VSS sg13_lv_nmos w=1.110u l=0.510u ng=1 m=1} {XMNRD2 REFN RD VSS VSS sg13_lv_nmos w=1.220u l=0.520u ng=1 m=1} {XMPF FLAG OUT VDD VDD sg13_lv_pmos w=0.770u l=0.170u ng=2 m=1} {XMNF FLAG OUT VSS VSS sg13_lv_nmos w=0.660u l=0.160u ng=1 m=1} {XMPFB FLAGB OUTB VDD VDD sg13_lv_pmos w=0.770u l=0.170u ng=2 m=1} {XMNFB FLAGB OUTB VSS VSS sg13_lv_nmos w=0.660u l=0.160u ng=1 m=1}}
 
-test rdsense-netlist-only-kit {the cell holds kit transistors and nothing else} -body {
+test rdsense-netlist-only-kit {the cell holds kit transistors and the kit's rhigh and nothing else} -body {
     lmap line [split $netlist \n] {
         if {$line eq "" || [string match {[.*X]*} $line]} continue
         set line

@@ -17,8 +17,9 @@ proc failure {script} {
 
 proc sizes {args} {
     set sizes [dict merge $::terbik::readpath::fixed {
-        mnrd1 {w 1.290 l 0.500 nf 1}
+        mnrd1 {w 1.410 l 0.500 nf 1}
         mnrd2 {w 1.820 l 0.500 nf 1}
+        roff {w 2.000 l 0.665}
     }]
     foreach {device size} $args {
         dict set sizes $device $size
@@ -26,8 +27,29 @@ proc sizes {args} {
     return $sizes
 }
 
-set process [terbik::model::read_process [file join $root design process.tcl]]
+set process [terbik::readpath::read_corners [file join $root design process.tcl] \
+    [file join $root design process_crossings.tcl]]
 set sigma [terbik::readpath::sigma_log]
+
+proc design_file {name text} {
+    set path [file join [temporaryDirectory] $name]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    return $path
+}
+
+# the same trip point at every corner and crossing but the named ones
+proc trips {trip args} {
+    set trips [dict create]
+    foreach corner [terbik::readpath::corners] {
+        dict set trips $corner $trip
+    }
+    foreach {corner value} $args {
+        dict set trips $corner $value
+    }
+    return $trips
+}
 
 test readpath-1.1 {the reference is the midpoint of two series pairs, the target their geometric mean} -body {
     list [terbik::readpath::reference_ohm] [format %.1f [terbik::readpath::target_ohm]]
@@ -44,24 +66,46 @@ test readpath-1.3 {at the geometric mean both states keep about 4 sigma} -body {
     list [format %.2f [dict get $margins ap]] [format %.2f [dict get $margins p]]
 } -result {4.02 4.02}
 
-test readpath-2.1 {a trip point just inside each margin passes} -body {
+test readpath-2.1 {a trip point just inside each margin passes, at one corner and at every corner} -body {
     set low [expr {5000.0 * exp(3.5 * $sigma) * 1.001}]
     set high [expr {12500.0 * exp(-3.5 * $sigma) * 0.999}]
-    list [terbik::readpath::check [sizes] $low] [terbik::readpath::check [sizes] $high]
-} -result {{} {}}
+    list [terbik::readpath::check [sizes] [trips 7906 ss_hot $low]] \
+        [terbik::readpath::check [sizes] [trips 7906 ff_cold $high]] \
+        [terbik::readpath::check [sizes] [trips $low]] [terbik::readpath::check [sizes] [trips $high]]
+} -result {{} {} {} {}}
 
-test readpath-2.2 {a trip point just past each margin fails, naming the state} -body {
+test readpath-2.2 {a trip point just past each margin at one corner or crossing fails, naming it and the state} -body {
     set low [expr {5000.0 * exp(3.5 * $sigma) * 0.999}]
     set high [expr {12500.0 * exp(-3.5 * $sigma) * 1.001}]
-    list [failure {terbik::readpath::check [sizes] $low}] [failure {terbik::readpath::check [sizes] $high}]
-} -match glob -result {{TERBIK {*leaves the P state 3.49 sigma*}} {TERBIK {*leaves the AP state 3.49 sigma*}}}
+    list [failure {terbik::readpath::check [sizes] [trips 7906 ss_hot $low]}] \
+        [failure {terbik::readpath::check [sizes] [trips 7906 ff_cold_wcs $high]}]
+} -match glob -result {{TERBIK {at ss_hot the trip point 7440 Ohm leaves the P state 3.49 sigma*}} {TERBIK {at ff_cold_wcs the trip point 8401 Ohm leaves the AP state 3.49 sigma*}}}
 
 test readpath-2.3 {the stronger read device in the bit branch fails the sizing's check, in both orders} -body {
     set swapped [sizes mnrd1 {w 1.820 l 0.500 nf 1} mnrd2 {w 1.290 l 0.500 nf 1}]
     set equal [sizes mnrd1 {w 1.820 l 0.500 nf 1}]
-    list [failure {terbik::readpath::check $swapped 7906}] [failure {terbik::readpath::check $equal 7906}] \
-        [terbik::readpath::check [sizes] 7906]
+    list [failure {terbik::readpath::check $swapped [trips 7906]}] [failure {terbik::readpath::check $equal [trips 7906]}] \
+        [terbik::readpath::check [sizes] [trips 7906]]
 } -match glob -result {{TERBIK {MnRd1 (W/L 3.640) in the bit branch is not weaker than MnRd2 (W/L 2.580)*}} {TERBIK {MnRd1 (W/L 3.640)*not weaker*}} {}}
+
+test readpath-2.4 {the worst of two unequal corners is picked in both orders, for each state} -body {
+    set one [dict create tt 7700 ss_hot 7600]
+    set two [dict create ss_hot 7600 tt 7700]
+    set three [dict create ff_cold 8200 tt 8100]
+    set four [dict create tt 8100 ff_cold 8200]
+    lmap trips [list $one $two $three $four] {
+        lrange [terbik::readpath::worst_margin $trips] 0 1
+    }
+} -result {{ss_hot p} {ss_hot p} {ff_cold ap} {ff_cold ap}}
+
+test readpath-2.5 {a corner or crossing without a trip point fails, and so does an empty set} -body {
+    list [failure {terbik::readpath::check [sizes] [dict remove [trips 7906] tt_hv]}] \
+        [failure {terbik::readpath::worst_margin {}}]
+} -result {{TERBIK {no trip point at tt_hv}} {TERBIK {no trip point to judge}}}
+
+test readpath-2.6 {the middle of the spread is the geometric mean of the least and the greatest trip point} -body {
+    format %.1f [terbik::readpath::centre [trips 7800 ss_hot 7000 ff_cold 8000]]
+} -result [format %.1f [expr {sqrt(7000.0 * 8000.0)}]]
 
 test readpath-3.1 {the hand on-resistance of a W/L of 1 at tt, from k_lin and V_T0} -body {
     set tt [dict get $process tt]
@@ -70,18 +114,77 @@ test readpath-3.1 {the hand on-resistance of a W/L of 1 at tt, from k_lin and V_
 
 test readpath-3.2 {the hand sizes put MnRd2 near 1 kOhm and the hand trip within 1% of the target} -body {
     set tt [dict get $process tt]
-    set hand [terbik::readpath::hand_sizes $tt]
+    set hand [terbik::readpath::hand_sizes $process]
     set r_on2 [terbik::readpath::on_resistance [dict get $tt nmos] 1.2 [terbik::model::ratio $hand mnrd2]]
-    set trip [terbik::readpath::hand_trip $tt $hand]
+    set trip [terbik::readpath::hand_trip $tt $hand tt]
     list [expr {abs($r_on2 / 1000.0 - 1) < 0.01}] [expr {abs($trip / [terbik::readpath::target_ohm] - 1) < 0.01}]
 } -result {1 1}
 
-test readpath-3.3 {swapping the read devices moves the hand trip above the reference} -body {
+test readpath-3.3 {swapping the read devices raises the hand trip by twice the share of MnRd1 in the offset} -body {
     set tt [dict get $process tt]
-    set hand [terbik::readpath::hand_sizes $tt]
+    set hand [terbik::readpath::hand_sizes $process]
     set swapped [dict merge $hand [dict create mnrd1 [dict get $hand mnrd2] mnrd2 [dict get $hand mnrd1]]]
-    expr {[terbik::readpath::hand_trip $tt $swapped] > [terbik::readpath::reference_ohm]}
-} -result 1
+    set share [expr {[terbik::readpath::on_resistance [dict get $tt nmos] 1.2 [terbik::model::ratio $hand mnrd1]]
+        - [terbik::readpath::on_resistance [dict get $tt nmos] 1.2 [terbik::model::ratio $hand mnrd2]]}]
+    set rise [expr {[terbik::readpath::hand_trip $tt $swapped tt] - [terbik::readpath::hand_trip $tt $hand tt]}]
+    list [expr {$share > 200}] [expr {abs($rise / (2.0 * $share) - 1.0) < 1e-9}]
+} -result {1 1}
+
+# The split of the offset holds the hand trip point over temperature,
+# where MnRd1 alone moved it by about 1 kOhm from tt_cold to tt_hot.
+test readpath-3.6 {the hand split keeps the trip point within 0.5% from tt_cold to tt_hot, and MnRd1 alone does not} -body {
+    set hand [terbik::readpath::hand_sizes $process]
+    set trips [terbik::readpath::hand_trips $process $hand]
+    set alone [dict merge $hand {mnrd1 {w 0.840 l 0.500 nf 1}}]
+    set unit [terbik::readpath::on_resistance [dict get $process tt nmos] 1.2 1.0]
+    set cold [expr {[dict get $trips tt_cold] / [dict get $trips tt_hot]}]
+    set offset [expr {[terbik::readpath::resistor_ohm [dict get $hand roff] tt_hot]
+        - [terbik::readpath::resistor_ohm [dict get $hand roff] tt_cold]}]
+    list [expr {abs($cold - 1.0) < 0.005}] [expr {[dict get $hand roff w] == 2.0}] \
+        [expr {[dict get $hand mnrd1 w] < [dict get $hand mnrd2 w]}] [expr {$offset < -100}]
+} -result {1 1 1 1}
+
+test readpath-3.7 {a process file without one of its corners or crossings fails, naming it} -body {
+    set short [design_file short_process.tcl [regsub -line {^set ss_hot .*$} \
+        [terbik::read_file [file join $root design process.tcl]] {}]]
+    set cut [design_file cut_crossings.tcl [regsub -line {^set tt_hv .*$} \
+        [terbik::read_file [file join $root design process_crossings.tcl]] {}]]
+    list [failure {terbik::readpath::read_corners $short [file join $root design process_crossings.tcl]}] \
+        [failure {terbik::readpath::read_corners [file join $root design process.tcl] $cut}] \
+        [failure {terbik::readpath::hand_trips [dict remove $process ff_hot_lv] [sizes]}]
+} -cleanup {
+    file delete [file join [temporaryDirectory] short_process.tcl] [file join [temporaryDirectory] cut_crossings.tcl]
+} -match glob -result {{TERBIK {*short_process.tcl has no corner ss_hot}} {TERBIK {*cut_crossings.tcl has no corner tt_hv}} {TERBIK {the process parameters have no corner ff_hot_lv}}}
+
+test readpath-3.8 {ROFF below the kit's least rhigh length, or at a res corner the kit lacks, fails} -body {
+    list [failure {terbik::readpath::resistor_size 300}] \
+        [dict get [terbik::readpath::resistor_size 554.6] l] \
+        [failure {dict with terbik::corners {}; terbik::readpath::resistor_ohm {w 2.0 l 1.0} nocorner}]
+} -match glob -result {{TERBIK {ROFF of 300 Ohm needs an rhigh * um long at 2.0 um wide, below the kit's 0.5 um}} 0.670 {TERBIK {unknown corner 'nocorner'*}}}
+
+# The hand resistance of ROFF against a DC run of the kit's rhigh at four
+# corners: tt, the two temperature ends and both resistor corners. A
+# swapped temperature coefficient or the width without its narrowing
+# falls outside 0.5%.
+test readpath-3.9 {the hand rhigh resistance agrees with a DC run of the kit's model within 0.5%} -body {
+    set dir [file join [temporaryDirectory] rhigh]
+    file delete -force $dir
+    file mkdir $dir
+    set result {}
+    foreach corner {tt tt_cold ss_hot ff_cold} {
+        set deck [join [list "* rhigh at $corner" [terbik::model_lines $corner] "v1 a 0 0.1" \
+            "xr a 0 0 rhigh w=2e-6 l=0.67e-6 m=1 b=0" ".control" "op" "let r_dc = 0.1 / (-i(v1))" "print r_dc" ".endc" ".end"] \n]
+        terbik::write_file [file join $dir $corner.sp] $deck\n
+        terbik::write_spiceinit $dir
+        set output [terbik::ngspice [file join $dir $corner.sp]]
+        regexp {r_dc\s*=\s*(\S+)} $output -> simulated
+        set hand [terbik::readpath::resistor_ohm {w 2.0 l 0.67} $corner]
+        lappend result [expr {abs($hand / $simulated - 1.0) < 0.005}]
+    }
+    set result
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] rhigh]
+} -result {1 1 1 1}
 
 test readpath-3.4 {a missing or garbled process file fails} -body {
     list [failure {terbik::readpath::main [list --process [file join [temporaryDirectory] none.tcl] --hand-only \
@@ -99,15 +202,7 @@ test readpath-3.5 {the hand-only sizing writes a design that reads back} -body {
     list [lsort [dict keys $sizes]] [dict get $sizes mnrd2 l]
 } -cleanup {
     file delete $path
-} -output {*} -match glob -result {{mni mnl mnrd1 mnrd2 mpc mpi mpl} 0.500}
-
-proc design_file {name text} {
-    set path [file join [temporaryDirectory] $name]
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
-    return $path
-}
+} -output {*} -match glob -result {{mni mnl mnrd1 mnrd2 mpc mpi mpl roff} 0.500}
 
 test readpath-4.1 {a sizes file without a device, with a garbled size or under the kit's minimum fails} -body {
     set missing [design_file missing.tcl "set sizes {[dict remove [sizes] mpc]}"]
@@ -123,12 +218,28 @@ test readpath-4.1 {a sizes file without a device, with a garbled size or under t
     }
 } -match glob -result {{TERBIK {*missing.tcl has no size for mpc}} {TERBIK {*mnrd1 w is '1.2x'*}} {TERBIK {*mni is below the kit's minimum*}} {TERBIK {*mni is below the kit's minimum*}} {TERBIK {*nothing.tcl not found}}}
 
-test readpath-4.2 {the committed design of the read path reads and passes its own check at its recorded trip} -body {
+test readpath-4.2 {the committed design of the read path reads, and its recorded least margin over the corners holds} -body {
     set path [file join $root design rdsense.tcl]
     set sizes [terbik::read_rdsense_sizes $path]
-    list [regexp {trimmed in \d+ rounds to a trip point of (\d+) Ohm} [terbik::read_file $path] -> recorded] \
-        [terbik::readpath::check $sizes $recorded]
-} -result {1 {}}
+    list [regexp {least margin ([0-9.]+) sigma to R_(AP|P) at ([a-z_]+)} [terbik::read_file $path] -> margin state corner] \
+        [expr {$margin >= $terbik::readpath::min_margin_sigma}] [expr {$corner in [terbik::readpath::corners]}] \
+        [regexp {trimmed in \d+ rounds to a middle of \d+ Ohm \(extracted layout\)} [terbik::read_file $path]] \
+        [terbik::readpath::check $sizes [trips 7906]]
+} -result {1 1 1 1 {}}
+
+test readpath-4.3 {an ROFF without its length, with a garbled width or under the kit's minimum fails} -body {
+    set nolength [design_file nolength.tcl "set sizes {[sizes roff {w 2.0}]}"]
+    set garbled [design_file garbled_roff.tcl "set sizes {[sizes roff {w 2.0x l 0.6}]}"]
+    set short [design_file short_roff.tcl "set sizes {[sizes roff {w 2.0 l 0.499}]}"]
+    set gone [design_file gone_roff.tcl "set sizes {[dict remove [sizes] roff]}"]
+    list [failure {terbik::read_rdsense_sizes $nolength}] [failure {terbik::read_rdsense_sizes $garbled}] \
+        [failure {terbik::read_rdsense_sizes $short}] [failure {terbik::read_rdsense_sizes $gone}] \
+        [dict get [terbik::read_rdsense_sizes [design_file least_roff.tcl "set sizes {[sizes roff {w 0.5 l 0.5}]}"]] roff]
+} -cleanup {
+    foreach name {nolength garbled_roff short_roff gone_roff least_roff} {
+        file delete [file join [temporaryDirectory] $name.tcl]
+    }
+} -match glob -result {{TERBIK {*nolength.tcl: roff has no l}} {TERBIK {*roff w is '2.0x'*}} {TERBIK {*roff is below the kit's minimum rhigh*}} {TERBIK {*gone_roff.tcl has no size for roff}} {w 0.5 l 0.5}}
 
 set setup [dict create netlist /nowhere/rdsense.spice corner tt vdd 1.2 dir [temporaryDirectory]]
 
@@ -206,6 +317,21 @@ test readpath-6.7 {an edge that is no positive time, or one without --trip, fail
     list [failure {terbik::readpath::main {--trip x.spice --edge 0}}] [failure {terbik::readpath::main {--edge 0.1}}]
 } -match glob -result {{TERBIK {--edge takes a positive time*}} {TERBIK {--edge takes a positive time*}}}
 
+test readpath-6.8 {the trip points of every corner fail, naming the corner, where the netlist is missing or breaks} -body {
+    set broken [design_file broken.spice ".subckt rdsense VDD VSS\n.ends"]
+    list [failure {terbik::readpath::main [list --trip [file join [temporaryDirectory] none.spice] --corner all]}] \
+        [failure {terbik::readpath::corner_trips $broken [file join [temporaryDirectory] broken] 4}] \
+        [failure {terbik::readpath::main {--trip x.spice --corner all --jobs 0}}]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] broken] [file join [temporaryDirectory] broken.spice]
+} -match glob -result {{TERBIK {netlist *none.spice not found}} {TERBIK {the trip point of *broken.spice failed*tt: *ss_hot: *}} {TERBIK {--jobs '0' is not a positive count}}}
+
+test readpath-6.9 {the trim steps one ohm of ROFF for each ohm of the middle, then by the secant, within 500 Ohm} -body {
+    lmap points {{{550 7800}} {{550 7800} {444 7900}} {{550 7000}} {{550 7800} {560 7900}}} {
+        format %.1f [terbik::readpath::trim_step $points 7906]
+    }
+} -result {444.0 437.6 50.0 554.0}
+
 # The read time of the bench against a second run of the same read,
 # measured by ngspice itself from RD's own half-supply crossing to FLAG's
 # crossing of 90% of the supply. A swapped edge or a lost factor of 2
@@ -223,6 +349,8 @@ test readpath-7.1 {the read time at tt agrees with a trigger-to-target measureme
     set second [expr {[dict get [terbik::read_figures [terbik::ngspice [file join $dir run.sp]] t_trig] t_trig] * 1e9}]
     list [expr {$bench > 0.05 && $bench < 5.0}] [expr {abs($bench / $second - 1.0) < 0.05}] \
         [format "%.3f %.3f" $bench $second]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] read_time]
 } -match glob -result {1 1 *}
 
 cleanupTests

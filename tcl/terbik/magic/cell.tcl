@@ -1,8 +1,10 @@
 # Places the two rows of a cell. Each column holds an NMOS item below and a
 # PMOS item above, either of which may be "-". An item is
-#   {mos NAME TYPE W L NF DRAIN GATE SOURCE}  or  {tap NET}
+#   {mos NAME TYPE W L NF DRAIN GATE SOURCE},  {tap NET}  or
+#   {res NAME TYPE W L TOP BOTTOM}, a kit resistor in the NMOS row
 # NMOS gates face up and PMOS gates face down, into the channel between the
-# rows. Drains are the even contacts of a device, sources the odd ones.
+# rows. Drains are the even contacts of a device, sources the odd ones. A
+# resistor's top end goes to a channel track, as a gate does.
 # Options: wells {PWELL_NET NWELL_NET} labels the two wells with the body
 # nets, which a cell without taps has as ports without a spine; packed 1
 # puts each spine near its net and shares tracks between nets whose spans
@@ -23,9 +25,9 @@ proc ::draw::cell {cell columns ports {options {}}} {
     load $cell -silent
     set widths [column_widths $columns $drawn]
     lassign [row_heights $columns $drawn] nmos_top pmos_height
-    lassign [column_centres $columns $widths $gap] placed taps right
+    lassign [column_centres $columns $widths $gap] placed resistors taps right
     set groups [channel_groups $columns]
-    set reach [terminal_reach $placed $taps $drawn]
+    set reach [terminal_reach [concat $placed $resistors] $taps $drawn]
 
     # spines join the groups of a net and carry its port
     set spines [spines $cell $reach $ports $wells $right $packed]
@@ -38,7 +40,7 @@ proc ::draw::cell {cell columns ports {options {}}} {
     }
     lassign [track_heights $groups $lanes $nmos_top $pmos_height] track_y bottom top pmos_bottom pmos_top
 
-    set points [place_devices $cell $placed $drawn $pmos_bottom]
+    set points [place_devices $cell [concat $placed $resistors] $drawn $pmos_bottom]
     set pwell_active [nmos_actives $placed $drawn]
     lassign [row_taps $taps $pmos_bottom] tap_actives tap_points
     lappend pwell_active {*}$tap_actives
@@ -62,12 +64,20 @@ proc ::draw::cell_devices {cell columns} {
     set drawn {}
     foreach column $columns {
         foreach side {n p} item $column {
-            if {[lindex $item 0] ne "mos"} {
-                continue
+            switch -- [lindex $item 0] {
+                mos {
+                    lassign $item kind name type w l nf drain gate source
+                    set facing [expr {$side eq "n" ? "top" : "bottom"}]
+                    dict set drawn $name [transistor ${cell}_$name $type $w $l $nf $facing]
+                }
+                res {
+                    lassign $item kind name type w l top bottom
+                    if {$side ne "n"} {
+                        error "$cell: resistor $name is not in the NMOS row"
+                    }
+                    dict set drawn $name [resistor ${cell}_$name $type $w $l]
+                }
             }
-            lassign $item kind name type w l nf drain gate source
-            set facing [expr {$side eq "n" ? "top" : "bottom"}]
-            dict set drawn $name [transistor ${cell}_$name $type $w $l $nf $facing]
         }
     }
     return $drawn
@@ -79,7 +89,7 @@ proc ::draw::column_widths {columns drawn} {
         set width 0.0
         foreach item $column {
             switch -- [lindex $item 0] {
-                mos {
+                mos - res {
                     lassign [dict get $drawn [lindex $item 1] box] x1 y1 x2 y2
                     set width [expr {max($width, $x2 - $x1)}]
                 }
@@ -100,7 +110,7 @@ proc ::draw::row_heights {columns drawn} {
     set pmos_height 0.0
     foreach column $columns {
         lassign $column nitem pitem
-        if {[lindex $nitem 0] eq "mos"} {
+        if {[lindex $nitem 0] in {mos res}} {
             lassign [dict get $drawn [lindex $nitem 1] box] x1 y1 x2 y2
             set nmos_top [expr {max($nmos_top, $y2 - $y1)}]
         }
@@ -112,10 +122,13 @@ proc ::draw::row_heights {columns drawn} {
     return [list $nmos_top $pmos_height]
 }
 
-# Column centres of the devices and taps, and the right end of the cell.
+# Column centres of the transistors, resistors and taps, and the right end
+# of the cell. A resistor is placed as a transistor whose drain is its
+# bottom end and whose gate is its top end.
 proc ::draw::column_centres {columns widths gap} {
     set x 0.0
     set placed {}
+    set resistors {}
     set taps {}
     foreach column $columns width $widths {
         set centre [expr {$x + $width / 2.0}]
@@ -125,6 +138,10 @@ proc ::draw::column_centres {columns widths gap} {
                     lassign $item kind name type w l nf drain gate source
                     lappend placed [list $name $side $centre $drain $gate $source]
                 }
+                res {
+                    lassign $item kind name type w l top bottom
+                    lappend resistors [list $name $side $centre $bottom $top $bottom]
+                }
                 tap {
                     lappend taps [list $side $centre [lindex $item 1]]
                 }
@@ -132,7 +149,7 @@ proc ::draw::column_centres {columns widths gap} {
         }
         set x [expr {$x + $width + $gap}]
     }
-    return [list $placed $taps [expr {$x - $gap}]]
+    return [list $placed $resistors $taps [expr {$x - $gap}]]
 }
 
 # channel: gate tracks of the NMOS row, then of the PMOS row
@@ -151,6 +168,14 @@ proc ::draw::channel_groups {columns} {
                     if {$net ni [dict get $groups $group]} {
                         dict lappend groups $group $net
                     }
+                }
+            } elseif {[lindex $item 0] eq "res"} {
+                lassign $item kind name type w l top bottom
+                if {$top ni [dict get $groups nchannel]} {
+                    dict lappend groups nchannel $top
+                }
+                if {$bottom ni [dict get $groups below]} {
+                    dict lappend groups below $bottom
                 }
             } elseif {[lindex $item 0] eq "tap"} {
                 set group [expr {$side eq "n" ? "below" : "above"}]

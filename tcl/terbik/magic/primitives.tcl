@@ -15,6 +15,8 @@ namespace eval ::draw {
 
     # spines, height and width of each drawn cell, for the level above
     variable rows {}
+    # cells of kit rhigh resistors, whose GDS lacks two implant layers
+    variable rhigh_cells {}
 }
 
 proc ::draw::snap {value} {
@@ -107,6 +109,39 @@ proc ::draw::transistor {name type w l nf gate} {
     return [dict create box $box contacts $contacts gates $gates]
 }
 
+# Draws one kit resistor of one segment into a cell of its own, centred on
+# the origin, and returns its bounding box with the centres of its bottom
+# and top contacts. The top contact stands in the place of a gate, so that
+# draw::cell routes it to a channel track above the row; a stub down to a
+# track below would cross the bottom contact. bar 0 draws single contacts,
+# because the generator's contact bars fail CntB.h1 in the kit's deck.
+proc ::draw::resistor {name type w l} {
+    variable rhigh_cells
+    load $name -silent
+    box values 0 0 0 0
+    set parameters [dict merge [sg13g2::${type}_defaults] \
+        {guard 0 bar 0 vias 0 doports 1 nx 1 m 1} [list w $w l $l]]
+    sg13g2::${type}_draw $parameters
+
+    set ends {}
+    foreach label {R1 R2} {
+        if {![llength [findlabel -glob $label]]} {
+            error "generator gave $name no label $label"
+        }
+        findlabel $label
+        lassign [box values] x1 y1
+        lappend ends [list [expr {double([string map {um {}} $x1])}] \
+            [expr {double([string map {um {}} $y1])}]]
+    }
+    lassign [lsort -real -index 1 $ends] bottom top
+    set box [bbox]
+    erase labels
+    if {$type eq "rhigh"} {
+        lappend rhigh_cells $name
+    }
+    return [dict create box $box contacts [list $bottom] gates [list $top]]
+}
+
 # Tap of the given kind (psd in the substrate, nsd in an N-well) drawn into
 # the current cell, centred at x y; returns its box.
 proc ::draw::tap {kind x y} {
@@ -140,6 +175,15 @@ proc ::draw::record {cell spines height width nwells pwell_active} {
     dict set ::draw::rows $cell nwells $nwells
     dict set ::draw::rows $cell pwell_active $pwell_active
     return [dict get $::draw::rows $cell]
+}
+
+proc ::draw::write_rhigh_cells {path} {
+    variable rhigh_cells
+    set channel [open $path w]
+    foreach name [lsort -unique $rhigh_cells] {
+        puts $channel $name
+    }
+    close $channel
 }
 
 proc ::draw::write {cell dir} {

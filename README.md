@@ -1,6 +1,6 @@
 # Terbik
 
-Terbik sizes, draws and signs off a bulk built-in current sensor (BBICS) for a region guarded against laser fault injection on IHP SG13G2. Every cell uses the 1.2 V devices sg13_lv_nmos and sg13_lv_pmos only. The kit's rhigh was studied for a smaller threshold spread and is in no cell. The sensor ties every NMOS body of the guarded region to the P-well sense net `PW` and every PMOS body to the N-well sense net `NW`. The sensor sits in its own isolated P-well box (an N-well ring over a buried N layer), so `PW` is apart from the chip's substrate, and its flag latch has its bodies on `PW` and `NW` too. A photocurrent raises `PW` (or lowers `NW`) across a triode sense device until a pull device flips a latch, which holds the flag `OUT` until `RST` is asserted. The read path rdsense reads the resistive bit that keeps the tamper flag against a midpoint reference, and the laser map (`terbik map`) shows where a laser spot over the guarded region sets the flag.
+Terbik sizes, draws and signs off a bulk built-in current sensor (BBICS) for a region guarded against laser fault injection on IHP SG13G2. Every cell uses the 1.2 V devices sg13_lv_nmos and sg13_lv_pmos, and the read path one kit rhigh besides. The rhigh was also studied for a smaller threshold spread of the sensor and is in no cell of the sensor. The sensor ties every NMOS body of the guarded region to the P-well sense net `PW` and every PMOS body to the N-well sense net `NW`. The sensor sits in its own isolated P-well box (an N-well ring over a buried N layer), so `PW` is apart from the chip's substrate, and its flag latch has its bodies on `PW` and `NW` too. A photocurrent raises `PW` (or lowers `NW`) across a triode sense device until a pull device flips a latch, which holds the flag `OUT` until `RST` is asserted. The read path rdsense reads the resistive bit that keeps the tamper flag against a midpoint reference, and the laser map (`terbik map`) shows where a laser spot over the guarded region sets the flag.
 
 ## Set-up
 
@@ -51,7 +51,7 @@ The PDK is read from `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to /opt/pdk). N
 | `bin/terbik headroom` | on the extracted bbics_guard8 (or bbics_REGION with `--region REGION`), the current of the junctions that forward-bias at the hand V_trip of each well, against the hand threshold at every corner, and the capacitance of PW and NW at tt against a hand sum, into `doc/bbics_guard8_headroom.rst` (also `make headroom`). It fails where a junction current exceeds 10% of the threshold, where the hand current lies more than 20% from an operating point of the extracted block, or where the hand capacitance lies more than 20% from bench pulse_block, which it runs through `signoff sim` unless `--bench-output` names a saved output |
 | `bin/terbik dff-check` | the function bench of the flip-flop dff at tt, ss_cold and ff_hot on `build/netlist/dff.spice`, or on the netlist given with `--netlist`; it fails unless Q captures and holds both values at every corner. `--bench` is the same bench under signoff, at the run's corner on the netlist that signoff extracts, printing each figure and `fails`, the count of levels and delays past their limits |
 | `bin/terbik map` | the laser map of bbics_guard8 (`--region REGION` for another block). It flattens the block's GDS in Magic, cuts its buried layer and N-wells into patches of at most 1 um by 1 um, and sums area times the topology factor of "Laser attacks on integrated circuits: from CMOS to FD-SOI" (Eq. 2, Table I) into PW and into the substrate at every spot of a grid over the region's box and 10 um around it (at most 400 spots, `--spots N`). It bisects the block's N-well threshold, sets the map strength so that the centre spot draws it, and runs every spot on the extracted block at 1, 3 and 10 times that strength, `--jobs` runs at a time (all cores by default). At every spot (`--compare three`: the centre, over the ring and outside) it bisects the strength that just sets the flag for the spot's split of currents and lists each direct run that disagrees beyond the bisection's step. With `--doc DIR` it writes `laser_map.rst` and `laser_map.png` there. `terbik map alpha D...` prints the factor at each distance in um, and `--bench` is the map bench under signoff (39 spots at an 11 um step at the first strength, three compared) |
-| `bin/terbik readpath` | sizes the read devices of rdsense (also `make readpath`). MnRd2 is set to 1 kOhm at tt from the process file and MnRd1 made weaker by the reference (8.75 kOhm) less the geometric mean of R_P and R_AP (7.91 kOhm). The width of MnRd1 is then refined by the secant on log(W/L) until the trip point, bisected on the bit resistance of the schematic netlist at tt, lies within 0.5% of the geometric mean, and trimmed the same way on the layout, drawn and extracted for each trial, because the wiring moves the trip point. It fails, writing nothing, where MnRd1 is not the weaker device or either state keeps less than 3.5 sigma of the junction spread, and writes `design/rdsense.tcl` and the sweep of the bit resistance on the extracted layout in `build/readpath/sweep.tsv`. `--hand-only` skips both refinements, `--trip NETLIST --corner NAME` prints the trip point of a netlist and the margins of both states, and `--bench` is the read bench under signoff |
+| `bin/terbik readpath` | sizes the read devices and the offset resistor of rdsense (also `make readpath`). MnRd2 is set to 1 kOhm at tt from the process file. The offset that puts the trip point at the geometric mean of R_P and R_AP below the reference (8.75 kOhm less 7.91 kOhm) is split between a weaker MnRd1, whose on-resistance rises with temperature, and the rhigh ROFF, whose resistance falls, in the ratio that cancels the two between tt_cold and tt_hot. ROFF is then trimmed by the secant until the middle, in the logarithm, of the trip points bisected at the 7 corners and 10 crossings lies within 0.5% of the geometric mean, first on the schematic netlist and then on the layout, drawn and extracted for each trial, because the wiring moves the trip point. It fails, writing nothing, where MnRd1 is not the weaker device or where either state keeps less than 3.5 sigma of the junction spread at any corner or crossing, naming the corner and the state. It writes `design/rdsense.tcl`, and the trip points and margins of every corner in `build/readpath/corners.tsv` and the sweep of the bit resistance at tt in `build/readpath/sweep.tsv`, both on the extracted layout. `--hand-only` skips both trims and judges the hand trip points. `--trip NETLIST --corner NAME` prints the trip point of a netlist and the margins of both states, `--corner all` those of every corner and crossing and the least margin, failing where it is under 3.5 sigma, `--edge NS` sets the edges of RD and PRE, `--jobs N` the bisections run at once, and `--bench` is the read bench under signoff |
 | `make map` | `bin/terbik map --doc doc`: the full map into `doc/laser_map.rst` and `doc/laser_map.png` (needs gnuplot, outside CI) |
 | `bin/terbik crossings` | each block's shortest bench (pulse, pulse_block, pulse_guard32, the dff function bench and read with 50 samples) and the thr bench, through `signoff sim` on the extracted layouts, at the seven corners of the specification and at the ten crossings of its ranges in `terbik::crossings` (the other end of the supply, the passives against the transistors, tt at both supply ends). It writes the configurations `build/crossings/*.toml`, keeps each run under `build/crossings/runs`, and writes `crossings.rst`, `crossings.tsv` and `crossings_thresholds.png` into `--doc DIR`; `--only BENCH,...` reruns some benches, `--collect` writes the documents from the kept runs. It fails where a run gave no figure and lists every row missed |
 | `make crossings` | `bin/terbik crossings --doc doc` (needs gnuplot, outside CI) |
@@ -64,11 +64,11 @@ Files under `design`, `xschem`, `benches` and `layout` are written by these comm
 
 Each cell is drawn by Magic from `layout/CELL.tcl`, which `terbik layout` writes from the sizes in `design/bbics.tcl`. Every transistor comes from the PDK's device generator (`sg13g2::sg13_lv_nmos_draw` and `sg13g2::sg13_lv_pmos_draw`) without its Metal2 vias, in a cell of its own. The NMOS row has its gates up and the PMOS row its gates down, into a channel between them. Every contact has a Metal1 stub to a horizontal Metal2 track of its net, and a Metal3 spine over the full height joins the tracks of a net and carries its port label. The top cell bbics places bbics_fe and bbics_latch side by side and joins their equal ports with Metal4 bars.
 
-The layout writer that runs inside Magic lies in `tcl/terbik/magic`, split by what it draws, and `terbik layout` sources its files in the order of `terbik::layout::magic_files`. `primitives.tcl` holds the grid, the routing pitches and the primitives: rectangles, vias and via stacks, taps, port labels, one transistor from the kit's generator in a cell of its own, and the GDS writer. `router.tcl` places the Metal3 spines of a cell and gives each net its Metal2 track in every group, on a track of its own or, packed, on one it shares. `cell.tcl` draws a cell of two rows and the channel between them (draw::cell) and the well tap cell (draw::well_tap). `frontend.tcl` draws the front end (draw::frontend). `top.tcl` places the parts of a top cell in rows, joins their ports with Metal4 bars and Metal5 verticals, and has a box drawn around each group of parts (draw::top). `box.tcl` draws the isolated P-well box.
+The layout writer that runs inside Magic lies in `tcl/terbik/magic`, split by what it draws, and `terbik layout` sources its files in the order of `terbik::layout::magic_files`. `primitives.tcl` holds the grid, the routing pitches and the primitives: rectangles, vias and via stacks, taps, port labels, one transistor or resistor from the kit's generator in a cell of its own, and the GDS writer. `router.tcl` places the Metal3 spines of a cell and gives each net its Metal2 track in every group, on a track of its own or, packed, on one it shares. `cell.tcl` draws a cell of two rows and the channel between them (draw::cell) and the well tap cell (draw::well_tap). `frontend.tcl` draws the front end (draw::frontend). `top.tcl` places the parts of a top cell in rows, joins their ports with Metal4 bars and Metal5 verticals, and has a box drawn around each group of parts (draw::top). `box.tcl` draws the isolated P-well box.
 
 The top cell also draws the isolated P-well box (tcl/terbik/magic/box.tcl). Magic's `dnwell` (nBuLay in GDS) lies under both parts, 1.24 um past the outermost P-well active (rule nmosi.b). The N-well ring over its edge is 0.85 um wide, its inner edge 0.39 um from every P-well active (nmosi.c) or on the edge of an N-well inside the box that reaches further, with which it merges. The ring is painted as four rectangles, because N-well painted over a device would turn its diffusion. Its two N+ taps, 0.34 um wide in the middle of the ring (NW.e), sit on the left and right sides under the `NW` bar and join it through a via stack. The box enters no schematic, since the kit's `isolbox` is not a device that LVS matches. Instead the layout writer records it in `design/boxes.tcl`, and the pulse, static, region, hold and thr benches add one kit `isolbox` per box between `PW`, `NW` and the substrate. The kit's deck and LVS both pass a ring with a side missing, so the ring check guards it.
 
-The read path's sense amplifier rdsense is drawn by draw::cell with packed tracks from the sizes in `design/rdsense.tcl`, and signed off by `signoff/readpath.toml`. Unlike the sensor's cells it sits in the substrate, with every NMOS body on VSS through a P+ tap and every PMOS body on VDD through an N+ tap in its N-well. Its flag inverters on OUT and OUTB sit at the two ends, mirrored about the cross-coupled pairs. The packed tracks still couple PRE and RD more strongly into one side than the other, which moves the trip point of the extracted layout from that of the schematic; `terbik readpath` trims MnRd1 on the extracted layout for it, and `doc/rdsense.rst` gives the offset.
+The read path's sense amplifier rdsense is drawn by draw::cell with packed tracks from the sizes in `design/rdsense.tcl`, and signed off by `signoff/readpath.toml`. Unlike the sensor's cells it sits in the substrate, with every NMOS body on VSS through a P+ tap and every PMOS body on VDD through an N+ tap in its N-well. Its flag inverters on OUT and OUTB sit at the two ends, mirrored about the cross-coupled pairs. The rhigh ROFF between BITN and the drain of MnRd1 comes from the kit's generator `sg13g2::rhigh_draw` as one segment without a guard ring and with single contacts (`bar 0`), in a cell of its own and a column of its own in the NMOS row beside MnRd1, sized by the key roff. Its top end goes to a channel track as a gate does, because a stub to a track below the row would cross its bottom contact. Magic writes an rhigh without nSD (7/0) and EXTBlock (111/0), which its own GDS reader, and so LVS, needs to find the device. `terbik layout` therefore has KLayout (`klayout -b` with `tcl/terbik/klayout/implants.py`) add both over the pSD of every rhigh cell before it copies the GDS; a run without an rhigh does not call KLayout. The packed tracks still couple PRE and RD more strongly into one side than the other, which moves the trip point of the extracted layout from that of the schematic. `terbik readpath` trims ROFF on the extracted layout for it, and `doc/rdsense.rst` gives the offset.
 
 The front end bbics_fe is drawn by a procedure of its own (draw::frontend), because the rows and channel take about half the height in tracks, which a cell of four devices cannot afford. Mp0 and Mp2 share one N-well with its tap on `NW`, and Mn2 and Mn1 sit below it with the `PW` tap beside them. Its ports get Metal3 spines in the same way.
 
