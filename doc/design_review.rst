@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds every finding against the plan of the sensor and its read path, with the case that showed it, the change made and the test or run that covers it. Findings R1 to R10 come from the review of the plan before any design work. Findings S1 and S2 come from a second review of the plan and the specification. Each was tested here on the first sizing, and each names the run that gave its figures. Findings T1 to T4 come from the review of the change that put the sensor in an isolated P-well box. Findings C1 and C2 were found when CI was tried as a new user would.
+The table holds every finding against the plan of the sensor and its read path, with the case that showed it, the change made and the test or run that covers it. Findings R1 to R10 come from the review of the plan before any design work. Findings S1 and S2 come from a second review of the plan and the specification. Each was tested here on the first sizing, and each names the run that gave its figures. Findings T1 to T4 come from the review of the change that put the sensor in an isolated P-well box. Findings C1 and C2 were found when CI was tried as a new user would. Finding H1 came from a check of the read path with decks written apart from the project, at a corner that the specification's ranges allow and its three read-path corners leave out.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The table holds every finding against the plan of the sensor and its read path, 
      - A stronger read transistor in the bit branch moves the trip point to about 9.6 kOhm, which leaves the high-resistance state 2.2 sigma of margin, so read_ap_mc fails with a probability of 39% to 85%.
      - high
      - MnRd1 in the bit branch is weaker than MnRd2 by about 0.84 kOhm, which puts the trip point near 7.9 kOhm.
-     - ``terbik readpath`` sizes MnRd1 weaker and refines the trip point by bisection of the bit resistance at tt, on the schematic and then on the extracted layout (7868 Ohm at tt, 4.07 and 3.98 sigma, doc/rdsense.rst). Tests readpath-2.1 to readpath-2.3 (a trip point just inside and just past each margin, and the two read devices in both orders) and readpath-3.3 (swapped devices move the hand trip point above the reference). Rows read_ap_mc and read_p_mc in ``signoff run signoff/readpath.toml`` pass in 150 samples each. The case itself came back on the first layout, whose latch decided on RD's own edge: the extracted trip point lay at 9.59 kOhm, 2.33 sigma from R_AP, which PRE and the trim on the layout mended (doc/rdsense.rst, design history).
+     - ``terbik readpath`` sizes MnRd1 weaker and refines the trip point by bisection of the bit resistance at tt, on the schematic and then on the extracted layout (7868 Ohm at tt, 4.07 and 3.98 sigma, doc/rdsense.rst). Tests readpath-2.1 to readpath-2.3 (a trip point just inside and just past each margin, and the two read devices in both orders) and readpath-3.3 (swapped devices raise the hand trip point by twice the share of MnRd1 in the offset). Finding H1 moved part of the offset into the rhigh ROFF. Rows read_ap_mc and read_p_mc in ``signoff run signoff/readpath.toml`` pass in 150 samples each. The case itself came back on the first layout, whose latch decided on RD's own edge: the extracted trip point lay at 9.59 kOhm, 2.33 sigma from R_AP, which PRE and the trim on the layout mended (doc/rdsense.rst, design history).
    * - R3
      - Multiplying the width of Mn2 by simulated over target threshold squares the error each round. The bisection had no bracket check and a failed simulation counted as unflagged.
      - high
@@ -102,3 +102,8 @@ The table holds every finding against the plan of the sensor and its read path, 
      - medium
      - ``make`` and ``make test`` create the project's own environment build/venv with ``python3 -m venv`` and install pytest, numpy and klayout into it, and ``.ci/run`` installs Debian's python3-venv where the module is missing. The checks, pytest and the two check faults run with its python.
      - ``.ci/run`` with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME, as in the run of C1.
+   * - H1
+     - The whole offset of the read path sat in the on-resistance of MnRd1, sized at tt, and grows with temperature and at the low supply. At ss_hot (mos_ss, 1.08 V, 125 C) the extracted rdsense of dcdcb1c tripped at 6867 Ohm, 2.79 sigma from R_P against the sizing's 3.5, and 1 of 100 samples with another seed read an R_P bit as intact. tt_hot, ss_hot_hv and ff_hot_lv fell below 3.5 sigma too, and the trip point fell with slower edges of RD and PRE (7879 Ohm at 50 ps, 7645 Ohm at 1 ns, at tt).
+     - high
+     - The offset is split between a weaker MnRd1 and the rhigh ROFF in series with the bit, whose temperature coefficients cancel between tt_cold and tt_hot. ``terbik readpath`` bisects the trip point at the 7 corners and 10 crossings, trims ROFF until the middle of their spread lies at the geometric mean of R_P and R_AP, and fails naming the corner and state that keep less than 3.5 sigma. RD and PRE must have edges of at most 1 ns.
+     - ``bin/terbik readpath --trip build/extracted/rdsense.spice --corner all`` at 8a5841e: 7671 Ohm to 8131 Ohm, least margin 3.76 sigma (R_P at ss_cold), and 3.51 sigma with 1 ns edges (doc/rdsense.rst, with the three attempts before). Rows read_ap_ss_hot_mc and read_p_ss_hot_mc of signoff/readpath.toml (50 samples at ss_hot). 200 of 200 samples at ss_hot and at ss_cold with seed 4711. Tests readpath-2.1 to readpath-2.6 (a trip point just inside and past each margin at one corner, the worst of two corners in both orders, a corner without a trip point), readpath-3.6 (the hand split holds the trip point over temperature), readpath-3.7 (a process file that lacks a corner or crossing), readpath-3.9 (the hand resistance of rhigh against a DC run of the kit's model) and readpath-6.8 (a netlist that breaks fails naming the corner).
