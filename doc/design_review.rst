@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds every finding against the plan of the sensor and its read path, with the case that showed it, the change made and the test or run that covers it. Findings R1 to R10 come from the review of the plan before any design work. Findings S1 and S2 come from a second review of the plan and the specification. Each was tested here on the first sizing, and each names the run that gave its figures. Findings T1 to T4 come from the review of the change that put the sensor in an isolated P-well box. Findings C1 and C2 were found when CI was tried as a new user would. Finding H1 came from a check of the read path with decks written apart from the project, at a corner that the specification's ranges allow and its three read-path corners leave out.
+The table holds every finding against the plan of the sensor and its read path, with the case that showed it, the change made and the test or run that covers it. Findings R1 to R10 come from the review of the plan before any design work. Findings S1 and S2 come from a second review of the plan and the specification. Each was tested here on the first sizing, and each names the run that gave its figures. Findings T1 to T4 come from the review of the change that put the sensor in an isolated P-well box. Findings C1 and C2 were found when CI was tried as a new user would. Finding M1 came from reading the map's comparison against the figures of the committed map. Finding H1 came from a check of the read path with decks written apart from the project, at a corner that the specification's ranges allow and its three read-path corners leave out.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,8 @@ The table holds every finding against the plan of the sensor and its read path, 
      - high
      - The offset is split between a weaker MnRd1 and the rhigh ROFF in series with the bit, whose temperature coefficients cancel between tt_cold and tt_hot. ``terbik readpath`` bisects the trip point at the 7 corners and 10 crossings, trims ROFF until the middle of their spread lies at the geometric mean of R_P and R_AP, and fails naming the corner and state that keep less than 3.5 sigma. RD and PRE must have edges of at most 1 ns.
      - ``bin/terbik readpath --trip build/extracted/rdsense.spice --corner all`` at 8a5841e: 7671 Ohm to 8131 Ohm, least margin 3.76 sigma (R_P at ss_cold), and 3.51 sigma with 1 ns edges (doc/rdsense.rst, with the three attempts before). Rows read_ap_ss_hot_mc and read_p_ss_hot_mc of signoff/readpath.toml (50 samples at ss_hot). 200 of 200 samples at ss_hot and at ss_cold with seed 4711. Tests readpath-2.1 to readpath-2.6 (a trip point just inside and past each margin at one corner, the worst of two corners in both orders, a corner without a trip point), readpath-3.6 (the hand split holds the trip point over temperature), readpath-3.7 (a process file that lacks a corner or crossing), readpath-3.9 (the hand resistance of rhigh against a DC run of the kit's model) and readpath-6.8 (a netlist that breaks fails naming the corner).
+   * - M1
+     - The map's second method compared only three spots at 1 times K0, where the centre's threshold lies at 1.011 K0 and the outside spot's at 1.362 K0, and its row map_methods was a stretch row. A direct run whose currents were halved by a bug stays unflagged at all three and agrees, so the check could neither catch a factor of 2 nor fail CI.
+     - medium
+     - map_methods is a binding row at tt. Each compared spot is also run directly at 0.7 and 1.4 times its own bisected threshold, which a halved or doubled current puts on the wrong side, and the bench fails where a compared spot's threshold lies outside the bisection's range. Every direct run of the map goes through one procedure.
+     - Faults map_direct_halved and map_direct_doubled of signoff/bbics.toml (the direct runs' currents halved and doubled, the bisections untouched): ``signoff sim signoff/bbics.toml map`` on patched copies of this change gave 3 and 6 disagreements, against 0 on the design. Tests map-10.1 to map-10.4. A patch that swaps the PW and substrate faces of the direct runs (tests/faults/map_faces_swapped.patch) is not caught: it gave 0 disagreements and the same 15.38% flagged, because both faces draw their current out of NW and the N-well threshold follows their sum. It stays a listed miss and no [[fault]].

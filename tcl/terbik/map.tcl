@@ -27,6 +27,11 @@ namespace eval ::terbik::map {
     variable bracket {0.25 40.0}
     variable bisect_steps 8
 
+    # Each compared spot is also run directly at these multiples of its own
+    # bisected threshold. A direct run whose currents were halved or
+    # doubled lands on the wrong side of the threshold at one of them.
+    variable check_factors {0.7 1.4}
+
     # the NW threshold that sets the map strength, in A
     variable threshold_range {1e-5 1e-3}
     variable threshold_steps 10
@@ -693,6 +698,7 @@ proc ::terbik::map::map {setup geometry strengths compare jobs} {
     variable threshold_steps
     variable bracket
     variable bisect_steps
+    variable check_factors
     set flags [dict create]
     set bisections [dict create]
     set dir [dict get $setup dir]
@@ -734,12 +740,17 @@ proc ::terbik::map::map {setup geometry strengths compare jobs} {
     }
     foreach times $strengths {
         dict for {key spot} $spots {
-            lassign [dict get $currents $key] pw substrate
-            set k [expr {$strength * $times}]
-            set title [format "map spot %s at %.3f, %.3f um, %g times the map strength: %.6g A into PW, %.6g A into the substrate" \
-                $key {*}$spot $times [expr {$k * $pw}] [expr {$k * $substrate}]]
-            pool::submit [file join $dir spots ${key}_x$times] [deck $setup [expr {$k * $pw}] [expr {$k * $substrate}] $title] \
-                [list ::terbik::map::record $key/$times]
+            direct_submit $setup $key $spot [dict get $currents $key] $strength $times x$times $times
+        }
+    }
+    pool::run $jobs
+
+    # every compared spot whose threshold the bisection bracketed, once
+    # more just under and over that threshold
+    set around [check_times $checked $compare]
+    dict for {key times_list} $around {
+        foreach times $times_list factor $check_factors {
+            direct_submit $setup $key [dict get $spots $key] [dict get $currents $key] $strength $times t$factor t$factor
         }
     }
     pool::run $jobs
@@ -747,19 +758,60 @@ proc ::terbik::map::map {setup geometry strengths compare jobs} {
     set disagree {}
     foreach key $checked {
         set result [bisect_result $key]
+        set runs {}
         foreach times $strengths {
-            if {![dict exists $flags $key/$times] || [dict get $flags $key/$times] eq "void"
+            lappend runs $times $times
+        }
+        if {[dict exists $around $key]} {
+            foreach times [dict get $around $key] factor $check_factors {
+                lappend runs t$factor $times
+            }
+        }
+        foreach {tag times} $runs {
+            if {![dict exists $flags $key/$tag] || [dict get $flags $key/$tag] eq "void"
                     || [lindex $result 0] eq "void"} {
                 continue
             }
-            if {![agrees $result $times [dict get $flags $key/$times]]} {
-                lappend disagree [list $key $times [dict get $flags $key/$times] $result]
+            if {![agrees $result $times [dict get $flags $key/$tag]]} {
+                lappend disagree [list $key $times [dict get $flags $key/$tag] $result]
             }
         }
     }
     return [dict create threshold $threshold strength $strength spots $spots currents $currents \
         flags $flags checked $checked results [dict filter $bisections script {key value} {expr {$key in $checked}}] \
-        disagree $disagree]
+        around $around disagree $disagree]
+}
+
+# One direct run of a spot at times the map strength, its flag recorded
+# under the spot and tag. Every direct run of the map goes through here.
+proc ::terbik::map::direct_submit {setup key spot currents strength times folder tag} {
+    lassign $currents pw substrate
+    set k [expr {$strength * $times}]
+    set title [format "map spot %s at %.3f, %.3f um, %g times the map strength: %.6g A into PW, %.6g A into the substrate" \
+        $key {*}$spot $times [expr {$k * $pw}] [expr {$k * $substrate}]]
+    pool::submit [file join [dict get $setup dir] spots ${key}_$folder] \
+        [deck $setup [expr {$k * $pw}] [expr {$k * $substrate}] $title] [list ::terbik::map::record $key/$tag]
+}
+
+# The strengths, in multiples of the map strength, at check_factors times
+# the threshold of each compared spot. A spot whose bisection did not
+# bracket its threshold has none, and with three spots compared, as in
+# the bench, that fails, because its check could not run.
+proc ::terbik::map::check_times {checked compare} {
+    variable check_factors
+    set around [dict create]
+    foreach key $checked {
+        set result [bisect_result $key]
+        if {[lindex $result 0] ne "between"} {
+            if {$compare eq "three"} {
+                terbik::fail "the threshold at spot $key lies [describe $result], so it cannot be checked at [join $check_factors { and }] times itself"
+            }
+            continue
+        }
+        set threshold [expr {sqrt([lindex $result 1] * [lindex $result 2])}]
+        dict set around $key [lmap factor $check_factors {expr {$factor * $threshold}}]
+    }
+    return $around
 }
 
 # share of grid spots flagged at one strength, in %
@@ -831,6 +883,10 @@ proc ::terbik::map::print_figures {result geometry strengths} {
             default {puts [format "threshold_%s_x = %.4g" $key [expr {sqrt([lindex $outcome 1] * [lindex $outcome 2])}]]}
         }
     }
+    dict for {key times_list} [dict get $result around] {
+        puts [format "# spot %s also run at %s times the map strength, %s times its threshold" \
+            $key [join [lmap times $times_list {format %.4g $times}] " and "] [join $terbik::map::check_factors " and "]]
+    }
     foreach miss [dict get $result disagree] {
         lassign $miss key times flag outcome
         puts "# disagreement: spot $key at $times times the map strength [expr {$flag ? {set} : {did not set}}] the flag, with the bisected threshold [describe $outcome]"
@@ -839,10 +895,14 @@ proc ::terbik::map::print_figures {result geometry strengths} {
 }
 
 proc ::terbik::map::write_table {path result geometry strengths} {
-    set lines [list "# spot x_um y_um pw_um2 substrate_um2 [join [lmap times $strengths {set _ flag_x$times}]]"]
+    set lines [list "# spot x_um y_um pw_um2 substrate_um2 threshold_x [join [lmap times $strengths {set _ flag_x$times}]]"]
     dict for {key spot} [dict get $result spots] {
         lassign [dict get $result currents $key] pw substrate
-        set line [format "%s %.3f %.3f %.5g %.5g" $key {*}$spot $pw $substrate]
+        set threshold -
+        if {[dict exists $result results $key]} {
+            set threshold [threshold_text [dict get $result results $key result]]
+        }
+        set line [format "%s %.3f %.3f %.5g %.5g %s" $key {*}$spot $pw $substrate $threshold]
         foreach times $strengths {
             append line " " [expr {[dict exists $result flags $key/$times] ? [dict get $result flags $key/$times] : "-"}]
         }
@@ -1074,6 +1134,18 @@ proc ::terbik::map::half_distance {} {
         }
     }
     terbik::fail "alpha does not fall to half within 100 um"
+}
+
+# a spot's bisected threshold in multiples of the map strength, as the
+# table gives it: the middle of the last bracket, or <X and >X outside it
+proc ::terbik::map::threshold_text {outcome} {
+    switch -- [lindex $outcome 0] {
+        below {return "<[lindex $outcome 1]"}
+        above {return ">[lindex $outcome 1]"}
+        between {return [format %.5g [expr {sqrt([lindex $outcome 1] * [lindex $outcome 2])}]]}
+        void {return void}
+    }
+    terbik::fail "bisection result '$outcome' is none of below, above, between or void"
 }
 
 proc ::terbik::map::describe {outcome} {

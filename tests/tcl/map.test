@@ -345,6 +345,45 @@ test map-9.7 {the bench stops on a voided run, the full map records it} -body {
     list $strict [llength $::terbik::map::pool::failures] $::got
 } -result {1 1 void}
 
+# A compared spot is run again at 0.7 and 1.4 times its own threshold.
+# A direct run whose currents were halved or doubled lands on the wrong
+# side there, while at 1 K0 against a threshold of 1.362 K0 (the outside
+# spot of the committed map) a halved one agrees.
+test map-10.1 {the check runs sit at 0.7 and 1.4 times each bracketed threshold} -body {
+    set ::terbik::map::bisections [dict create centre {result {between 1.0 1.02}} ring {result {between 2.0 2.04}}]
+    set around [terbik::map::check_times {centre ring} three]
+    lmap key {centre ring} {
+        lmap times [dict get $around $key] {format %.4f $times}
+    }
+} -result [list [list [format %.4f [expr {0.7 * sqrt(1.02)}]] [format %.4f [expr {1.4 * sqrt(1.02)}]]] \
+    [list [format %.4f [expr {0.7 * sqrt(2.0 * 2.04)}]] [format %.4f [expr {1.4 * sqrt(2.0 * 2.04)}]]]]
+
+test map-10.2 {a spot whose threshold lies outside the range fails the bench's check and is passed over in the full map} -body {
+    set ::terbik::map::bisections [dict create centre {result {between 1.0 1.02}} outside {result {above 40.0}}]
+    list [failure {terbik::map::check_times {centre outside} three}] \
+        [dict keys [terbik::map::check_times {centre outside} all]]
+} -match glob -result {{TERBIK {the threshold at spot outside lies above 40.0 K0, so it cannot be checked at 0.7 and 1.4 times itself}} centre}
+
+test map-10.3 {a direct run with its currents halved or doubled disagrees at one of the check strengths, while at 1 K0 a halved one agrees} -body {
+    set result {between 1.35 1.375}
+    set threshold [expr {sqrt(1.35 * 1.375)}]
+    set found {}
+    foreach scale {1.0 0.5 2.0} {
+        set row {}
+        foreach times [list [expr {0.7 * $threshold}] [expr {1.4 * $threshold}] 1.0] {
+            # the flag of a run that draws scale times the currents it should
+            lappend row [terbik::map::agrees $result $times [expr {$scale * $times >= $threshold}]]
+        }
+        lappend found $row
+    }
+    set found
+} -result {{1 1 1} {1 0 1} {0 1 0}}
+
+test map-10.4 {the table gives each compared spot's threshold as the middle of its bracket, or outside the range} -body {
+    list [terbik::map::threshold_text {between 1.0 1.21}] [terbik::map::threshold_text {above 40.0}] \
+        [terbik::map::threshold_text {below 0.25}] [failure {terbik::map::threshold_text {near 1}}]
+} -result {1.1 >40.0 <0.25 {TERBIK {bisection result 'near 1' is none of below, above, between or void}}}
+
 test map-9.3 {alpha from the command line, and none given fails} -body {
     list [exec [file join $root bin terbik] map alpha 0 1] \
         [catch {exec [file join $root bin terbik] map alpha} message] [string match "*no distance given*" $message]

@@ -50,7 +50,7 @@ The PDK is read from `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to /opt/pdk). N
 | `make block REGION=guard32` | the weekly flow for one region: first the run's name into `build/block/REGION/run_name.txt` (`make block-run-name`), before the flow rewrites any committed file, then its layout and netlist, `terbik region`, `terbik size --region`, the block's netlists and layout, the region check, `terbik headroom --region`, the whole `signoff run signoff/bbics.toml` and `terbik datasheet`. It ends with the verdict line of `signoff run` and exits with its status |
 | `bin/terbik headroom` | on the extracted bbics_guard8 (or bbics_REGION with `--region REGION`), the current of the junctions that forward-bias at the hand V_trip of each well, against the hand threshold at every corner, and the capacitance of PW and NW at tt against a hand sum, into `doc/bbics_guard8_headroom.rst` (also `make headroom`). It fails where a junction current exceeds 10% of the threshold, where the hand current lies more than 20% from an operating point of the extracted block, or where the hand capacitance lies more than 20% from bench pulse_block, which it runs through `signoff sim` unless `--bench-output` names a saved output |
 | `bin/terbik dff-check` | the function bench of the flip-flop dff at tt, ss_cold and ff_hot on `build/netlist/dff.spice`, or on the netlist given with `--netlist`; it fails unless Q captures and holds both values at every corner. `--bench` is the same bench under signoff, at the run's corner on the netlist that signoff extracts, printing each figure and `fails`, the count of levels and delays past their limits |
-| `bin/terbik map` | the laser map of bbics_guard8 (`--region REGION` for another block). It flattens the block's GDS in Magic, cuts its buried layer and N-wells into patches of at most 1 um by 1 um, and sums area times the topology factor of "Laser attacks on integrated circuits: from CMOS to FD-SOI" (Eq. 2, Table I) into PW and into the substrate at every spot of a grid over the region's box and 10 um around it (at most 400 spots, `--spots N`). It bisects the block's N-well threshold, sets the map strength so that the centre spot draws it, and runs every spot on the extracted block at 1, 3 and 10 times that strength, `--jobs` runs at a time (all cores by default). At every spot (`--compare three`: the centre, over the ring and outside) it bisects the strength that just sets the flag for the spot's split of currents and lists each direct run that disagrees beyond the bisection's step. With `--doc DIR` it writes `laser_map.rst` and `laser_map.png` there. `terbik map alpha D...` prints the factor at each distance in um, and `--bench` is the map bench under signoff (39 spots at an 11 um step at the first strength, three compared) |
+| `bin/terbik map` | the laser map of bbics_guard8 (`--region REGION` for another block). It flattens the block's GDS in Magic, cuts its buried layer and N-wells into patches of at most 1 um by 1 um, and sums area times the topology factor of "Laser attacks on integrated circuits: from CMOS to FD-SOI" (Eq. 2, Table I) into PW and into the substrate at every spot of a grid over the region's box and 10 um around it (at most 400 spots, `--spots N`). It bisects the block's N-well threshold, sets the map strength so that the centre spot draws it, and runs every spot on the extracted block at 1, 3 and 10 times that strength, `--jobs` runs at a time (all cores by default). At every spot (`--compare three`: the centre, over the ring and outside) it bisects the strength that just sets the flag for the spot's split of currents and lists each direct run that disagrees beyond the bisection's step. Each compared spot whose threshold the bisection brackets is run directly once more at 0.7 and 1.4 times that threshold, where a direct run that drew half or twice its currents would disagree, and with three spots compared a spot whose threshold lies outside the bisection's range fails. The table `spots.tsv` in the work folder gives each compared spot's threshold. With `--doc DIR` it writes `laser_map.rst` and `laser_map.png` there. `terbik map alpha D...` prints the factor at each distance in um, and `--bench` is the map bench under signoff (39 spots at an 11 um step at the first strength, three compared) |
 | `bin/terbik readpath` | sizes the read devices and the offset resistor of rdsense (also `make readpath`). MnRd2 is set to 1 kOhm at tt from the process file. The offset that puts the trip point at the geometric mean of R_P and R_AP below the reference (8.75 kOhm less 7.91 kOhm) is split between a weaker MnRd1, whose on-resistance rises with temperature, and the rhigh ROFF, whose resistance falls, in the ratio that cancels the two between tt_cold and tt_hot. ROFF is then trimmed by the secant until the middle, in the logarithm, of the trip points bisected at the 7 corners and 10 crossings lies within 0.5% of the geometric mean, first on the schematic netlist and then on the layout, drawn and extracted for each trial, because the wiring moves the trip point. It fails, writing nothing, where MnRd1 is not the weaker device or where either state keeps less than 3.5 sigma of the junction spread at any corner or crossing, naming the corner and the state. It writes `design/rdsense.tcl`, and the trip points and margins of every corner in `build/readpath/corners.tsv` and the sweep of the bit resistance at tt in `build/readpath/sweep.tsv`, both on the extracted layout. `--hand-only` skips both trims and judges the hand trip points. `--trip NETLIST --corner NAME` prints the trip point of a netlist and the margins of both states, `--corner all` those of every corner and crossing and the least margin, failing where it is under 3.5 sigma, `--edge NS` sets the edges of RD and PRE, `--jobs N` the bisections run at once, and `--bench` is the read bench under signoff |
 | `make map` | `bin/terbik map --doc doc`: the full map into `doc/laser_map.rst` and `doc/laser_map.png` (needs gnuplot, outside CI) |
 | `bin/terbik crossings` | each block's shortest bench (pulse, pulse_block, pulse_guard32, the dff function bench and read with 50 samples) and the thr bench, through `signoff sim` on the extracted layouts, at the seven corners of the specification and at the ten crossings of its ranges in `terbik::crossings` (the other end of the supply, the passives against the transistors, tt at both supply ends). It writes the configurations `build/crossings/*.toml`, keeps each run under `build/crossings/runs`, and writes `crossings.rst`, `crossings.tsv` and `crossings_thresholds.png` into `--doc DIR`; `--only BENCH,...` reruns some benches, `--collect` writes the documents from the kept runs. It fails where a run gave no figure and lists every row missed |
