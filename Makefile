@@ -6,16 +6,21 @@ export PDK_ROOT ?= /opt/pdk
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all build size netlists layouts venv check-region signoff test process characterise headroom stretch map crossings readpath block block-run-name clean
+.PHONY: all build config size netlists layouts venv check-region signoff test process characterise headroom stretch map crossings readpath block block-run-name lab-block clean
 
 all: build signoff
 
-build: netlists layouts
+build: config netlists layouts
+
+# signoff/regions.toml from the region files in regions/, before any
+# extraction, because signoff extracts only the cells it lists
+config:
+	$(TERBIK) config
 
 size:
 	$(TERBIK) size
 
-netlists: size
+netlists: size config
 	$(TERBIK) schematic
 
 layouts: size
@@ -98,6 +103,9 @@ stretch:
 # the verdict of signoff run and its status.
 REGION ?= guard8
 BLOCK_LOG := build/block/$(REGION)
+ifdef REGION_FILE
+block: lab-block
+else
 block: block-run-name venv
 	$(TERBIK) schematic
 	$(TERBIK) layout --cells $(REGION)
@@ -117,6 +125,50 @@ block: block-run-name venv
 		$(TERBIK) datasheet $(REGION) --region-check $(BLOCK_LOG)/region_check.txt \
 			--signoff-run "$$run" || status=1; \
 		tail -n 1 $(BLOCK_LOG)/signoff.log; exit $$status
+endif
+
+# A lab's region from a file outside the repository: the same flow, with
+# everything it writes under build/block/NAME, where NAME is the file's
+# name, and its own configuration there. No committed file changes. The
+# configuration keeps guard8 beside the lab's region, because the locked
+# block rows and the map read bbics_guard8.
+LAB_NAME := $(basename $(notdir $(REGION_FILE)))
+LAB := build/block/$(LAB_NAME)
+LAB_DESIGN := $(LAB)/design
+LAB_FILES := --design $(LAB_DESIGN)/bbics.tcl --boxes $(LAB_DESIGN)/boxes.tcl
+LAB_CONFIG := $(LAB)/bbics-$(LAB_NAME).toml
+lab-block: venv
+	test -f "$(REGION_FILE)" || { echo "REGION_FILE '$(REGION_FILE)' not found"; exit 1; }
+	rm -rf $(LAB) && mkdir -p $(LAB_DESIGN)
+	$(TERBIK) run-name > $(LAB)/run_name.txt
+	cp design/*.tcl $(LAB_DESIGN)/
+	export TERBIK_REGION_FILE=$(abspath $(REGION_FILE)); set -e; \
+		$(TERBIK) config --regions guard8,$(LAB_NAME) --benches $(LAB)/benches --out $(LAB)/regions.toml \
+			--configuration $(LAB_CONFIG); \
+		$(TERBIK) schematic $(LAB_FILES) --sheets $(LAB)/xschem --benches $(LAB)/benches; \
+		$(TERBIK) layout $(LAB_FILES) --cells $(LAB_NAME) --scripts $(LAB)/layout; \
+		$(TERBIK) region $(LAB_NAME) --config $(LAB_CONFIG) --design $(LAB_DESIGN)/bbics.tcl \
+			--boxes $(LAB_DESIGN)/boxes.tcl --process $(LAB_DESIGN)/process.tcl --out $(LAB_DESIGN)/regions \
+			--work $(LAB)/region; \
+		$(TERBIK) size --region $(LAB_NAME) --design $(LAB_DESIGN) --work $(LAB)/size; \
+		$(TERBIK) layout $(LAB_FILES) --cells bbics_$(LAB_NAME) --scripts $(LAB)/layout; \
+		$(TERBIK) schematic $(LAB_FILES) --sheets $(LAB)/xschem --benches $(LAB)/benches
+	{ $(PYTHON) checks/ring.py build/gds/bbics_$(LAB_NAME).gds && \
+		$(PYTHON) checks/taps.py build/gds/bbics_$(LAB_NAME).gds; } > $(LAB)/region_check.txt 2>&1; \
+		status=$$?; cat $(LAB)/region_check.txt; exit $$status
+	export TERBIK_REGION_FILE=$(abspath $(REGION_FILE)); \
+		$(TERBIK) headroom --region $(LAB_NAME) --config $(LAB_CONFIG) --design $(LAB_DESIGN)/bbics_$(LAB_NAME).tcl \
+			--boxes $(LAB_DESIGN)/boxes.tcl --process $(LAB_DESIGN)/process.tcl \
+			--out $(LAB)/bbics_$(LAB_NAME)_headroom.rst --work $(LAB)/headroom
+	set -o pipefail; export TERBIK_REGION_FILE=$(abspath $(REGION_FILE)); \
+		run=$$(cat $(LAB)/run_name.txt) || exit 1; \
+		signoff run $(LAB_CONFIG) 2>&1 | tee $(LAB)/signoff.log; \
+		status=$$?; \
+		$(TERBIK) datasheet $(LAB_NAME) --region-check $(LAB)/region_check.txt --signoff-run "$$run" \
+			--signoff build/signoff/bbics-$(LAB_NAME) --designs $(LAB_DESIGN) --config $(LAB_CONFIG) \
+			--headroom $(LAB)/bbics_$(LAB_NAME)_headroom.rst --out $(LAB)/bbics_$(LAB_NAME).rst \
+			--work $(LAB)/datasheet || status=1; \
+		tail -n 1 $(LAB)/signoff.log; exit $$status
 
 # The name of the block's run, taken from the tree before the flow rewrites
 # any committed file, and read back when it signs off.

@@ -53,13 +53,15 @@ namespace eval terbik {
     # bench loads of PW and NW in pF, the specification's
     variable bench_loads {pw 1 nw 0.2}
 
-    # Guarded regions: rows of dff and their bits in all, and the bench of
-    # the block bbics_REGION. guard8's bench keeps the name that the locked
-    # rows of the specification give it.
-    variable regions {
-        guard8  {rows 1 bits 8 bench pulse_block}
-        guard32 {rows 4 bits 32 bench pulse_guard32}
-    }
+    # Guarded regions, read from regions/*.tcl and from the file that
+    # TERBIK_REGION_FILE names: rows of dff and their bits in all, and the
+    # bench of the block bbics_REGION
+    variable regions {}
+
+    # the sensor's cells and the ports of its own that no region may take
+    # as a name, in any case
+    variable sensor_cells {bbics bbics_fe bbics_latch}
+    variable sensor_ports {RST OUT OUTB}
 
     # the devices that a block's own design sizes; the latch is shared
     variable frontend_devices {mn2 mp2 mn1 mp0}
@@ -72,6 +74,86 @@ namespace eval terbik {
     # of one (um)
     variable rdsense_resistors {roff}
     variable rhigh_minimum {w 0.5 l 0.5}
+}
+
+# One region file NAME.tcl, read in a safe interpreter. It sets region to
+# a drawn region {rows R bits B} or an outside one {gds PATH netlist PATH
+# cell NAME}; returns {NAME SHAPE}.
+proc terbik::read_region_file {path} {
+    variable sensor_cells
+    set name [file rootname [file tail $path]]
+    if {[file extension $path] ne ".tcl" || ![regexp {^[a-z][a-z0-9_]*$} $name]} {
+        fail "$path: a region file is NAME.tcl with a name of lower-case letters, digits and _ that starts with a letter"
+    }
+    foreach taken [concat $sensor_cells dff gtap rdsense] {
+        if {[string equal -nocase $name $taken]} {
+            fail "$path: the region's name $name is the name of the project's cell $taken"
+        }
+    }
+    set shape [read_setting $path region]
+    if {[catch {dict size $shape}] || [llength $shape] % 2} {
+        fail "$path: region is not a list of keys and values"
+    }
+    if {[dict exists $shape gds] || [dict exists $shape netlist] || [dict exists $shape cell]} {
+        set keys {gds netlist cell}
+    } else {
+        set keys {rows bits}
+    }
+    dict for {key value} $shape {
+        if {$key ni $keys} {
+            fail "$path: unknown key '$key' in region (a drawn region has rows and bits, an outside one gds, netlist and cell)"
+        }
+    }
+    foreach key $keys {
+        if {![dict exists $shape $key]} {
+            fail "$path: region has no $key"
+        }
+    }
+    if {$keys eq {rows bits}} {
+        foreach key $keys {
+            set value [dict get $shape $key]
+            if {![string is integer -strict $value] || $value < 1} {
+                fail "$path: region $key is '$value', not a whole number above 0"
+            }
+        }
+        if {[dict get $shape bits] % [dict get $shape rows] != 0} {
+            fail "$path: [dict get $shape bits] bits do not fill [dict get $shape rows] equal rows"
+        }
+    } else {
+        fail "$path: $name is an outside region, which this version of the tool does not yet take"
+    }
+    return [list $name $shape]
+}
+
+# guard8's bench keeps the name that the locked rows give it
+proc terbik::bench_name {region} {
+    return [expr {$region eq "guard8" ? "pulse_block" : "pulse_$region"}]
+}
+
+# The regions of regions/ in dictionary order, then the one that
+# TERBIK_REGION_FILE names
+proc terbik::load_regions {} {
+    variable regions
+    variable root
+    set paths [lsort -dictionary [glob -nocomplain -directory [file join $root regions] *.tcl]]
+    if {[info exists ::env(TERBIK_REGION_FILE)] && $::env(TERBIK_REGION_FILE) ne ""} {
+        set extra [file normalize $::env(TERBIK_REGION_FILE)]
+        if {![file exists $extra]} {
+            fail "TERBIK_REGION_FILE names $extra, which is not there"
+        }
+        if {$extra ni [lmap path $paths {file normalize $path}]} {
+            lappend paths $extra
+        }
+    }
+    set found [dict create]
+    foreach path $paths {
+        lassign [read_region_file $path] name shape
+        if {[dict exists $found $name]} {
+            fail "$path: a region named $name is given twice"
+        }
+        dict set found $name [dict merge $shape [dict create bench [bench_name $name]]]
+    }
+    set regions $found
 }
 
 # The pulse bench and the row names of a region's block. guard8's block
@@ -609,6 +691,41 @@ proc terbik::heading {text mark} {
     return [list $text [string repeat $mark [string length $text]] ""]
 }
 
+# A signoff configuration and every file it includes, in that order, as
+# path and text pairs. An include may be one path or a list, and a path
+# may name a [vars] entry of the configuration ($NAME), which overrides
+# gives in their place.
+proc terbik::config_files {source {overrides {}}} {
+    variable root
+    set text [read_file [file join $root $source]]
+    set vars [dict create]
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp {^\s*\[} $line]} {
+            set inside [regexp {^\s*\[vars\]\s*$} $line]
+            continue
+        }
+        if {$inside && [regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*"([^"]*)"} $line -> key value]} {
+            dict set vars $key $value
+        }
+    }
+    set vars [dict merge $vars $overrides]
+    set files [list $source $text]
+    if {[regexp -line {^\s*include\s*=\s*(.*)$} $text -> value]} {
+        foreach path [regexp -all -inline {"[^"]*"} $value] {
+            set path [string trim $path \"]
+            if {[regexp {^\$([A-Za-z_][A-Za-z0-9_]*)$} $path -> name]} {
+                if {![dict exists $vars $name]} {
+                    fail "$source includes \$$name, which its \[vars\] do not set"
+                }
+                set path [dict get $vars $name]
+            }
+            lappend files {*}[config_files $path]
+        }
+    }
+    return $files
+}
+
 # The keys of every [[TABLE]] entry of the text, in their order. A line
 # of an entry that is not one key, such as an array over several lines,
 # fails rather than being copied in part.
@@ -635,3 +752,5 @@ proc terbik::toml_entries {text table what source} {
     }
     return $entries
 }
+
+terbik::load_regions

@@ -88,16 +88,10 @@ proc ::terbik::crossings::corner_entry {name} {
         "res = \"[dict get $parameters res]\"" "cap = \"$cap\"" ""]
 }
 
-# the corner names of a configuration and of the file it includes
+# the corner names of a configuration and of the files it includes
 proc ::terbik::crossings::defined_corners {source} {
     set names {}
-    set paths [list $source]
-    set text [terbik::read_file [file join $terbik::root $source]]
-    if {[regexp -line {^\s*include\s*=\s*"([^"]+)"} $text -> included]} {
-        lappend paths $included
-    }
-    foreach path $paths {
-        set text [terbik::read_file [file join $terbik::root $path]]
+    foreach {path text} [terbik::config_files $source] {
         foreach keys [terbik::toml_entries $text corner corner $path] {
             if {![dict exists $keys name] || ![regexp {^"([^"]+)"$} [dict get $keys name] -> name]} {
                 terbik::fail "$path has a corner without a name"
@@ -309,11 +303,8 @@ proc ::terbik::crossings::rows {bench} {
     if {$config eq "dff"} {
         lappend texts [config_text dff] [config_path dff]
     } else {
-        set source [dict get $sources $config]
-        set text [terbik::read_file [file join $terbik::root $source]]
-        lappend texts $text $source
-        if {[regexp -line {^\s*include\s*=\s*"([^"]+)"} $text -> included]} {
-            lappend texts [terbik::read_file [file join $terbik::root $included]] $included
+        foreach {path text} [terbik::config_files [dict get $sources $config]] {
+            lappend texts $text $path
         }
     }
     set rows {}

@@ -18,7 +18,7 @@ namespace eval ::terbik::datasheet {
 }
 
 proc ::terbik::datasheet::usage {} {
-    return "usage: terbik datasheet REGION --region-check FILE --signoff-run TEXT ?--signoff DIR? ?--netlist FILE? ?--jobs N? ?--out FILE? ?--work DIR?\n       (--signoff-run names the signoff run whose figures DIR holds, for example 'commit 7126c88')"
+    return "usage: terbik datasheet REGION --region-check FILE --signoff-run TEXT ?--signoff DIR? ?--netlist FILE? ?--jobs N? ?--out FILE? ?--work DIR? ?--designs DIR? ?--headroom FILE? ?--config FILE?\n       (--signoff-run names the signoff run whose figures DIR holds, for example 'commit 7126c88')"
 }
 
 proc ::terbik::datasheet::main {argv} {
@@ -30,6 +30,9 @@ proc ::terbik::datasheet::main {argv} {
     set options [terbik::options [dict create --region-check "" --signoff-run "" \
         --signoff [file join $terbik::root build signoff bbics] --netlist "" \
         --jobs [terbik::cores] \
+        --designs [file join $terbik::root design] \
+        --headroom [file join $terbik::root doc ${cell}_headroom.rst] \
+        --config signoff/bbics.toml \
         --out [file join $terbik::root doc $cell.rst] \
         --work [file join $terbik::root build datasheet $region]] $argv [usage]]
     set jobs [dict get $options --jobs]
@@ -49,28 +52,29 @@ proc ::terbik::datasheet::main {argv} {
     # the bisections below run on the tree as it is now
     set run [terbik::run_name]
 
-    set design_path [file join $terbik::root design $cell.tcl]
+    set designs [dict get $options --designs]
+    set design_path [file join $designs $cell.tcl]
     set design [terbik::read_design $design_path]
-    set info [terbik::region::read [file join $terbik::root design regions $region.tcl]]
-    set boxes [terbik::cell_boxes [terbik::read_boxes [file join $terbik::root design boxes.tcl]] $cell]
+    set info [terbik::region::read [file join $designs regions $region.tcl]]
+    set boxes [terbik::cell_boxes [terbik::read_boxes [file join $designs boxes.tcl]] $cell]
     if {![llength $boxes]} {
         terbik::fail "design/boxes.tcl holds no box for $cell"
     }
-    set process [terbik::model::read_process [file join $terbik::root design process.tcl]]
-    set headroom [headroom_body [file join $terbik::root doc ${cell}_headroom.rst]]
+    set process [terbik::model::read_process [file join $designs process.tcl]]
+    set headroom [headroom_body [dict get $options --headroom]]
     set signoff [dict get $options --signoff]
     set rows [read_rows [file join $signoff spec values.csv] $region]
     set area [read_area [file join $signoff report.json] $cell]
 
     set netlist [dict get $options --netlist]
     if {$netlist eq ""} {
-        set netlist [terbik::extract $cell]
+        set netlist [terbik::extract $cell [dict get $options --config]]
     }
     set netlist [file normalize $netlist]
     set ports [terbik::threshold::cell_ports $netlist $cell]
-    set thresholds [thresholds $netlist $cell $design_path $jobs [dict get $options --work]]
+    set thresholds [thresholds $netlist $cell $design_path $jobs [dict get $options --work] [file join $designs boxes.tcl]]
 
-    set sensor_boxes [terbik::cell_boxes [terbik::read_boxes [file join $terbik::root design boxes.tcl]] bbics]
+    set sensor_boxes [terbik::cell_boxes [terbik::read_boxes [file join $designs boxes.tcl]] bbics]
     set hand [dict create]
     foreach corner [dict keys $terbik::corners] {
         foreach well {pw nw} {
@@ -155,11 +159,11 @@ proc ::terbik::datasheet::read_area {path cell} {
 }
 
 # both thresholds at every corner on the extracted block, in uA
-proc ::terbik::datasheet::thresholds {netlist cell design jobs work} {
+proc ::terbik::datasheet::thresholds {netlist cell design jobs work {boxes ""}} {
     set tasks [terbik::characterise::tasks corners]
     file delete -force $work
     file mkdir $work
-    set results [terbik::characterise::run $tasks $netlist $work $jobs $design "" [list --cell $cell]]
+    set results [terbik::characterise::run $tasks $netlist $work $jobs $design $boxes [list --cell $cell]]
     set table [dict create]
     foreach corner [dict keys $terbik::corners] {
         foreach well {pw nw} {

@@ -58,7 +58,7 @@ namespace eval ::terbik::headroom {
 }
 
 proc ::terbik::headroom::usage {} {
-    return "usage: terbik headroom ?--region NAME? ?--netlist FILE? ?--bench-output FILE? ?--check CORNER? ?--design FILE? ?--boxes FILE? ?--process FILE? ?--out FILE? ?--work DIR?\n       (the block is bbics_NAME, guard8 by default, with its design in design/bbics_NAME.tcl)"
+    return "usage: terbik headroom ?--region NAME? ?--netlist FILE? ?--bench-output FILE? ?--check CORNER? ?--design FILE? ?--boxes FILE? ?--process FILE? ?--out FILE? ?--work DIR? ?--config FILE?\n       (the block is bbics_NAME, guard8 by default, with its design in design/bbics_NAME.tcl)"
 }
 
 proc ::terbik::headroom::main {argv} {
@@ -68,7 +68,7 @@ proc ::terbik::headroom::main {argv} {
         --design "" --out "" \
         --boxes [file join $terbik::root design boxes.tcl] \
         --process [file join $terbik::root design process.tcl] \
-        --work ""] $argv [usage]]
+        --config signoff/bbics.toml --work ""] $argv [usage]]
     set region [dict get $options --region]
     terbik::region $region
     set cell bbics_$region
@@ -91,7 +91,7 @@ proc ::terbik::headroom::main {argv} {
     }
     set netlist [dict get $options --netlist]
     if {$netlist eq ""} {
-        set netlist [terbik::extract $cell]
+        set netlist [terbik::extract $cell [dict get $options --config]]
     }
     set netlist [file normalize $netlist]
     set circuit [read_netlist $netlist $cell]
@@ -113,7 +113,7 @@ proc ::terbik::headroom::main {argv} {
     puts [report_check $checked]
 
     set saved [dict get $options --bench-output]
-    set figures [bench_capacitance $saved [file join $work bench.log]]
+    set figures [bench_capacitance $saved [file join $work bench.log] [dict get $options --config]]
     set run [terbik::run_name]
     set source [expr {$saved eq "" ? "run by ``signoff sim`` at $run" : "read from the saved output [file tail $saved]"}]
     set compared [compare_capacitance $capacitance $figures]
@@ -622,7 +622,7 @@ proc ::terbik::headroom::compare_block {row figures corner} {
 }
 
 # c_pw_pf and c_nw_pf of the block's pulse bench at tt
-proc ::terbik::headroom::bench_capacitance {saved log} {
+proc ::terbik::headroom::bench_capacitance {saved log {config signoff/bbics.toml}} {
     variable bench
     if {$saved ne ""} {
         set output [terbik::read_file $saved]
@@ -632,7 +632,7 @@ proc ::terbik::headroom::bench_capacitance {saved log} {
         }
         set here [pwd]
         cd $terbik::root
-        set status [catch {exec signoff sim signoff/bbics.toml $bench --corner tt 2>@1} output]
+        set status [catch {exec signoff sim $config $bench --corner tt 2>@1} output]
         cd $here
         terbik::write_file $log $output\n
         if {$status} {

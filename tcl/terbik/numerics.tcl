@@ -120,7 +120,10 @@ proc ::terbik::numerics::spec_entries {text bench source} {
 # one bench on the study's deck with the rows of the source that read it.
 # The name must come before the first table, so it follows the include
 # line.
-proc ::terbik::numerics::config_text {text name entry deck source} {
+proc ::terbik::numerics::config_text {text name entry deck source {rows ""}} {
+    if {$rows eq ""} {
+        set rows $text
+    }
     set lines {}
     set named 0
     set tables 0
@@ -146,7 +149,7 @@ proc ::terbik::numerics::config_text {text name entry deck source} {
         }
         lappend lines "$key = $value"
     }
-    foreach row [spec_entries $text [string trim [dict get $entry name] \"] $source] {
+    foreach row [spec_entries $rows [string trim [dict get $entry name] \"] $source] {
         lappend lines {} {[[spec]]}
         dict for {key value} $row {
             lappend lines "$key = $value"
@@ -346,7 +349,14 @@ proc ::terbik::numerics::study {name args} {
     set bench [dict get $options --bench]
     set made [terbik::run_name]
     set text [terbik::read_file [file join $terbik::root $config]]
-    set entry [bench_entry $text $bench $config]
+    # the block benches and their rows sit in the regions file
+    set own {}
+    foreach {path body} [terbik::config_files $config] {
+        if {![string match *.limits.toml $path]} {
+            append own $body \n
+        }
+    }
+    set entry [bench_entry $own $bench $config]
     set deck [edit_deck [read_deck [dict get $options --deck]] [dict get $options --edit]]
     if {[auto_execok signoff] eq ""} {
         terbik::fail "signoff not found on PATH"
@@ -361,8 +371,12 @@ proc ::terbik::numerics::study {name args} {
     file delete -force $dir
     terbik::write_file [file join $dir $bench.spice] $deck
     set study_config $folder/signoff.toml
+    source [file join $terbik::here config.tcl]
+    terbik::write_file [file join $terbik::root $folder regions.toml] \
+        [terbik::config::text [dict keys $terbik::regions] benches 0]
+    set study_text [regsub -line {^(\s*regions\s*=\s*)"[^"]*"} $text "\\1\"$folder/regions.toml\""]
     terbik::write_file [file join $terbik::root $study_config] \
-        [config_text $text $name $entry $folder/$bench.spice $config]
+        [config_text $study_text $name $entry $folder/$bench.spice $config $own]
     validate $study_config
 
     # a stale run folder of the same study would add its runs

@@ -19,6 +19,7 @@ namespace eval terbik {
         map        {map.tcl       terbik::map::main}
         readpath   {readpath.tcl  terbik::readpath::main}
         crossings  {crossings.tcl terbik::crossings::main}
+        config     {config.tcl    terbik::config::main}
         run-name   {common.tcl    terbik::print_run_name}
     }
 }

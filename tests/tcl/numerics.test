@@ -205,15 +205,27 @@ test numerics-5.4 {every run voided leaves nothing to compare, which fails} -bod
     fails {terbik::numerics::compare_dirs $reference [study name_all {{tt a_v 1.2}}]} "no run of reference_all with figures is left*"
 } -result ok
 
-test numerics-6.1 {the study configuration: include, its name, cells and the one bench on the new deck} -body {
+test numerics-6.1 {the study configuration: includes, its name, its regions file and the one bench on the new deck} -body {
     set text [terbik::read_file [file join $root signoff bbics.toml]]
     set entry [terbik::numerics::bench_entry $text pulse signoff/bbics.toml]
-    set config [terbik::numerics::config_text $text smoke $entry build/numerics/smoke/pulse.spice signoff/bbics.toml]
+    set study [regsub -line {^(\s*regions\s*=\s*)"[^"]*"} $text {\1"build/numerics/smoke/regions.toml"}]
+    set config [terbik::numerics::config_text $study smoke $entry build/numerics/smoke/pulse.spice signoff/bbics.toml]
     set lines [split [string trim $config] \n]
-    list [lrange $lines 0 1] [regexp {\n\[library\]\n} $config] \
-        [expr {[regexp -all {\[\[cell\]\]} $config] == [regexp -all {\[\[cell\]\]} $text]}] \
+    list [lrange $lines 0 1] [regexp {\n\[vars\]\nregions = "build/numerics/smoke/regions.toml"\n} $config] \
         [regexp -all {\[\[(bench|spec|fault)\]\]} $config] [lrange $lines end-4 end]
-} -result {{{include = "signoff/bbics.limits.toml"} {name = "numerics-smoke"}} 1 1 1 {{[[bench]]} {name = "pulse"} {deck = "build/numerics/smoke/pulse.spice"} {may_fail = ["t_pw1m_ns", "t_nw1m_ns"]} {cell = "bbics"}}}
+} -result {{{include = ["signoff/bbics.limits.toml", "$regions"]} {name = "numerics-smoke"}} 1 1 {{[[bench]]} {name = "pulse"} {deck = "build/numerics/smoke/pulse.spice"} {may_fail = ["t_pw1m_ns", "t_nw1m_ns"]} {cell = "bbics"}}}
+
+test numerics-6.5 {a block bench is found in the regions file, with its own rows and no locked ones} -body {
+    set own {}
+    foreach {path body} [terbik::config_files signoff/bbics.toml] {
+        if {![string match *.limits.toml $path]} {
+            append own $body \n
+        }
+    }
+    set entry [terbik::numerics::bench_entry $own pulse_guard32 signoff/bbics.toml]
+    list [dict get $entry cell] [lmap row [terbik::numerics::spec_entries $own pulse_guard32 signoff/bbics.toml] {dict get $row name}] \
+        [llength [terbik::numerics::spec_entries $own pulse_block signoff/bbics.toml]]
+} -result {{"bbics_guard32"} {{"detect_pw_guard32"} {"detect_nw_guard32"} {"quiet_pw_guard32"} {"quiet_nw_guard32"} {"quiet_reset_guard32"} {"delay_pw_guard32"} {"delay_nw_guard32"}} 0}
 
 test numerics-6.2 {an unknown bench, a bench without a deck, and a bench key over two lines fail} -body {
     set text [terbik::read_file [file join $root signoff bbics.toml]]

@@ -239,8 +239,8 @@ test regions-5.3 {the writers give each cell of the regions the same ports} -bod
 } -result {}
 
 # signoff extracts every listed cell with the ports of its [[cell]] entry
-test regions-5.4 {signoff/bbics.toml lists guard8, guard32 and bbics_guard32 with the writers' ports} -body {
-    set text [terbik::read_file [file join $root signoff bbics.toml]]
+test regions-5.4 {the generated signoff/regions.toml lists guard8, guard32 and their blocks with the writers' ports} -body {
+    set text [terbik::read_file [file join $root signoff regions.toml]]
     lmap cell {guard8 bbics_guard8 guard32 bbics_guard32} {
         set found [regexp "\\nname = \"$cell\"\\nports = \"(\[^\"\]*)\"" $text -> ports]
         list $found [expr {$found && $ports eq [dict get $terbik::schematic::cells $cell ports]}] \
@@ -290,5 +290,67 @@ if {$::tcltest::numTests(Failed) == 0} {
         file delete -force $dir
     }
 }
+
+# region files
+set cases [file join $root tests cases regions]
+
+test regions-7.1 {the region files of regions/ give guard8 and guard32 with their benches, in order} -body {
+    list [dict keys $terbik::regions] [dict get $terbik::regions guard8] [dict get $terbik::regions guard32]
+} -result {{guard8 guard32} {rows 1 bits 8 bench pulse_block} {rows 4 bits 32 bench pulse_guard32}}
+
+test regions-7.2 {a drawn region file reads with its name from the file} -body {
+    terbik::read_region_file [file join $cases lab16.tcl]
+} -result {lab16 {rows 2 bits 16}}
+
+test regions-7.3 {a missing, unknown or garbled key, or bits that do not fill the rows, fail with the file and the key} -body {
+    lmap name {nobits taps words uneven cut noregion} {
+        failure {terbik::read_region_file [file join $cases $name.tcl]}
+    }
+} -match glob -result {{TERBIK {*nobits.tcl: region has no bits}} {TERBIK {*taps.tcl: unknown key 'taps' in region*}} {TERBIK {*words.tcl: region rows is 'two', not a whole number above 0}} {TERBIK {*uneven.tcl: 15 bits do not fill 2 equal rows}} {TERBIK {cannot read *cut.tcl:*}} {TERBIK {cannot read *noregion.tcl: it sets no region}}}
+
+test regions-7.4 {a missing file, a name of the sensor's cells in any case, and an outside region are refused} -body {
+    list [failure {terbik::read_region_file [file join $cases none.tcl]}] \
+        [failure {terbik::read_region_file [file join $cases bbics_latch.tcl]}] \
+        [failure {terbik::read_region_file [file join $cases Bbics_Latch.tcl]}] \
+        [failure {terbik::read_region_file [file join $cases outside.tcl]}]
+} -match glob -result {{TERBIK {*none.tcl not found}} {TERBIK {*bbics_latch.tcl: the region's name bbics_latch is the name of the project's cell bbics_latch}} {TERBIK {*Bbics_Latch.tcl: a region file is NAME.tcl*}} {TERBIK {*outside.tcl: outside is an outside region, which this version of the tool does not yet take}}}
+
+test regions-7.5 {TERBIK_REGION_FILE adds a region after those of regions/, and a missing one fails} -setup {
+    set saved $terbik::regions
+} -body {
+    set ::env(TERBIK_REGION_FILE) [file join $cases lab16.tcl]
+    terbik::load_regions
+    set found [list [dict keys $terbik::regions] [dict get $terbik::regions lab16 bench]]
+    set ::env(TERBIK_REGION_FILE) [file join $cases none.tcl]
+    lappend found [failure {terbik::load_regions}]
+} -cleanup {
+    unset ::env(TERBIK_REGION_FILE)
+    set terbik::regions $saved
+} -match glob -result {{guard8 guard32 lab16} pulse_lab16 {TERBIK {TERBIK_REGION_FILE names *none.tcl, which is not there}}}
+
+# the generated configuration
+source [file join $root tcl terbik config.tcl]
+
+test regions-8.1 {signoff/regions.toml is what bin/terbik config writes from the region files} -body {
+    expr {[terbik::read_file [file join $root signoff regions.toml]] eq [terbik::config::text {guard8 guard32} benches]}
+} -result 1
+
+test regions-8.2 {a block of another region gets its bench and the seven rows under its name, guard8 none of its own} -setup {
+    set saved $terbik::regions
+} -body {
+    dict set terbik::regions lab16 {rows 2 bits 16 bench pulse_lab16}
+    set text [terbik::config::text {guard8 lab16} build/block/lab16/benches]
+    list [regexp -all {\[\[spec\]\]} $text] [regexp {name = "pulse_lab16"\ndeck = "build/block/lab16/benches/pulse_lab16.spice"} $text] \
+        [regexp {name = "delay_nw_lab16"\nfigure = "pulse_lab16.t_nw1m_ns"\nmin = 0\nmax = 5} $text] \
+        [regexp {cells = \["bbics_fe", "bbics_latch", "bbics", "guard8", "bbics_guard8", "lab16", "bbics_lab16"\]} $text] \
+        [regexp -all {name = "(detect|quiet|delay)_[a-z]+_guard8"} $text]
+} -cleanup {
+    set terbik::regions $saved
+} -result {7 1 1 1 0}
+
+test regions-8.3 {without benches only the library and the cells are written} -body {
+    set text [terbik::config::text {guard8 guard32} benches 0]
+    list [regexp -all {\[\[cell\]\]} $text] [regexp {\[\[(bench|spec)\]\]} $text]
+} -result {7 0}
 
 cleanupTests

@@ -1,0 +1,1 @@
+set region {rows 4 bits 32}

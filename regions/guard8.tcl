@@ -1,0 +1,1 @@
+set region {rows 1 bits 8}

@@ -1,0 +1,1 @@
+set shape {rows 2 bits 16}

@@ -1,0 +1,1 @@
+set region {gds lab.gds netlist lab.spice cell lab}

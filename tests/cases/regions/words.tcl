@@ -1,0 +1,1 @@
+set region {rows two bits 16}
