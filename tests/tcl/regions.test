@@ -308,12 +308,12 @@ test regions-7.3 {a missing, unknown or garbled key, or bits that do not fill th
     }
 } -match glob -result {{TERBIK {*nobits.tcl: region has no bits}} {TERBIK {*taps.tcl: unknown key 'taps' in region*}} {TERBIK {*words.tcl: region rows is 'two', not a whole number above 0}} {TERBIK {*uneven.tcl: 15 bits do not fill 2 equal rows}} {TERBIK {cannot read *cut.tcl:*}} {TERBIK {cannot read *noregion.tcl: it sets no region}}}
 
-test regions-7.4 {a missing file, a name of the sensor's cells in any case, and an outside region are refused} -body {
+test regions-7.4 {a missing file, a name of the sensor's cells, a name with capitals and an outside region are refused} -body {
     list [failure {terbik::read_region_file [file join $cases none.tcl]}] \
         [failure {terbik::read_region_file [file join $cases bbics_latch.tcl]}] \
-        [failure {terbik::read_region_file [file join $cases Bbics_Latch.tcl]}] \
+        [failure {terbik::read_region_file [file join $cases Guard9.tcl]}] \
         [failure {terbik::read_region_file [file join $cases outside.tcl]}]
-} -match glob -result {{TERBIK {*none.tcl not found}} {TERBIK {*bbics_latch.tcl: the region's name bbics_latch is the name of the project's cell bbics_latch}} {TERBIK {*Bbics_Latch.tcl: a region file is NAME.tcl*}} {TERBIK {*outside.tcl: outside is an outside region, which this version of the tool does not yet take}}}
+} -match glob -result {{TERBIK {*none.tcl not found}} {TERBIK {*bbics_latch.tcl: the region's name bbics_latch is the name of the project's cell bbics_latch}} {TERBIK {*Guard9.tcl: a region file is NAME.tcl*}} {TERBIK {*outside.tcl: outside is an outside region, which this version of the tool does not yet take}}}
 
 test regions-7.5 {TERBIK_REGION_FILE adds a region after those of regions/, and a missing one fails} -setup {
     set saved $terbik::regions
