@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds every finding against the plan of the sensor and its read path, with the case that showed it, the change made and the test or run that covers it. Findings R1 to R10 come from the review of the plan before any design work. Findings S1 and S2 come from a second review of the plan and the specification. Each was tested here on the first sizing, and each names the run that gave its figures. Findings T1 to T4 come from the review of the change that put the sensor in an isolated P-well box. Findings C1 and C2 were found when CI was tried as a new user would. Finding M1 came from reading the map's comparison against the figures of the committed map. Finding H1 came from a check of the read path with decks written apart from the project, at a corner that the specification's ranges allow and its three read-path corners leave out.
+The table holds every finding against the plan of the sensor and its read path, with the case that showed it, the change made and the test or run that covers it. Findings R1 to R10 come from the review of the plan before any design work. Findings S1 and S2 come from a second review of the plan and the specification. Each was tested here on the first sizing, and each names the run that gave its figures. Findings T1 to T4 come from the review of the change that put the sensor in an isolated P-well box. Findings C1 and C2 were found when CI was tried as a new user would. Findings U1 to U5 come from the review of regions given as files, before that change was built. Finding M1 came from reading the map's comparison against the figures of the committed map. Finding H1 came from a check of the read path with decks written apart from the project, at a corner that the specification's ranges allow and its three read-path corners leave out.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,28 @@ The table holds every finding against the plan of the sensor and its read path, 
      - medium
      - map_methods is a binding row at tt. Each compared spot is also run directly at 0.7 and 1.4 times its own bisected threshold, which a halved or doubled current puts on the wrong side, and the bench fails where a compared spot's threshold lies outside the bisection's range. Every direct run of the map goes through one procedure.
      - Faults map_direct_halved and map_direct_doubled of signoff/bbics.toml (the direct runs' currents halved and doubled, the bisections untouched): ``signoff sim signoff/bbics.toml map`` on patched copies of this change gave 3 and 6 disagreements, against 0 on the design. Tests map-10.1 to map-10.4. A patch that swaps the PW and substrate faces of the direct runs (tests/faults/map_faces_swapped.patch) is not caught: it gave 0 disagreements and the same 15.38% flagged, because both faces draw their current out of NW and the N-well threshold follows their sum. It stays a listed miss and no [[fault]].
+   * - U1
+     - ``terbik region`` extracts through ``signoff extract``, which fails for a cell that is not in library.cells ("lab1 is not in library.cells and has no [[cell]] entry"), while the plan wrote the region's configuration only after the measurement. Writing it first from the measurement would have left a refused region in a committed file.
+     - high
+     - ``make`` writes signoff/regions.toml from the files in regions/ (``bin/terbik config``) before any extraction, and signoff/bbics.toml includes it. ``terbik region`` writes only the region's loads.
+     - Test regions-8.1 (the committed signoff/regions.toml is what ``bin/terbik config`` writes) and regions-8.2 (a new region's bench and its seven rows). ``make block REGION_FILE=/tmp/lab/lab16.tcl`` (rows 2, bits 16), whose ``terbik region`` extracted lab16 through the configuration written before it. A refused region leaving every committed file unchanged was not run.
+   * - U2
+     - An outside region has no boxes in design/boxes.tcl, which only the layout writer fills, so ``terbik region`` stops, and the block would record only the sensor's box. The kit's isolbox at guard8's box gives 0.686 pF of the 0.789 pF on PW at tt, so the loads would be taken at about an eighth of the real load.
+     - high
+     - Reading each nBuLay box of an outside region from its layout is not built. An outside region file is refused with that reason.
+     - Test regions-7.4 (an outside region file is refused). The outside test case that would reproduce guard8's box and loads within 1% is not built.
+   * - U3
+     - Magic replaces a cell already in memory when a GDS read brings one of the same name, so a lab subcell named dff would replace the project's flip-flop. A region pin named RST would give the block two RST ports or join the region's reset to the flag's.
+     - high
+     - A region whose name is one of the project's cells is refused. checks/contract.py refuses a cell, subcircuit or port named, in any case, as a sensor cell or a sensor port. The renaming of an outside region's subcells on import is not built.
+     - Tests regions-7.4 (a region file named bbics_latch) and the names cases of tests/python/test_contract.py (a subcell Bbics_Latch, a subcircuit BBICS_FE, a port rst, and the names just beside them that pass).
+   * - U4
+     - Lab regions committed into the configuration would stay in CI for ever. Their layouts are outside the repository, so a clean clone fails, and each region the size of guard32 adds about 12 minutes on 2 cores.
+     - high
+     - A lab region stays outside the repository. ``make block REGION_FILE=PATH`` writes everything under build/block/NAME, with a configuration of its own there, and CI signs off only the regions in regions/.
+     - ``make block REGION_FILE=/tmp/lab/lab16.tcl`` on the tree of this change (the closing figures are in the closing note of the change), with ``git status`` checked afterwards.
+   * - U5
+     - A device outside every box, with its body on VSS, passes the ring check, the tap check, LVS and the load measurement, and a laser hit on it never reaches PW.
+     - medium
+     - checks/contract.py refuses every NMOS whose body is not PW and every PMOS whose body is not NW in the region's netlist, flattened through its subcircuits, naming the device by its path.
+     - The body cases of tests/python/test_contract.py (an NMOS on VSS inside a subcircuit, a PMOS on VDD, a body on a continuation line, an instance of an undefined subcircuit). The check does not yet run in a flow, since outside regions are not taken.

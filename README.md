@@ -36,7 +36,7 @@ The PDK is read from `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to /opt/pdk). N
 |---|---|
 | `bin/terbik process` | extracts V_T, k' and the body-effect slope of single devices at every corner into `design/process.tcl` |
 | `bin/terbik size` | sizes the sensor from the hand model and refines Mn2 and Mp2 by bisection on the schematic at tt, into `design/bbics.tcl`; `--target UA` sets the threshold (63 uA by default), `--pw-load PF` and `--nw-load PF` the well capacitance of the guarded region (1 pF and 0.2 pF by default), `--hand-only` skips the refinement. The junctions of the sensor's box, from `design/boxes.tcl`, are added to both loads |
-| `bin/terbik region CELL` | extracts the guarded region CELL through `signoff extract` (the cell must be listed in `signoff/bbics.toml`), measures the small-signal capacitance of `PW` and `NW` at every corner at 1 MHz with one kit `isolbox` per box, each well at the hand trip voltage and the other at its rail, sums the junctions on the far rail of each well, and writes `design/regions/CELL.tcl`. It stops, writing nothing, when the layout or the schematic netlist is missing, when the region has no `PW` or `NW` port or lies in no box, when the extraction fails or shorts a well to a rail (a tap on a rail inside the box), and when the capacitance at tt lies more than 20% from the hand sum of the extracted devices and the box |
+| `bin/terbik region CELL` | extracts the guarded region CELL through `signoff extract` (the cell must be listed in the configuration's regions file, `signoff/regions.toml` by default, which `--config` changes), measures the small-signal capacitance of `PW` and `NW` at every corner at 1 MHz with one kit `isolbox` per box, each well at the hand trip voltage and the other at its rail, sums the junctions on the far rail of each well, and writes `design/regions/CELL.tcl`. It stops, writing nothing, when the layout or the schematic netlist is missing, when the region has no `PW` or `NW` port or lies in no box, when the extraction fails or shorts a well to a rail (a tap on a rail inside the box), and when the capacitance at tt lies more than 20% from the hand sum of the extracted devices and the box |
 | `bin/terbik size --region CELL` | sizes the sensor against the loads of `design/regions/CELL.tcl` at every corner into `design/bbics_CELL.tcl`, which the block bbics_CELL is drawn from. The refinement solves W/L of Mn2 and Mp2 by the secant method on log(W/L). Every sizing refuses a region whose charge floor C V_trip / 60 ns at the coldest corners comes within 20% of the target, and names the floor and the number of front ends that would share it |
 | `bin/terbik schematic` | writes the xschem schematics, symbols and testbenches, and netlists them into `build/netlist` and `benches`. The front end, block and bench of each guarded region R take their sizes from `design/bbics_R.tcl` beside the file given with `--design`, and a block whose design file is missing is left out with a line that names the file. The read path's sense amplifier rdsense takes its sizes from `design/rdsense.tcl` beside it and is left out in the same way where that file is missing |
 | `bin/terbik layout` | writes the Magic scripts in `layout` and runs them into `build/gds`, and records the length and width of every isolated P-well box it draws in `design/boxes.tcl`, which the sizing and the benches read. `--cells LIST` draws the cells named and the parts of each. A block or rdsense asked for without its design file fails with the file's name, and the default set of every cell leaves such a cell out with a line that names the file |
@@ -48,6 +48,8 @@ The PDK is read from `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to /opt/pdk). N
 | `bin/terbik datasheet REGION --region-check FILE --signoff-run TEXT` | bisects both thresholds at every corner on the extracted block bbics_REGION, beside the hand model with the region's loads, and writes the block's datasheet `doc/bbics_REGION.rst` from the region file, the design file, the last `signoff run` (`build/signoff/bbics`, named by TEXT, which `make block` takes with `bin/terbik run-name` before it writes anything), the headroom report and the region check's output in FILE |
 | `bin/terbik run-name` | prints the name of a run on the tree as it is, `commit HASH`, followed by `with uncommitted changes` where a committed file outside `doc` differs from the commit. It fails where the tree has no commit or git cannot read it |
 | `make block REGION=guard32` | the weekly flow for one region: first the run's name into `build/block/REGION/run_name.txt` (`make block-run-name`), before the flow rewrites any committed file, then its layout and netlist, `terbik region`, `terbik size --region`, the block's netlists and layout, the region check, `terbik headroom --region`, the whole `signoff run signoff/bbics.toml` and `terbik datasheet`. It ends with the verdict line of `signoff run` and exits with its status |
+| `bin/terbik config` | writes `signoff/regions.toml` from the region files (also `make config`, which `make` runs first); `--regions`, `--benches` and `--out` write another regions file, and `--configuration FILE` a copy of `signoff/bbics.toml` that takes its regions from it |
+| `make block REGION_FILE=PATH` | the same flow for a lab's region file outside the repository (see "Guarded regions"), with everything it writes under `build/block/NAME` |
 | `bin/terbik headroom` | on the extracted bbics_guard8 (or bbics_REGION with `--region REGION`), the current of the junctions that forward-bias at the hand V_trip of each well, against the hand threshold at every corner, and the capacitance of PW and NW at tt against a hand sum, into `doc/bbics_guard8_headroom.rst` (also `make headroom`). It fails where a junction current exceeds 10% of the threshold, where the hand current lies more than 20% from an operating point of the extracted block, or where the hand capacitance lies more than 20% from bench pulse_block, which it runs through `signoff sim` unless `--bench-output` names a saved output |
 | `bin/terbik dff-check` | the function bench of the flip-flop dff at tt, ss_cold and ff_hot on `build/netlist/dff.spice`, or on the netlist given with `--netlist`; it fails unless Q captures and holds both values at every corner. `--bench` is the same bench under signoff, at the run's corner on the netlist that signoff extracts, printing each figure and `fails`, the count of levels and delays past their limits |
 | `bin/terbik map` | the laser map of bbics_guard8 (`--region REGION` for another block). It flattens the block's GDS in Magic, cuts its buried layer and N-wells into patches of at most 1 um by 1 um, and sums area times the topology factor of "Laser attacks on integrated circuits: from CMOS to FD-SOI" (Eq. 2, Table I) into PW and into the substrate at every spot of a grid over the region's box and 10 um around it (at most 400 spots, `--spots N`). It bisects the block's N-well threshold, sets the map strength so that the centre spot draws it, and runs every spot on the extracted block at 1, 3 and 10 times that strength, `--jobs` runs at a time (all cores by default). At every spot (`--compare three`: the centre, over the ring and outside) it bisects the strength that just sets the flag for the spot's split of currents and lists each direct run that disagrees beyond the bisection's step. Each compared spot whose threshold the bisection brackets is run directly once more at 0.7 and 1.4 times that threshold, where a direct run that drew half or twice its currents would disagree, and with three spots compared a spot whose threshold lies outside the bisection's range fails. The table `spots.tsv` in the work folder gives each compared spot's threshold. With `--doc DIR` it writes `laser_map.rst` and `laser_map.png` there. `terbik map alpha D...` prints the factor at each distance in um, and `--bench` is the map bench under signoff (39 spots at an 11 um step at the first strength, three compared) |
@@ -59,6 +61,35 @@ The PDK is read from `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to /opt/pdk). N
 | `bin/terbik numerics` | a study of bench numerics. `run NAME --bench BENCH --deck DECK` runs one bench of `signoff/bbics.toml` on DECK (a file, or `REV:PATH` as git shows it) through `signoff sim`, after each `--edit` sed expression in turn (an edit that changes nothing fails), with `--samples` (50 by default) and `--corner` passed on. It writes the study's configuration and deck, the output of signoff in `sim.log`, the figures of every run in `figures.tsv`, the runs voided by an ngspice error or a time step too small in `voids.tsv`, and the runs, voided runs and CPU time of each corner in `summary.txt`, all under `build/numerics/NAME`. `compare REF NAME` prints the largest shift of each figure between two studies over the runs that neither voided. A figure may move by 1%, one under 0.1 by 1 mV, and one in ns by 0.05 ns or 1% where that is more. It exits with status 1 where a figure moves further or is missing |
 
 Files under `design`, `xschem`, `benches` and `layout` are written by these commands and are committed. Each says in its first line which command made it, except the xschem files, whose first line is xschem's own version line. GDS, waveforms, extraction output and logs stay in `build` and are never committed.
+
+## Guarded regions
+
+A guarded region is a file NAME.tcl that sets `region`. A drawn region gives its rows of dff and its bits in all, and the region writer draws it from tapless dff rows and gtap cells inside one isolated P-well box:
+
+    set region {rows 2 bits 16}
+
+The project's own regions are the files in `regions/`. `make` first writes `signoff/regions.toml` from them (`bin/terbik config`), with the library of cells, the ports of every region and block, the bench of each block and its detection, quiet and delay rows at every corner, so that `signoff extract` finds a new region before anything is extracted. `signoff/bbics.toml` includes that file beside the locked limits, and CI signs off exactly the regions in `regions/`.
+
+A lab's region stays outside the repository. The weekly flow takes its file:
+
+    make block REGION_FILE=/path/to/lab16.tcl
+
+It reads the file through `TERBIK_REGION_FILE`, copies the design files into `build/block/lab16/design`, and writes there the region's loads, the sized front end and the boxes, under `build/block/lab16` the schematics, benches, layout scripts, the regions file and the configuration `bbics-lab16.toml` (a copy of `signoff/bbics.toml` that takes its regions from that file), the region check, the headroom report and the block's datasheet `bbics_lab16.rst`. The GDS and netlists go to `build/gds` and `build/netlist` as for every cell. It ends with the verdict of `signoff run` on that configuration and exits with its status, and no committed file changes. The configuration keeps guard8 beside the lab's region, because the locked block rows and the laser map read bbics_guard8, so the sensor's and guard8's rows run again in that sign-off.
+
+A region file is refused, with the file and the key named, when its name is not lower-case letters, digits and `_`, when it is the name of one of the project's cells (bbics, bbics_fe, bbics_latch, dff, gtap, rdsense) or of a region already read, when `region` is missing or is not a list of keys and values, when it has a key other than rows and bits, lacks one of them, gives one that is not a whole number above 0, or gives bits that do not fill the rows.
+
+An outside region, a layout and netlist that the project did not draw, is written `set region {gds PATH netlist PATH cell NAME}`. This version of the tool refuses such a file with that reason, because it does not yet import an outside layout, read its boxes or draw its block. The contract that such a region must meet is already checked by `build/venv/bin/python checks/contract.py --gds FILE --netlist FILE --cell NAME`, which prints each breach as `contract: RULE: message (place)` and exits 1, and 2 on an input it cannot read:
+
+| rule | what the region must do |
+|---|---|
+| ring | every P-well over nBuLay lies inside an unbroken ring of N-well over nBuLay at least 0.62 um wide (`checks/ring.py`) |
+| taps | no tap inside a box is on VSS or VDD (`checks/taps.py`) |
+| body | in the netlist, flattened from its subcircuit, every NMOS body is on PW and every PMOS body on NW |
+| subckt | the netlist holds the region's subcircuit, with the ports VDD, VSS, PW and NW |
+| pins | VDD, VSS, PW and NW are labelled on Metal4, each on a horizontal bar at least 2 um long that ends on the region's left edge |
+| names | no cell, subcircuit or port of the region is named, in any case, as a cell of the sensor (bbics, bbics_fe, bbics_latch) or a port of its own (RST, OUT, OUTB) |
+
+The project's guard8 meets every rule but the pins: its Metal4 bars start 0.125 um (NW) to 8.3 um (VSS) right of its left edge, which is set by its buried layer and N-well.
 
 ## Layout
 
@@ -74,7 +105,7 @@ The front end bbics_fe is drawn by a procedure of its own (draw::frontend), beca
 
 The latch units are drawn dummy, A, B, B, A, dummy in both wells, with the dummies tied to the body of their well. No cell of the sensor has a tap on VSS or VDD. The front end and the latch each have a `PW` tap and an N-well tap on `NW`. bbics_fe has no ring of its own, so that front ends can later sit inside the box of a guarded region.
 
-The guarded regions are listed in `terbik::regions` in `tcl/terbik/common.tcl`, each with its rows of dff, its bits and the bench of its block. For every region R both writers make the region cell R, the front end bbics_fe_R and the block bbics_R. bbics_fe_R is drawn and netlisted as bbics_fe is, from the sizes in `design/bbics_R.tcl`, which has the format of `design/bbics.tcl` and is written by `terbik size --region R`. Only Mn2, Mp2, Mn1 and Mp0 may differ between the two files, because every block holds the one bbics_latch of `design/bbics.tcl`, and a block design that sizes any other device differently is refused. The block places bbics_fe_R and bbics_latch in the sensor's own isolated P-well box beside the box of the region, with nBuLay 6.5 um apart.
+The guarded regions are the files `regions/NAME.tcl`, each setting `region` to its rows of dff and its bits, for example `set region {rows 1 bits 8}`. The bench of the block bbics_NAME is pulse_NAME, except guard8's, which keeps the name pulse_block that the locked rows give it. For every region R both writers make the region cell R, the front end bbics_fe_R and the block bbics_R. bbics_fe_R is drawn and netlisted as bbics_fe is, from the sizes in `design/bbics_R.tcl`, which has the format of `design/bbics.tcl` and is written by `terbik size --region R`. Only Mn2, Mp2, Mn1 and Mp0 may differ between the two files, because every block holds the one bbics_latch of `design/bbics.tcl`, and a block design that sizes any other device differently is refused. The block places bbics_fe_R and bbics_latch in the sensor's own isolated P-well box beside the box of the region, with nBuLay 6.5 um apart.
 
 | region | rows | dff | box (um) | block | bench of the block |
 |---|---|---|---|---|---|
