@@ -112,67 +112,47 @@ proc ::terbik::characterise::tasks {{only all}} {
 # in its own folder. A task may name its own design file after the shunt,
 # in place of the common one. Any failure stops the whole characterisation.
 proc ::terbik::characterise::run {tasks netlist work jobs {design ""} {boxes ""} {extra {}}} {
-    variable state
-    variable outputs
-    array unset outputs
-    set state [dict create running 0 results {} failures {}]
-    set queue $tasks
     set tool [file join $terbik::root bin terbik]
-    while {[llength $queue] || [dict get $state running]} {
-        while {[llength $queue] && [dict get $state running] < $jobs} {
-            set queue [lassign $queue task]
-            lassign $task key corner well pulse shunt own
-            set dir [file join $work [string map {/ _} $key]]
-            set command [list $tool threshold --netlist $netlist --corner $corner --well $well \
-                --pulse $pulse --shunt $shunt --dir $dir]
-            if {$own ne ""} {
-                lappend command --design $own
-            } elseif {$design ne ""} {
-                lappend command --design $design
-            }
-            if {$boxes ne ""} {
-                lappend command --boxes $boxes
-            }
-            lappend command {*}$extra
-            set channel [open "|[join [lmap word $command {list $word}] { }] 2>@1" r]
-            fconfigure $channel -blocking 0
-            set outputs($channel) ""
-            fileevent $channel readable [list ::terbik::characterise::collect $channel $key $well]
-            dict incr state running
+    set commands [dict create]
+    set wells [dict create]
+    foreach task $tasks {
+        lassign $task key corner well pulse shunt own
+        set dir [file join $work [string map {/ _} $key]]
+        set command [list $tool threshold --netlist $netlist --corner $corner --well $well \
+            --pulse $pulse --shunt $shunt --dir $dir]
+        if {$own ne ""} {
+            lappend command --design $own
+        } elseif {$design ne ""} {
+            lappend command --design $design
         }
-        vwait ::terbik::characterise::state
+        if {$boxes ne ""} {
+            lappend command --boxes $boxes
+        }
+        lappend command {*}$extra
+        dict set commands $key $command
+        dict set wells $key $well
     }
-    if {[dict size [dict get $state failures]]} {
+    set results [dict create]
+    set failures [dict create]
+    dict for {key result} [terbik::run_commands $commands $jobs] {
+        lassign $result status output
+        set well [dict get $wells $key]
+        if {$status} {
+            dict set failures $key $output
+        } elseif {![regexp "ith_${well}_ua = (\[0-9.eE+-\]+)" $output -> value] || ![string is double -strict $value]} {
+            dict set failures $key "no threshold in: [string trim $output]"
+        } else {
+            dict set results $key $value
+        }
+    }
+    if {[dict size $failures]} {
         set lines {}
-        dict for {key message} [dict get $state failures] {
+        dict for {key message} $failures {
             lappend lines "$key: $message"
         }
         terbik::fail "characterisation failed\n[join $lines \n]"
     }
-    return [dict get $state results]
-}
-
-proc ::terbik::characterise::collect {channel key well} {
-    variable state
-    variable outputs
-    append outputs($channel) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set output $outputs($channel)
-    unset outputs($channel)
-    set status [catch {close $channel} message]
-    dict incr state running -1
-    if {$status} {
-        dict set state failures $key [string trim "$output $message"]
-        return
-    }
-    if {![regexp "ith_${well}_ua = (\[0-9.eE+-\]+)" $output -> value] || ![string is double -strict $value]} {
-        dict set state failures $key "no threshold in: [string trim $output]"
-        return
-    }
-    dict set state results $key $value
+    return $results
 }
 
 proc ::terbik::characterise::value {results key} {

@@ -288,6 +288,52 @@ proc terbik::ngspice {deck} {
     return $output
 }
 
+# Runs commands, each a list of words keyed by a name, jobs at a time
+# with their output collected, and returns each one's exit status and
+# output by its name.
+namespace eval ::terbik::commands {
+    variable state
+    variable outputs
+}
+
+proc terbik::run_commands {commands jobs} {
+    upvar #0 ::terbik::commands::state state
+    array unset ::terbik::commands::outputs
+    set state [dict create running 0 done {}]
+    set queue [dict keys $commands]
+    while {[llength $queue] || [dict get $state running]} {
+        while {[llength $queue] && [dict get $state running] < $jobs} {
+            set queue [lassign $queue key]
+            set command [dict get $commands $key]
+            set channel [open "|[join [lmap word $command {list $word}] { }] 2>@1" r]
+            fconfigure $channel -blocking 0
+            set ::terbik::commands::outputs($channel) ""
+            fileevent $channel readable [list ::terbik::collect_command $channel $key]
+            dict incr state running
+        }
+        vwait ::terbik::commands::state
+    }
+    return [dict get $state done]
+}
+
+proc terbik::collect_command {channel key} {
+    upvar #0 ::terbik::commands::state state
+    upvar #0 ::terbik::commands::outputs outputs
+    append outputs($channel) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set output $outputs($channel)
+    unset outputs($channel)
+    set status [catch {close $channel} message]
+    if {$status} {
+        set output [string trim "$output $message"]
+    }
+    dict set state done $key [list $status $output]
+    dict incr state running -1
+}
+
 # the flat netlist of a cell as signoff extracts it from the layout
 proc terbik::extract {cell {config signoff/bbics.toml}} {
     variable root

@@ -483,62 +483,32 @@ proc ::terbik::readpath::trial_design {sizes dir} {
 # The trip point of a netlist at every corner and crossing, each bisected
 # by a terbik process of its own in its own folder, jobs at a time
 proc ::terbik::readpath::corner_trips {netlist work jobs {edge ""}} {
-    variable state
-    variable outputs
-    array unset outputs
-    set state [dict create running 0 trips {} failures {}]
-    set queue [corners]
     set tool [file join $terbik::root bin terbik]
-    while {[llength $queue] || [dict get $state running]} {
-        while {[llength $queue] && [dict get $state running] < $jobs} {
-            set queue [lassign $queue corner]
-            set command [list $tool readpath --trip $netlist --corner $corner --work $work]
-            if {$edge ne ""} {
-                lappend command --edge $edge
-            }
-            set channel [open "|[join [lmap word $command {list $word}] { }] 2>@1" r]
-            fconfigure $channel -blocking 0
-            set outputs($channel) ""
-            fileevent $channel readable [list ::terbik::readpath::collect $channel $corner]
-            dict incr state running
+    set commands [dict create]
+    foreach corner [corners] {
+        set command [list $tool readpath --trip $netlist --corner $corner --work $work]
+        if {$edge ne ""} {
+            lappend command --edge $edge
         }
-        vwait ::terbik::readpath::state
+        dict set commands $corner $command
     }
-    if {[dict size [dict get $state failures]]} {
-        set lines {}
-        dict for {corner message} [dict get $state failures] {
-            lappend lines "$corner: $message"
+    set lines {}
+    set trips [dict create]
+    set results [terbik::run_commands $commands $jobs]
+    foreach corner [corners] {
+        lassign [dict get $results $corner] status output
+        if {$status} {
+            lappend lines "$corner: $output"
+        } elseif {[catch {terbik::read_figures $output trip_ohm} figures]} {
+            lappend lines "$corner: $figures in: [string trim $output]"
+        } else {
+            dict set trips $corner [dict get $figures trip_ohm]
         }
+    }
+    if {[llength $lines]} {
         terbik::fail "the trip point of $netlist failed\n[join $lines \n]"
     }
-    set trips [dict create]
-    foreach corner [corners] {
-        dict set trips $corner [dict get $state trips $corner]
-    }
     return $trips
-}
-
-proc ::terbik::readpath::collect {channel corner} {
-    variable state
-    variable outputs
-    append outputs($channel) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set output $outputs($channel)
-    unset outputs($channel)
-    set status [catch {close $channel} message]
-    dict incr state running -1
-    if {$status} {
-        dict set state failures $corner [string trim "$output $message"]
-        return
-    }
-    if {[catch {terbik::read_figures $output trip_ohm} figures]} {
-        dict set state failures $corner "$figures in: [string trim $output]"
-        return
-    }
-    dict set state trips $corner [dict get $figures trip_ohm]
 }
 
 # the middle of the trip points' spread, in the logarithm
