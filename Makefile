@@ -136,7 +136,9 @@ LAB_NAME := $(basename $(notdir $(REGION_FILE)))
 LAB := build/block/$(LAB_NAME)
 LAB_DESIGN := $(LAB)/design
 LAB_FILES := --design $(LAB_DESIGN)/bbics.tcl --boxes $(LAB_DESIGN)/boxes.tcl
-LAB_CONFIG := $(LAB)/bbics-$(LAB_NAME).toml
+# named bbics in its own folder, so that the pending rows of bbics cover
+# it, and run as the variant bbics-NAME
+LAB_CONFIG := $(LAB)/bbics.toml
 lab-block: venv
 	test -f "$(REGION_FILE)" || { echo "REGION_FILE '$(REGION_FILE)' not found"; exit 1; }
 	rm -rf $(LAB) && mkdir -p $(LAB_DESIGN)
@@ -144,7 +146,7 @@ lab-block: venv
 	cp design/*.tcl $(LAB_DESIGN)/
 	export TERBIK_REGION_FILE=$(abspath $(REGION_FILE)); set -e; \
 		$(TERBIK) config --regions guard8,$(LAB_NAME) --benches $(LAB)/benches --out $(LAB)/regions.toml \
-			--configuration $(LAB_CONFIG); \
+			--configuration $(LAB_CONFIG) --name bbics-$(LAB_NAME); \
 		$(TERBIK) schematic $(LAB_FILES) --sheets $(LAB)/xschem --benches $(LAB)/benches; \
 		$(TERBIK) layout $(LAB_FILES) --cells $(LAB_NAME) --scripts $(LAB)/layout; \
 		$(TERBIK) region $(LAB_NAME) --config $(LAB_CONFIG) --design $(LAB_DESIGN)/bbics.tcl \

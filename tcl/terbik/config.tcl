@@ -20,12 +20,12 @@ namespace eval ::terbik::config {
 }
 
 proc ::terbik::config::usage {} {
-    return "usage: terbik config ?--out FILE? ?--benches DIR? ?--regions NAME,...? ?--configuration FILE?\n       (--configuration also writes a copy of signoff/bbics.toml that takes its regions from --out)"
+    return "usage: terbik config ?--out FILE? ?--benches DIR? ?--regions NAME,...? ?--configuration FILE? ?--name NAME?\n       (--configuration also writes a copy of signoff/bbics.toml, named NAME, that takes its regions from --out)"
 }
 
 proc ::terbik::config::main {argv} {
     set options [terbik::options [dict create --out [file join $terbik::root signoff regions.toml] \
-        --benches benches --regions [join [dict keys $terbik::regions] ,] --configuration ""] $argv [usage]]
+        --benches benches --regions [join [dict keys $terbik::regions] ,] --configuration "" --name ""] $argv [usage]]
     set names [split [dict get $options --regions] ,]
     foreach name $names {
         terbik::region $name
@@ -34,7 +34,11 @@ proc ::terbik::config::main {argv} {
     puts "wrote [dict get $options --out]"
     set path [dict get $options --configuration]
     if {$path ne ""} {
-        terbik::write_file $path [configuration [dict get $options --out] [file rootname [file tail $path]]]
+        set name [dict get $options --name]
+        if {$name eq ""} {
+            set name [file rootname [file tail $path]]
+        }
+        terbik::write_file $path [configuration [dict get $options --out] $name]
         puts "wrote $path"
     }
 }

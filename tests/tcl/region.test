@@ -27,7 +27,7 @@ proc scratch {name} {
 # bin/terbik works on the copy.
 proc project_copy {name} {
     set dir [scratch $name]
-    foreach folder {bin tcl design signoff tests} {
+    foreach folder {bin tcl design regions signoff tests} {
         file copy [file join $::root $folder] $dir
     }
     foreach folder {gds netlist} {

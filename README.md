@@ -74,7 +74,7 @@ A lab's region stays outside the repository. The weekly flow takes its file:
 
     make block REGION_FILE=/path/to/lab16.tcl
 
-It reads the file through `TERBIK_REGION_FILE`, copies the design files into `build/block/lab16/design`, and writes there the region's loads, the sized front end and the boxes, under `build/block/lab16` the schematics, benches, layout scripts, the regions file and the configuration `bbics-lab16.toml` (a copy of `signoff/bbics.toml` that takes its regions from that file), the region check, the headroom report and the block's datasheet `bbics_lab16.rst`. The GDS and netlists go to `build/gds` and `build/netlist` as for every cell. It ends with the verdict of `signoff run` on that configuration and exits with its status, and no committed file changes. The configuration keeps guard8 beside the lab's region, because the locked block rows and the laser map read bbics_guard8, so the sensor's and guard8's rows run again in that sign-off.
+It reads the file through `TERBIK_REGION_FILE`, copies the design files into `build/block/lab16/design`, and writes there the region's loads, the sized front end and the boxes, under `build/block/lab16` the schematics, benches, layout scripts, the regions file and the configuration `bbics.toml`, named bbics-lab16 (a copy of `signoff/bbics.toml` that takes its regions from that file, so that the pending rows of bbics cover it), the region check, the headroom report and the block's datasheet `bbics_lab16.rst`. The GDS and netlists go to `build/gds` and `build/netlist` as for every cell. It ends with the verdict of `signoff run` on that configuration and exits with its status, and no committed file changes. The configuration keeps guard8 beside the lab's region, because the locked block rows and the laser map read bbics_guard8, so the sensor's and guard8's rows run again in that sign-off.
 
 A region file is refused, with the file and the key named, when its name is not lower-case letters, digits and `_`, when it is the name of one of the project's cells (bbics, bbics_fe, bbics_latch, dff, gtap, rdsense) or of a region already read, when `region` is missing or is not a list of keys and values, when it has a key other than rows and bits, lacks one of them, gives one that is not a whole number above 0, or gives bits that do not fill the rows.
 
