@@ -1158,6 +1158,9 @@ proc ::terbik::map::doc_text {result geometry strengths run} {
     set checked [dict get $result checked]
     lappend text [format "At %s, the strength that just sets the flag for the spot's own split of currents is bisected on its logarithm, from %g to %g times K0 in %d steps, so that the last bracket spans %.1f %%. A direct run above the bracket must set the flag and one below it must not. Inside the bracket either outcome agrees. The comparison covers %d spots at each strength (%s)." \
         [expr {[dict get $run compare] eq "all" ? "every spot of the grid and at the three named below" : "three spots"}] $below $above $bisect_steps $step_pct [llength $checked] $runline] ""
+    set around [dict get $result around]
+    lappend text [format "Each of the %d spots whose threshold the bisection bracketed is also run directly at %s times that threshold, where a direct run that drew half or twice its currents would land on the wrong side. The %d spots left out have a threshold above %g K0 or below %g K0." \
+        [dict size $around] [join $terbik::map::check_factors " and "] [expr {[llength $checked] - [dict size $around]}] $above $below] ""
     set named {}
     foreach {key words} {centre "at the centre" ring "over the ring" outside "outside, at the margin's edge"} {
         if {[dict exists $result results $key]} {

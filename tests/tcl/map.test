@@ -384,6 +384,38 @@ test map-10.4 {the table gives each compared spot's threshold as the middle of i
         [terbik::map::threshold_text {below 0.25}] [failure {terbik::map::threshold_text {near 1}}]
 } -result {1.1 >40.0 <0.25 {TERBIK {bisection result 'near 1' is none of below, above, between or void}}}
 
+set cases [file join $root tests cases map]
+
+test map-11.1 {the thresholds put a spot under or over a strength, and one whose last bracket holds it is unsure} -body {
+    set rows [terbik::map::read_spots [file join $cases spots.tsv]]
+    list [terbik::map::threshold_count $rows 1] [terbik::map::threshold_count $rows 0.3] [terbik::map::threshold_count $rows 50]
+} -result {{2 2 1} {1 4 0} {4 0 1}}
+
+test map-11.2 {a row short of a column, a garbled threshold or a missing table fails} -body {
+    list [failure {terbik::map::read_spots [file join $cases short_row.tsv]}] \
+        [failure {terbik::map::threshold_count [terbik::map::read_spots [file join $cases garbled.tsv]] 1}] \
+        [failure {terbik::map::read_spots [file join $cases none.tsv]}]
+} -match glob -result {{TERBIK {*short_row.tsv line 2: 6 columns, not the header's 7}} {TERBIK {spot s000 has the threshold 'half'*}} {TERBIK {*none.tsv not found}}}
+
+# The committed map's share at 1 K0 against the count that its own
+# bisected thresholds give: every spot the thresholds put under K0 must
+# be flagged and every one they put over it quiet, the unsure ones aside.
+test map-11.3 {the committed map's flagged spots at 1 K0 agree with the count from its thresholds} -body {
+    set rows [terbik::map::read_spots [file join $root doc laser_map.tsv]]
+    lassign [terbik::map::threshold_count $rows 1] under over unsure
+    set flagged 0
+    set spots 0
+    foreach row $rows {
+        if {![regexp {^s[0-9]+$} [dict get $row spot]]} continue
+        incr spots
+        incr flagged [dict get $row flag_x1]
+    }
+    set share [expr {100.0 * $flagged / $spots}]
+    regexp {1 x K0\n\s+- [0-9.]+\n\s+- ([0-9]+) of ([0-9]+)\n\s+- ([0-9.]+)} [terbik::read_file [file join $root doc laser_map.rst]] -> page_flagged page_spots page_share
+    list [expr {$flagged >= $under && $flagged <= $under + $unsure}] [expr {$under + $over + $unsure == $spots}] \
+        [expr {$page_flagged == $flagged && $page_spots == $spots}] [expr {abs($page_share - $share) < 0.05}]
+} -result {1 1 1 1}
+
 test map-9.3 {alpha from the command line, and none given fails} -body {
     list [exec [file join $root bin terbik] map alpha 0 1] \
         [catch {exec [file join $root bin terbik] map alpha} message] [string match "*no distance given*" $message]
