@@ -1103,7 +1103,7 @@ proc ::terbik::map::doc_text {result geometry strengths run} {
     set runline [format "``make map`` at %s, %d s on %d cores at %s" [dict get $run name] \
         [dict get $run seconds] [dict get $run jobs] [dict get $run corner]]
     if {[dict exists $run reused] && [dict get $run reused] > 0} {
-        set runline [format "``bin/terbik map --doc doc --resume`` at %s, %d s on %d cores at %s, which took %d runs from the folders of an earlier run cut short" \
+        set runline [format "``bin/terbik map --doc doc --resume`` at %s, %d s on %d cores at %s, which took %d runs from the folders of an earlier run" \
             [dict get $run name] [dict get $run seconds] [dict get $run jobs] [dict get $run corner] [dict get $run reused]]
     }
     lassign [dict get $geometry box] bx1 by1 bx2 by2
