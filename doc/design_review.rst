@@ -131,7 +131,7 @@ The table holds every finding against the plan of the sensor and its read path, 
      - Lab regions committed into the configuration would stay in CI for ever. Their layouts are outside the repository, so a clean clone fails, and each region the size of guard32 adds about 12 minutes on 2 cores.
      - high
      - A lab region stays outside the repository. ``make block REGION_FILE=PATH`` writes everything under build/block/NAME, with a configuration of its own there, and CI signs off only the regions in regions/.
-     - ``make block REGION_FILE=/tmp/lab/lab16.tcl`` on the tree of this change (the closing figures are in the closing note of the change), with ``git status`` checked afterwards.
+     - ``make block REGION_FILE=/tmp/lab/lab16.tcl`` (rows 2, bits 16) at commit 7849848: 24 min 55 s on 8 cores, the first 15 minutes beside ``make map``, ending SIGNOFF OPEN bbics-lab16 with only the tool: row sense_short_detect open (spec 39 of 39), and ``git status`` clean afterwards. CI's time is unchanged by it, since CI never names a lab region.
    * - U5
      - A device outside every box, with its body on VSS, passes the ring check, the tap check, LVS and the load measurement, and a laser hit on it never reaches PW.
      - medium

@@ -89,7 +89,7 @@ An outside region, a layout and netlist that the project did not draw, is writte
 | pins | VDD, VSS, PW and NW are labelled on Metal4, each on a horizontal bar at least 2 um long that ends on the region's left edge |
 | names | no cell, subcircuit or port of the region is named, in any case, as a cell of the sensor (bbics, bbics_fe, bbics_latch) or a port of its own (RST, OUT, OUTB) |
 
-The project's guard8 meets every rule but the pins: its Metal4 bars start 0.125 um (NW) to 8.3 um (VSS) right of its left edge, which is set by its buried layer and N-well.
+The project's guard8 meets every rule but the pins: its Metal4 bars start 0.125 um (NW) to 8.3 um (VSS) right of its left edge, which is set by its buried layer and N-well (checks/contract.py on guard8 as built at 678f07b, held by the test test_guard8_pins_stop_short_of_its_left_edge). guard32's top-level pins are on Metal5.
 
 ## Layout
 
