@@ -36,12 +36,15 @@ C {lab_pin.sym} 1200 330 0 0 {name=l21 sig_type=std_logic lab=0}
 C {capa.sym} 1350 300 0 0 {name=cout value=10f m=1}
 C {lab_pin.sym} 1350 270 0 0 {name=l22 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1350 330 0 0 {name=l23 sig_type=std_logic lab=0}
-C {sg13g2_pr/isolbox.sym} 1500 300 0 0 {name=box1 model=isolbox l=26.730u w=18.520u spiceprefix=X}
-C {lab_pin.sym} 1500 240 0 0 {name=l24 sig_type=std_logic lab=PW}
-C {lab_pin.sym} 1500 300 0 0 {name=l25 sig_type=std_logic lab=NW}
-C {lab_pin.sym} 1500 360 0 0 {name=l26 sig_type=std_logic lab=0}
+C {isource.sym} 1500 300 0 0 {name=ij value="pulse(0 \{ij\} 25n 100p 100p 60n 1)"}
+C {lab_pin.sym} 1500 270 0 0 {name=l24 sig_type=std_logic lab=NW}
+C {lab_pin.sym} 1500 330 0 0 {name=l25 sig_type=std_logic lab=PW}
+C {sg13g2_pr/isolbox.sym} 1650 300 0 0 {name=box1 model=isolbox l=26.730u w=18.520u spiceprefix=X}
+C {lab_pin.sym} 1650 240 0 0 {name=l26 sig_type=std_logic lab=PW}
+C {lab_pin.sym} 1650 300 0 0 {name=l27 sig_type=std_logic lab=NW}
+C {lab_pin.sym} 1650 360 0 0 {name=l28 sig_type=std_logic lab=0}
 C {code_shown.sym} 0 500 0 0 {name=control only_toplevel=false value=".nodeset v(pw)=0 v(nw)=\{vdd\} v(out)=0 v(outb)=\{vdd\}
-.param ipw=0 inw=0
+.param ipw=0 inw=0 ij=0
 .control
 alterparam ipw=200u
 reset
@@ -96,4 +99,11 @@ reset
 tran 0.1n 55n
 let since_onset_ns = time * 1e9 - 25
 meas tran t_nw1m_ns find since_onset_ns when v(out)=0.9 rise=1 from=25n
+alterparam inw=0
+alterparam ij=1m
+reset
+tran 0.1n 55n
+let since_onset_ns = time * 1e9 - 25
+meas tran t_j1m_ns find since_onset_ns when v(out)=0.9 rise=1 from=25n
+alterparam ij=0
 .endc"}

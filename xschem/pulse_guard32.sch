@@ -95,17 +95,20 @@ C {lab_pin.sym} 900 330 0 0 {name=l82 sig_type=std_logic lab=VSS}
 C {capa.sym} 1050 300 0 0 {name=cout value=10f m=1}
 C {lab_pin.sym} 1050 270 0 0 {name=l83 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1050 330 0 0 {name=l84 sig_type=std_logic lab=0}
-C {sg13g2_pr/isolbox.sym} 1200 300 0 0 {name=box1 model=isolbox l=26.720u w=18.520u spiceprefix=X}
-C {lab_pin.sym} 1200 240 0 0 {name=l85 sig_type=std_logic lab=PW}
-C {lab_pin.sym} 1200 300 0 0 {name=l86 sig_type=std_logic lab=NW}
-C {lab_pin.sym} 1200 360 0 0 {name=l87 sig_type=std_logic lab=0}
-C {sg13g2_pr/isolbox.sym} 1350 300 0 0 {name=box2 model=isolbox l=118.240u w=44.480u spiceprefix=X}
-C {lab_pin.sym} 1350 240 0 0 {name=l88 sig_type=std_logic lab=PW}
-C {lab_pin.sym} 1350 300 0 0 {name=l89 sig_type=std_logic lab=NW}
-C {lab_pin.sym} 1350 360 0 0 {name=l90 sig_type=std_logic lab=0}
+C {isource.sym} 1200 300 0 0 {name=ij value="pulse(0 \{ij\} 25n 100p 100p 60n 1)"}
+C {lab_pin.sym} 1200 270 0 0 {name=l85 sig_type=std_logic lab=NW}
+C {lab_pin.sym} 1200 330 0 0 {name=l86 sig_type=std_logic lab=PW}
+C {sg13g2_pr/isolbox.sym} 1350 300 0 0 {name=box1 model=isolbox l=26.720u w=18.520u spiceprefix=X}
+C {lab_pin.sym} 1350 240 0 0 {name=l87 sig_type=std_logic lab=PW}
+C {lab_pin.sym} 1350 300 0 0 {name=l88 sig_type=std_logic lab=NW}
+C {lab_pin.sym} 1350 360 0 0 {name=l89 sig_type=std_logic lab=0}
+C {sg13g2_pr/isolbox.sym} 1500 300 0 0 {name=box2 model=isolbox l=118.240u w=44.480u spiceprefix=X}
+C {lab_pin.sym} 1500 240 0 0 {name=l90 sig_type=std_logic lab=PW}
+C {lab_pin.sym} 1500 300 0 0 {name=l91 sig_type=std_logic lab=NW}
+C {lab_pin.sym} 1500 360 0 0 {name=l92 sig_type=std_logic lab=0}
 C {code_shown.sym} 0 500 0 0 {name=control only_toplevel=false value=".nodeset v(pw)=0 v(nw)=\{vdd\} v(out)=0 v(outb)=\{vdd\}
 .option klu
-.param ipw=0 inw=0 apw=0 anw=0
+.param ipw=0 inw=0 ij=0 apw=0 anw=0
 .control
 alterparam apw=1
 reset
@@ -162,4 +165,11 @@ reset
 tran 0.1n 55n
 let since_onset_ns = time * 1e9 - 25
 meas tran t_nw1m_ns find since_onset_ns when v(out)=0.9 rise=1 from=25n
+alterparam inw=0
+alterparam ij=1m
+reset
+tran 0.1n 55n
+let since_onset_ns = time * 1e9 - 25
+meas tran t_j1m_ns find since_onset_ns when v(out)=0.9 rise=1 from=25n
+alterparam ij=0
 .endc"}

@@ -16,6 +16,7 @@ namespace eval ::terbik::config {
         quiet_reset peak_reset_v {min -0.3 max 0.3}   V  "highest OUT of the central block over 500 ns after a clean reset, with no pulse"
         delay_pw    t_pw1m_ns    {min 0 max 5}        ns "from the onset of a 60 ns, 1 mA pulse into the P-well of the central block until OUT reaches 0.9 V"
         delay_nw    t_nw1m_ns    {min 0 max 5}        ns "from the onset of a 60 ns, 1 mA pulse out of the N-well of the central block until OUT reaches 0.9 V"
+        delay_junction t_j1m_ns  {min 0 max 5}        ns "from the onset of a 60 ns, 1 mA pulse from the N-well into the P-well of the central block, across the junction of its boxes, until OUT reaches 0.9 V"
     }
 }
 
@@ -97,11 +98,17 @@ proc ::terbik::config::text {regions benches {with_benches 1}} {
         lappend lines "# the runs of pulse_block on the extracted bbics_$region, whose wells" \
             "# are loaded by the region and its boxes alone" \
             {[[bench]]} "name = \"$bench\"" "deck = \"$benches/$bench.spice\"" \
-            {may_fail = ["t_pw1m_ns", "t_nw1m_ns"]} "cell = \"bbics_$region\"" ""
-        # guard8's rows are the locked ones
-        if {$region eq "guard8"} continue
-        foreach {row figure limits unit about} $block_rows {
-            lappend lines {[[spec]]} "name = \"${row}_$region\"" "figure = \"$bench.$figure\""
+            {may_fail = ["t_pw1m_ns", "t_nw1m_ns", "t_j1m_ns"]} "cell = \"bbics_$region\"" ""
+        # guard8's rows are the locked ones, named *_block, but for the
+        # junction pulse's
+        set rows $block_rows
+        set suffix $region
+        if {$region eq "guard8"} {
+            set rows [lrange $block_rows end-4 end]
+            set suffix block
+        }
+        foreach {row figure limits unit about} $rows {
+            lappend lines {[[spec]]} "name = \"${row}_$suffix\"" "figure = \"$bench.$figure\""
             dict for {key value} $limits {
                 lappend lines "$key = $value"
             }

@@ -399,6 +399,12 @@ proc terbik::schematic::bench_sheet {bench loads {all_boxes {}}} {
         dict set parts ioutb [list isource {NW OUTB} {value="pulse(0 \{ioutb\} 5n 100p 100p 60n 1)"}]
     }
 
+    # The pulse benches also drive the delay rows' pulse from NW into PW,
+    # across the junction of the boxes.
+    if {$recipe in {pulse pulse_block}} {
+        dict set parts ij [list isource {NW PW} {value="pulse(0 \{ij\} 25n 100p 100p 60n 1)"}]
+    }
+
     # The block bench loads the wells with the extracted block and its
     # boxes alone, and takes the small-signal load of each well first.
     if {$recipe eq "pulse_block"} {
@@ -451,7 +457,7 @@ proc terbik::schematic::bench_sheet {bench loads {all_boxes {}}} {
 # that never sets the flag leaves only its own figure missing.
 proc terbik::schematic::control_pulse {{loads {}}} {
     return "[terbik::nodeset_line]
-.param ipw=0 inw=0
+.param ipw=0 inw=0 ij=0
 .control
 [pulse_runs]
 .endc"
@@ -519,7 +525,14 @@ alterparam inw=1m
 reset
 tran 0.1n 55n
 let since_onset_ns = time * 1e9 - 25
-meas tran t_nw1m_ns find since_onset_ns when v(out)=0.9 rise=1 from=25n}
+meas tran t_nw1m_ns find since_onset_ns when v(out)=0.9 rise=1 from=25n
+alterparam inw=0
+alterparam ij=1m
+reset
+tran 0.1n 55n
+let since_onset_ns = time * 1e9 - 25
+meas tran t_j1m_ns find since_onset_ns when v(out)=0.9 rise=1 from=25n
+alterparam ij=0}
 }
 }
 
@@ -532,7 +545,7 @@ meas tran t_nw1m_ns find since_onset_ns when v(out)=0.9 rise=1 from=25n}
 proc terbik::schematic::control_pulse_block {{loads {}}} {
     return "[terbik::nodeset_line]
 .option klu
-.param ipw=0 inw=0 apw=0 anw=0
+.param ipw=0 inw=0 ij=0 apw=0 anw=0
 .control
 alterparam apw=1
 reset
