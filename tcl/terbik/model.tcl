@@ -1,5 +1,8 @@
 namespace eval ::terbik::model {
     variable pulse_ns 60.0
+
+    # the pulse of the delay rows, mA
+    variable delay_current_ma 1.0
     variable loads $terbik::bench_loads
 
     # per well: device type, sense device, switch device, latch unit that
@@ -246,4 +249,58 @@ proc ::terbik::model::pwell {process sizes {load ""} {boxes {}}} {
 
 proc ::terbik::model::nwell {process sizes {load ""} {boxes {}}} {
     return [well $process $sizes nw $load $boxes]
+}
+
+# The capacitance matrix of the wells at the trips of one corner, pF:
+# pw and nw each with the other well held, and pwnw the junction between
+# them, which both hold. A load without pwnw (the bench's capacitors to
+# ground) has none but that of the boxes.
+proc ::terbik::model::matrix {process sizes load boxes} {
+    set vdd [dict get $process vdd]
+    set result [dict create pw [dict get $load pw] nw [dict get $load nw] \
+        pwnw [expr {[dict exists $load pwnw] ? [dict get $load pwnw] : 0.0}]]
+    set pw_reverse [expr {$vdd - [dict get [trip $process $sizes pw] vtrip]}]
+    set nw_reverse [expr {$vdd - [dict get [trip $process $sizes nw] vtrip]}]
+    foreach box $boxes {
+        set junction [dict get [box_capacitance $box $pw_reverse $nw_reverse] pwnw]
+        set substrate [dict get [box_capacitance $box $nw_reverse $nw_reverse] nwsub]
+        dict set result pw [expr {[dict get $result pw] + $junction}]
+        dict set result nw [expr {[dict get $result nw] + $junction + $substrate}]
+        dict set result pwnw [expr {[dict get $result pwnw] + $junction}]
+    }
+    return $result
+}
+
+# Time for a current of the delay rows to bring a well to its trip, ns,
+# by each of three paths: from VDD into PW, from NW to VSS, and from NW
+# into PW across the junction of the boxes. The node equations
+# C dV/dt = I of the matrix give the slope of each well; a rail path
+# moves the other well the same way across the junction, the junction
+# path moves the wells apart, and that path's time is the sooner of the
+# two wells. The sense devices' currents, a few percent of 1 mA, are left
+# out. Returns {pw T nw T junction T junction_well pw|nw}.
+proc ::terbik::model::reach {process sizes load boxes} {
+    variable delay_current_ma
+    set c [matrix $process $sizes $load $boxes]
+    set a [dict get $c pw]
+    set b [dict get $c nw]
+    set j [dict get $c pwnw]
+    set det [expr {$a * $b - $j * $j}]
+    if {!($det > 0)} {
+        terbik::fail [format "the well capacitance (PW %.4g pF, NW %.4g pF, between them %.4g pF) is not a capacitance matrix" $a $b $j]
+    }
+    foreach well {pw nw} {
+        set vtrip($well) [dict get [trip $process $sizes $well] vtrip]
+    }
+    set current $delay_current_ma
+    set result [dict create \
+        pw [expr {$vtrip(pw) * $det / ($current * $b)}] \
+        nw [expr {$vtrip(nw) * $det / ($current * $a)}]]
+    set times [dict create \
+        pw [expr {$b > $j ? $vtrip(pw) * $det / ($current * ($b - $j)) : Inf}] \
+        nw [expr {$a > $j ? $vtrip(nw) * $det / ($current * ($a - $j)) : Inf}]]
+    set first [expr {[dict get $times pw] <= [dict get $times nw] ? "pw" : "nw"}]
+    dict set result junction [dict get $times $first]
+    dict set result junction_well $first
+    return $result
 }

@@ -71,13 +71,15 @@ proc ::terbik::region::main {argv} {
         set shift [dict get $loads tt ${well}_v]
         dict set hand $well [dict get [terbik::headroom::hand_capacitance $circuit $well $boxes $vdd $shift] total]
     }
+    dict set hand pwnw [hand_junction $circuit $boxes [expr {$vdd - [dict get $loads tt pw_v]}]]
     compare [dict get $loads tt] $hand
 
     set path [file join [dict get $options --out] $cell.tcl]
     set label [string map [list $terbik::root/ {}] $netlist]
     terbik::write_file $path [region_text $cell $label $boxes $loads $junctions $hand]
     puts [format_loads $loads]
-    puts [format "hand sum at tt: %.3f pF on PW, %.3f pF on NW" [dict get $hand pw] [dict get $hand nw]]
+    puts [format "hand sum at tt: %.3f pF on PW, %.3f pF on NW, %.3f pF between them" \
+        [dict get $hand pw] [dict get $hand nw] [dict get $hand pwnw]]
     puts "wrote $path"
 }
 
@@ -182,16 +184,23 @@ proc ::terbik::region::deck {ports netlist cell boxes corner bias well} {
     foreach box $boxes {
         lappend lines [format "xbox%d PW NW 0 isolbox l=%su w=%su" [incr number] [dict get $box l] [dict get $box w]]
     }
-    # the source's current flows out of its positive node into the well
+    # The source's current flows out of its positive node into the well.
+    # With PW driven, the current that reaches NW's source, which holds NW
+    # still, crosses the junction between the wells.
     lappend lines ".control" \
         [format "ac lin 1 %g %g" $frequency $frequency] \
         [format "let c_%s = -imag(i(v%s)) / (2 * pi * %g)" $well $well $frequency] \
-        "print c_$well" \
-        ".endc" ".end"
+        "print c_$well"
+    if {$well eq "pw"} {
+        lappend lines [format "let c_pwnw = imag(i(vnw)) / (2 * pi * %g)" $frequency] "print c_pwnw"
+    }
+    lappend lines ".endc" ".end"
     return [join $lines \n]\n
 }
 
-# capacitance of PW and NW at the trip bias of one corner, pF
+# Capacitance of PW and NW at the trip bias of one corner, each with the
+# other well held, and of the junction between them (pwnw, taken in the
+# run of PW), pF
 proc ::terbik::region::measure {circuit netlist cell boxes corner bias dir} {
     set ports [dict get $circuit ports]
     set result [dict create pw_v [dict get $bias pw] nw_v [dict get $bias nw]]
@@ -201,22 +210,58 @@ proc ::terbik::region::measure {circuit netlist cell boxes corner bias dir} {
         terbik::write_spiceinit $run
         set path [file join $run ac.sp]
         terbik::write_file $path [deck $ports $netlist $cell $boxes $corner $bias $well]
-        set value [dict get [terbik::read_figures [terbik::ngspice $path] c_$well] c_$well]
-        if {![terbik::finite $value] || $value <= 0} {
-            terbik::fail "$cell at $corner: the capacitance of [string toupper $well] is '$value', not positive"
+        set names [expr {$well eq "pw" ? {c_pw c_pwnw} : {c_nw}}]
+        set figures [terbik::read_figures [terbik::ngspice $path] $names]
+        foreach name $names {
+            set value [dict get $figures $name]
+            set label [dict get {c_pw PW c_nw NW c_pwnw "the junction between PW and NW"} $name]
+            if {![terbik::finite $value] || $value <= 0} {
+                terbik::fail "$cell at $corner: the capacitance of $label is '$value', not positive"
+            }
+            dict set result [string range $name 2 end] [expr {$value * 1e12}]
         }
-        dict set result $well [expr {$value * 1e12}]
     }
-    return $result
+    return [check_junction $result "$cell at $corner"]
+}
+
+# The junction lies inside each well's own capacitance, so it is smaller
+# than either; otherwise the wells' matrix is not a capacitance.
+proc ::terbik::region::check_junction {loads label} {
+    set junction [dict get $loads pwnw]
+    foreach well {pw nw} {
+        if {$junction >= [dict get $loads $well]} {
+            terbik::fail [format "%s: the junction between PW and NW (%.4f pF) is not smaller than the capacitance of %s (%.4f pF)" \
+                $label $junction [string toupper $well] [dict get $loads $well]]
+        }
+    }
+    return $loads
+}
+
+# The P-well to N-well junction of the region's boxes, from the kit's
+# isolbox at the reverse bias given, and the extracted wiring between PW
+# and NW, pF
+proc ::terbik::region::hand_junction {circuit boxes reverse} {
+    set total 0.0
+    foreach box $boxes {
+        set total [expr {$total + [dict get [terbik::model::box_capacitance $box $reverse $reverse] pwnw]}]
+    }
+    foreach capacitor [dict get $circuit capacitors] {
+        lassign $capacitor one two value
+        if {[lsort [list $one $two]] eq {NW PW}} {
+            set total [expr {$total + $value * 1e-3}]
+        }
+    }
+    return $total
 }
 
 proc ::terbik::region::compare {measured hand} {
     variable tolerance
-    foreach well {pw nw} {
+    foreach well {pw nw pwnw} {
         set error [expr {[dict get $measured $well] / [dict get $hand $well] - 1.0}]
         if {abs($error) > $tolerance} {
+            set label [dict get {pw PW nw NW pwnw "the junction between PW and NW"} $well]
             terbik::fail [format "%s at tt: %.3f pF measured against %.3f pF by the hand sum (%+.0f%%, more than %.0f%%)" \
-                [string toupper $well] [dict get $measured $well] [dict get $hand $well] \
+                $label [dict get $measured $well] [dict get $hand $well] \
                 [expr {100 * $error}] [expr {100 * $tolerance}]]
         }
     }
@@ -225,13 +270,14 @@ proc ::terbik::region::compare {measured hand} {
 # design/regions/CELL.tcl, read by terbik size --region
 proc ::terbik::region::region_text {cell netlist boxes loads junctions hand} {
     set lines [list "# generated by `terbik region $cell`; remake with: bin/terbik region $cell" \
-        "# well capacitance by a 1 MHz AC run of $netlist with one kit isolbox per box, near the hand trip voltage" \
+        "# well capacitance by a 1 MHz AC run of $netlist with one kit isolbox per box, near the hand trip voltage;" \
+        "# pwnw is the junction between the wells, which pw and nw each hold as well" \
         "set region $cell" \
         "set boxes [list $boxes]" \
         "set loads \{"]
     dict for {corner row} $loads {
-        lappend lines [format "    %-8s {pw %.4f nw %.4f pw_v %.4f nw_v %.4f}" $corner \
-            [dict get $row pw] [dict get $row nw] [dict get $row pw_v] [dict get $row nw_v]]
+        lappend lines [format "    %-8s {pw %.4f nw %.4f pwnw %.4f pw_v %.4f nw_v %.4f}" $corner \
+            [dict get $row pw] [dict get $row nw] [dict get $row pwnw] [dict get $row pw_v] [dict get $row nw_v]]
     }
     lappend lines "\}"
     lappend lines "# N+ on VSS in PW and P+ on VDD in NW: area um2, perimeter um and count"
@@ -242,16 +288,17 @@ proc ::terbik::region::region_text {cell netlist boxes loads junctions hand} {
             [dict get $row area_um2] [dict get $row perimeter_um] [dict get $row count]]
     }
     lappend lines "\}"
-    lappend lines [format "set hand_tt_pf {pw %.4f nw %.4f}" [dict get $hand pw] [dict get $hand nw]]
+    lappend lines [format "set hand_tt_pf {pw %.4f nw %.4f pwnw %.4f}" [dict get $hand pw] [dict get $hand nw] \
+        [dict get $hand pwnw]]
     return [join $lines \n]\n
 }
 
 proc ::terbik::region::format_loads {loads} {
-    set lines [list [format "%-8s %8s %8s %8s %8s" corner C_PW C_NW V_PW V_NW] \
-        [format "%-8s %8s %8s %8s %8s" "" pF pF V V]]
+    set lines [list [format "%-8s %8s %8s %8s %8s %8s" corner C_PW C_NW C_PWNW V_PW V_NW] \
+        [format "%-8s %8s %8s %8s %8s %8s" "" pF pF pF V V]]
     dict for {corner row} $loads {
-        lappend lines [format "%-8s %8.3f %8.3f %8.3f %8.3f" $corner [dict get $row pw] [dict get $row nw] \
-            [dict get $row pw_v] [expr {[dict get $row nw_v]}]]
+        lappend lines [format "%-8s %8.3f %8.3f %8.3f %8.3f %8.3f" $corner [dict get $row pw] [dict get $row nw] \
+            [dict get $row pwnw] [dict get $row pw_v] [dict get $row nw_v]]
     }
     return [join $lines \n]
 }
@@ -287,11 +334,12 @@ proc ::terbik::region::read {path} {
         if {![dict exists $loads $corner]} {
             terbik::fail "$path has no loads at $corner"
         }
-        foreach key {pw nw} {
+        foreach key {pw nw pwnw} {
             if {[catch {dict get [dict get $loads $corner] $key} value] || ![terbik::finite $value] || $value <= 0} {
                 terbik::fail "$path: the $key load at $corner is not a positive capacitance in pF"
             }
         }
+        check_junction [dict get $loads $corner] "$path at $corner"
     }
     return $region
 }

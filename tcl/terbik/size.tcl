@@ -18,6 +18,26 @@ namespace eval ::terbik::size {
     # of the saturation fit in process.tcl, where the square law holds.
     variable overdrive 0.25
 
+    # A 1 mA pulse from NW into PW, across the junction of the boxes, must
+    # charge that junction by the sum of both wells' swings, so a large
+    # region reaches the trip late. The switch of the well that trips
+    # first on that path is then widened: its overdrive at tt steps down
+    # this list until the junction pulse sets the flag within the target
+    # at every corner on the schematic, with the region's loads and the
+    # junction between the wells. The last step is the foot of the fit
+    # window, below which the hand trip voltage no longer holds.
+    # The target leaves 0.6 ns of the delay rows' 5 ns for the wiring of
+    # the sensor, which the schematic lacks, and for mismatch.
+    variable overdrives {0.25 0.2 0.16 0.13 0.1}
+    variable delay_target_ns 4.4
+
+    # A region is refused when, with both switches at the last overdrive,
+    # the hand model's time for 1 mA to bring a well to its trip passes
+    # this by any path at any corner: the delay rows' 5 ns, less the
+    # latch's 1.5 ns after the trip at that overdrive (the junction pulse
+    # on the extracted bbics_guard32 at ss_cold) and 0.5 ns of margin.
+    variable reach_limit_ns 3.0
+
     # The units that hold OUTB high (mpb) and OUT low (mna) are at minimum
     # width and twice the length of the others, to keep small the current
     # that Mn1 and Mp0 must overcome, and with it the area of Mp0, the
@@ -59,6 +79,7 @@ proc ::terbik::size::main {argv} {
     variable default_target
     variable typical
     variable tolerance
+    variable overdrives
     set options [terbik::options [dict create --target $default_target \
         --pw-load [dict get $terbik::model::loads pw] --nw-load [dict get $terbik::model::loads nw] \
         --design [file join $terbik::root design] --work [file join $terbik::root build size] \
@@ -72,6 +93,7 @@ proc ::terbik::size::main {argv} {
     if {![file isdirectory $design]} {
         terbik::fail "design folder $design not found"
     }
+    set region_boxes {}
     if {$region eq ""} {
         set loads {}
         foreach well {pw nw} {
@@ -86,7 +108,9 @@ proc ::terbik::size::main {argv} {
             }
         }
         source [file join $terbik::here region.tcl]
-        set loads [dict get [terbik::region::read [file join $design regions $region.tcl]] loads]
+        set measured [terbik::region::read [file join $design regions $region.tcl]]
+        set loads [dict get $measured loads]
+        set region_boxes [dict get $measured boxes]
         set output bbics_$region.tcl
         set name "region $region"
     }
@@ -101,6 +125,8 @@ proc ::terbik::size::main {argv} {
     set boxes [terbik::cell_boxes [terbik::read_boxes $boxes_path] bbics]
 
     check_floor [charge_floor $process [switch_sizes [dict get $process $typical]] $loads $boxes] $target $name
+    check_reach [reach_table $process [switch_sizes [dict get $process $typical] \
+        [lindex $overdrives end] [lindex $overdrives end]] $loads $boxes] $name
     set sizes [hand_sizes [dict get $process $typical] $target [load_at $loads $typical] $boxes]
 
     # checks
@@ -116,11 +142,12 @@ proc ::terbik::size::main {argv} {
 
     set note "hand model only"
     if {!$hand_only} {
-        lassign [refine $sizes $target $loads $work $boxes] sizes reached round
+        lassign [widen $process $sizes $target $loads $work $boxes $region_boxes] sizes reached round widened
         terbik::check_sizes $sizes "refinement"
         set table [corner_table $process $sizes $loads $boxes]
         set note [format "refined in %d rounds to %.1f uA on PW and %.1f uA on NW at %s (schematic, 60 ns)" \
             $round [dict get $reached pw] [dict get $reached nw] $typical]
+        append note "\n# " [delay_note $widened]
     }
 
     set path [file join $design $output]
@@ -172,7 +199,7 @@ proc ::terbik::size::refine {sizes target loads work {boxes {}}} {
             }
         }
         if {![llength $next]} {
-            return [list $sizes $reached $round]
+            return [list $sizes $reached $round $netlist]
         }
         set pending $next
     }
@@ -266,24 +293,32 @@ proc ::terbik::size::check_load {option value} {
     return [expr {double($value)}]
 }
 
-# Mn1 and Mp0 from the holding current of the latch, which set the trip
-proc ::terbik::size::switch_sizes {process} {
+# Mn1 and Mp0 from the holding current of the latch, which set the trip,
+# at the overdrive given for each (V at tt)
+proc ::terbik::size::switch_sizes {process {pw_overdrive ""} {nw_overdrive ""}} {
     variable fixed
     variable overdrive
     set sizes $fixed
     foreach {well device type} {pw mn1 nmos nw mp0 pmos} {
+        set chosen [set ${well}_overdrive]
+        if {$chosen eq ""} {
+            set chosen $overdrive
+        }
+        if {![terbik::finite $chosen] || $chosen <= 0} {
+            terbik::fail "overdrive '$chosen' of $device is not a positive voltage"
+        }
         set hold [terbik::model::holding_current $process $sizes $well]
         set k [dict get $process $type k_sat]
-        dict set sizes $device [device_size [expr {2.0 * $hold / ($k * $overdrive ** 2)}]]
+        dict set sizes $device [device_size [expr {2.0 * $hold / ($k * $chosen ** 2)}]]
     }
     return $sizes
 }
 
-proc ::terbik::size::hand_sizes {process target {loads ""} {boxes {}}} {
+proc ::terbik::size::hand_sizes {process target {loads ""} {boxes {}} {pw_overdrive ""} {nw_overdrive ""}} {
     if {$loads eq ""} {
         set loads $terbik::model::loads
     }
-    set sizes [switch_sizes $process]
+    set sizes [switch_sizes $process $pw_overdrive $nw_overdrive]
 
     # Mn2 and Mp2 for the target threshold
     foreach {well device} {pw mn2 nw mp2} {
@@ -378,6 +413,144 @@ proc ::terbik::size::device_size {ratio {trim 0}} {
         }
     }
     return [list w [format %.3f $width] l [format %.3f $channel] nf $fingers]
+}
+
+# The hand model's times for 1 mA to bring a well to its trip, by each
+# path at each corner: {corner {pw T nw T junction T junction_well W}}
+proc ::terbik::size::reach_table {process sizes loads boxes} {
+    set table [dict create]
+    foreach corner [dict keys $terbik::corners] {
+        dict set table $corner [terbik::model::reach [dict get $process $corner] $sizes \
+            [load_at $loads $corner] $boxes]
+    }
+    return $table
+}
+
+# The slowest path and corner of a reach table, as {ns path corner}
+proc ::terbik::size::slowest_reach {table} {
+    set worst {}
+    dict for {corner row} $table {
+        foreach path {pw nw junction} {
+            set time [dict get $row $path]
+            if {$worst eq {} || $time > [lindex $worst 0]} {
+                set worst [list $time $path $corner]
+            }
+        }
+    }
+    return $worst
+}
+
+# A region that even the widest switches cannot trip in time is refused.
+proc ::terbik::size::check_reach {table name} {
+    variable reach_limit_ns
+    variable overdrives
+    lassign [slowest_reach $table] time path corner
+    if {$time > $reach_limit_ns} {
+        set what [dict get {pw "from VDD into PW" nw "from NW to VSS" junction "from NW into PW"} $path]
+        terbik::fail [format "%s is refused: with Mn1 and Mp0 at %g V of overdrive, 1 mA %s needs %.2f ns at %s\
+            to bring a well to its trip, more than %g ns. Split it among several front ends (sensor grid)." \
+            $name [lindex $overdrives end] $what $time $corner $reach_limit_ns]
+    }
+    return $time
+}
+
+# The well whose switch is widened: the one that the junction pulse
+# brings to its trip first, at the corner where that takes longest.
+proc ::terbik::size::leading_well {table} {
+    set worst {}
+    dict for {corner row} $table {
+        if {$worst eq {} || [dict get $row junction] > [lindex $worst 0]} {
+            set worst [list [dict get $row junction] [dict get $row junction_well]]
+        }
+    }
+    return [lindex $worst 1]
+}
+
+# Steps the overdrive of the leading well's switch down the list until
+# the junction pulse meets the target at every corner on the schematic.
+# At each step Mn2 and Mp2 start from the hand model and are refined for
+# the threshold, since the sense devices' currents move the wells too.
+# Returns the sizes, the refined thresholds, the rounds taken and
+# {well overdrive delays}.
+proc ::terbik::size::widen {process sizes target loads work boxes region_boxes} {
+    variable typical
+    variable overdrives
+    variable delay_target_ns
+    set well [leading_well [reach_table $process $sizes $loads $boxes]]
+    set tt_loads [load_at $loads $typical]
+    set tried {}
+    foreach chosen $overdrives {
+        # the first step is the standard overdrive of the sizes given
+        if {$chosen ne [lindex $overdrives 0]} {
+            set pair [expr {$well eq "pw" ? [list $chosen ""] : [list "" $chosen]}]
+            set sizes [hand_sizes [dict get $process $typical] $target $tt_loads $boxes {*}$pair]
+            terbik::check_sizes $sizes "widening"
+        }
+        set dir [file join $work overdrive_$chosen]
+        lassign [refine $sizes $target $loads $dir $boxes] refined reached round netlist
+        set delays [junction_delays $netlist $loads $boxes $region_boxes [file join $dir junction]]
+        lassign [slowest_delay $delays] time corner
+        puts [format "widening: %s switch at %g V of overdrive, 1 mA from NW into PW sets the flag in %s at %s" \
+            $well $chosen [format_delay $time] $corner]
+        lappend tried [format "%g V: %s at %s" $chosen [format_delay $time] $corner]
+        if {$time <= $delay_target_ns} {
+            return [list $refined $reached $round [list $well $chosen $delays]]
+        }
+    }
+    terbik::fail [format "no overdrive of the %s switch down to %g V sets the flag within %g ns of a 1 mA pulse from NW into PW at every corner (%s); split the region among several front ends (sensor grid)" \
+        $well [lindex $overdrives end] $delay_target_ns [join $tried {, }]]
+}
+
+proc ::terbik::size::format_delay {time} {
+    return [expr {[terbik::finite $time] ? [format "%.2f ns" $time] : "no flag"}]
+}
+
+# the slowest corner of {corner delay}, as {ns corner}
+proc ::terbik::size::slowest_delay {delays} {
+    if {![dict size $delays]} {
+        terbik::fail "no junction delay to judge"
+    }
+    set worst {}
+    dict for {corner time} $delays {
+        if {$worst eq {} || [slower $time [lindex $worst 0]]} {
+            set worst [list $time $corner]
+        }
+    }
+    return $worst
+}
+
+# 1 when delay a is slower than b; a run that sets no flag (Inf) is
+# slower than any time
+proc ::terbik::size::slower {a b} {
+    if {![terbik::finite $b]} {
+        return 0
+    }
+    if {![terbik::finite $a]} {
+        return 1
+    }
+    return [expr {$a > $b}]
+}
+
+# the junction pulse's delay at every corner, ns, with the sensor's box
+# and the region's boxes
+proc ::terbik::size::junction_delays {netlist loads boxes region_boxes dir} {
+    set delays [dict create]
+    foreach corner [dict keys $terbik::corners] {
+        set setup [dict create netlist $netlist corner $corner loads [load_at $loads $corner] boxes $boxes \
+            region_boxes $region_boxes dir [file join $dir $corner]]
+        dict set delays $corner [terbik::threshold::junction_delay $setup]
+    }
+    return $delays
+}
+
+proc ::terbik::size::delay_note {widened} {
+    variable overdrive
+    lassign $widened well chosen delays
+    lassign [slowest_delay $delays] time corner
+    set levels [dict create pw $overdrive nw $overdrive]
+    dict set levels $well $chosen
+    return [format "1 mA from NW into PW sets the flag in %s at %s, the slowest corner (schematic, target %g ns), with Mn1 at %g V and Mp0 at %g V of overdrive at tt" \
+        [format_delay $time] $corner $::terbik::size::delay_target_ns [dict get $levels pw] [dict get $levels nw]]
 }
 
 proc ::terbik::size::corner_table {process sizes loads {boxes {}}} {

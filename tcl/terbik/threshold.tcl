@@ -168,6 +168,98 @@ proc ::terbik::threshold::deck {setup well amplitude} {
     return [join $lines \n]\n
 }
 
+namespace eval ::terbik::threshold {
+    # the pulse of the delay rows, from NW into PW across the junction of
+    # the boxes, and the window after its onset in which OUT must rise
+    variable junction_amplitude 1e-3
+    variable junction_window_ns 30.0
+}
+
+# One transient with the delay rows' pulse from NW into PW. The wells are
+# loaded as the region loads them: the junction between them across
+# them, and each to ground by its own capacitance less that junction.
+# The region's boxes (region_boxes of the setup) are the kit's isolbox,
+# whose junction grows as the wells move towards each other, and only
+# the rest of the region's loads is linear.
+proc ::terbik::threshold::junction_deck {setup} {
+    variable delay_ns
+    variable edge_ns
+    variable pulse_ns
+    variable junction_amplitude
+    variable junction_window_ns
+    set lines [deck_head $setup [format "* junction run, %g ns pulse of %.6g A from the N-well into the P-well" \
+        $pulse_ns $junction_amplitude]]
+    lappend lines [format "ijunction NW PW pulse(0 %.6g %gn %gn %gn %gn 1)" $junction_amplitude \
+        $delay_ns $edge_ns $edge_ns $pulse_ns]
+    set loads [dict get $setup loads]
+    set junction [expr {[dict exists $loads pwnw] ? [dict get $loads pwnw] : 0.0}]
+    set own [dict create pw [expr {[dict get $loads pw] - $junction}] nw [expr {[dict get $loads nw] - $junction}]]
+    foreach well {pw nw} {
+        if {!([dict get $own $well] > 0)} {
+            terbik::fail [format "the load of %s (%g pF) is not larger than the junction between the wells (%g pF)" \
+                [string toupper $well] [dict get $loads $well] $junction]
+        }
+    }
+    set region_boxes [expr {[dict exists $setup region_boxes] ? [dict get $setup region_boxes] : {}}]
+    if {[llength $region_boxes]} {
+        set vdd [dict get [terbik::corner [dict get $setup corner]] vdd]
+        foreach key {pw_v nw_v} {
+            if {![dict exists $loads $key]} {
+                terbik::fail "the region's loads hold no $key, the bias of their measurement"
+            }
+        }
+        set pw_reverse [expr {$vdd - [dict get $loads pw_v]}]
+        set nw_reverse [expr {$vdd - [dict get $loads nw_v]}]
+        foreach box $region_boxes {
+            set junction [expr {$junction - [dict get [terbik::model::box_capacitance $box $pw_reverse $pw_reverse] pwnw]}]
+            dict set own nw [expr {[dict get $own nw] - [dict get [terbik::model::box_capacitance $box $nw_reverse $nw_reverse] nwsub]}]
+        }
+        # the measured junction and the isolbox's own differ by the wiring
+        # between the wells and by rounding, which may leave a little below zero
+        set junction [expr {max($junction, 0.0)}]
+        if {!([dict get $own nw] > 0)} {
+            terbik::fail [format "the load of NW (%g pF) is smaller than the region's boxes alone" [dict get $loads nw]]
+        }
+    }
+    foreach well {pw nw} {
+        lappend lines [format "c%s %s 0 %.6gp" $well [string toupper $well] [dict get $own $well]]
+    }
+    if {$junction > 0} {
+        lappend lines [format "cpwnw PW NW %.6gp" $junction]
+    }
+    set boxes [expr {[dict exists $setup boxes] ? [dict get $setup boxes] : {}}]
+    dict set setup boxes [concat $boxes $region_boxes]
+    lappend lines {*}[box_lines $setup] "cout OUT 0 $::terbik::threshold::out_load" \
+        ".control" \
+        [format "tran 0.1n %gn" [expr {$delay_ns + $junction_window_ns}]] \
+        [format "let since_onset_ns = time * 1e9 - %g" $delay_ns] \
+        [format "meas tran out_peak_v max v(out) from=%gn to=%gn" $delay_ns [expr {$delay_ns + $junction_window_ns}]] \
+        "if out_peak_v >= $::terbik::threshold::flag_v" \
+        [format "meas tran t_junction_ns find since_onset_ns when v(out)=%g rise=1 from=%gn" \
+            $::terbik::threshold::flag_v $delay_ns] \
+        "end" \
+        ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# Delay from the onset of the junction pulse until OUT reaches 0.9 V, ns,
+# or Inf when OUT does not reach it within the window. An ngspice error
+# fails.
+proc ::terbik::threshold::junction_delay {setup} {
+    set dir [dict get $setup dir]
+    file delete -force $dir
+    file mkdir $dir
+    terbik::write_spiceinit $dir
+    set path [file join $dir run.sp]
+    terbik::write_file $path [junction_deck $setup]
+    set output [terbik::ngspice $path]
+    set peak [dict get [terbik::read_figures $output out_peak_v] out_peak_v]
+    if {$peak < $::terbik::threshold::flag_v} {
+        return Inf
+    }
+    return [dict get [terbik::read_figures $output t_junction_ns] t_junction_ns]
+}
+
 # The junctions of each isolated P-well box, which extraction leaves out:
 # one kit isolbox between PW, NW and the substrate. Under signoff its header
 # brings diodes.lib already.
