@@ -1,7 +1,7 @@
 BBICS sensor
 ============
 
-The sensor is a bulk built-in current sensor with the structure of "Dual Detection of Heating and Photocurrent attacks (DDHP) Sensor using Hybrid CMOS/STT-MRAM", section II.B, on IHP SG13G2 with the 1.2 V devices sg13_lv_nmos and sg13_lv_pmos. Every NMOS body of the guarded region is the P-well sense net PW, which Mn2 ties to VSS in triode, and every PMOS body is the N-well sense net NW, which Mp2 ties to VDD. A photocurrent into the P-well raises PW until Mn1 pulls OUTB low, and a photocurrent out of the N-well lowers NW until Mp0 pulls OUT high. The latch then holds OUT high until RST is asserted. The sensor sits in its own isolated P-well box, so PW is apart from the chip's substrate, and the latch has its NMOS bodies on PW and its PMOS bodies on NW, inside the wells it guards.
+The sensor is a bulk built-in current sensor with the structure of "Dual Detection of Heating and Photocurrent attacks (DDHP) Sensor using Hybrid CMOS/STT-MRAM", section II.B, on IHP SG13G2 with the 1.2 V devices sg13_lv_nmos and sg13_lv_pmos. Every NMOS body of the guarded region is the P-well sense net PW, which Mn2 ties to VSS in triode, and every PMOS body is the N-well sense net NW, which Mp2 ties to VDD. A photocurrent into the P-well raises PW until Mn1 pulls OUTB low, and a photocurrent out of the N-well lowers NW until Mp0 pulls OUT high. The latch then holds OUT high until RST is asserted. The flag's state after power-up is not defined and it can come up set, so RST must be asserted after power-up and after any loss of supply. The sensor sits in its own isolated P-well box, so PW is apart from the chip's substrate, and the latch has its NMOS bodies on PW and its PMOS bodies on NW, inside the wells it guards.
 
 Pins
 ----
@@ -23,7 +23,7 @@ Pins
      - N-well sense net, the body of every guarded PMOS
    * - RST
      - input
-     - active-high reset of the flag
+     - active-high reset of the flag, which must be asserted after power-up and after any loss of supply
    * - OUT
      - output
      - flag, high after a detection

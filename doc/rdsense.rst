@@ -34,7 +34,7 @@ Pins
      - the reference, from the source of MNB to the drain of MnRd2
    * - FLAG
      - output
-     - high for a bit in the low-resistance state, valid from 1.7 ns after RD until RD falls
+     - high for a bit in the low-resistance state, valid from 2.7 ns after RD, with FLAG unloaded, until RD falls (the slowest read is in the Rows table and the score below it)
    * - FLAGB
      - output
      - OUTB inverted, for balance

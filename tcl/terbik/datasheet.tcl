@@ -195,7 +195,7 @@ proc ::terbik::datasheet::pin_rows {ports} {
     }
     set rows [list {"VDD, VSS" supply "1.2 V core supply, 1.08 V to 1.32 V"} \
         {"PW, NW" inout "the sense nets, the wells of the region and of the sensor"} \
-        {RST input "active-high reset of the flag"} \
+        {RST input "active-high reset of the flag, which must be asserted after power-up and after any loss of supply"} \
         {"OUT, OUTB" output "flag and its complement"}]
     if {"CLK" in $other} {
         lappend rows {CLK input "clock of the flip-flops, rising edge"}
