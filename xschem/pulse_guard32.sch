@@ -98,7 +98,7 @@ C {lab_pin.sym} 1050 330 0 0 {name=l84 sig_type=std_logic lab=0}
 C {isource.sym} 1200 300 0 0 {name=ij value="pulse(0 \{ij\} 25n 100p 100p 60n 1)"}
 C {lab_pin.sym} 1200 270 0 0 {name=l85 sig_type=std_logic lab=NW}
 C {lab_pin.sym} 1200 330 0 0 {name=l86 sig_type=std_logic lab=PW}
-C {sg13g2_pr/isolbox.sym} 1350 300 0 0 {name=box1 model=isolbox l=26.720u w=18.520u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 1350 300 0 0 {name=box1 model=isolbox l=26.720u w=22.510u spiceprefix=X}
 C {lab_pin.sym} 1350 240 0 0 {name=l87 sig_type=std_logic lab=PW}
 C {lab_pin.sym} 1350 300 0 0 {name=l88 sig_type=std_logic lab=NW}
 C {lab_pin.sym} 1350 360 0 0 {name=l89 sig_type=std_logic lab=0}

@@ -13,6 +13,7 @@ namespace eval ::terbik::datasheet {
         quiet_reset {label "highest OUT after reset" unit mV scale 1e3 format %.1f}
         delay_pw   {label "delay of 1 mA, PW" unit ns scale 1 format %.2f}
         delay_nw   {label "delay of 1 mA, NW" unit ns scale 1 format %.2f}
+        delay_junction {label "delay of 1 mA, NW into PW" unit ns scale 1 format %.2f}
     }
     variable sensor_ports {VDD VSS PW NW RST OUT OUTB}
 }
@@ -230,18 +231,18 @@ proc ::terbik::datasheet::document {region cell ports area boxes check info desi
     lappend lines ""
 
     lappend lines {*}[terbik::heading "Region loads" -]
-    lappend lines [format "``terbik region %s`` measures the small-signal capacitance of PW and NW of the extracted region at 1 MHz, with one kit isolbox per box, with the well at the hand trip voltage of the corner and the other well at its rail. At tt the hand sum of the extracted devices and the isolbox gives %.3f pF on PW and %.3f pF on NW. The N+ junctions on VSS in PW total %.2f um2 and the P+ junctions on VDD in NW %.2f um2." \
-        $region [dict get [hand_sum $info] pw] [dict get [hand_sum $info] nw] \
+    lappend lines [format "``terbik region %s`` measures the small-signal capacitance of PW and NW of the extracted region at 1 MHz, with one kit isolbox per box, with the well at the hand trip voltage of the corner and the other well at its rail, and the junction between the wells, which each well's figure holds as well. At tt the hand sum of the extracted devices and the isolbox gives %.3f pF on PW, %.3f pF on NW and %.3f pF between them. The N+ junctions on VSS in PW total %.2f um2 and the P+ junctions on VDD in NW %.2f um2." \
+        $region [dict get [hand_sum $info] pw] [dict get [hand_sum $info] nw] [dict get [hand_sum $info] pwnw] \
         [dict get $info junctions pw area_um2] [dict get $info junctions nw area_um2]] ""
     set table_rows {}
     dict for {corner row} [dict get $info loads] {
         lappend table_rows [list $corner [format %.3f [dict get $row pw]] [format %.3f [dict get $row nw]] \
-            [format %.3f [dict get $row pw_v]] [format %.3f [dict get $row nw_v]]]
+            [format %.3f [dict get $row pwnw]] [format %.3f [dict get $row pw_v]] [format %.3f [dict get $row nw_v]]]
     }
-    lappend lines {*}[terbik::list_table "Well loads of $region" {corner "PW (pF)" "NW (pF)" "PW raised by (V)" "NW lowered by (V)"} $table_rows]
+    lappend lines {*}[terbik::list_table "Well loads of $region" {corner "PW (pF)" "NW (pF)" "between the wells (pF)" "PW raised by (V)" "NW lowered by (V)"} $table_rows]
 
     lappend lines {*}[terbik::heading Sizes -]
-    lappend lines [format "The sense devices Mn2 and Mp2 set the threshold, whose target is %.1f uA at tt. The switches Mn1 and Mp0 follow from the holding current of the latch, whose sizes are fixed and shared with bbics (design/%s.tcl)." \
+    lappend lines [format "The sense devices Mn2 and Mp2 set the threshold, whose target is %.1f uA at tt. The switches Mn1 and Mp0 follow from the holding current of the latch, whose sizes are fixed and shared with bbics, at 0.25 V of overdrive at tt, or less for the switch that a 1 mA pulse from NW into PW would otherwise trip too late (design/%s.tcl records both overdrives and that pulse's slowest corner on the schematic)." \
         [dict get $design target_ua] $cell] ""
     set size_rows {}
     foreach device {mn2 mp2 mn1 mp0} {
@@ -261,7 +262,7 @@ proc ::terbik::datasheet::document {region cell ports area boxes check info desi
     lappend lines {*}[terbik::list_table "Thresholds (uA)" {corner "PW, block" "PW, hand" "NW, block" "NW, hand"} $table_rows]
 
     lappend lines {*}[terbik::heading "Rows on the extracted block" -]
-    lappend lines [format "The bench %s runs the pulses of the sensor's bench on the extracted block, with one kit isolbox per box and no load capacitor on the wells. The figures are those of ``signoff run signoff/bbics.toml`` at %s. The detection rows must reach 0.9 V, the quiet rows stay within 0.3 V and the delays within 5 ns." \
+    lappend lines [format "The bench %s runs the pulses of the sensor's bench on the extracted block, with one kit isolbox per box and no load capacitor on the wells. The figures are those of ``signoff run signoff/bbics.toml`` at %s. The detection rows must reach 0.9 V, the quiet rows stay within 0.3 V and the delays within 5 ns, the last of them for 1 mA from NW into PW, across the junction of the boxes." \
         [terbik::block_bench $region] $signoff_run] ""
     set header [list corner]
     dict for {key column} $columns {

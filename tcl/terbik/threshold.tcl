@@ -252,7 +252,12 @@ proc ::terbik::threshold::junction_delay {setup} {
     terbik::write_spiceinit $dir
     set path [file join $dir run.sp]
     terbik::write_file $path [junction_deck $setup]
-    set output [terbik::ngspice $path]
+    return [read_junction_delay [terbik::ngspice $path]]
+}
+
+# the delay from a junction run's output, Inf when OUT stayed below the
+# flag level; a missing or garbled figure fails
+proc ::terbik::threshold::read_junction_delay {output} {
     set peak [dict get [terbik::read_figures $output out_peak_v] out_peak_v]
     if {$peak < $::terbik::threshold::flag_v} {
         return Inf

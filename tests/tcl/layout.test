@@ -210,7 +210,8 @@ test layout-4.4 {the run records one box for bbics and each region, and both for
         [expr {[lindex [dict get $boxes bbics_guard32] 1] eq $large}] \
         [lmap block {bbics_guard8 bbics_guard32} {
             set own [lindex [dict get $boxes $block] 0]
-            expr {abs([dict get $own l] - [dict get $sensor l]) < 2.0 && [dict get $own w] == [dict get $sensor w]}
+            # a wider Mn1 makes the front end of bbics_guard32 taller
+            expr {abs([dict get $own l] - [dict get $sensor l]) < 2.0 && abs([dict get $own w] - [dict get $sensor w]) < 5.0}
         }]
 } -result {{bbics bbics_guard32 bbics_guard8 guard32 guard8} 1 1 1 1 1 1 1 1 1 1 {1 1}}
 

@@ -205,17 +205,19 @@ test numerics-5.4 {every run voided leaves nothing to compare, which fails} -bod
     fails {terbik::numerics::compare_dirs $reference [study name_all {{tt a_v 1.2}}]} "no run of reference_all with figures is left*"
 } -result ok
 
-test numerics-6.1 {the study configuration: includes, its name, its regions file and the one bench on the new deck} -body {
+test numerics-6.1 {the study configuration: includes, its name, its regions file, the one bench on the new deck and its two own rows} -body {
     set text [terbik::read_file [file join $root signoff bbics.toml]]
     set entry [terbik::numerics::bench_entry $text pulse signoff/bbics.toml]
     set study [regsub -line {^(\s*regions\s*=\s*)"[^"]*"} $text {\1"build/numerics/smoke/regions.toml"}]
     set config [terbik::numerics::config_text $study smoke $entry build/numerics/smoke/pulse.spice signoff/bbics.toml]
     set lines [split [string trim $config] \n]
     list [lrange $lines 0 1] [regexp {\n\[vars\]\nregions = "build/numerics/smoke/regions.toml"\n} $config] \
-        [regexp -all {\[\[(bench|spec|fault)\]\]} $config] [lrange $lines end-4 end]
-} -result {{{include = ["signoff/bbics.limits.toml", "$regions"]} {name = "numerics-smoke"}} 1 1 {{[[bench]]} {name = "pulse"} {deck = "build/numerics/smoke/pulse.spice"} {may_fail = ["t_pw1m_ns", "t_nw1m_ns"]} {cell = "bbics"}}}
+        [regexp -all {\[\[(bench|spec|fault)\]\]} $config] \
+        [regexp {\[\[bench\]\]\nname = "pulse"\ndeck = "build/numerics/smoke/pulse.spice"\nmay_fail = \["t_pw1m_ns", "t_nw1m_ns", "t_j1m_ns"\]\ncell = "bbics"\n} $config] \
+        [regexp -all {name = "delay_junction(_mc)?"} $config]
+} -result {{{include = ["signoff/bbics.limits.toml", "$regions"]} {name = "numerics-smoke"}} 1 3 1 2}
 
-test numerics-6.5 {a block bench is found in the regions file, with its own rows and no locked ones} -body {
+test numerics-6.5 {a block bench is found in the regions file, with its own rows and no locked ones, guard8's with its junction row alone} -body {
     set own {}
     foreach {path body} [terbik::config_files signoff/bbics.toml] {
         if {![string match *.limits.toml $path]} {
@@ -225,7 +227,7 @@ test numerics-6.5 {a block bench is found in the regions file, with its own rows
     set entry [terbik::numerics::bench_entry $own pulse_guard32 signoff/bbics.toml]
     list [dict get $entry cell] [lmap row [terbik::numerics::spec_entries $own pulse_guard32 signoff/bbics.toml] {dict get $row name}] \
         [llength [terbik::numerics::spec_entries $own pulse_block signoff/bbics.toml]]
-} -result {{"bbics_guard32"} {{"detect_pw_guard32"} {"detect_nw_guard32"} {"quiet_pw_guard32"} {"quiet_nw_guard32"} {"quiet_reset_guard32"} {"delay_pw_guard32"} {"delay_nw_guard32"}} 0}
+} -result {{"bbics_guard32"} {{"detect_pw_guard32"} {"detect_nw_guard32"} {"quiet_pw_guard32"} {"quiet_nw_guard32"} {"quiet_reset_guard32"} {"delay_pw_guard32"} {"delay_nw_guard32"} {"delay_junction_guard32"}} 1}
 
 test numerics-6.2 {an unknown bench, a bench without a deck, and a bench key over two lines fail} -body {
     set text [terbik::read_file [file join $root signoff bbics.toml]]

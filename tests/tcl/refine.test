@@ -204,14 +204,26 @@ test refine-3.4 {a step is kept within a factor of four in W/L, each way} -body 
 
 # Finding T3 of the review: 8.5 pF on PW. At 63 uA such a region is
 # refused, so the target is 100 uA, with the floor near 60% of it at tt.
+# terbik size refuses it as well, because 1 mA from VDD takes too long to
+# bring PW to its trip (refine-4.2), so the refinement runs alone here.
 test refine-4.1 {a region of 8.5 pF on PW is sized on the schematic within 2% in at most 6 rounds} -body {
     set dir [scratch region85]
-    file copy [file join $root design process.tcl] [file join $root design boxes.tcl] $dir
-    terbik::size::main [list --design $dir --work [file join $dir work] --target 100 --pw-load 8.5]
-    set text [terbik::read_file [file join $dir bbics.tcl]]
-    regexp {refined in ([0-9]+) rounds to ([0-9.]+) uA on PW and ([0-9.]+) uA on NW} $text -> round pw nw
-    list [expr {$round <= 6}] [expr {abs($pw / 100.0 - 1) <= 0.02}] [expr {abs($nw / 100.0 - 1) <= 0.02}]
+    set process [terbik::model::read_process [file join $root design process.tcl]]
+    set boxes [terbik::cell_boxes [terbik::read_boxes [file join $root design boxes.tcl]] bbics]
+    set loads {pw 8.5 nw 0.2}
+    set sizes [terbik::size::hand_sizes [dict get $process tt] 100.0 $loads $boxes]
+    lassign [terbik::size::refine $sizes 100.0 $loads $dir $boxes] sizes reached round
+    list [expr {$round <= 6}] [expr {abs([dict get $reached pw] / 100.0 - 1) <= 0.02}] \
+        [expr {abs([dict get $reached nw] / 100.0 - 1) <= 0.02}]
 } -output "*round 1: pw threshold*" -match glob -result {1 1 1}
+
+test refine-4.2 {terbik size refuses 8.5 pF on PW, which 1 mA from VDD takes over 3 ns to bring to its trip} -body {
+    set dir [scratch region85_refused]
+    file copy [file join $root design process.tcl] [file join $root design boxes.tcl] $dir
+    terbik::write_file [file join $dir bbics.tcl] "set sizes {}\n"
+    list [failure {terbik::size::main [list --design $dir --work [file join $dir work] --target 100 --pw-load 8.5]}] \
+        [terbik::read_file [file join $dir bbics.tcl]]
+} -match glob -result [list {TERBIK {the region is refused: with Mn1 and Mp0 at 0.1 V of overdrive, 1 mA from VDD into PW needs * ns at *_cold*}} "set sizes {}\n"]
 
 if {$::tcltest::numTests(Failed) == 0} {
     foreach dir [glob -nocomplain -directory [temporaryDirectory] refine_*] {

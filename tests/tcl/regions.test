@@ -335,7 +335,7 @@ test regions-8.1 {signoff/regions.toml is what bin/terbik config writes from the
     expr {[terbik::read_file [file join $root signoff regions.toml]] eq [terbik::config::text {guard8 guard32} benches]}
 } -result 1
 
-test regions-8.2 {a block of another region gets its bench and the seven rows under its name, guard8 none of its own} -setup {
+test regions-8.2 {a block of another region gets its bench and the eight rows under its name, guard8 only its junction row, named as its locked rows} -setup {
     set saved $terbik::regions
 } -body {
     dict set terbik::regions lab16 {rows 2 bits 16 bench pulse_lab16}
@@ -343,10 +343,12 @@ test regions-8.2 {a block of another region gets its bench and the seven rows un
     list [regexp -all {\[\[spec\]\]} $text] [regexp {name = "pulse_lab16"\ndeck = "build/block/lab16/benches/pulse_lab16.spice"} $text] \
         [regexp {name = "delay_nw_lab16"\nfigure = "pulse_lab16.t_nw1m_ns"\nmin = 0\nmax = 5} $text] \
         [regexp {cells = \["bbics_fe", "bbics_latch", "bbics", "guard8", "bbics_guard8", "lab16", "bbics_lab16"\]} $text] \
-        [regexp -all {name = "(detect|quiet|delay)_[a-z]+_guard8"} $text]
+        [regexp -all {name = "(detect|quiet|delay)_[a-z]+_guard8"} $text] \
+        [regexp {name = "delay_junction_block"\nfigure = "pulse_block.t_j1m_ns"} $text] \
+        [regexp {name = "delay_junction_lab16"\nfigure = "pulse_lab16.t_j1m_ns"} $text]
 } -cleanup {
     set terbik::regions $saved
-} -result {7 1 1 1 0}
+} -result {9 1 1 1 0 1 1}
 
 test regions-8.3 {without benches only the library and the cells are written} -body {
     set text [terbik::config::text {guard8 guard32} benches 0]
