@@ -122,12 +122,13 @@ A figure in bold misses its limit. A mismatch row gives the worst of its 50 samp
 bbics, the sensor alone (bench pulse)
 -------------------------------------
 
-Run by ``bin/terbik crossings`` at commit 0173c1e, 16 s on 8 cores (signoff sim exit status 0).
+Run by ``bin/terbik crossings`` at commit 27a68d8 with uncommitted changes, 15 s on 8 cores (signoff sim exit status 0).
 
 .. list-table:: Worst figure at each corner
    :header-rows: 1
 
    * - corner
+     - delay_junction (ns)
      - detect_pw (V)
      - detect_nw (V)
      - quiet_pw (V)
@@ -138,6 +139,7 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 16 s on 8 cores (signoff sim 
      - detect60_pw (V)
      - detect60_nw (V)
    * - limit
+     - at least 0, at most 5
      - at least 0.9
      - at least 0.9
      - at least -0.3, at most 0.3
@@ -148,6 +150,7 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 16 s on 8 cores (signoff sim 
      - at least 0.9
      - at least 0.9
    * - tt
+     - 0.8801
      - 1.2
      - 1.2
      - 0.002076
@@ -158,6 +161,7 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 16 s on 8 cores (signoff sim 
      - **2.47e-06** (missed)
      - **2.473e-06** (missed)
    * - tt_cold
+     - 0.8343
      - 1.2
      - 1.2
      - 0.001511
@@ -168,6 +172,7 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 16 s on 8 cores (signoff sim 
      - **7.365e-07** (missed)
      - **7.365e-07** (missed)
    * - tt_hot
+     - 0.9287
      - 1.2
      - 1.2
      - 0.003092
@@ -178,6 +183,7 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 16 s on 8 cores (signoff sim 
      - 1.2
      - 1.2
    * - ss_cold
+     - 0.9154
      - 1.08
      - 1.08
      - 0.001929
@@ -188,6 +194,7 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 16 s on 8 cores (signoff sim 
      - **1.403e-07** (missed)
      - **1.415e-07** (missed)
    * - ss_hot
+     - 1.056
      - 1.08
      - 1.08
      - 0.00386
@@ -198,6 +205,7 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 16 s on 8 cores (signoff sim 
      - 1.08
      - 1.08
    * - ff_cold
+     - 0.7911
      - 1.32
      - 1.32
      - 0.001309
@@ -208,6 +216,7 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 16 s on 8 cores (signoff sim 
      - **3.583e-06** (missed)
      - **3.583e-06** (missed)
    * - ff_hot
+     - 0.8266
      - 1.32
      - 1.32
      - 0.002882
@@ -218,6 +227,7 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 16 s on 8 cores (signoff sim 
      - 1.32
      - 1.32
    * - ss_cold_hv (crossing)
+     - 0.8765
      - 1.32
      - 1.32
      - 0.001515
@@ -228,6 +238,7 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 16 s on 8 cores (signoff sim 
      - **3.402e-07** (missed)
      - **3.402e-07** (missed)
    * - ss_hot_hv (crossing)
+     - 1
      - 1.32
      - 1.32
      - 0.003075
@@ -238,6 +249,7 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 16 s on 8 cores (signoff sim 
      - 1.32
      - 1.32
    * - ff_cold_lv (crossing)
+     - 0.8301
      - 1.08
      - 1.08
      - 0.001532
@@ -248,6 +260,7 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 16 s on 8 cores (signoff sim 
      - **1.526e-06** (missed)
      - **1.526e-06** (missed)
    * - ff_hot_lv (crossing)
+     - 0.8861
      - 1.08
      - 1.08
      - 0.003251
@@ -258,6 +271,7 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 16 s on 8 cores (signoff sim 
      - 1.08
      - 1.08
    * - ss_cold_bcs (crossing)
+     - 0.9154
      - 1.08
      - 1.08
      - 0.001929
@@ -268,6 +282,7 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 16 s on 8 cores (signoff sim 
      - **1.403e-07** (missed)
      - **1.415e-07** (missed)
    * - ss_hot_bcs (crossing)
+     - 1.056
      - 1.08
      - 1.08
      - 0.00386
@@ -278,6 +293,7 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 16 s on 8 cores (signoff sim 
      - 1.08
      - 1.08
    * - ff_cold_wcs (crossing)
+     - 0.7911
      - 1.32
      - 1.32
      - 0.001309
@@ -288,6 +304,7 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 16 s on 8 cores (signoff sim 
      - **3.583e-06** (missed)
      - **3.583e-06** (missed)
    * - ff_hot_wcs (crossing)
+     - 0.8266
      - 1.32
      - 1.32
      - 0.002882
@@ -298,6 +315,7 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 16 s on 8 cores (signoff sim 
      - 1.32
      - 1.32
    * - tt_lv (crossing)
+     - 0.9153
      - 1.08
      - 1.08
      - 0.002276
@@ -308,6 +326,7 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 16 s on 8 cores (signoff sim 
      - 1.08
      - 1.08
    * - tt_hv (crossing)
+     - 0.8573
      - 1.32
      - 1.32
      - 0.001922
@@ -328,6 +347,13 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 16 s on 8 cores (signoff sim 
      - least at the crossings
      - greatest at the crossings
      - status
+   * - delay_junction
+     - at least 0, at most 5 ns
+     - 0.7911 at ff_cold
+     - 1.056 at ss_hot
+     - 0.7911 at ff_cold_wcs
+     - 1.056 at ss_hot_bcs
+     - met
    * - detect_pw
      - at least 0.9 V
      - 1.08 at ss_hot
@@ -395,7 +421,7 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 16 s on 8 cores (signoff sim 
 bbics_guard8, the sensor beside guard8 (bench pulse_block)
 ----------------------------------------------------------
 
-Run by ``bin/terbik crossings`` at commit 0173c1e, 99 s on 8 cores (signoff sim exit status 0).
+Run by ``bin/terbik crossings`` at commit 27a68d8 with uncommitted changes, 66 s on 8 cores (signoff sim exit status 0).
 
 .. list-table:: Worst figure at each corner
    :header-rows: 1
@@ -408,12 +434,14 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 99 s on 8 cores (signoff sim 
      - quiet_reset_block (V)
      - delay_pw_block (ns)
      - delay_nw_block (ns)
+     - delay_junction_block (ns)
    * - limit
      - at least 0.9
      - at least 0.9
      - at least -0.3, at most 0.3
      - at least -0.3, at most 0.3
      - at least -0.3, at most 0.3
+     - at least 0, at most 5
      - at least 0, at most 5
      - at least 0, at most 5
    * - tt
@@ -424,6 +452,7 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 99 s on 8 cores (signoff sim 
      - 0.009513
      - 1.044
      - 0.6917
+     - 1.819
    * - tt_cold
      - 1.2
      - 1.2
@@ -432,6 +461,7 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 99 s on 8 cores (signoff sim 
      - 0.01108
      - 0.9008
      - 0.6579
+     - 1.776
    * - tt_hot
      - 1.2
      - 1.2
@@ -440,6 +470,7 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 99 s on 8 cores (signoff sim 
      - 0.006553
      - 1.407
      - 0.7952
+     - 1.85
    * - ss_cold
      - 1.08
      - 1.08
@@ -448,6 +479,7 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 99 s on 8 cores (signoff sim 
      - 0.01091
      - 1.096
      - 0.7041
+     - 1.929
    * - ss_hot
      - 1.08
      - 1.08
@@ -456,6 +488,7 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 99 s on 8 cores (signoff sim 
      - 0.006204
      - 1.807
      - 0.9473
+     - 2.099
    * - ff_cold
      - 1.32
      - 1.32
@@ -464,6 +497,7 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 99 s on 8 cores (signoff sim 
      - 0.0135
      - 0.783
      - 0.5989
+     - 1.623
    * - ff_hot
      - 1.32
      - 1.32
@@ -472,6 +506,7 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 99 s on 8 cores (signoff sim 
      - 0.007558
      - 1.134
      - 0.6849
+     - 1.627
    * - ss_cold_hv (crossing)
      - 1.32
      - 1.32
@@ -480,6 +515,7 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 99 s on 8 cores (signoff sim 
      - 0.01295
      - 0.9743
      - 0.6806
+     - 1.869
    * - ss_hot_hv (crossing)
      - 1.32
      - 1.32
@@ -488,6 +524,7 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 99 s on 8 cores (signoff sim 
      - 0.008689
      - 1.727
      - 0.9065
+     - 1.982
    * - ff_cold_lv (crossing)
      - 1.08
      - 1.08
@@ -496,6 +533,7 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 99 s on 8 cores (signoff sim 
      - 0.009362
      - 0.8817
      - 0.6347
+     - 1.685
    * - ff_hot_lv (crossing)
      - 1.08
      - 1.08
@@ -504,6 +542,7 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 99 s on 8 cores (signoff sim 
      - 0.004611
      - 1.213
      - 0.729
+     - 1.721
    * - ss_cold_bcs (crossing)
      - 1.08
      - 1.08
@@ -512,6 +551,7 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 99 s on 8 cores (signoff sim 
      - 0.01091
      - 1.096
      - 0.7041
+     - 1.929
    * - ss_hot_bcs (crossing)
      - 1.08
      - 1.08
@@ -520,6 +560,7 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 99 s on 8 cores (signoff sim 
      - 0.006204
      - 1.807
      - 0.9473
+     - 2.099
    * - ff_cold_wcs (crossing)
      - 1.32
      - 1.32
@@ -528,6 +569,7 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 99 s on 8 cores (signoff sim 
      - 0.0135
      - 0.783
      - 0.5989
+     - 1.623
    * - ff_hot_wcs (crossing)
      - 1.32
      - 1.32
@@ -536,6 +578,7 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 99 s on 8 cores (signoff sim 
      - 0.007558
      - 1.134
      - 0.6849
+     - 1.627
    * - tt_lv (crossing)
      - 1.08
      - 1.08
@@ -544,6 +587,7 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 99 s on 8 cores (signoff sim 
      - 0.008935
      - 1.114
      - 0.7127
+     - 1.874
    * - tt_hv (crossing)
      - 1.32
      - 1.32
@@ -552,6 +596,7 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 99 s on 8 cores (signoff sim 
      - 0.01048
      - 1.003
      - 0.6794
+     - 1.788
 
 .. list-table:: Range of each row
    :header-rows: 1
@@ -612,11 +657,18 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 99 s on 8 cores (signoff sim 
      - 0.5989 at ff_cold_wcs
      - 0.9473 at ss_hot_bcs
      - met
+   * - delay_junction_block
+     - at least 0, at most 5 ns
+     - 1.623 at ff_cold
+     - 2.099 at ss_hot
+     - 1.623 at ff_cold_wcs
+     - 2.099 at ss_hot_bcs
+     - met
 
 bbics_guard32, the sensor beside guard32 (bench pulse_guard32)
 --------------------------------------------------------------
 
-Run by ``bin/terbik crossings`` at commit 0173c1e, 424 s on 8 cores (signoff sim exit status 0).
+Run by ``bin/terbik crossings`` at commit 27a68d8 with uncommitted changes, 272 s on 8 cores (signoff sim exit status 0).
 
 .. list-table:: Worst figure at each corner
    :header-rows: 1
@@ -629,6 +681,7 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 424 s on 8 cores (signoff sim
      - quiet_reset_guard32 (V)
      - delay_pw_guard32 (ns)
      - delay_nw_guard32 (ns)
+     - delay_junction_guard32 (ns)
    * - limit
      - at least 0.9
      - at least 0.9
@@ -637,142 +690,160 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 424 s on 8 cores (signoff sim
      - at least -0.3, at most 0.3
      - at least 0, at most 5
      - at least 0, at most 5
+     - at least 0, at most 5
    * - tt
      - 1.2
      - 1.2
-     - 0.002886
-     - 0.002729
-     - 0.008064
-     - 1.603
-     - 1.26
+     - 0.002772
+     - 0.002602
+     - 0.0077
+     - 1.071
+     - 1.293
+     - 3.909
    * - tt_cold
      - 1.2
      - 1.2
-     - 0.002206
-     - 0.002083
-     - 0.009632
-     - 1.476
-     - 1.202
+     - 0.002063
+     - 0.001945
+     - 0.009336
+     - 1.028
+     - 1.262
+     - 4.332
    * - tt_hot
      - 1.2
      - 1.2
-     - 0.004477
-     - 0.007234
-     - 0.005229
-     - 1.981
-     - 1.267
+     - 0.004061
+     - 0.006587
+     - 0.00492
+     - 1.075
+     - 1.287
+     - 3.474
    * - ss_cold
      - 1.08
      - 1.08
-     - 0.002729
-     - 0.002565
-     - 0.009432
-     - 1.699
-     - 1.301
+     - 0.002603
+     - 0.002429
+     - 0.008928
+     - 1.201
+     - 1.355
+     - 4.682
    * - ss_hot
      - 1.08
      - 1.08
-     - 0.00546
-     - 0.007288
-     - 0.004862
-     - 2.499
-     - 1.465
+     - 0.005136
+     - 0.006416
+     - 0.004437
+     - 1.281
+     - 1.488
+     - 4.025
    * - ff_cold
      - 1.32
      - 1.32
-     - 0.001924
-     - 0.001821
-     - 0.01183
-     - 1.315
-     - 1.101
+     - 0.001849
+     - 0.00173
+     - 0.01147
+     - 0.9133
+     - 1.166
+     - 3.844
    * - ff_hot
      - 1.32
      - 1.32
-     - 0.004044
-     - 0.009113
-     - 0.00611
-     - 1.61
-     - 1.108
+     - 0.003765
+     - 0.008527
+     - 0.005776
+     - 0.9312
+     - 1.133
+     - 2.942
    * - ss_cold_hv (crossing)
      - 1.32
      - 1.32
-     - 0.0022
-     - 0.002075
-     - 0.01132
-     - 1.576
-     - 1.273
+     - 0.00205
+     - 0.001934
+     - 0.011
+     - 1.083
+     - 1.337
+     - 4.714
    * - ss_hot_hv (crossing)
      - 1.32
      - 1.32
-     - 0.004446
-     - 0.004954
-     - 0.007117
-     - 2.437
-     - 1.427
+     - 0.00408
+     - 0.004608
+     - 0.006793
+     - 1.138
+     - 1.451
+     - 3.883
    * - ff_cold_lv (crossing)
      - 1.08
      - 1.08
-     - 0.00225
-     - 0.002129
-     - 0.008104
-     - 1.413
-     - 1.144
+     - 0.002114
+     - 0.001996
+     - 0.007838
+     - 0.9992
+     - 1.193
+     - 3.897
    * - ff_hot_lv (crossing)
      - 1.08
      - 1.08
-     - 0.004617
-     - 0.01438
-     - 0.003436
-     - 1.694
-     - 1.158
+     - 0.01206
+     - 0.01263
+     - 0.003017
+     - 1.029
+     - 1.176
+     - 3.074
    * - ss_cold_bcs (crossing)
      - 1.08
      - 1.08
-     - 0.002729
-     - 0.002565
-     - 0.009432
-     - 1.699
-     - 1.301
+     - 0.002603
+     - 0.002429
+     - 0.008928
+     - 1.201
+     - 1.355
+     - 4.682
    * - ss_hot_bcs (crossing)
      - 1.08
      - 1.08
-     - 0.00546
-     - 0.007288
-     - 0.004862
-     - 2.499
-     - 1.465
+     - 0.005136
+     - 0.006416
+     - 0.004437
+     - 1.281
+     - 1.488
+     - 4.025
    * - ff_cold_wcs (crossing)
      - 1.32
      - 1.32
-     - 0.001924
-     - 0.001821
-     - 0.01183
-     - 1.315
-     - 1.101
+     - 0.001849
+     - 0.00173
+     - 0.01147
+     - 0.9133
+     - 1.166
+     - 3.844
    * - ff_hot_wcs (crossing)
      - 1.32
      - 1.32
-     - 0.004044
-     - 0.009113
-     - 0.00611
-     - 1.61
-     - 1.108
+     - 0.003765
+     - 0.008527
+     - 0.005776
+     - 0.9312
+     - 1.133
+     - 2.942
    * - tt_lv (crossing)
      - 1.08
      - 1.08
-     - 0.003125
-     - 0.002969
-     - 0.007651
-     - 1.683
-     - 1.288
+     - 0.003025
+     - 0.00284
+     - 0.007284
+     - 1.141
+     - 1.317
+     - 3.95
    * - tt_hv (crossing)
      - 1.32
      - 1.32
-     - 0.0027
-     - 0.002547
-     - 0.008994
-     - 1.567
-     - 1.247
+     - 0.002576
+     - 0.002419
+     - 0.00876
+     - 1.027
+     - 1.281
+     - 3.879
 
 .. list-table:: Range of each row
    :header-rows: 1
@@ -796,48 +867,55 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 424 s on 8 cores (signoff sim
      - 1.08 at ss_hot
      - 1.32 at ff_cold
      - 1.08 at ff_hot_lv
-     - 1.32 at ss_cold_hv
+     - 1.32 at tt_hv
      - met
    * - quiet_pw_guard32
      - at least -0.3, at most 0.3 V
-     - 0.001924 at ff_cold
-     - 0.00546 at ss_hot
-     - 0.001924 at ff_cold_wcs
-     - 0.00546 at ss_hot_bcs
+     - 0.001849 at ff_cold
+     - 0.005136 at ss_hot
+     - 0.001849 at ff_cold_wcs
+     - 0.01206 at ff_hot_lv
      - met
    * - quiet_nw_guard32
      - at least -0.3, at most 0.3 V
-     - 0.001821 at ff_cold
-     - 0.009113 at ff_hot
-     - 0.001821 at ff_cold_wcs
-     - 0.01438 at ff_hot_lv
+     - 0.00173 at ff_cold
+     - 0.008527 at ff_hot
+     - 0.00173 at ff_cold_wcs
+     - 0.01263 at ff_hot_lv
      - met
    * - quiet_reset_guard32
      - at least -0.3, at most 0.3 V
-     - 0.004862 at ss_hot
-     - 0.01183 at ff_cold
-     - 0.003436 at ff_hot_lv
-     - 0.01183 at ff_cold_wcs
+     - 0.004437 at ss_hot
+     - 0.01147 at ff_cold
+     - 0.003017 at ff_hot_lv
+     - 0.01147 at ff_cold_wcs
      - met
    * - delay_pw_guard32
      - at least 0, at most 5 ns
-     - 1.315 at ff_cold
-     - 2.499 at ss_hot
-     - 1.315 at ff_cold_wcs
-     - 2.499 at ss_hot_bcs
+     - 0.9133 at ff_cold
+     - 1.281 at ss_hot
+     - 0.9133 at ff_cold_wcs
+     - 1.281 at ss_hot_bcs
      - met
    * - delay_nw_guard32
      - at least 0, at most 5 ns
-     - 1.101 at ff_cold
-     - 1.465 at ss_hot
-     - 1.101 at ff_cold_wcs
-     - 1.465 at ss_hot_bcs
+     - 1.133 at ff_hot
+     - 1.488 at ss_hot
+     - 1.133 at ff_hot_wcs
+     - 1.488 at ss_hot_bcs
+     - met
+   * - delay_junction_guard32
+     - at least 0, at most 5 ns
+     - 2.942 at ff_hot
+     - 4.682 at ss_cold
+     - 2.942 at ff_hot_wcs
+     - 4.714 at ss_cold_hv
      - met
 
 dff, the flip-flop of the guarded regions (function bench)
 ----------------------------------------------------------
 
-Run by ``bin/terbik crossings`` at commit 0173c1e, 10 s on 8 cores (signoff sim exit status 0).
+Run by ``bin/terbik crossings`` at commit 27a68d8 with uncommitted changes, 6 s on 8 cores (signoff sim exit status 0).
 
 .. list-table:: Worst figure at each corner
    :header-rows: 1
@@ -940,12 +1018,14 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 10 s on 8 cores (signoff sim 
 rdsense, the read path (bench read, 50 samples at every corner)
 ---------------------------------------------------------------
 
-Run by ``bin/terbik crossings`` at commit 0173c1e, 246 s on 8 cores (signoff sim exit status 0).
+Run by ``bin/terbik crossings`` at commit 27a68d8 with uncommitted changes, 191 s on 8 cores (signoff sim exit status 0).
 
 .. list-table:: Worst figure at each corner
    :header-rows: 1
 
    * - corner
+     - read_ap_ss_hot_mc
+     - read_p_ss_hot_mc
      - read_ap
      - read_ap_mc
      - read_p
@@ -959,6 +1039,8 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 246 s on 8 cores (signoff sim
      - at least 1
      - at least 1
      - at least 1
+     - at least 1
+     - at least 1
      - at least 0, at most 5
      - least over the runs
      - least over the runs
@@ -968,154 +1050,188 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 246 s on 8 cores (signoff sim
      - 1
      - 1
      - 1
-     - 1.354
+     - 1
+     - 1
+     - 1.341
+     - 1199
      - 1200
-     - 1200
-     - 1.428
+     - 1.488
    * - tt_cold
      - 1
      - 1
      - 1
      - 1
-     - 1.333
+     - 1
+     - 1
+     - 1.344
      - 1200
      - 1200
-     - 1.407
+     - 1.511
    * - tt_hot
      - 1
      - 1
      - 1
      - 1
-     - 1.406
+     - 1
+     - 1
+     - 1.353
+     - 1198
      - 1199
-     - 1199
-     - 1.492
+     - 1.723
    * - ss_cold
      - 1
      - 1
      - 1
      - 1
-     - 1.504
+     - 1
+     - 1
+     - 1.527
+     - 1079
      - 1080
-     - 1080
-     - 1.636
+     - 1.92
    * - ss_hot
      - 1
      - 1
      - 1
      - 1
-     - 1.614
+     - 1
+     - 1
+     - 1.509
+     - 1076
      - 1078
-     - 1048
-     - 1.892
+     - 1.745
    * - ff_cold
      - 1
      - 1
      - 1
      - 1
-     - 1.252
+     - 1
+     - 1
+     - 1.254
      - 1320
      - 1320
-     - 1.303
+     - 1.354
    * - ff_hot
      - 1
      - 1
      - 1
      - 1
-     - 1.319
-     - 1318
+     - 1
+     - 1
+     - 1.281
+     - 1317
      - 1319
-     - 1.379
+     - 1.655
    * - ss_cold_hv (crossing)
      - 1
      - 1
      - 1
      - 1
-     - 1.34
+     - 1
+     - 1
+     - 1.365
      - 1320
      - 1320
-     - 1.416
+     - 1.563
    * - ss_hot_hv (crossing)
      - 1
      - 1
      - 1
      - 1
-     - 1.419
+     - 1
+     - 1
+     - 1.374
+     - 1318
      - 1319
-     - 1319
-     - 1.513
+     - 1.521
    * - ff_cold_lv (crossing)
      - 1
      - 1
      - 1
      - 1
-     - 1.33
+     - 1
+     - 1
+     - 1.325
+     - 1079
      - 1080
-     - 1080
-     - 1.4
+     - 1.469
    * - ff_hot_lv (crossing)
      - 1
      - 1
      - 1
      - 1
-     - 1.396
+     - 1
+     - 1
+     - 1.335
+     - 1076
      - 1078
-     - 1078
-     - 1.477
+     - 1.862
    * - ss_cold_bcs (crossing)
      - 1
      - 1
      - 1
      - 1
-     - 1.504
+     - 1
+     - 1
+     - 1.485
+     - 1079
      - 1080
-     - 1080
-     - 1.636
+     - 1.784
    * - ss_hot_bcs (crossing)
      - 1
      - 1
      - 1
      - 1
-     - 1.614
+     - 1
+     - 1
+     - 1.487
+     - 1076
      - 1078
-     - 1048
-     - 1.892
+     - 1.935
    * - ff_cold_wcs (crossing)
      - 1
      - 1
      - 1
      - 1
-     - 1.252
+     - 1
+     - 1
+     - 1.272
      - 1320
      - 1320
-     - 1.303
+     - 1.393
    * - ff_hot_wcs (crossing)
      - 1
      - 1
      - 1
      - 1
-     - 1.319
+     - 1
+     - 1
+     - 1.293
      - 1318
      - 1319
-     - 1.379
+     - 1.562
    * - tt_lv (crossing)
      - 1
      - 1
      - 1
      - 1
-     - 1.424
+     - 1
+     - 1
+     - 1.399
      - 1079
      - 1080
-     - 1.517
+     - 1.59
    * - tt_hv (crossing)
      - 1
      - 1
      - 1
      - 1
-     - 1.309
+     - 1
+     - 1
+     - 1.302
+     - 1319
      - 1320
-     - 1320
-     - 1.371
+     - 1.424
 
 .. list-table:: Range of each row
    :header-rows: 1
@@ -1127,6 +1243,20 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 246 s on 8 cores (signoff sim
      - least at the crossings
      - greatest at the crossings
      - status
+   * - read_ap_ss_hot_mc
+     - at least 1
+     - 1 at tt
+     - 1 at ff_hot
+     - 1 at ss_cold_hv
+     - 1 at tt_hv
+     - met
+   * - read_p_ss_hot_mc
+     - at least 1
+     - 1 at tt
+     - 1 at ff_hot
+     - 1 at ss_cold_hv
+     - 1 at tt_hv
+     - met
    * - read_ap
      - at least 1
      - 1 at tt
@@ -1157,16 +1287,16 @@ Run by ``bin/terbik crossings`` at commit 0173c1e, 246 s on 8 cores (signoff sim
      - met
    * - read_time
      - at least 0, at most 5 ns
-     - 1.252 at ff_cold
-     - 1.614 at ss_hot
-     - 1.252 at ff_cold_wcs
-     - 1.614 at ss_hot_bcs
+     - 1.254 at ff_cold
+     - 1.527 at ss_cold
+     - 1.272 at ff_cold_wcs
+     - 1.487 at ss_hot_bcs
      - met
 
 Threshold envelope
 ------------------
 
-Run by ``bin/terbik crossings`` at commit 0173c1e, 112 s on 8 cores (signoff sim exit status 0). Each threshold is the smallest 60 ns pulse that sets the flag, bisected on the extracted bbics with the bench loads, and the hand figure is the model of the sizing with the process parameters of that corner or crossing (design/process.tcl and design/process_crossings.tcl, written by ``bin/terbik process`` and ``bin/terbik process --crossings``).
+Run by ``bin/terbik crossings`` at commit 27a68d8 with uncommitted changes, 83 s on 8 cores (signoff sim exit status 0). Each threshold is the smallest 60 ns pulse that sets the flag, bisected on the extracted bbics with the bench loads, and the hand figure is the model of the sizing with the process parameters of that corner or crossing (design/process.tcl and design/process_crossings.tcl, written by ``bin/terbik process`` and ``bin/terbik process --crossings``).
 
 Over the specification's corners the P-well threshold spans 33.3 to 102.3 uA and the N-well threshold 36.2 to 93.1 uA. Over the crossings they span 28.3 to 102.3 uA and 33.7 to 93.1 uA.
 

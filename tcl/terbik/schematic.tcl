@@ -466,7 +466,11 @@ proc terbik::schematic::control_pulse {{loads {}}} {
 proc terbik::schematic::pulse_runs {{amplitudes {200u 20u reset 60u 1m}}} {
     set runs {}
     foreach amplitude $amplitudes {
-        lappend runs [dict get [pulse_run_texts] $amplitude]
+        if {$amplitude eq "1m"} {
+            lappend runs [delay_runs]
+        } else {
+            lappend runs [dict get [pulse_run_texts] $amplitude]
+        }
     }
     return [join $runs \n]
 }
@@ -515,25 +519,22 @@ reset
 tran 0.1n 186n
 meas tran out_nw60_v find v(out) at=185.2n
 alterparam inw=0}
-1m {alterparam ipw=1m
-reset
-tran 0.1n 55n
-let since_onset_ns = time * 1e9 - 25
-meas tran t_pw1m_ns find since_onset_ns when v(out)=0.9 rise=1 from=25n
-alterparam ipw=0
-alterparam inw=1m
-reset
-tran 0.1n 55n
-let since_onset_ns = time * 1e9 - 25
-meas tran t_nw1m_ns find since_onset_ns when v(out)=0.9 rise=1 from=25n
-alterparam inw=0
-alterparam ij=1m
-reset
-tran 0.1n 55n
-let since_onset_ns = time * 1e9 - 25
-meas tran t_j1m_ns find since_onset_ns when v(out)=0.9 rise=1 from=25n
-alterparam ij=0}
 }
+}
+
+# The delay runs: 1 mA into PW, out of NW and from NW into PW, each read
+# off a time axis in ns from the onset
+proc terbik::schematic::delay_runs {} {
+    set runs {}
+    foreach {source figure} {ipw t_pw1m_ns inw t_nw1m_ns ij t_j1m_ns} {
+        lappend runs "alterparam $source=1m
+reset
+tran 0.1n 55n
+let since_onset_ns = time * 1e9 - 25
+meas tran $figure find since_onset_ns when v(out)=0.9 rise=1 from=25n
+alterparam $source=0"
+    }
+    return [join $runs \n]
 }
 
 # The pulse runs of the pulse bench but the 60 uA ones, whose stretch
