@@ -138,7 +138,7 @@ The table holds every finding against the plan of the sensor and its read path, 
      - checks/contract.py refuses every NMOS whose body is not PW and every PMOS whose body is not NW in the region's netlist, flattened through its subcircuits, naming the device by its path.
      - The body cases of tests/python/test_contract.py (an NMOS on VSS inside a subcircuit, a PMOS on VDD, a body on a continuation line, an instance of an undefined subcircuit). The check does not yet run in a flow, since outside regions are not taken.
    * - J1
-     - 1 mA from NW into PW charges the boxes' junction by both wells' swings: 5.77 ns at ss_cold on bbics_guard32; no bench drove it.
+     - 1 mA from NW into PW charges the boxes' junction by both wells' swings: 5.77 ns at ss_cold on bbics_guard32 (signoff sim, 9c3e83d).
      - high
      - Mn1 widened to 0.1 V overdrive; admission counts that path.
      - Rows delay_junction*; tests junction-*.

@@ -99,15 +99,10 @@ proc ::terbik::config::text {regions benches {with_benches 1}} {
             "# are loaded by the region and its boxes alone" \
             {[[bench]]} "name = \"$bench\"" "deck = \"$benches/$bench.spice\"" \
             {may_fail = ["t_pw1m_ns", "t_nw1m_ns", "t_j1m_ns"]} "cell = \"bbics_$region\"" ""
-        # guard8's rows are the locked ones, named *_block, but for the
-        # junction pulse's
-        set rows $block_rows
-        set suffix $region
-        if {$region eq "guard8"} {
-            set rows [lrange $block_rows end-4 end]
-            set suffix block
-        }
-        foreach {row figure limits unit about} $rows {
+        # guard8's rows are locked as *_block, all but the junction row
+        set suffix [expr {$region eq "guard8" ? "block" : $region}]
+        foreach {row figure limits unit about} $block_rows {
+            if {$region eq "guard8" && $row ne "delay_junction"} continue
             lappend lines {[[spec]]} "name = \"${row}_$suffix\"" "figure = \"$bench.$figure\""
             dict for {key value} $limits {
                 lappend lines "$key = $value"

@@ -33,10 +33,12 @@ namespace eval ::terbik::size {
 
     # A region is refused when, with both switches at the last overdrive,
     # the hand model's time for 1 mA to bring a well to its trip passes
-    # this by any path at any corner: the delay rows' 5 ns, less the
-    # latch's 1.5 ns after the trip at that overdrive (the junction pulse
-    # on the extracted bbics_guard32 at ss_cold) and 0.5 ns of margin.
-    variable reach_limit_ns 3.0
+    # this by any path at any corner: the delay rows' 5 ns less the 2.0 ns
+    # to 2.1 ns that the latch of bbics_guard32 took after the hand trip
+    # at that overdrive (junction pulse at ss_cold, tt and ss_hot in
+    # signoff run at 4c3e635). The sizing's simulated target still decides
+    # a region that passes.
+    variable reach_limit_ns 2.8
 
     # The units that hold OUTB high (mpb) and OUT low (mna) are at minimum
     # width and twice the length of the others, to keep small the current

@@ -217,7 +217,7 @@ test refine-4.1 {a region of 8.5 pF on PW is sized on the schematic within 2% in
         [expr {abs([dict get $reached nw] / 100.0 - 1) <= 0.02}]
 } -output "*round 1: pw threshold*" -match glob -result {1 1 1}
 
-test refine-4.2 {terbik size refuses 8.5 pF on PW, which 1 mA from VDD takes over 3 ns to bring to its trip} -body {
+test refine-4.2 {terbik size refuses 8.5 pF on PW, which 1 mA from VDD takes over 2.8 ns to bring to its trip} -body {
     set dir [scratch region85_refused]
     file copy [file join $root design process.tcl] [file join $root design boxes.tcl] $dir
     terbik::write_file [file join $dir bbics.tcl] "set sizes {}\n"
