@@ -12,15 +12,15 @@ C {lab_pin.sym} -80 0 0 0 {name=l4 sig_type=std_logic lab=NW}
 C {lab_pin.sym} -80 20 0 0 {name=l5 sig_type=std_logic lab=RST}
 C {lab_pin.sym} -80 40 0 0 {name=l6 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} -80 60 0 0 {name=l7 sig_type=std_logic lab=OUTB}
-C {lab_pin.sym} -80 80 0 0 {name=l8 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -80 100 0 0 {name=l9 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -80 120 0 0 {name=l10 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -80 140 0 0 {name=l11 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -80 160 0 0 {name=l12 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -80 180 0 0 {name=l13 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -80 200 0 0 {name=l14 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -80 220 0 0 {name=l15 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -80 240 0 0 {name=l16 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -80 80 0 0 {name=l8 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} -80 100 0 0 {name=l9 sig_type=std_logic lab=DATA}
+C {lab_pin.sym} -80 120 0 0 {name=l10 sig_type=std_logic lab=DATA}
+C {lab_pin.sym} -80 140 0 0 {name=l11 sig_type=std_logic lab=DATA}
+C {lab_pin.sym} -80 160 0 0 {name=l12 sig_type=std_logic lab=DATA}
+C {lab_pin.sym} -80 180 0 0 {name=l13 sig_type=std_logic lab=DATA}
+C {lab_pin.sym} -80 200 0 0 {name=l14 sig_type=std_logic lab=DATA}
+C {lab_pin.sym} -80 220 0 0 {name=l15 sig_type=std_logic lab=DATA}
+C {lab_pin.sym} -80 240 0 0 {name=l16 sig_type=std_logic lab=DATA}
 C {lab_pin.sym} -80 260 0 0 {name=l17 sig_type=std_logic lab=Q0}
 C {lab_pin.sym} -80 280 0 0 {name=l18 sig_type=std_logic lab=Q1}
 C {lab_pin.sym} -80 300 0 0 {name=l19 sig_type=std_logic lab=Q2}
@@ -38,7 +38,7 @@ C {lab_pin.sym} 450 330 0 0 {name=l28 sig_type=std_logic lab=0}
 C {vsource.sym} 600 300 0 0 {name=vrst value="pulse(\{vdd\} 0 5n 100p 100p 1 2)"}
 C {lab_pin.sym} 600 270 0 0 {name=l29 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 600 330 0 0 {name=l30 sig_type=std_logic lab=0}
-C {isource.sym} 750 300 0 0 {name=ipw value="dc 0 ac \{apw\} pulse(0 \{ipw\} 25n 100p 100p 60n 1)"}
+C {isource.sym} 750 300 0 0 {name=ipw value="dc 0 ac \{apw\} pulse(0 \{ipw\} \{tpw\} 100p 100p 60n 1)"}
 C {lab_pin.sym} 750 270 0 0 {name=l31 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 750 330 0 0 {name=l32 sig_type=std_logic lab=PW}
 C {isource.sym} 900 300 0 0 {name=inw value="dc 0 ac \{anw\} pulse(0 \{inw\} 25n 100p 100p 60n 1)"}
@@ -50,17 +50,23 @@ C {lab_pin.sym} 1050 330 0 0 {name=l36 sig_type=std_logic lab=0}
 C {isource.sym} 1200 300 0 0 {name=ij value="pulse(0 \{ij\} 25n 100p 100p 60n 1)"}
 C {lab_pin.sym} 1200 270 0 0 {name=l37 sig_type=std_logic lab=NW}
 C {lab_pin.sym} 1200 330 0 0 {name=l38 sig_type=std_logic lab=PW}
-C {sg13g2_pr/isolbox.sym} 1350 300 0 0 {name=box1 model=isolbox l=26.730u w=18.520u spiceprefix=X}
-C {lab_pin.sym} 1350 240 0 0 {name=l39 sig_type=std_logic lab=PW}
-C {lab_pin.sym} 1350 300 0 0 {name=l40 sig_type=std_logic lab=NW}
-C {lab_pin.sym} 1350 360 0 0 {name=l41 sig_type=std_logic lab=0}
-C {sg13g2_pr/isolbox.sym} 1500 300 0 0 {name=box2 model=isolbox l=118.240u w=8.990u spiceprefix=X}
-C {lab_pin.sym} 1500 240 0 0 {name=l42 sig_type=std_logic lab=PW}
-C {lab_pin.sym} 1500 300 0 0 {name=l43 sig_type=std_logic lab=NW}
-C {lab_pin.sym} 1500 360 0 0 {name=l44 sig_type=std_logic lab=0}
+C {vsource.sym} 1350 300 0 0 {name=vclk value="pulse(0 \{act*vdd\} 2.5n 100p 100p 4.9n 10n)"}
+C {lab_pin.sym} 1350 270 0 0 {name=l39 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 1350 330 0 0 {name=l40 sig_type=std_logic lab=0}
+C {vsource.sym} 1500 300 0 0 {name=vdata value="pulse(0 \{act*vdd\} 7.5n 100p 100p 9.9n 20n)"}
+C {lab_pin.sym} 1500 270 0 0 {name=l41 sig_type=std_logic lab=DATA}
+C {lab_pin.sym} 1500 330 0 0 {name=l42 sig_type=std_logic lab=0}
+C {sg13g2_pr/isolbox.sym} 1650 300 0 0 {name=box1 model=isolbox l=26.730u w=18.520u spiceprefix=X}
+C {lab_pin.sym} 1650 240 0 0 {name=l43 sig_type=std_logic lab=PW}
+C {lab_pin.sym} 1650 300 0 0 {name=l44 sig_type=std_logic lab=NW}
+C {lab_pin.sym} 1650 360 0 0 {name=l45 sig_type=std_logic lab=0}
+C {sg13g2_pr/isolbox.sym} 1800 300 0 0 {name=box2 model=isolbox l=118.240u w=8.990u spiceprefix=X}
+C {lab_pin.sym} 1800 240 0 0 {name=l46 sig_type=std_logic lab=PW}
+C {lab_pin.sym} 1800 300 0 0 {name=l47 sig_type=std_logic lab=NW}
+C {lab_pin.sym} 1800 360 0 0 {name=l48 sig_type=std_logic lab=0}
 C {code_shown.sym} 0 500 0 0 {name=control only_toplevel=false value=".nodeset v(pw)=0 v(nw)=\{vdd\} v(out)=0 v(outb)=\{vdd\}
 .option klu
-.param ipw=0 inw=0 ij=0 apw=0 anw=0
+.param ipw=0 inw=0 ij=0 apw=0 anw=0 act=0 tpw=25n
 .control
 alterparam apw=1
 reset
@@ -124,4 +130,13 @@ tran 0.1n 55n
 let since_onset_ns = time * 1e9 - 25
 meas tran t_j1m_ns find since_onset_ns when v(out)=0.9 rise=1 from=25n
 alterparam ij=0
+alterparam act=1
+alterparam ipw=20u
+alterparam tpw=200n
+reset
+tran 1n 461n
+meas tran peak_act20_v max v(out) from=200n to=460.2n
+alterparam tpw=25n
+alterparam ipw=0
+alterparam act=0
 .endc"}

@@ -369,8 +369,12 @@ proc terbik::schematic::bench_sheet {bench loads {all_boxes {}}} {
     lappend lines "C {$dut.sym} 0 0 0 0 {name=xdut}"
     set pin 0
     foreach net [dict get $cells $dut ports] {
-        # the region's clock and data held at VSS
-        if {$net eq "CLK" || [regexp {^D[0-9]+$} $net]} {
+        # The block bench drives the region's clock, and every D from one
+        # source, for the run with the region at work; the other benches
+        # hold them at VSS.
+        if {$recipe eq "pulse_block" && [regexp {^D[0-9]+$} $net]} {
+            set net DATA
+        } elseif {$recipe ne "pulse_block" && ($net eq "CLK" || [regexp {^D[0-9]+$} $net])} {
             set net VSS
         }
         lassign [pin_place $pin] px py
@@ -409,8 +413,14 @@ proc terbik::schematic::bench_sheet {bench loads {all_boxes {}}} {
     # boxes alone, and takes the small-signal load of each well first.
     if {$recipe eq "pulse_block"} {
         set parts [without $parts cpw cnw]
-        dict set parts ipw [list isource {VDD PW} {value="dc 0 ac \{apw\} pulse(0 \{ipw\} 25n 100p 100p 60n 1)"}]
+        dict set parts ipw [list isource {VDD PW} {value="dc 0 ac \{apw\} pulse(0 \{ipw\} \{tpw\} 100p 100p 60n 1)"}]
         dict set parts inw [list isource {NW VSS} {value="dc 0 ac \{anw\} pulse(0 \{inw\} 25n 100p 100p 60n 1)"}]
+        # With act=1, CLK runs at 100 MHz and every D toggles once a cycle
+        # on the clock's falling edge, 5 ns from either rising edge, where
+        # the edges of both couple onto the wells at once. At act=0 both
+        # sit at 0 V, as VSS.
+        dict set parts vclk [list vsource {CLK 0} {value="pulse(0 \{act*vdd\} 2.5n 100p 100p 4.9n 10n)"}]
+        dict set parts vdata [list vsource {DATA 0} {value="pulse(0 \{act*vdd\} 7.5n 100p 100p 9.9n 20n)"}]
     }
 
     # The region bench swaps the P-well load and adds the substrate path to
@@ -546,7 +556,7 @@ alterparam $source=0"
 proc terbik::schematic::control_pulse_block {{loads {}}} {
     return "[terbik::nodeset_line]
 .option klu
-.param ipw=0 inw=0 ij=0 apw=0 anw=0
+.param ipw=0 inw=0 ij=0 apw=0 anw=0 act=0 tpw=25n
 .control
 alterparam apw=1
 reset
@@ -561,7 +571,25 @@ let c_nw_pf = imag(-1 / v(nw)) / (2 * pi * 1e6) * 1e12
 print c_nw_pf
 alterparam anw=0
 [pulse_runs {200u 20u reset 1m}]
+[active_run]
 .endc"
+}
+
+# 20 uA into PW from 200 ns, with the region at work from the start:
+# the edges of its clock and data couple onto the wells through the
+# junctions of its drains, and the 200 ns let the wells settle into
+# their cycle. It sets no flag and steps 1 ns, as the other 20 uA runs;
+# the sources' edges are breakpoints of the step.
+proc terbik::schematic::active_run {} {
+    return "alterparam act=1
+alterparam ipw=20u
+alterparam tpw=200n
+reset
+tran 1n 461n
+meas tran peak_act20_v max v(out) from=200n to=460.2n
+alterparam tpw=25n
+alterparam ipw=0
+alterparam act=0"
 }
 
 # 200 uA into the P-well with 3 kOhm from PW to VSS, then with 30 pF on PW

@@ -257,6 +257,17 @@ test regions-5.5 {a block's bench is pulse_block's on that block, with an isolbo
         [regexp {t_nw1m_ns} $text]
 } -result {1 2 1 0 1 1}
 
+test regions-5.9 {a block's bench drives its clock and every D from one source for the active run, which the other benches hold at VSS} -body {
+    set boxes {bbics_guard32 {{l 26.7 w 18.5} {l 118.2 w 44.5}} bbics {{l 26.7 w 18.5}}}
+    set block [terbik::schematic::bench_sheet pulse_guard32 {pw 1 nw 0.2} $boxes]
+    set sensor [terbik::schematic::bench_sheet pulse {pw 1 nw 0.2} $boxes]
+    list [llength [regexp -all -inline {lab=DATA\}} $block]] [llength [regexp -all -inline {lab=CLK\}} $block]] \
+        [regexp {name=vclk value="pulse\(0 \\\{act\*vdd\\\} 2.5n 100p 100p 4.9n 10n\)"} $block] \
+        [regexp {name=vdata value="pulse\(0 \\\{act\*vdd\\\} 7.5n 100p 100p 9.9n 20n\)"} $block] \
+        [regexp {meas tran peak_act20_v max v\(out\) from=200n to=460.2n} $block] \
+        [regexp {vclk|vdata|peak_act20_v} $sensor]
+} -result {33 2 1 1 1 0}
+
 test regions-5.6 {a block's front end and schematic take the sizes of the block's own design} -body {
     set dir [designs sheets {guard8 guard32}]
     file mkdir [file join $dir sheets]
@@ -335,24 +346,29 @@ test regions-8.1 {signoff/regions.toml is what bin/terbik config writes from the
     expr {[terbik::read_file [file join $root signoff regions.toml]] eq [terbik::config::text {guard8 guard32} benches]}
 } -result 1
 
-test regions-8.2 {a block of another region gets its bench and the eight rows under its name, guard8 only its junction row, named as its locked rows} -setup {
+test regions-8.2 {a block of another region gets its bench, the nine rows of its bench and its front end's area row under its name, guard8 only its junction, active and area rows, named as its locked rows} -setup {
     set saved $terbik::regions
 } -body {
     dict set terbik::regions lab16 {rows 2 bits 16 bench pulse_lab16}
     set text [terbik::config::text {guard8 lab16} build/block/lab16/benches]
     list [regexp -all {\[\[spec\]\]} $text] [regexp {name = "pulse_lab16"\ndeck = "build/block/lab16/benches/pulse_lab16.spice"} $text] \
         [regexp {name = "delay_nw_lab16"\nfigure = "pulse_lab16.t_nw1m_ns"\nmin = 0\nmax = 5} $text] \
-        [regexp {cells = \["bbics_fe", "bbics_latch", "bbics", "guard8", "bbics_guard8", "lab16", "bbics_lab16"\]} $text] \
-        [regexp -all {name = "(detect|quiet|delay)_[a-z]+_guard8"} $text] \
+        [regexp {cells = \["bbics_fe", "bbics_latch", "bbics", "guard8", "bbics_fe_guard8", "bbics_guard8", "lab16", "bbics_fe_lab16", "bbics_lab16"\]} $text] \
+        [regexp -all {name = "(detect|quiet|delay|frontend)_[a-z]+_guard8"} $text] \
         [regexp {name = "delay_junction_block"\nfigure = "pulse_block.t_j1m_ns"} $text] \
-        [regexp {name = "delay_junction_lab16"\nfigure = "pulse_lab16.t_j1m_ns"} $text]
+        [regexp {name = "delay_junction_lab16"\nfigure = "pulse_lab16.t_j1m_ns"} $text] \
+        [regexp {name = "quiet_active_block"\nfigure = "pulse_block.peak_act20_v"\nmin = -0.3\nmax = 0.3} $text] \
+        [regexp {name = "quiet_active_lab16"\nfigure = "pulse_lab16.peak_act20_v"} $text] \
+        [regexp {name = "frontend_area_block"\nfigure = "bbics_fe_guard8.area_um2"\nmax = 40\n} $text] \
+        [regexp {name = "frontend_area_lab16"\nfigure = "bbics_fe_lab16.area_um2"\nmax = 40\n} $text] \
+        [regexp {name = "bbics_fe_lab16"\nports = "VDD VSS PW NW OUT OUTB"} $text]
 } -cleanup {
     set terbik::regions $saved
-} -result {9 1 1 1 0 1 1}
+} -result {13 1 1 1 0 1 1 1 1 1 1 1}
 
 test regions-8.3 {without benches only the library and the cells are written} -body {
     set text [terbik::config::text {guard8 guard32} benches 0]
     list [regexp -all {\[\[cell\]\]} $text] [regexp {\[\[(bench|spec)\]\]} $text]
-} -result {7 0}
+} -result {9 0}
 
 cleanupTests

@@ -105,7 +105,7 @@ The front end bbics_fe is drawn by a procedure of its own (draw::frontend), beca
 
 The latch units are drawn dummy, A, B, B, A, dummy in both wells, with the dummies tied to the body of their well. No cell of the sensor has a tap on VSS or VDD. The front end and the latch each have a `PW` tap and an N-well tap on `NW`. bbics_fe has no ring of its own, so that front ends can later sit inside the box of a guarded region.
 
-The guarded regions are the files `regions/NAME.tcl`, each setting `region` to its rows of dff and its bits, for example `set region {rows 1 bits 8}`. The bench of the block bbics_NAME is pulse_NAME, except guard8's, which keeps the name pulse_block that the locked rows give it. For every region R both writers make the region cell R, the front end bbics_fe_R and the block bbics_R. bbics_fe_R is drawn and netlisted as bbics_fe is, from the sizes in `design/bbics_R.tcl`, which has the format of `design/bbics.tcl` and is written by `terbik size --region R`. Only Mn2, Mp2, Mn1 and Mp0 may differ between the two files, because every block holds the one bbics_latch of `design/bbics.tcl`, and a block design that sizes any other device differently is refused. The block places bbics_fe_R and bbics_latch in the sensor's own isolated P-well box beside the box of the region, with nBuLay 6.5 um apart.
+The guarded regions are the files `regions/NAME.tcl`, each setting `region` to its rows of dff and its bits, for example `set region {rows 1 bits 8}`. The bench of the block bbics_NAME is pulse_NAME, except guard8's, which keeps the name pulse_block that the locked rows give it. For every region R both writers make the region cell R, the front end bbics_fe_R and the block bbics_R. bbics_fe_R is drawn and netlisted as bbics_fe is, from the sizes in `design/bbics_R.tcl`, which has the format of `design/bbics.tcl` and is written by `terbik size --region R`. `signoff/regions.toml` lists it among the cells, so that signoff checks it and the row frontend_area_R (frontend_area_block for guard8) holds it to the specification's 40 um2 for one well pair, as the locked row frontend_area holds bbics_fe. Only Mn2, Mp2, Mn1 and Mp0 may differ between the two files, because every block holds the one bbics_latch of `design/bbics.tcl`, and a block design that sizes any other device differently is refused. The block places bbics_fe_R and bbics_latch in the sensor's own isolated P-well box beside the box of the region, with nBuLay 6.5 um apart.
 
 | region | rows | dff | box (um) | block | bench of the block |
 |---|---|---|---|---|---|
@@ -116,7 +116,7 @@ A row of a region is a row of dff with a well tap cell (gtap, one P+ tap on `PW`
 
 guard32 holds its four rows of eight dff in one isolated P-well box. The rows are placed by the `rows` option of draw::top, each starting under the region's first gtap and 0.6 um above the parts below it, which gives a pitch of 11.83 um. They are not mirrored, because the Metal2 tracks above and below each row, and not its wells, set the pitch. The bars of a port on several rows are joined by Metal5 verticals, one on every spine of that port that all its rows share, with a via from Metal4 to Metal5 on each bar. In guard32 this gives 34 verticals (8 each for `VDD`, `VSS` and `CLK`, 5 each for `PW` and `NW`), and draw::top fails where the rows of a port share no spine. In bbics_guard32 the sensor sits in the lowest row, so `RST`, `OUT` and `OUTB` have one bar each.
 
-The bench of each block (pulse_block for bbics_guard8, pulse_guard32 for bbics_guard32) runs the pulse runs but the 60 uA ones on the extracted block with one kit `isolbox` per box and no load capacitor on the wells, and prints the small-signal capacitance of `PW` and `NW` at the rest point. The schematic writer fails when `design/boxes.tcl` holds no box of the block, so that a new block is drawn before its bench is written.
+The bench of each block (pulse_block for bbics_guard8, pulse_guard32 for bbics_guard32) runs the pulse runs but the 60 uA ones on the extracted block with one kit `isolbox` per box and no load capacitor on the wells, and prints the small-signal capacitance of `PW` and `NW` at the rest point. Its last run has the region at work: `CLK` runs at 100 MHz from the start and every `D`, from one source, toggles on the clock's falling edge, where the edges of both couple onto the wells at once, and 20 uA flow into `PW` for 60 ns from 200 ns (rows quiet_active_guard32 and quiet_active_block). Every other run of the block benches, the other benches and the threshold bisection hold `CLK` and every `D` at VSS. The schematic writer fails when `design/boxes.tcl` holds no box of the block, so that a new block is drawn before its bench is written.
 
 The flip-flop dff is the cell of the guarded region. It is a static master-slave flip-flop with transmission gates, a local clock inverter pair (CLKB and CLKI) and a clocked inverter as the feedback of each latch, and Q is driven by an inverter. Its sizes are the fixed table `terbik::dff_sizes` in `tcl/terbik/common.tcl`, which the sizing never changes. It is drawn by draw::cell with three options. Its tracks are packed, so that nets whose spans do not meet share a track and each spine sits near its net. Its device cells overlap by 0.3 um, where the generators' N-well margins meet. It has no taps, so `PW` and `NW` are labels on its wells instead of spines. `NW` is a port on the N-well, while `PW` is plain text (GDS 40/25) on the P-well, because Magic writes a P-well label only as text. guard8 brings the taps, and signoff checks the dff only inside bbics_guard8. Alone it fails nothing but the latch-up rules LU.a and LU.b of the kit's deck.
 
@@ -139,6 +139,7 @@ The benches are written by `terbik schematic` as xschem testbenches and netliste
 |---|---|---|
 | 200 uA and 60 uA into PW or out of NW | 0.1 ns | OUT 100 ns after the pulse ends |
 | 20 uA into PW or out of NW | 1 ns | highest OUT until 200 ns after the pulse ends |
+| 20 uA into PW from 200 ns with the region at work (block benches) | 1 ns | highest OUT from the onset until 200 ns after the pulse ends |
 | reset | 0.1 ns to 20 ns, then 1 ns to 505.2 ns | highest OUT after RST falls, the larger of the two runs |
 | 1 mA into PW, out of NW, or from NW into PW across the junction of the boxes | 0.1 ns | time from the onset until OUT reaches 0.9 V |
 | hold, each hit | 1 ns | OUT 100 ns after the hit ends |
