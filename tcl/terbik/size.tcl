@@ -24,12 +24,22 @@ namespace eval ::terbik::size {
     # first on that path is then widened: its overdrive at tt steps down
     # this list until the junction pulse sets the flag within the target
     # at every corner on the schematic, with the region's loads and the
-    # junction between the wells. The last step is the foot of the fit
-    # window, below which the hand trip voltage no longer holds.
-    # The target leaves 0.6 ns of the delay rows' 5 ns for the wiring of
-    # the sensor, which the schematic lacks, and for mismatch.
-    variable overdrives {0.25 0.2 0.16 0.13 0.1}
-    variable delay_target_ns 4.4
+    # junction between the wells. A lower overdrive lowers the trip at
+    # every corner, and at the hot ones the edges of a clocked region
+    # lift PW by about 0.1 V for a few ns, which a 20 uA pulse then
+    # carries past the trip (quiet_active_guard32 at ff_hot: Mn1 at
+    # 0.1 V of overdrive set the flag, at 0.12 V it did not). The last
+    # step is therefore 0.12 V.
+    # The target leaves 0.45 ns of the delay rows' 5 ns for the wiring of
+    # the sensor, which the schematic lacks, and for mismatch: 0.31 ns to
+    # 0.39 ns and 0.07 ns on bbics_guard32 with Mn1 at 0.1 V to 0.13 V.
+    variable overdrives {0.25 0.2 0.16 0.12}
+    variable delay_target_ns 4.55
+
+    # Mn1's fingers: the front end is 4.9 um wide, and of the 8.2 um of
+    # height that the specification's 40 um2 leave, Mp0's fingers, the
+    # space between the wells and the wiring take 6.2 um
+    variable switch_finger 2.0
 
     # A region is refused when, with both switches at the last overdrive,
     # the hand model's time for 1 mA to bring a well to its trip passes
@@ -300,6 +310,8 @@ proc ::terbik::size::check_load {option value} {
 proc ::terbik::size::switch_sizes {process {pw_overdrive ""} {nw_overdrive ""}} {
     variable fixed
     variable overdrive
+    variable switch_finger
+    variable max_finger
     set sizes $fixed
     foreach {well device type} {pw mn1 nmos nw mp0 pmos} {
         set chosen [set ${well}_overdrive]
@@ -311,7 +323,8 @@ proc ::terbik::size::switch_sizes {process {pw_overdrive ""} {nw_overdrive ""}} 
         }
         set hold [terbik::model::holding_current $process $sizes $well]
         set k [dict get $process $type k_sat]
-        dict set sizes $device [device_size [expr {2.0 * $hold / ($k * $chosen ** 2)}]]
+        set most [expr {$device eq "mn1" ? $switch_finger : $max_finger}]
+        dict set sizes $device [device_size [expr {2.0 * $hold / ($k * $chosen ** 2)}] 0 $most]
     }
     return $sizes
 }
@@ -377,20 +390,22 @@ proc ::terbik::size::snap {value} {
 }
 
 # W and L for a ratio at the standard length, lengthened below minimum
-# width. With trim set, the width and length pair closest to the ratio is
-# taken, since the rounding of the width alone would move a narrow sense
-# device by more than 1%.
-proc ::terbik::size::device_size {ratio {trim 0}} {
+# width, in fingers of at most finger um (max_finger by default). With
+# trim set, the width and length pair closest to the ratio is taken,
+# since the rounding of the width alone would move a narrow sense device
+# by more than 1%.
+proc ::terbik::size::device_size {ratio {trim 0} {finger ""}} {
     variable min_width
     variable min_length
     variable length
     variable max_finger
     variable length_grid
+    set most [expr {$finger eq "" ? $max_finger : $finger}]
     if {![terbik::finite $ratio] || $ratio <= 0} {
         terbik::fail "W/L '$ratio' is not a positive ratio"
     }
     set width [expr {max($ratio * $length, $min_width)}]
-    set fingers [expr {max(1, int(ceil($width / $max_finger - 1e-9)))}]
+    set fingers [expr {max(1, int(ceil($width / $most - 1e-9)))}]
     set finger [expr {max($min_width, [snap [expr {$width / $fingers}]])}]
     set width [expr {$fingers * $finger}]
     set channel $length

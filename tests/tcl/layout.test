@@ -277,11 +277,12 @@ set guard_script {
     }
 }
 
-proc frontend_items {mn2_length} {
+proc frontend_items {mn2_length {mn1 {0.760 1}}} {
+    lassign $mn1 mn1_width mn1_fingers
     return [list \
         [list mos mn2 sg13_lv_nmos 0.340 $mn2_length 1 PW VDD VSS] \
         {mos mp2 sg13_lv_pmos 1.140 0.500 1 NW VSS VDD} \
-        {mos mn1 sg13_lv_nmos 0.760 0.500 1 VSS PW OUTB} \
+        [list mos mn1 sg13_lv_nmos $mn1_width 0.500 $mn1_fingers VSS PW OUTB] \
         {mos mp0 sg13_lv_pmos 8.960 0.500 2 VDD NW OUT}]
 }
 
@@ -310,6 +311,9 @@ set guard_cases [list \
     fe_port [list draw::frontend guard_fe_port [frontend_items 0.510] {VDD FOO}] \
     fe_spacing_fit [list draw::frontend guard_fe_fit [frontend_items 0.24] {VDD VSS PW NW OUT OUTB}] \
     fe_spacing_past [list draw::frontend guard_fe_past [frontend_items 0.23] {VDD VSS PW NW OUT OUTB}] \
+    fe_fingers_fit [list draw::frontend guard_fe_fingers [frontend_items 0.510 {2.400 2}] {VDD VSS PW NW OUT OUTB}] \
+    fe_fingers_three [list draw::frontend guard_fe_three [frontend_items 0.510 {3.600 3}] {VDD VSS PW NW OUT OUTB}] \
+    fe_fingers_past [list draw::frontend guard_fe_narrow [frontend_items 0.510 {2.380 2}] {VDD VSS PW NW OUT OUTB}] \
     box_no_nw {draw::cell guard_box_part {{{tap A} {tap B}}} {A}; draw::top guard_box_no_nw {guard_box_part} {A} 1.5 1} \
     box_no_active {draw::isolation_box guard_box_empty {} {} 0.0} \
     box_tap_fit {draw::isolation_box guard_box_fit {{0 0 4 4}} {} 0.21} \
@@ -406,6 +410,13 @@ test layout-5.8 {a front-end port with no spine fails by name} -body {
 test layout-5.9 {front-end spines 0.51 um apart pass, 5 nm closer fail} -body {
     list [guard fe_spacing_fit] [guard fe_spacing_past]
 } -result {ok {guard_fe_past: spines at 0.73 and 1.235 are too close}}
+
+# Mn1 of several fingers joins its outer contacts on VSS and its inner ones
+# on OUTB with two Metal2 bars 0.35 um inside the ends of its contacts,
+# which need 0.5 um between them.
+test layout-5.21 {a Mn1 of two or three fingers of 1.2 um is drawn, fingers of 1.19 um fail} -body {
+    list [guard fe_fingers_fit] [guard fe_fingers_three] [guard fe_fingers_past]
+} -result {ok ok {Mn1's fingers of 1.19 um leave no room for its two Metal2 bars}}
 
 test layout-5.10 {a boxed top cell without an NW port for its ring fails by name} -body {
     guard box_no_nw

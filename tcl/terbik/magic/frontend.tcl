@@ -31,13 +31,13 @@ proc ::draw::frontend {cell items ports} {
     set pwell_active [frontend_pwell $devices $places $pins $nwell]
     set vdd_y [frontend_vdd $devices $places $pins]
     set nw_landing [frontend_nw $places $pins]
-    lassign [frontend_vss $pins] vss_landing jog_y
+    lassign [frontend_vss $devices $pins] vss_landing jog_y
     set pw_landing [frontend_pw $places $pins]
 
     # spines: x of each port's landing, and the level it lands on
     set out_point [lindex [dict get $pins mp0 contacts] 1]
     set out_y [expr {[dict get $devices mp0 finger] * 0.75}]
-    set outb_landing [frontend_outb $pins]
+    set outb_landing [frontend_outb $devices $pins]
     set mn2_gate [lindex [dict get $pins mn2 gates] 0]
     set spines [dict create \
         PW $pw_landing \
@@ -206,15 +206,38 @@ proc ::draw::frontend_nw {places pins} {
     return [list [lindex $mp2_drain 0] [expr {($gate_y + $mp2_bottom) / 2.0}] 1]
 }
 
+# The heights, near the lower and the upper end of Mn1's contacts, of the
+# Metal2 bars that join its outer contacts on VSS and lead its inner one
+# on OUTB out, when it has more than one finger
+proc ::draw::frontend_mn1_bars {devices pins} {
+    set half [expr {[dict get $devices mn1 finger] / 2.0 - 0.35}]
+    if {$half < 0.25} {
+        error "Mn1's fingers of [dict get $devices mn1 finger] um leave no room for its two Metal2 bars"
+    }
+    set centre [lindex [dict get $pins mn1 contacts] 0 1]
+    return [list [expr {$centre - $half}] [expr {$centre + $half}]]
+}
+
 # VSS: sources of Mn2 and Mn1, and the gate of Mp2 through a Metal2 jog;
-# returns the landing of its spine and the jog's y
-proc ::draw::frontend_vss {pins} {
+# Mn1's further sources, every second contact, join on a Metal2 bar near
+# their lower end; returns the landing of its spine and the jog's y
+proc ::draw::frontend_vss {devices pins} {
     variable pad
     set mn2_source [lindex [dict get $pins mn2 contacts] 1]
-    set mn1_source [lindex [dict get $pins mn1 contacts] 0]
+    set mn1_contacts [dict get $pins mn1 contacts]
+    set mn1_source [lindex $mn1_contacts 0]
     set vss_x [expr {([lindex $mn2_source 0] + [lindex $mn1_source 0]) / 2.0}]
     set vss_y [lindex $mn2_source 1]
     rect metal1 [lindex $mn2_source 0] [expr {$vss_y - 0.15}] [lindex $mn1_source 0] [expr {$vss_y + 0.15}]
+    if {[llength $mn1_contacts] > 2} {
+        set bar_y [lindex [frontend_mn1_bars $devices $pins] 0]
+        set last [expr {[llength $mn1_contacts] - 1 - ([llength $mn1_contacts] - 1) % 2}]
+        for {set i 0} {$i <= $last} {incr i 2} {
+            via 1 [lindex $mn1_contacts $i 0] $bar_y
+        }
+        rect metal2 [expr {[lindex $mn1_source 0] - $pad}] [expr {$bar_y - $pad}] \
+            [expr {[lindex $mn1_contacts $last 0] + $pad}] [expr {$bar_y + $pad}]
+    }
     set mp2_gate [lindex [dict get $pins mp2 gates] 0]
     set jog_y [expr {[lindex $mp2_gate 1] + 0.07}]
     via 1 [lindex $mp2_gate 0] $jog_y
@@ -238,19 +261,40 @@ proc ::draw::frontend_pw {places pins} {
     rect metal1 [expr {$ptap_x - 0.13}] $pw_y [expr {$ptap_x + 0.13}] $mn2_cy
     via 1 $ptap_x $pw_y
     # as wide as the gate contact's Metal1, which leaves no notch
+    foreach gate [dict get $pins mn1 gates] {
+        rect metal1 [expr {[lindex $gate 0] - 0.23}] [expr {$pw_y - 0.15}] \
+            [expr {[lindex $gate 0] + 0.23}] [lindex $gate 1]
+    }
+    # the gates of a Mn1 of several fingers join along the PW line
+    set last_gate [lindex [dict get $pins mn1 gates] end]
     rect metal1 [expr {[lindex $mn1_gate 0] - 0.23}] [expr {$pw_y - 0.15}] \
-        [expr {[lindex $mn1_gate 0] + 0.23}] [lindex $mn1_gate 1]
+        [expr {[lindex $last_gate 0] + 0.23}] [expr {$pw_y + 0.15}]
     via 1 [lindex $mn1_gate 0] $pw_y
     rect metal2 [expr {$ptap_x - $pad}] [expr {$pw_y - $pad}] [expr {[lindex $mn1_gate 0] + $pad}] [expr {$pw_y + $pad}]
     return [list $ptap_x $pw_y 2]
 }
 
-# OUTB lands beside Mn1, clear of the OUT spine above it
-proc ::draw::frontend_outb {pins} {
-    lassign [lindex [dict get $pins mn1 contacts] 1] outb_x outb_y
-    set outb_point [list [expr {$outb_x + 0.6}] $outb_y]
-    rect metal1 $outb_x [expr {$outb_y - 0.1}] [lindex $outb_point 0] [expr {$outb_y + 0.1}]
-    return [list [lindex $outb_point 0] [lindex $outb_point 1] 1]
+# OUTB lands 0.6 um right of Mn1's first drain, clear of the OUT spine
+# above it; with several fingers its drains join on a Metal2 bar near
+# their upper end, on which it lands
+proc ::draw::frontend_outb {devices pins} {
+    variable pad
+    set contacts [dict get $pins mn1 contacts]
+    lassign [lindex $contacts 1] outb_x outb_y
+    if {[llength $contacts] == 2} {
+        set outb_point [list [expr {$outb_x + 0.6}] $outb_y]
+        rect metal1 $outb_x [expr {$outb_y - 0.1}] [lindex $outb_point 0] [expr {$outb_y + 0.1}]
+        return [list [lindex $outb_point 0] [lindex $outb_point 1] 1]
+    }
+    set bar_y [lindex [frontend_mn1_bars $devices $pins] 1]
+    for {set i 1} {$i < [llength $contacts]} {incr i 2} {
+        via 1 [lindex $contacts $i 0] $bar_y
+    }
+    set landing_x [expr {$outb_x + 0.6}]
+    set last [expr {[llength $contacts] - 1 - [llength $contacts] % 2}]
+    rect metal2 [expr {$outb_x - $pad}] [expr {$bar_y - $pad}] \
+        [expr {max($landing_x, [lindex $contacts $last 0]) + $pad}] [expr {$bar_y + $pad}]
+    return [list $landing_x $bar_y 2]
 }
 
 proc ::draw::frontend_spines {cell spines bottom top} {
