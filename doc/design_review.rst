@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds every finding against the plan of the sensor and its read path, with the case that showed it, the change made and the test or run that covers it. Findings R1 to R10 come from the review of the plan before any design work. Findings S1 and S2 come from a second review of the plan and the specification. Each was tested here on the first sizing, and each names the run that gave its figures. Findings T1 to T4 come from the review of the change that put the sensor in an isolated P-well box. Findings C1 and C2 were found when CI was tried as a new user would. Findings U1 to U5 come from the review of regions given as files, before that change was built. Finding M1 came from reading the map's comparison against the figures of the committed map. Finding H1 came from a check of the read path with decks written apart from the project, at a corner that the specification's ranges allow and its three read-path corners leave out. Finding J1 came from a pulse between the wells that no bench drove. Finding P1 came from reading the pages against their own tables and from power-up runs of the sensor and its blocks.
+The table holds every finding against the plan of the sensor and its read path, with the case that showed it, the change made and the test or run that covers it. Findings R1 to R10 come from the review of the plan before any design work. Findings S1 and S2 come from a second review of the plan and the specification. Each was tested here on the first sizing, and each names the run that gave its figures. Findings T1 to T4 come from the review of the change that put the sensor in an isolated P-well box. Findings C1 and C2 were found when CI was tried as a new user would. Findings U1 to U5 come from the review of regions given as files, before that change was built. Finding M1 came from reading the map's comparison against the figures of the committed map. Finding H1 came from a check of the read path with decks written apart from the project, at a corner that the specification's ranges allow and its three read-path corners leave out. Finding J1 came from a pulse between the wells that no bench drove. Finding A1 came from runs of bbics_guard32 with its region at work, which no bench drove, and from the area of its front end, which no row judged. Finding P1 came from reading the pages against their own tables and from power-up runs of the sensor and its blocks.
 
 .. list-table::
    :header-rows: 1
@@ -140,8 +140,13 @@ The table holds every finding against the plan of the sensor and its read path, 
    * - J1
      - 1 mA from NW into PW charges the boxes' junction by both wells' swings: 5.77 ns at ss_cold on bbics_guard32 (signoff sim, 9c3e83d).
      - high
-     - Mn1 widened to 0.1 V overdrive; admission counts that path.
+     - Mn1 widened to 0.12 V overdrive; admission counts that path.
      - Rows delay_junction*; tests junction-*.
+   * - A1
+     - Clocked guard32: 20 uA set bbics_guard32's flag at ff_hot (1.40 V, signoff sim, 42ef79b); one 4.75 um Mn1 finger made its front end 53.4 um2.
+     - high
+     - Mn1 at 0.12 V overdrive, 2 um fingers.
+     - Rows quiet_active*, frontend_area_*; tests size-5.5, layout-5.21.
    * - P1
      - FLAG was said valid 1.7 ns after RD, before the slowest read (2.66 ns at ss_hot), and no page said that the flag can come up set after power-up.
      - low

@@ -43,11 +43,12 @@ namespace eval ::terbik::size {
 
     # A region is refused when, with both switches at the last overdrive,
     # the hand model's time for 1 mA to bring a well to its trip passes
-    # this by any path at any corner: the delay rows' 5 ns less the 2.0 ns
-    # to 2.1 ns that the latch of bbics_guard32 took after the hand trip
-    # at that overdrive (junction pulse at ss_cold, tt and ss_hot in
-    # signoff run at 4c3e635). The sizing's simulated target still decides
-    # a region that passes.
+    # this by any path at any corner: the delay rows' 5 ns less the 2.1 ns
+    # that the latch of bbics_guard32 took after the hand trip at that
+    # overdrive at ss_cold, the corner of the longest hand time (junction
+    # pulse in make block REGION=guard32 at d772a2a), and 0.1 ns for
+    # mismatch. The sizing's simulated target still decides a region that
+    # passes.
     variable reach_limit_ns 2.8
 
     # The units that hold OUTB high (mpb) and OUT low (mna) are at minimum
