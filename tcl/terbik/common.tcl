@@ -164,7 +164,7 @@ proc terbik::block_bench {region} {
 
 proc terbik::block_rows {region} {
     set suffix [expr {$region eq "guard8" ? "block" : $region}]
-    return [lmap row {detect_pw detect_nw quiet_pw quiet_nw quiet_reset delay_pw delay_nw delay_junction} {
+    return [lmap row {detect_pw detect_nw quiet_pw quiet_nw quiet_reset delay_pw delay_nw delay_junction quiet_active} {
         string cat $row _ $suffix
     }]
 }

@@ -14,6 +14,7 @@ namespace eval ::terbik::datasheet {
         delay_pw   {label "delay of 1 mA, PW" unit ns scale 1 format %.2f}
         delay_nw   {label "delay of 1 mA, NW" unit ns scale 1 format %.2f}
         delay_junction {label "delay of 1 mA, NW into PW" unit ns scale 1 format %.2f}
+        quiet_active {label "highest OUT, 20 uA PW, region at work" unit mV scale 1e3 format %.1f}
     }
     variable sensor_ports {VDD VSS PW NW RST OUT OUTB}
 }
@@ -66,6 +67,7 @@ proc ::terbik::datasheet::main {argv} {
     set signoff [dict get $options --signoff]
     set rows [read_rows [file join $signoff spec values.csv] $region]
     set area [read_area [file join $signoff report.json] $cell]
+    set frontend_area [read_area [file join $signoff report.json] bbics_fe_$region]
 
     set netlist [dict get $options --netlist]
     if {$netlist eq ""} {
@@ -85,7 +87,7 @@ proc ::terbik::datasheet::main {argv} {
         }
     }
 
-    set text [document $region $cell $ports $area $boxes $check $info $design $thresholds $hand $rows $headroom $run $signoff_run \
+    set text [document $region $cell $ports [list $area $frontend_area] $boxes $check $info $design $thresholds $hand $rows $headroom $run $signoff_run \
         [string map [list $terbik::root/ {}] $netlist]]
     terbik::write_file [dict get $options --out] $text
     puts [format_thresholds $thresholds $hand]
@@ -223,8 +225,9 @@ proc ::terbik::datasheet::document {region cell ports area boxes check info desi
 
     lappend lines {*}[terbik::heading Layout -]
     set sizes [lmap box $boxes {format "%.2f um by %.2f um" [dict get $box l] [dict get $box w]}]
-    lappend lines [format "The block measures %.1f um2 (``signoff run signoff/bbics.toml``, %s). Its boxes measure %s (design/boxes.tcl). The region check on the built block (``make check-region``) prints::" \
-        $area $signoff_run [join $sizes { and }]] ""
+    lassign $area block_area frontend_area
+    lappend lines [format "The block measures %.1f um2 and its front end bbics_fe_%s %.1f um2, against the specification's 40 um2 for one well pair (``signoff run signoff/bbics.toml``, %s). Its boxes measure %s (design/boxes.tcl). The region check on the built block (``make check-region``) prints::" \
+        $block_area $region $frontend_area $signoff_run [join $sizes { and }]] ""
     foreach line $check {
         lappend lines "    $line"
     }
@@ -262,7 +265,7 @@ proc ::terbik::datasheet::document {region cell ports area boxes check info desi
     lappend lines {*}[terbik::list_table "Thresholds (uA)" {corner "PW, block" "PW, hand" "NW, block" "NW, hand"} $table_rows]
 
     lappend lines {*}[terbik::heading "Rows on the extracted block" -]
-    lappend lines [format "The bench %s runs the pulses of the sensor's bench on the extracted block, with one kit isolbox per box and no load capacitor on the wells. The figures are those of ``signoff run signoff/bbics.toml`` at %s. The detection rows must reach 0.9 V, the quiet rows stay within 0.3 V and the delays within 5 ns, the last of them for 1 mA from NW into PW, across the junction of the boxes." \
+    lappend lines [format "The bench %s runs the pulses of the sensor's bench on the extracted block, with one kit isolbox per box and no load capacitor on the wells. The figures are those of ``signoff run signoff/bbics.toml`` at %s. The detection rows must reach 0.9 V, the quiet rows stay within 0.3 V and the delays within 5 ns, the last of them for 1 mA from NW into PW, across the junction of the boxes. The last quiet row has the region at work: CLK at 100 MHz and every D toggling on its falling edge, with 20 uA into PW from 200 ns." \
         [terbik::block_bench $region] $signoff_run] ""
     set header [list corner]
     dict for {key column} $columns {

@@ -28,13 +28,15 @@ namespace eval ::terbik::size {
     # every corner, and at the hot ones the edges of a clocked region
     # lift PW by about 0.1 V for a few ns, which a 20 uA pulse then
     # carries past the trip (quiet_active_guard32 at ff_hot: Mn1 at
-    # 0.1 V of overdrive set the flag, at 0.12 V it did not). The last
-    # step is therefore 0.12 V.
-    # The target leaves 0.45 ns of the delay rows' 5 ns for the wiring of
-    # the sensor, which the schematic lacks, and for mismatch: 0.31 ns to
-    # 0.39 ns and 0.07 ns on bbics_guard32 with Mn1 at 0.1 V to 0.13 V.
-    variable overdrives {0.25 0.2 0.16 0.12}
-    variable delay_target_ns 4.55
+    # 0.105 V of overdrive set the flag, at 0.115 V it did not, and set
+    # it with 22 uA). The last step is therefore 0.115 V.
+    # The target leaves 0.5 ns of the delay rows' 5 ns for the wiring of
+    # the sensor, which the schematic lacks, and for mismatch: on
+    # bbics_guard32 with Mn1 at 0.12 V the extracted block took 0.32 ns
+    # longer than the schematic at ss_cold, and the slowest of 50
+    # mismatch samples 0.155 ns longer than the block.
+    variable overdrives {0.25 0.2 0.16 0.13 0.115}
+    variable delay_target_ns 4.5
 
     # Mn1's fingers: the front end is 4.9 um wide, and of the 8.2 um of
     # height that the specification's 40 um2 leave, Mp0's fingers, the
@@ -44,11 +46,11 @@ namespace eval ::terbik::size {
     # A region is refused when, with both switches at the last overdrive,
     # the hand model's time for 1 mA to bring a well to its trip passes
     # this by any path at any corner: the delay rows' 5 ns less the 2.1 ns
-    # that the latch of bbics_guard32 took after the hand trip at that
-    # overdrive at ss_cold, the corner of the longest hand time (junction
-    # pulse in make block REGION=guard32 at d772a2a), and 0.1 ns for
-    # mismatch. The sizing's simulated target still decides a region that
-    # passes.
+    # that the latch of bbics_guard32 took after the hand trip at 0.12 V
+    # of overdrive at ss_cold, the corner of the longest hand time
+    # (junction pulse in make block REGION=guard32 at d772a2a), and 0.1 ns
+    # for mismatch. The sizing's simulated target still decides a region
+    # that passes.
     variable reach_limit_ns 2.8
 
     # The units that hold OUTB high (mpb) and OUT low (mna) are at minimum

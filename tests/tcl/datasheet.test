@@ -49,7 +49,7 @@ proc values {{skip {}} {bad {}}} {
 test datasheet-1.1 {every row at every corner is read, under its column} -body {
     set rows [terbik::datasheet::read_rows [write values [values]] guard8]
     list [lsort [dict keys $rows]] [dict size [dict get $rows delay_nw]]
-} -result {{delay_junction delay_nw delay_pw detect_nw detect_pw quiet_nw quiet_pw quiet_reset} 7}
+} -result {{delay_junction delay_nw delay_pw detect_nw detect_pw quiet_active quiet_nw quiet_pw quiet_reset} 7}
 
 test datasheet-1.2 {a row missing at one corner, a value that is no number and a missing file fail} -body {
     list [failure {terbik::datasheet::read_rows [write skip [values {quiet_nw_block ss_hot}]] guard8}] \
@@ -59,7 +59,7 @@ test datasheet-1.2 {a row missing at one corner, a value that is no number and a
 
 test datasheet-1.3 {a second region's rows carry its own name} -body {
     terbik::block_rows guard32
-} -result {detect_pw_guard32 detect_nw_guard32 quiet_pw_guard32 quiet_nw_guard32 quiet_reset_guard32 delay_pw_guard32 delay_nw_guard32 delay_junction_guard32}
+} -result {detect_pw_guard32 detect_nw_guard32 quiet_pw_guard32 quiet_nw_guard32 quiet_reset_guard32 delay_pw_guard32 delay_nw_guard32 delay_junction_guard32 quiet_active_guard32}
 
 test datasheet-2.1 {a clean region check gives both summary lines} -body {
     terbik::datasheet::region_check "ring check: 2 boxes, 0 faults\ntap check: 2 boxes, 18 taps, 0 faults\n" check
