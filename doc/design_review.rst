@@ -140,12 +140,12 @@ The table holds every finding against the plan of the sensor and its read path, 
    * - J1
      - 1 mA from NW into PW charges the boxes' junction by both wells' swings: 5.77 ns at ss_cold on bbics_guard32 (signoff sim, 9c3e83d).
      - high
-     - Mn1 widened to 0.115 V overdrive; admission counts that path.
+     - Mn1 widened to 0.11 V overdrive; admission counts that path.
      - Rows delay_junction*; tests junction-*.
    * - A1
      - Clocked guard32: 20 uA set bbics_guard32's flag at ff_hot (1.40 V, signoff sim, 42ef79b); one 4.75 um Mn1 finger made its front end 53.4 um2.
      - high
-     - Mn1 at 0.115 V overdrive, 2 um fingers.
+     - Mn1 at 0.11 V overdrive, 2 um fingers.
      - Rows quiet_active*, frontend_area_*; tests size-5.5, layout-5.21.
    * - P1
      - FLAG was said valid 1.7 ns after RD, before the slowest read (2.66 ns at ss_hot), and no page said that the flag can come up set after power-up.

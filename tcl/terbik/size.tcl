@@ -28,14 +28,14 @@ namespace eval ::terbik::size {
     # every corner, and at the hot ones the edges of a clocked region
     # lift PW by about 0.1 V for a few ns, which a 20 uA pulse then
     # carries past the trip (quiet_active_guard32 at ff_hot: Mn1 at
-    # 0.105 V of overdrive set the flag, at 0.115 V it did not, and set
-    # it with 22 uA). The last step is therefore 0.115 V.
+    # 0.105 V of overdrive set the flag, at 0.11 V it did not, and set it
+    # with 21 uA). The last step is therefore 0.11 V.
     # The target leaves 0.5 ns of the delay rows' 5 ns for the wiring of
     # the sensor, which the schematic lacks, and for mismatch: on
     # bbics_guard32 with Mn1 at 0.12 V the extracted block took 0.32 ns
     # longer than the schematic at ss_cold, and the slowest of 50
     # mismatch samples 0.155 ns longer than the block.
-    variable overdrives {0.25 0.2 0.16 0.13 0.115}
+    variable overdrives {0.25 0.2 0.16 0.13 0.11}
     variable delay_target_ns 4.5
 
     # Mn1's fingers: the front end is 4.9 um wide, and of the 8.2 um of

@@ -106,7 +106,7 @@ test junction-2.2 {2.8 ns is admitted and 2.803 ns refused, naming the path and 
     list [terbik::size::check_reach {tt {pw 1 nw 1 junction 2.8 junction_well pw}} "region r"] \
         [failure {terbik::size::check_reach {tt {pw 1 nw 1 junction 2.803 junction_well pw}} "region r"}] \
         [failure {terbik::size::check_reach {ff_hot {pw 1 nw 2.81 junction 2 junction_well pw}} "region r"}]
-} -match glob -result {2.8 {TERBIK {region r is refused: with Mn1 and Mp0 at 0.115 V of overdrive, 1 mA from NW into PW needs 2.80 ns at tt*more than 2.8 ns*sensor grid*}} {TERBIK {*1 mA from NW to VSS needs 2.81 ns at ff_hot*}}}
+} -match glob -result {2.8 {TERBIK {region r is refused: with Mn1 and Mp0 at 0.11 V of overdrive, 1 mA from NW into PW needs 2.80 ns at tt*more than 2.8 ns*sensor grid*}} {TERBIK {*1 mA from NW to VSS needs 2.81 ns at ff_hot*}}}
 
 test junction-2.3 {the leading well is that of the corner where the junction path takes longest, in either order} -body {
     list [terbik::size::leading_well {tt {junction 2.0 junction_well nw} ss_cold {junction 2.9 junction_well pw}}] \
@@ -247,7 +247,7 @@ test junction-5.2 {guard32 is admitted, a copy 1% under the limit is sized and o
     list [expr {[slowest_at 1.0] < $terbik::size::reach_limit_ns}] [expr {$edge > 1.0}] [file exists [file join $under bbics_guard32.tcl]] \
         [failure {terbik::size::main [list --hand-only --design $over --region guard32]}] \
         [file exists [file join $over bbics_guard32.tcl]]
-} -output "*wrote*" -match glob -result {1 1 1 {TERBIK {region guard32 is refused: with Mn1 and Mp0 at 0.115 V of overdrive, 1 mA from NW into PW needs 2.8* ns at ss_cold*}} 0}
+} -output "*wrote*" -match glob -result {1 1 1 {TERBIK {region guard32 is refused: with Mn1 and Mp0 at 0.11 V of overdrive, 1 mA from NW into PW needs 2.8* ns at ss_cold*}} 0}
 
 test junction-6.1 {the regions' configuration holds the junction row of each block: guard8's named as its locked rows} -body {
     set text [terbik::config::text {guard8 guard32} benches]

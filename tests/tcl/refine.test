@@ -223,7 +223,7 @@ test refine-4.2 {terbik size refuses 8.5 pF on PW, which 1 mA from VDD takes ove
     terbik::write_file [file join $dir bbics.tcl] "set sizes {}\n"
     list [failure {terbik::size::main [list --design $dir --work [file join $dir work] --target 100 --pw-load 8.5]}] \
         [terbik::read_file [file join $dir bbics.tcl]]
-} -match glob -result [list {TERBIK {the region is refused: with Mn1 and Mp0 at 0.115 V of overdrive, 1 mA from VDD into PW needs * ns at *_cold*}} "set sizes {}\n"]
+} -match glob -result [list {TERBIK {the region is refused: with Mn1 and Mp0 at 0.11 V of overdrive, 1 mA from VDD into PW needs * ns at *_cold*}} "set sizes {}\n"]
 
 if {$::tcltest::numTests(Failed) == 0} {
     foreach dir [glob -nocomplain -directory [temporaryDirectory] refine_*] {
