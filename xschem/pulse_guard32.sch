@@ -104,7 +104,7 @@ C {lab_pin.sym} 1350 330 0 0 {name=l88 sig_type=std_logic lab=0}
 C {vsource.sym} 1500 300 0 0 {name=vdata value="pulse(0 \{act*vdd\} 7.5n 100p 100p 9.9n 20n)"}
 C {lab_pin.sym} 1500 270 0 0 {name=l89 sig_type=std_logic lab=DATA}
 C {lab_pin.sym} 1500 330 0 0 {name=l90 sig_type=std_logic lab=0}
-C {sg13g2_pr/isolbox.sym} 1650 300 0 0 {name=box1 model=isolbox l=26.760u w=19.410u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 1650 300 0 0 {name=box1 model=isolbox l=26.760u w=19.720u spiceprefix=X}
 C {lab_pin.sym} 1650 240 0 0 {name=l91 sig_type=std_logic lab=PW}
 C {lab_pin.sym} 1650 300 0 0 {name=l92 sig_type=std_logic lab=NW}
 C {lab_pin.sym} 1650 360 0 0 {name=l93 sig_type=std_logic lab=0}

@@ -257,7 +257,7 @@ proc ::draw::frontend_pw {places pins} {
     rect metal1 $ptap_x [expr {$mn2_cy - 0.1}] [lindex $mn2_drain 0] [expr {$mn2_cy + 0.1}]
     set mn2_gate [lindex [dict get $pins mn2 gates] 0]
     set mn1_gate [lindex [dict get $pins mn1 gates] 0]
-    set pw_y [expr {min([lindex $mn2_gate 1] - 0.07 - 0.61, [lindex $mn1_gate 1] - 0.12)}]
+    set pw_y [expr {min([lindex $mn2_gate 1] - 0.07 - 0.61, [lindex $mn1_gate 1] - 0.04)}]
     rect metal1 [expr {$ptap_x - 0.13}] $pw_y [expr {$ptap_x + 0.13}] $mn2_cy
     via 1 $ptap_x $pw_y
     # as wide as the gate contact's Metal1, which leaves no notch

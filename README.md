@@ -110,7 +110,7 @@ The guarded regions are the files `regions/NAME.tcl`, each setting `region` to i
 | region | rows | dff | box (um) | block | bench of the block |
 |---|---|---|---|---|---|
 | guard8 | 1 | 8 | 118.24 x 8.99 | bbics_guard8, 148.84 x 20.47 um | pulse_block |
-| guard32 | 4 | 32 | 118.24 x 44.48 | bbics_guard32, 148.87 x 47.95 um | pulse_guard32 |
+| guard32 | 4 | 32 | 118.24 x 44.48 | bbics_guard32, 148.87 x 48.26 um | pulse_guard32 |
 
 A row of a region is a row of dff with a well tap cell (gtap, one P+ tap on `PW` and one N+ tap on `NW`) before, between every two and after them, so that no device lies more than 20 um from a tap of its well (LU.a and LU.b). The cells sit 0.6 um apart, so that their N-wells merge into one. Magic reads N-well over nBuLay thinner than 2.28 um as the kit's pnpMPA, so the box writer grows every lower N-well inside a box to 2.4 um, and it joins to the ring an N-well that ends less than 0.62 um inside it (NW.b). Every row has its own Metal4 bars. The bars of `VDD`, `VSS`, `PW` and `NW` in the lowest row of a block run across both boxes, which joins the wells of the region and of the sensor in metal and to nothing else. Each dff has its own `D` and `Q` bit ports, numbered along the rows from the bottom, whose bars share one height, and the region's `CLK` bar shares its height with `RST`. The ring taps of each box sit under the `NW` bar of its lowest row.
 
