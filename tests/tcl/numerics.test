@@ -217,7 +217,7 @@ test numerics-6.1 {the study configuration: includes, its name, its regions file
         [regexp -all {name = "delay_junction(_mc)?"} $config]
 } -result {{{include = ["signoff/bbics.limits.toml", "$regions"]} {name = "numerics-smoke"}} 1 3 1 2}
 
-test numerics-6.5 {a block bench is found in the regions file, with its own rows and no locked ones, guard8's with its junction row alone} -body {
+test numerics-6.5 {a block bench is found in the regions file, with its own rows and no locked ones, guard8's with its junction and active rows alone} -body {
     set own {}
     foreach {path body} [terbik::config_files signoff/bbics.toml] {
         if {![string match *.limits.toml $path]} {
@@ -227,7 +227,7 @@ test numerics-6.5 {a block bench is found in the regions file, with its own rows
     set entry [terbik::numerics::bench_entry $own pulse_guard32 signoff/bbics.toml]
     list [dict get $entry cell] [lmap row [terbik::numerics::spec_entries $own pulse_guard32 signoff/bbics.toml] {dict get $row name}] \
         [llength [terbik::numerics::spec_entries $own pulse_block signoff/bbics.toml]]
-} -result {{"bbics_guard32"} {{"detect_pw_guard32"} {"detect_nw_guard32"} {"quiet_pw_guard32"} {"quiet_nw_guard32"} {"quiet_reset_guard32"} {"delay_pw_guard32"} {"delay_nw_guard32"} {"delay_junction_guard32"}} 1}
+} -result {{"bbics_guard32"} {{"detect_pw_guard32"} {"detect_nw_guard32"} {"quiet_pw_guard32"} {"quiet_nw_guard32"} {"quiet_reset_guard32"} {"delay_pw_guard32"} {"delay_nw_guard32"} {"delay_junction_guard32"} {"quiet_active_guard32"}} 2}
 
 test numerics-6.2 {an unknown bench, a bench without a deck, and a bench key over two lines fail} -body {
     set text [terbik::read_file [file join $root signoff bbics.toml]]
