@@ -36,7 +36,7 @@ Sizing
 
 ``terbik size`` takes the target threshold current (63 uA by default, the geometric mean of the 20 uA that must not set the flag and the 200 uA that must) and the well capacitance of the guarded region (1 pF on PW and 0.2 pF on NW by default). The hand model sizes Mn1 and Mp0 from the holding current of the latch and Mn2 and Mp2 for the target. A bisection of the 60 ns pulse amplitude on the schematic netlist at tt then scales the width of Mn2 and Mp2 by the target over the simulated threshold until both wells are within 2%. The sizes are in design/bbics.tcl, whose second line records the rounds and the thresholds reached.
 
-A 1 mA pulse from NW into PW, the current of a laser spot over the junction of a box, must charge that junction by the sum of both wells' swings, while a pulse from a rail lets the other well follow across it. For a current I, the capacitance of PW (C_pw) and of NW (C_nw), each with the other well held, and the junction C_j between them, PW rises at I (C_nw - C_j) / (C_pw C_nw - C_j^2) and NW falls at I (C_pw - C_j) / (C_pw C_nw - C_j^2), against I C_nw / (C_pw C_nw - C_j^2) for the same current from VDD into PW. The switch of the well that the junction pulse brings to its trip first is therefore widened for a large region: its overdrive at tt steps down from 0.25 V to 0.2, 0.16, 0.13 and 0.11 V, with Mn2 and Mp2 refined for the threshold at each step, until that pulse sets the flag within 4.5 ns at every corner on the schematic, with the region's boxes as the kit's isolbox and the rest of its loads as capacitors. The third line of the design file records the slowest corner and both overdrives. A lower overdrive lowers the trip voltage, so the pulse reaches it sooner and Mn1 then pulls OUTB faster. It lowers the trip at every corner, though, and at the hot ones the edges of a clocked region lift PW by about 0.1 V for a few ns, which a 20 uA pulse then carries past the trip: with its region at work, bbics_guard32 set the flag at ff_hot with Mn1 at 0.105 V and not at 0.11 V, so the steps end there. The target leaves 0.5 ns of the delay rows' 5 ns for the sensor's wiring, which the schematic lacks, and for mismatch: with Mn1 at 0.12 V the extracted bbics_guard32 took 0.32 ns longer than its schematic at ss_cold, and the slowest of 50 mismatch samples 0.155 ns longer than the block (``make block REGION=guard32`` at d772a2a, and ``signoff sim`` of the junction pulse with seed 4711). Mn1 is split into fingers of at most 2 um: the front end is 4.9 um wide, and Mp0's fingers, the space between the wells and the wiring take 6.2 um of the 8.2 um of height that 40 um2 leave. bbics with its bench loads and bbics_guard8 meet it at 0.25 V (0.84 ns and 1.71 ns at their slowest corners, the third lines of design/bbics.tcl and design/bbics_guard8.tcl). A region is refused when even 0.11 V would leave the hand time to reach the trip above 2.8 ns at any corner by any path: the latch of bbics_guard32 took 2.1 ns after the hand trip at 0.12 V at ss_cold (4.85 ns in the ``signoff run`` of ``make block REGION=guard32`` at d772a2a, against 2.77 ns by hand), and 0.1 ns is kept for mismatch.
+A 1 mA pulse from NW into PW, the current of a laser spot over the junction of a box, must charge that junction by the sum of both wells' swings, while a pulse from a rail lets the other well follow across it. For a current I, the capacitance of PW (C_pw) and of NW (C_nw), each with the other well held, and the junction C_j between them, PW rises at I (C_nw - C_j) / (C_pw C_nw - C_j^2) and NW falls at I (C_pw - C_j) / (C_pw C_nw - C_j^2), against I C_nw / (C_pw C_nw - C_j^2) for the same current from VDD into PW. The switch of the well that the junction pulse brings to its trip first is therefore widened for a large region: its overdrive at tt steps down from 0.25 V to 0.2, 0.16, 0.13 and 0.11 V, with Mn2 and Mp2 refined for the threshold at each step, until that pulse sets the flag within 4.5 ns at every corner on the schematic, with the region's boxes as the kit's isolbox and the rest of its loads as capacitors. The third line of the design file records the slowest corner and both overdrives. A lower overdrive lowers the trip voltage, so the pulse reaches it sooner and Mn1 then pulls OUTB faster. It lowers the trip at every corner, though, and at the hot ones the edges of a clocked region lift PW by about 0.1 V for a few ns, which a 20 uA pulse then carries past the trip: with its region at work, bbics_guard32 set the flag at ff_hot with Mn1 at 0.105 V and not at 0.11 V (the active run of pulse_guard32 through ``signoff sim`` on the extracted block of e2cdbf5, with Mn1 and Mn2 set in its netlist to the sizes of each overdrive), so the steps end there. The target leaves 0.5 ns of the delay rows' 5 ns for the sensor's wiring, which the schematic lacks, and for mismatch: at ss_cold the extracted bbics_guard32 took 0.31 ns longer than its schematic with Mn1 at 0.11 V (4.79 ns in ``signoff run signoff/bbics.toml`` at 91be094) and 0.32 ns at 0.12 V (``make block REGION=guard32`` at d772a2a), and the slowest of 50 mismatch samples 0.06 ns and 0.155 ns longer than the block (``signoff sim`` of the junction pulse alone, seed 4711). Mn1 is split into fingers of at most 2 um: bbics_fe_guard32 is 4.93 um wide, and Mp0's fingers, the space between the wells and the wiring take 6.10 um of the 8.11 um of height that 40 um2 leave (4.93 um by 8.06 um in ``signoff run signoff/bbics.toml`` at 91be094). bbics with its bench loads and bbics_guard8 meet it at 0.25 V (0.84 ns and 1.71 ns at their slowest corners, the third lines of design/bbics.tcl and design/bbics_guard8.tcl). A region is refused when even 0.11 V would leave the hand time to reach the trip above 2.8 ns at any corner by any path: the latch of bbics_guard32 took 2.07 ns after the hand trip at 0.11 V at ss_cold (4.79 ns in ``signoff run signoff/bbics.toml`` at 91be094, against 2.72 ns by hand), and 0.1 ns is kept for mismatch.
 
 The latch units that hold OUTB high (mpb) and OUT low (mna) are at minimum width, so that Mn1 and Mp0 have little to overcome. The units that hold a set flag, mpa (3.0/0.25 um) and mnb (2.0/0.5 um), take no part in either threshold and are sized so that a hit on the latch's own drains cannot clear the flag (row hold_set). The reset devices Mn0 and Mp1 (4.0/0.13 um) are wide enough that RST still clears a set flag against them (row reset_set). The hand model and the refinement add the junction capacitance of the box to both well loads.
 

@@ -122,7 +122,7 @@ A figure in bold misses its limit. A mismatch row gives the worst of its 50 samp
 bbics, the sensor alone (bench pulse)
 -------------------------------------
 
-Run by ``bin/terbik crossings`` at commit 27a68d8 with uncommitted changes, 15 s on 8 cores (signoff sim exit status 0).
+Run by ``bin/terbik crossings`` at commit 314ab1c with uncommitted changes, 11 s on 8 cores (signoff sim exit status 0).
 
 .. list-table:: Worst figure at each corner
    :header-rows: 1
@@ -421,7 +421,7 @@ Run by ``bin/terbik crossings`` at commit 27a68d8 with uncommitted changes, 15 s
 bbics_guard8, the sensor beside guard8 (bench pulse_block)
 ----------------------------------------------------------
 
-Run by ``bin/terbik crossings`` at commit 27a68d8 with uncommitted changes, 66 s on 8 cores (signoff sim exit status 0).
+Run by ``bin/terbik crossings`` at commit 314ab1c with uncommitted changes, 119 s on 8 cores (signoff sim exit status 0).
 
 .. list-table:: Worst figure at each corner
    :header-rows: 1
@@ -435,6 +435,7 @@ Run by ``bin/terbik crossings`` at commit 27a68d8 with uncommitted changes, 66 s
      - delay_pw_block (ns)
      - delay_nw_block (ns)
      - delay_junction_block (ns)
+     - quiet_active_block (V)
    * - limit
      - at least 0.9
      - at least 0.9
@@ -444,6 +445,7 @@ Run by ``bin/terbik crossings`` at commit 27a68d8 with uncommitted changes, 66 s
      - at least 0, at most 5
      - at least 0, at most 5
      - at least 0, at most 5
+     - at least -0.3, at most 0.3
    * - tt
      - 1.2
      - 1.2
@@ -453,6 +455,7 @@ Run by ``bin/terbik crossings`` at commit 27a68d8 with uncommitted changes, 66 s
      - 1.044
      - 0.6917
      - 1.819
+     - 0.02413
    * - tt_cold
      - 1.2
      - 1.2
@@ -462,15 +465,17 @@ Run by ``bin/terbik crossings`` at commit 27a68d8 with uncommitted changes, 66 s
      - 0.9008
      - 0.6579
      - 1.776
+     - 0.02214
    * - tt_hot
      - 1.2
      - 1.2
      - 0.008684
-     - 0.009724
+     - 0.009723
      - 0.006553
      - 1.407
      - 0.7952
      - 1.85
+     - 0.03021
    * - ss_cold
      - 1.08
      - 1.08
@@ -480,6 +485,7 @@ Run by ``bin/terbik crossings`` at commit 27a68d8 with uncommitted changes, 66 s
      - 1.096
      - 0.7041
      - 1.929
+     - 0.0239
    * - ss_hot
      - 1.08
      - 1.08
@@ -489,6 +495,7 @@ Run by ``bin/terbik crossings`` at commit 27a68d8 with uncommitted changes, 66 s
      - 1.807
      - 0.9473
      - 2.099
+     - 0.03385
    * - ff_cold
      - 1.32
      - 1.32
@@ -498,15 +505,17 @@ Run by ``bin/terbik crossings`` at commit 27a68d8 with uncommitted changes, 66 s
      - 0.783
      - 0.5989
      - 1.623
+     - 0.02033
    * - ff_hot
      - 1.32
      - 1.32
      - 0.007513
-     - 0.009951
+     - 0.009949
      - 0.007558
      - 1.134
      - 0.6849
      - 1.627
+     - 0.0273
    * - ss_cold_hv (crossing)
      - 1.32
      - 1.32
@@ -516,15 +525,17 @@ Run by ``bin/terbik crossings`` at commit 27a68d8 with uncommitted changes, 66 s
      - 0.9743
      - 0.6806
      - 1.869
+     - 0.02442
    * - ss_hot_hv (crossing)
      - 1.32
      - 1.32
-     - 0.008654
+     - 0.008655
      - 0.008208
-     - 0.008689
+     - 0.008679
      - 1.727
      - 0.9065
      - 1.982
+     - 0.03337
    * - ff_cold_lv (crossing)
      - 1.08
      - 1.08
@@ -534,6 +545,7 @@ Run by ``bin/terbik crossings`` at commit 27a68d8 with uncommitted changes, 66 s
      - 0.8817
      - 0.6347
      - 1.685
+     - 0.02004
    * - ff_hot_lv (crossing)
      - 1.08
      - 1.08
@@ -543,6 +555,7 @@ Run by ``bin/terbik crossings`` at commit 27a68d8 with uncommitted changes, 66 s
      - 1.213
      - 0.729
      - 1.721
+     - 0.02712
    * - ss_cold_bcs (crossing)
      - 1.08
      - 1.08
@@ -552,6 +565,7 @@ Run by ``bin/terbik crossings`` at commit 27a68d8 with uncommitted changes, 66 s
      - 1.096
      - 0.7041
      - 1.929
+     - 0.0239
    * - ss_hot_bcs (crossing)
      - 1.08
      - 1.08
@@ -561,6 +575,7 @@ Run by ``bin/terbik crossings`` at commit 27a68d8 with uncommitted changes, 66 s
      - 1.807
      - 0.9473
      - 2.099
+     - 0.03385
    * - ff_cold_wcs (crossing)
      - 1.32
      - 1.32
@@ -570,15 +585,17 @@ Run by ``bin/terbik crossings`` at commit 27a68d8 with uncommitted changes, 66 s
      - 0.783
      - 0.5989
      - 1.623
+     - 0.02033
    * - ff_hot_wcs (crossing)
      - 1.32
      - 1.32
      - 0.007513
-     - 0.009951
+     - 0.009949
      - 0.007558
      - 1.134
      - 0.6849
      - 1.627
+     - 0.0273
    * - tt_lv (crossing)
      - 1.08
      - 1.08
@@ -588,6 +605,7 @@ Run by ``bin/terbik crossings`` at commit 27a68d8 with uncommitted changes, 66 s
      - 1.114
      - 0.7127
      - 1.874
+     - 0.02408
    * - tt_hv (crossing)
      - 1.32
      - 1.32
@@ -597,6 +615,7 @@ Run by ``bin/terbik crossings`` at commit 27a68d8 with uncommitted changes, 66 s
      - 1.003
      - 0.6794
      - 1.788
+     - 0.02437
 
 .. list-table:: Range of each row
    :header-rows: 1
@@ -664,11 +683,18 @@ Run by ``bin/terbik crossings`` at commit 27a68d8 with uncommitted changes, 66 s
      - 1.623 at ff_cold_wcs
      - 2.099 at ss_hot_bcs
      - met
+   * - quiet_active_block
+     - at least -0.3, at most 0.3 V
+     - 0.02033 at ff_cold
+     - 0.03385 at ss_hot
+     - 0.02004 at ff_cold_lv
+     - 0.03385 at ss_hot_bcs
+     - met
 
 bbics_guard32, the sensor beside guard32 (bench pulse_guard32)
 --------------------------------------------------------------
 
-Run by ``bin/terbik crossings`` at commit 27a68d8 with uncommitted changes, 272 s on 8 cores (signoff sim exit status 0).
+Run by ``bin/terbik crossings`` at commit 314ab1c with uncommitted changes, 525 s on 8 cores (signoff sim exit status 1).
 
 .. list-table:: Worst figure at each corner
    :header-rows: 1
@@ -682,6 +708,7 @@ Run by ``bin/terbik crossings`` at commit 27a68d8 with uncommitted changes, 272 
      - delay_pw_guard32 (ns)
      - delay_nw_guard32 (ns)
      - delay_junction_guard32 (ns)
+     - quiet_active_guard32 (V)
    * - limit
      - at least 0.9
      - at least 0.9
@@ -691,159 +718,177 @@ Run by ``bin/terbik crossings`` at commit 27a68d8 with uncommitted changes, 272 
      - at least 0, at most 5
      - at least 0, at most 5
      - at least 0, at most 5
+     - at least -0.3, at most 0.3
    * - tt
      - 1.2
      - 1.2
-     - 0.002772
-     - 0.002602
-     - 0.0077
-     - 1.071
-     - 1.293
-     - 3.909
+     - 0.002777
+     - 0.002612
+     - 0.007866
+     - 1.106
+     - 1.284
+     - 4.047
+     - 0.04065
    * - tt_cold
      - 1.2
      - 1.2
-     - 0.002063
-     - 0.001945
-     - 0.009336
-     - 1.028
-     - 1.262
-     - 4.332
+     - 0.002073
+     - 0.001957
+     - 0.00948
+     - 1.073
+     - 1.252
+     - 4.43
+     - 0.03844
    * - tt_hot
      - 1.2
      - 1.2
-     - 0.004061
-     - 0.006587
-     - 0.00492
-     - 1.075
-     - 1.287
-     - 3.474
+     - 0.004088
+     - 0.006716
+     - 0.005071
+     - 1.118
+     - 1.281
+     - 3.633
+     - 0.04872
    * - ss_cold
      - 1.08
      - 1.08
-     - 0.002603
-     - 0.002429
-     - 0.008928
-     - 1.201
-     - 1.355
-     - 4.682
+     - 0.002607
+     - 0.002438
+     - 0.00915
+     - 1.24
+     - 1.343
+     - 4.789
+     - 0.03981
    * - ss_hot
      - 1.08
      - 1.08
-     - 0.005136
-     - 0.006416
-     - 0.004437
-     - 1.281
-     - 1.488
-     - 4.025
+     - 0.005179
+     - 0.006524
+     - 0.004627
+     - 1.337
+     - 1.481
+     - 4.203
+     - 0.0493
    * - ff_cold
      - 1.32
      - 1.32
      - 0.001849
-     - 0.00173
-     - 0.01147
-     - 0.9133
-     - 1.166
-     - 3.844
+     - 0.001732
+     - 0.01164
+     - 0.9542
+     - 1.158
+     - 3.939
+     - 0.0365
    * - ff_hot
      - 1.32
      - 1.32
-     - 0.003765
-     - 0.008527
-     - 0.005776
-     - 0.9312
-     - 1.133
-     - 2.942
+     - 0.003829
+     - 0.008742
+     - 0.005914
+     - 0.9762
+     - 1.127
+     - 3.084
+     - 0.05627
    * - ss_cold_hv (crossing)
      - 1.32
      - 1.32
-     - 0.00205
-     - 0.001934
-     - 0.011
-     - 1.083
-     - 1.337
-     - 4.714
+     - 0.00206
+     - 0.001946
+     - 0.01116
+     - 1.12
+     - 1.326
+     - 4.811
+     - 0.04243
    * - ss_hot_hv (crossing)
      - 1.32
      - 1.32
-     - 0.00408
-     - 0.004608
-     - 0.006793
-     - 1.138
-     - 1.451
-     - 3.883
+     - 0.004134
+     - 0.004647
+     - 0.006956
+     - 1.202
+     - 1.444
+     - 4.055
+     - 0.05369
    * - ff_cold_lv (crossing)
      - 1.08
      - 1.08
-     - 0.002114
-     - 0.001996
-     - 0.007838
-     - 0.9992
-     - 1.193
-     - 3.897
+     - 0.002123
+     - 0.002008
+     - 0.007964
+     - 1.028
+     - 1.185
+     - 3.995
+     - 0.03488
    * - ff_hot_lv (crossing)
      - 1.08
      - 1.08
-     - 0.01206
-     - 0.01263
-     - 0.003017
-     - 1.029
-     - 1.176
-     - 3.074
+     - 0.00455
+     - 0.01305
+     - 0.003193
+     - 1.077
+     - 1.171
+     - 3.214
+     - **1.091** (missed)
    * - ss_cold_bcs (crossing)
      - 1.08
      - 1.08
-     - 0.002603
-     - 0.002429
-     - 0.008928
-     - 1.201
-     - 1.355
-     - 4.682
+     - 0.002607
+     - 0.002438
+     - 0.00915
+     - 1.24
+     - 1.343
+     - 4.789
+     - 0.03981
    * - ss_hot_bcs (crossing)
      - 1.08
      - 1.08
-     - 0.005136
-     - 0.006416
-     - 0.004437
-     - 1.281
-     - 1.488
-     - 4.025
+     - 0.005179
+     - 0.006524
+     - 0.004627
+     - 1.337
+     - 1.481
+     - 4.203
+     - 0.0493
    * - ff_cold_wcs (crossing)
      - 1.32
      - 1.32
      - 0.001849
-     - 0.00173
-     - 0.01147
-     - 0.9133
-     - 1.166
-     - 3.844
+     - 0.001732
+     - 0.01164
+     - 0.9542
+     - 1.158
+     - 3.939
+     - 0.0365
    * - ff_hot_wcs (crossing)
      - 1.32
      - 1.32
-     - 0.003765
-     - 0.008527
-     - 0.005776
-     - 0.9312
-     - 1.133
-     - 2.942
+     - 0.003829
+     - 0.008742
+     - 0.005914
+     - 0.9762
+     - 1.127
+     - 3.084
+     - 0.05627
    * - tt_lv (crossing)
      - 1.08
      - 1.08
-     - 0.003025
-     - 0.00284
-     - 0.007284
-     - 1.141
-     - 1.317
-     - 3.95
+     - 0.003026
+     - 0.00285
+     - 0.007453
+     - 1.186
+     - 1.309
+     - 4.086
+     - 0.03924
    * - tt_hv (crossing)
      - 1.32
      - 1.32
-     - 0.002576
-     - 0.002419
-     - 0.00876
-     - 1.027
-     - 1.281
-     - 3.879
+     - 0.002583
+     - 0.00243
+     - 0.00888
+     - 1.071
+     - 1.271
+     - 4.012
+     - 0.04204
 
 .. list-table:: Range of each row
    :header-rows: 1
@@ -872,50 +917,57 @@ Run by ``bin/terbik crossings`` at commit 27a68d8 with uncommitted changes, 272 
    * - quiet_pw_guard32
      - at least -0.3, at most 0.3 V
      - 0.001849 at ff_cold
-     - 0.005136 at ss_hot
+     - 0.005179 at ss_hot
      - 0.001849 at ff_cold_wcs
-     - 0.01206 at ff_hot_lv
+     - 0.005179 at ss_hot_bcs
      - met
    * - quiet_nw_guard32
      - at least -0.3, at most 0.3 V
-     - 0.00173 at ff_cold
-     - 0.008527 at ff_hot
-     - 0.00173 at ff_cold_wcs
-     - 0.01263 at ff_hot_lv
+     - 0.001732 at ff_cold
+     - 0.008742 at ff_hot
+     - 0.001732 at ff_cold_wcs
+     - 0.01305 at ff_hot_lv
      - met
    * - quiet_reset_guard32
      - at least -0.3, at most 0.3 V
-     - 0.004437 at ss_hot
-     - 0.01147 at ff_cold
-     - 0.003017 at ff_hot_lv
-     - 0.01147 at ff_cold_wcs
+     - 0.004627 at ss_hot
+     - 0.01164 at ff_cold
+     - 0.003193 at ff_hot_lv
+     - 0.01164 at ff_cold_wcs
      - met
    * - delay_pw_guard32
      - at least 0, at most 5 ns
-     - 0.9133 at ff_cold
-     - 1.281 at ss_hot
-     - 0.9133 at ff_cold_wcs
-     - 1.281 at ss_hot_bcs
+     - 0.9542 at ff_cold
+     - 1.337 at ss_hot
+     - 0.9542 at ff_cold_wcs
+     - 1.337 at ss_hot_bcs
      - met
    * - delay_nw_guard32
      - at least 0, at most 5 ns
-     - 1.133 at ff_hot
-     - 1.488 at ss_hot
-     - 1.133 at ff_hot_wcs
-     - 1.488 at ss_hot_bcs
+     - 1.127 at ff_hot
+     - 1.481 at ss_hot
+     - 1.127 at ff_hot_wcs
+     - 1.481 at ss_hot_bcs
      - met
    * - delay_junction_guard32
      - at least 0, at most 5 ns
-     - 2.942 at ff_hot
-     - 4.682 at ss_cold
-     - 2.942 at ff_hot_wcs
-     - 4.714 at ss_cold_hv
+     - 3.084 at ff_hot
+     - 4.789 at ss_cold
+     - 3.084 at ff_hot_wcs
+     - 4.811 at ss_cold_hv
      - met
+   * - quiet_active_guard32
+     - at least -0.3, at most 0.3 V
+     - 0.0365 at ff_cold
+     - 0.05627 at ff_hot
+     - 0.03488 at ff_cold_lv
+     - 1.091 at ff_hot_lv
+     - missed
 
 dff, the flip-flop of the guarded regions (function bench)
 ----------------------------------------------------------
 
-Run by ``bin/terbik crossings`` at commit 27a68d8 with uncommitted changes, 6 s on 8 cores (signoff sim exit status 0).
+Run by ``bin/terbik crossings`` at commit 314ab1c with uncommitted changes, 6 s on 8 cores (signoff sim exit status 0).
 
 .. list-table:: Worst figure at each corner
    :header-rows: 1
@@ -1018,7 +1070,7 @@ Run by ``bin/terbik crossings`` at commit 27a68d8 with uncommitted changes, 6 s 
 rdsense, the read path (bench read, 50 samples at every corner)
 ---------------------------------------------------------------
 
-Run by ``bin/terbik crossings`` at commit 27a68d8 with uncommitted changes, 191 s on 8 cores (signoff sim exit status 0).
+Run by ``bin/terbik crossings`` at commit 314ab1c with uncommitted changes, 146 s on 8 cores (signoff sim exit status 0).
 
 .. list-table:: Worst figure at each corner
    :header-rows: 1
@@ -1296,7 +1348,7 @@ Run by ``bin/terbik crossings`` at commit 27a68d8 with uncommitted changes, 191 
 Threshold envelope
 ------------------
 
-Run by ``bin/terbik crossings`` at commit 27a68d8 with uncommitted changes, 83 s on 8 cores (signoff sim exit status 0). Each threshold is the smallest 60 ns pulse that sets the flag, bisected on the extracted bbics with the bench loads, and the hand figure is the model of the sizing with the process parameters of that corner or crossing (design/process.tcl and design/process_crossings.tcl, written by ``bin/terbik process`` and ``bin/terbik process --crossings``).
+Run by ``bin/terbik crossings`` at commit 314ab1c with uncommitted changes, 67 s on 8 cores (signoff sim exit status 0). Each threshold is the smallest 60 ns pulse that sets the flag, bisected on the extracted bbics with the bench loads, and the hand figure is the model of the sizing with the process parameters of that corner or crossing (design/process.tcl and design/process_crossings.tcl, written by ``bin/terbik process`` and ``bin/terbik process --crossings``).
 
 Over the specification's corners the P-well threshold spans 33.3 to 102.3 uA and the N-well threshold 36.2 to 93.1 uA. Over the crossings they span 28.3 to 102.3 uA and 33.7 to 93.1 uA.
 
@@ -1456,6 +1508,7 @@ These rows miss their limits:
 - stretch row detect60_nw at ss_cold_bcs: 1.415e-07 V (at least 0.9)
 - stretch row detect60_nw at ff_cold_wcs: 3.583e-06 V (at least 0.9)
 - stretch row detect60_nw at tt_hv: 3.382e-06 V (at least 0.9)
+- row quiet_active_guard32 at ff_hot_lv: 1.091 V (at least -0.3, at most 0.3)
 
 Every run gave its figures, and none voided.
 

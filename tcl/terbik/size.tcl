@@ -31,25 +31,25 @@ namespace eval ::terbik::size {
     # 0.105 V of overdrive set the flag, at 0.11 V it did not, and set it
     # with 21 uA). The last step is therefore 0.11 V.
     # The target leaves 0.5 ns of the delay rows' 5 ns for the wiring of
-    # the sensor, which the schematic lacks, and for mismatch: on
-    # bbics_guard32 with Mn1 at 0.12 V the extracted block took 0.32 ns
-    # longer than the schematic at ss_cold, and the slowest of 50
-    # mismatch samples 0.155 ns longer than the block.
+    # the sensor, which the schematic lacks, and for mismatch: at ss_cold
+    # the extracted bbics_guard32 took 0.31 ns (Mn1 at 0.11 V) and
+    # 0.32 ns (0.12 V) longer than its schematic, and the slowest of 50
+    # mismatch samples 0.06 ns and 0.155 ns longer than the block.
     variable overdrives {0.25 0.2 0.16 0.13 0.11}
     variable delay_target_ns 4.5
 
-    # Mn1's fingers: the front end is 4.9 um wide, and of the 8.2 um of
-    # height that the specification's 40 um2 leave, Mp0's fingers, the
-    # space between the wells and the wiring take 6.2 um
+    # Mn1's fingers: bbics_fe_guard32 is 4.93 um wide, and of the 8.11 um
+    # of height that the specification's 40 um2 leave, Mp0's fingers, the
+    # space between the wells and the wiring take 6.10 um (signoff run at
+    # 91be094)
     variable switch_finger 2.0
 
     # A region is refused when, with both switches at the last overdrive,
     # the hand model's time for 1 mA to bring a well to its trip passes
-    # this by any path at any corner: the delay rows' 5 ns less the 2.1 ns
-    # that the latch of bbics_guard32 took after the hand trip at 0.12 V
-    # of overdrive at ss_cold, the corner of the longest hand time
-    # (junction pulse in make block REGION=guard32 at d772a2a), and 0.1 ns
-    # for mismatch. The sizing's simulated target still decides a region
+    # this by any path at any corner: the delay rows' 5 ns less the 2.07 ns
+    # that the latch of bbics_guard32 took after the hand trip at that
+    # overdrive at ss_cold, the corner of the longest hand time (junction
+    # pulse in signoff run at 91be094), and 0.1 ns for mismatch. The sizing's simulated target still decides a region
     # that passes.
     variable reach_limit_ns 2.8
 

@@ -37,7 +37,7 @@ The PDK is read from `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to /opt/pdk). N
 | `bin/terbik process` | extracts V_T, k' and the body-effect slope of single devices at every corner into `design/process.tcl` |
 | `bin/terbik size` | sizes the sensor from the hand model and refines Mn2 and Mp2 by bisection on the schematic at tt, into `design/bbics.tcl`; `--target UA` sets the threshold (63 uA by default), `--pw-load PF` and `--nw-load PF` the well capacitance of the guarded region (1 pF and 0.2 pF by default), `--hand-only` skips the refinement and the widening below. The junctions of the sensor's box, from `design/boxes.tcl`, are added to both loads. A 1 mA pulse from `NW` into `PW` must charge the junction between the wells by both wells' swings: the switch of the well that such a pulse brings to its trip first (Mn1 or Mp0) keeps 0.25 V of overdrive at tt while that pulse sets the flag within 4.5 ns at every corner on the schematic, and otherwise is widened, its overdrive stepping down 0.2, 0.16, 0.13 and 0.11 V, with Mn2 and Mp2 refined at each step; the sizing fails, naming each step's slowest corner, when even 0.11 V misses. Below 0.11 V the trip at the hot corners falls under what a clocked region and a 20 uA pulse together lift PW to (row quiet_active_guard32). Mn1 is split into fingers of at most 2 um, which keep the front end within 40 um2. The second line of the design file records the rounds and thresholds, the third that pulse's slowest corner and both overdrives |
 | `bin/terbik region CELL` | extracts the guarded region CELL through `signoff extract` (the cell must be listed in the configuration's regions file, `signoff/regions.toml` by default, which `--config` changes), measures the small-signal capacitance of `PW` and `NW` at every corner at 1 MHz with one kit `isolbox` per box, each well at the hand trip voltage and the other at its rail, and that of the junction between them (`pwnw`, the current that reaches `NW`'s held source when `PW` is driven), sums the junctions on the far rail of each well, and writes `design/regions/CELL.tcl`. It stops, writing nothing, when the layout or the schematic netlist is missing, when the region has no `PW` or `NW` port or lies in no box, when the extraction fails or shorts a well to a rail (a tap on a rail inside the box), and when a capacitance at tt lies more than 20% from the hand sum of the extracted devices and the box (for the junction, the boxes' isolbox junctions and the wiring between the wells), or the junction is not smaller than either well's capacitance |
-| `bin/terbik size --region CELL` | sizes the sensor against the loads of `design/regions/CELL.tcl` at every corner into `design/bbics_CELL.tcl`, which the block bbics_CELL is drawn from. The refinement solves W/L of Mn2 and Mp2 by the secant method on log(W/L). Every sizing refuses a region whose charge floor C V_trip / 60 ns at the coldest corners comes within 20% of the target, and names the floor and the number of front ends that would share it. It also refuses a region where, with Mn1 and Mp0 at 0.11 V of overdrive, the hand model's time for 1 mA to bring a well to its trip passes 2.8 ns at any corner by any of three paths (from VDD into `PW`, from `NW` to VSS, from `NW` into `PW`), from the capacitance matrix of the wells, and names the path and corner: the delay rows' 5 ns less the 2.1 ns that the latch of bbics_guard32 took after the hand trip at 0.12 V of overdrive at ss_cold, where the hand time is longest (the junction pulse in the `signoff run` of `make block REGION=guard32` at d772a2a), and 0.1 ns for mismatch. A region that passes is still refused by the sizing when the junction pulse misses 4.5 ns |
+| `bin/terbik size --region CELL` | sizes the sensor against the loads of `design/regions/CELL.tcl` at every corner into `design/bbics_CELL.tcl`, which the block bbics_CELL is drawn from. The refinement solves W/L of Mn2 and Mp2 by the secant method on log(W/L). Every sizing refuses a region whose charge floor C V_trip / 60 ns at the coldest corners comes within 20% of the target, and names the floor and the number of front ends that would share it. It also refuses a region where, with Mn1 and Mp0 at 0.11 V of overdrive, the hand model's time for 1 mA to bring a well to its trip passes 2.8 ns at any corner by any of three paths (from VDD into `PW`, from `NW` to VSS, from `NW` into `PW`), from the capacitance matrix of the wells, and names the path and corner: the delay rows' 5 ns less the 2.07 ns that the latch of bbics_guard32 took after the hand trip at that overdrive at ss_cold, where the hand time is longest (the junction pulse in `signoff run signoff/bbics.toml` at 91be094), and 0.1 ns for mismatch. A region that passes is still refused by the sizing when the junction pulse misses 4.5 ns |
 | `bin/terbik schematic` | writes the xschem schematics, symbols and testbenches, and netlists them into `build/netlist` and `benches`. The front end, block and bench of each guarded region R take their sizes from `design/bbics_R.tcl` beside the file given with `--design`, and a block whose design file is missing is left out with a line that names the file. The read path's sense amplifier rdsense takes its sizes from `design/rdsense.tcl` beside it and is left out in the same way where that file is missing |
 | `bin/terbik layout` | writes the Magic scripts in `layout` and runs them into `build/gds`, and records the length and width of every isolated P-well box it draws in `design/boxes.tcl`, which the sizing and the benches read. `--cells LIST` draws the cells named and the parts of each. A block or rdsense asked for without its design file fails with the file's name, and the default set of every cell leaves such a cell out with a line that names the file |
 | `bin/terbik threshold` | bisects the threshold of one well on a netlist at a corner (with `--cell bbics_REGION` on a block, whose wells carry only the region and one kit `isolbox` per box, with the region's other ports tied to VSS through 10 kOhm); with `--bench` it is the thr bench under signoff; with `--hit out` or `--hit outb` it sweeps a hit on the latch's own drains with the flag set and prints the smallest current that clears it |
