@@ -49,8 +49,8 @@ namespace eval ::terbik::size {
     # this by any path at any corner: the delay rows' 5 ns less the 2.07 ns
     # that the latch of bbics_guard32 took after the hand trip at that
     # overdrive at ss_cold, the corner of the longest hand time (junction
-    # pulse in signoff run at 91be094), and 0.1 ns for mismatch. The sizing's simulated target still decides a region
-    # that passes.
+    # pulse in signoff run at 91be094), and 0.1 ns for mismatch. The
+    # sizing's simulated target still decides a region that passes.
     variable reach_limit_ns 2.8
 
     # The units that hold OUTB high (mpb) and OUT low (mna) are at minimum
